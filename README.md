@@ -1,0 +1,90 @@
+# sg13analog
+
+sg13analog is a Python library of layout primitives for the IHP SG13G2 open PDK, together with the analog blocks that are built from it. Layouts are drawn with `klayout.db` around the kit's SG13_dev PCells, and every block is held to its specification by `signoff` on its extracted netlist.
+
+| block | signoff name | contents |
+|---|---|---|
+| primitives | `primitives` | gallery of one cell per primitive (differential pair, simple and cascode mirrors, MIM capacitor array, rppd resistor ladder, guard rings), each with its schematic and testbench |
+| OTA | `ota` | fully differential two-stage Miller-compensated OTA with common-mode feedback at 1.2 V |
+| bias | `bias` | bias generator and the mirror tree that feeds the OTA |
+| amplifier | `amp` | `bias` and `ota` placed together |
+
+The primitives gallery comes first, and the other blocks are built on it.
+
+## Tools
+
+| tool | use |
+|---|---|
+| KLayout Python module (`klayout` 0.30 or later, installed by pip) | drawing layouts and loading the kit's PCells |
+| ngspice 45 | simulation of the testbenches |
+| Magic and Netgen | extraction and LVS, run by `signoff` |
+| xschem | schematics and testbenches |
+| IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` |
+| `signoff` | sign-off of every block |
+| Python 3.11, `make` | build |
+
+## Sign-off
+
+A block is judged with `signoff run signoff/NAME.toml` from the repository root. The configuration includes `signoff/NAME.limits.toml`, a locked copy of the specification's limits that is never edited in this repository. The last line of the output is the verdict.
+
+| last line | exit code | meaning | CI |
+|---|---|---|---|
+| `SIGNOFF PASS` | 0 | every check passed | passes |
+| `SIGNOFF OPEN` | 0 | every failure is listed in `signoff/pending` | passes |
+| `SIGNOFF PARTIAL` | 0 | checks were left out with `--only` or `--early` | fails |
+| `SIGNOFF FAIL` | 1 | a check failed | fails |
+| `SIGNOFF ERROR` | 2 | the configuration cannot be read | fails |
+| no verdict | any | the run was killed or cut short | fails |
+
+Only `SIGNOFF PASS` is signed off. A run counts as passed in CI only when signoff exits with 0 and the last line of its log is `SIGNOFF PASS` or `SIGNOFF OPEN`. This rule is applied by `scripts/verdict.py`.
+
+`signoff/pending` holds one row for every item that is not met yet. `make check` prints the whole list after every run, and no release is cut while it holds a row.
+
+## Setup and running
+
+On a fresh machine, the tools above must be installed, `PDK_ROOT` must name the folder that contains `ihp-sg13g2`, and `signoff` must be on `PATH`. The CI job is run as root, because it installs Debian packages.
+
+```
+bash .ci/run
+```
+
+It installs `make` and `python3-venv` with apt-get, creates a fresh virtual environment in `build/venv`, sets `HOME` to the empty folder `build/home` (with `$HOME/.xschem`), sets `PDK=ihp-sg13g2` and runs `make check`. The time it took is printed at the end.
+
+For work on an existing machine, the environment is set up once and `make` is run with its Python.
+
+```
+python3 -m venv build/venv && build/venv/bin/pip install -e '.[test]'
+make check PYTHON=build/venv/bin/python
+```
+
+| target | does |
+|---|---|
+| `make` (`all`) | the main job: the gallery, then `signoff run` on every configuration |
+| `make gallery` | writes `build/gds/*.gds` and `build/schematics/*.spice` |
+| `make signoff` | `signoff run` on every configuration in `CONFIGS` |
+| `make signoff-NAME` | `signoff run signoff/NAME.toml` alone |
+| `make test` | pytest |
+| `make check` | the test command: pytest, the gallery, the signoff runs, then the pending list |
+| `make clean` | removes `build/` |
+
+Each configuration is its own target, so `make -j` runs them in parallel, and `.ci/run` uses `-j $(nproc)`. The output of each run is kept in `build/logs/signoff-NAME.out`, and signoff writes its report and the tools' logs to `build/signoff/NAME/`. A whole run takes minutes.
+
+## Repository layout
+
+| path | contents |
+|---|---|
+| `sg13analog/layout/` | layout primitives, routing helpers, ports and kit access |
+| `blocks/primitives/` | the gallery of primitives (`layout.py`) |
+| `benches/` | testbenches and their measurement includes |
+| `signoff/` | configurations `NAME.toml`, locked `NAME.limits.toml`, the pending list |
+| `tests/` | pytest suites, `tests/cases/` for inputs the project writes, `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted-fault patches |
+| `docs/` | datasheets and reports |
+| `scripts/` | `run_signoff.sh` and `verdict.py` |
+| `.ci/run` | the CI job |
+| `Makefile`, `pyproject.toml` | build and Python package |
+
+Built files go under `build/` and are never committed.
+
+## Run time
+
+Run time is recorded after the first whole run.
