@@ -16,7 +16,7 @@ The primitives gallery comes first, and the other blocks are built on it.
 | tool | use |
 |---|---|
 | KLayout Python module (`klayout` 0.30 or later, installed by pip) | drawing layouts and loading the kit's PCells |
-| ngspice 45 | simulation of the testbenches |
+| ngspice 45 (44.2 works) | simulation of the testbenches |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 | xschem | schematics and testbenches |
 | IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` |
@@ -78,7 +78,7 @@ Each configuration is its own target, so `make -j` runs them in parallel, and `.
 | `benches/` | testbenches and their measurement includes |
 | `signoff/` | configurations `NAME.toml`, locked `NAME.limits.toml`, the pending list |
 | `tests/` | pytest suites, `tests/cases/` for inputs the project writes, `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted-fault patches |
-| `docs/` | datasheets and reports |
+| `docs/` | the gallery datasheet (`primitives.md`) and the review table (`review.md`) |
 | `scripts/` | `run_signoff.sh` and `verdict.py` |
 | `.ci/run` | the CI job |
 | `Makefile`, `pyproject.toml` | build and Python package |
@@ -87,4 +87,12 @@ Built files go under `build/` and are never committed.
 
 ## Run time
 
-Run time is recorded after the first whole run.
+Measured on this machine (8 cores) on a clean clone of commit 36bfb4b, with the gallery of two pair cells.
+
+| command | wall time |
+|---|---|
+| `time bash .ci/run` (installs, pytest, gallery, signoff) | 37 s |
+| `time make -j8 check PYTHON=build/venv/bin/python` | 15 s |
+| `time scripts/run_signoff.sh signoff/primitives.toml` (the signoff part) | 11 s |
+
+The simulations of that run used ngspice 44.2 from Debian, because the machine's ngspice 45 binary was lost during the session and Debian's package was installed in its place.
