@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from sg13analog.layout import diff_pair, guard_ring, new_layout
+from sg13analog.layout import diff_pair, guard_ring, new_layout, via_stack
 from sg13analog.layout import kit
 
 PAIR = dict(device="sg13_lv_nmos", w=0.5, l=0.13, fingers=8, dummies=1)
@@ -151,3 +151,21 @@ def test_ntap_ring_sits_in_nwell():
     well = flat(ring.cell, "NWell")
     assert (flat(ring.cell, "Activ") - well).is_empty()
     assert well.bbox() == db.Box(-740, -740, 10740, 6740)
+
+
+# helpers
+def test_via_stack_lands_on_every_metal():
+    layout = new_layout()
+    cell = layout.create_cell("stack")
+    via_stack(cell, 1.0, 1.0, 1, 5)
+    for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
+        assert flat(cell, name).bbox() == db.Box(810, 810, 1190, 1190), name
+    for name in ("Via1", "Via2", "Via3", "Via4"):
+        assert flat(cell, name).count() == 1, name
+
+
+@pytest.mark.parametrize("bottom, top", [(2, 2), (3, 2), (0, 2), (1, 6)])
+def test_via_stack_outside_the_metals_is_refused(bottom, top):
+    cell = new_layout().create_cell("stack")
+    with pytest.raises(ValueError, match="no via stack"):
+        via_stack(cell, 0, 0, bottom, top)

@@ -1,6 +1,9 @@
 from .diff_pair import diff_pair
-from .draw import Port, Primitive, label, write_gds
+from .draw import Port, Primitive, contact, label, strap, via, via_stack, write_gds
 from .guard_ring import guard_ring
 from .kit import load_pcells, new_layout
 
-__all__ = ["diff_pair", "guard_ring", "label", "load_pcells", "new_layout", "Port", "Primitive", "write_gds"]
+__all__ = [
+    "contact", "diff_pair", "guard_ring", "label", "load_pcells", "new_layout",
+    "Port", "Primitive", "strap", "via", "via_stack", "write_gds",
+]

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from . import kit
-from .draw import CONT, Port, Primitive, box, centred, nm, on_grid, rect, snap, via
+from .draw import Port, Primitive, box, centred, contact, nm, on_grid, rect, snap, via
 from .guard_ring import guard_ring
 
 MIN_FINGER_WIDTH = 0.30
@@ -93,7 +93,7 @@ def _half(layout, device_cell, w, l, fingers, dummies):
     for index, x in enumerate(gate_x):
         rect(half, "GatPoly", x - l / 2, y_top, x + l / 2, y_top + 0.16)
         centred(half, "GatPoly", x, y_top + 0.31, pad, 0.30)
-        centred(half, "Cont", x, y_top + 0.31, CONT, CONT)
+        contact(half, x, y_top + 0.31)
         finger = index - dummies
         if 0 <= finger < fingers:
             y = y_gate_first if group(finger) == "first" else y_gate_second

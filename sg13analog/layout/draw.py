@@ -6,6 +6,8 @@ from .kit import DBU, GRID, LAYERS, PIN_DATATYPE, TEXT_DATATYPE, layer
 
 VIA = 0.19
 CONT = 0.16
+# landing pad that meets the Metal2 to Metal5 minimum area
+PAD = 0.38
 # via layer between metal n and n+1
 VIA_LAYERS = {1: "Via1", 2: "Via2", 3: "Via3", 4: "Via4"}
 METALS = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5"}
@@ -37,9 +39,27 @@ def centred(cell, name, x, y, width, height):
     return rect(cell, name, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
+def contact(cell, x, y):
+    return centred(cell, "Cont", x, y, CONT, CONT)
+
+
 def via(cell, level, x, y):
     """A single via between metal `level` and the one above, without its landing metal."""
     return centred(cell, VIA_LAYERS[level], x, y, VIA, VIA)
+
+
+def via_stack(cell, x, y, bottom, top):
+    """Vias from metal `bottom` up to metal `top`, with a landing pad on every metal between."""
+    if not 1 <= bottom < top <= len(METALS):
+        raise ValueError(f"no via stack from Metal{bottom} to Metal{top}")
+    for level in range(bottom, top + 1):
+        centred(cell, METALS[level], x, y, PAD, PAD)
+    for level in range(bottom, top):
+        via(cell, level, x, y)
+
+
+def strap(cell, level, x1, y1, x2, y2):
+    return rect(cell, METALS[level], x1, y1, x2, y2)
 
 
 @dataclass

@@ -3,7 +3,7 @@ import math
 import klayout.db as db
 
 from . import kit
-from .draw import CONT, Port, Primitive, box, centred, nm, on_grid
+from .draw import Port, Primitive, box, contact, nm, on_grid
 
 KINDS = ("ptap", "ntap")
 MIN_WIDTH = 0.30
@@ -59,11 +59,11 @@ def guard_ring(layout, kind, inner, width=0.5, net="B", name=None):
     xs = _row(outer[0] + half, outer[2] - half, CONT_PITCH)
     for y in (outer[1] + half, outer[3] - half):
         for x in xs:
-            centred(cell, "Cont", x, y, CONT, CONT)
+            contact(cell, x, y)
     ys = _row(outer[1] + half + CONT_PITCH, outer[3] - half - CONT_PITCH, CONT_PITCH)
     for x in (outer[0] + half, outer[2] - half):
         for y in ys:
-            centred(cell, "Cont", x, y, CONT, CONT)
+            contact(cell, x, y)
 
     ports = {net: Port("Metal1", box(outer[0], outer[1], outer[2], outer[1] + width))}
     return Primitive(cell, ports, [net])
