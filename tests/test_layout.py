@@ -59,6 +59,17 @@ def test_sixteen_fingers_are_drawn():
     assert len(pair.devices) == 2
 
 
+@pytest.mark.parametrize("width, match", [(0.29, "0.3 um"), (0.305, "10 nm grid")])
+def test_pair_ring_width_is_refused_before_drawing(width, match):
+    refused(match, ring_width=width)
+
+
+def test_pair_ring_width_at_limit_is_drawn():
+    layout = new_layout()
+    pair = diff_pair(layout, **{**PAIR, "ring_width": 0.30})
+    assert "B" in pair.ports
+
+
 def test_zero_dummies_is_refused():
     refused("dummies", dummies=0)
 

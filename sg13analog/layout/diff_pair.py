@@ -2,7 +2,7 @@ import klayout.db as db
 
 from . import kit
 from .draw import Port, Primitive, box, centred, contact, nm, on_grid, rect, snap, via
-from .guard_ring import guard_ring
+from .guard_ring import check_width, guard_ring
 
 MIN_FINGER_WIDTH = 0.30
 MIN_LENGTH = 0.13
@@ -134,6 +134,8 @@ def _half(layout, device_cell, w, l, fingers, dummies):
 def diff_pair(layout, device, w, l, fingers, dummies=1, ring=True, ring_width=0.5, name=None):
     """Common-centroid pair, ABBA over BAAB, `fingers` of width `w` um per device."""
     check(device, w, l, fingers, dummies)
+    if ring:
+        check_width(ring_width)
     kit.kit_root()
     gates = fingers + 2 * dummies
     device_cell = kit.pcell(layout, kit.DEVICE_TYPES[device], model=device, w=round(gates * w, 3), l=l, ng=gates)

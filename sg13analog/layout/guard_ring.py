@@ -21,18 +21,24 @@ def _row(start, stop, pitch):
     return [round(round((first + index * pitch) / kit.GRID) * kit.GRID, 3) for index in range(count)]
 
 
+def check_width(width):
+    if width <= 0:
+        raise ValueError("the ring width must be positive")
+    if width < MIN_WIDTH - 1e-9:
+        raise ValueError(f"ring width {width} um is below {MIN_WIDTH} um, the least that holds a contact")
+    if not on_grid(width, 0.01):
+        raise ValueError(f"ring width {width} um is off the 10 nm grid")
+
+
 def check(kind, inner, width):
     if kind not in KINDS:
         raise ValueError(f"unknown guard ring kind {kind!r}: use ptap or ntap")
     x1, y1, x2, y2 = inner
     if x2 <= x1 or y2 <= y1:
         raise ValueError("the ring's inner box must have a positive width and height")
-    if width <= 0:
-        raise ValueError("the ring width must be positive")
-    if width < MIN_WIDTH - 1e-9:
-        raise ValueError(f"ring width {width} um is below {MIN_WIDTH} um, the least that holds a contact")
-    if not on_grid(width, 0.01) or not all(on_grid(value, kit.GRID) for value in inner):
-        raise ValueError("ring width must be on the 10 nm grid and the inner box on the 5 nm grid")
+    check_width(width)
+    if not all(on_grid(value, kit.GRID) for value in inner):
+        raise ValueError("the ring's inner box must be on the 5 nm grid")
 
 
 def guard_ring(layout, kind, inner, width=0.5, net="B", name=None):
