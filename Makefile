@@ -1,14 +1,38 @@
-PYTHON ?= python3
+# the virtual environment is made on first use; PYTHON=... on the command line uses another Python instead
+VENV := build/venv
+PYTHON = $(VENV)/bin/python
 CONFIGS = primitives
+
+# the kit's ngspice models and .spiceinit read PDK
+export PDK = ihp-sg13g2
 
 SIGNOFF_RUNS = $(addprefix signoff-,$(CONFIGS))
 
-.PHONY: all gallery signoff $(SIGNOFF_RUNS) test check clean
+.PHONY: all venv gallery signoff $(SIGNOFF_RUNS) test check clean
 
 all: gallery signoff
 
+# python environment, made only when the default PYTHON is used
+ifeq ($(PYTHON),$(VENV)/bin/python)
+PYTHON_READY = $(VENV)/.installed
+endif
+
+venv: $(PYTHON_READY)
+
+$(VENV)/.installed: pyproject.toml
+	@if ! python3 -c 'import sys' 2>/dev/null; then \
+	    echo "python3 cannot be run: install the Debian package python3 (apt-get install python3)" >&2; exit 1; fi
+	@mkdir -p build && rm -rf $(VENV)
+	@if ! python3 -m venv $(VENV) >$(VENV).err 2>&1; then \
+	    cat $(VENV).err >&2; rm -rf $(VENV) $(VENV).err; \
+	    echo "python3 -m venv failed: install the Debian package python3-venv (apt-get install python3-venv)" >&2; \
+	    exit 1; fi
+	@rm -f $(VENV).err
+	$(VENV)/bin/pip install -q -e '.[test]'
+	@touch $@
+
 # layouts and schematics
-gallery:
+gallery: $(PYTHON_READY)
 	$(PYTHON) blocks/primitives/layout.py
 
 # one signoff run per configuration, so that make -j runs them side by side
@@ -19,7 +43,7 @@ $(SIGNOFF_RUNS): signoff-%:
 
 signoff-primitives: gallery
 
-test:
+test: $(PYTHON_READY)
 	$(PYTHON) -m pytest -q tests
 
 # the pending list is printed even after a failed run, and the run's status is kept

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before any block was built. The table holds every finding of that review (R1 to R15) and the two cases of the second review (S1 and S2), each with the failing case, its severity, the fix now in the plan and the test or run that covers it. Where the part is not built yet, the step of the plan that builds it is named, and the item stays on ``signoff/pending`` until then.
+
+High marks a case in which the planned design would miss a binding row, a missed row could pass CI, a row could never be judged, or CI could not finish within 60 minutes. Medium marks a case in which a check, a fault run or a study gives a wrong answer, or CI fails without a fault in the design. Low marks a case that touches only the plan of work.
+
+The form of this table (the six columns, a severity of high, medium or low, no empty cell, every id from R1 to R15, S1 and S2, and no docutils warning) is checked by ``tests/test_design_review.py`` with ``scripts/review_table.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 22 7
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - R1
+     - A true offset sigma of 3.3 mV reads 2.0 mV and passes, because the sigma of absolute values is about 0.6 of the true sigma. Dividing the unity-gain output by the loop gain also made the figure about 600 times too small.
+     - high
+     - The ``offset`` bench prints the signed offset Vout,diff·(1+A)/A, and the row takes the sigma of the signed figures.
+     - Step 9: the ``offset`` bench must read an ideal 2 mV source in series with one input as 2.0 mV within 5%.
+     - not built
+   * - R2
+     - The ``ac``, ``noise`` and ``offset`` benches tied the inputs to VCM (0.54 V at ss_hot). With the PMOS pair's \|VGS\| near 0.51 V the tail leaves saturation at 1.08 V, and gain, bandwidth and noise fail together at ss_hot.
+     - high
+     - VICM is an output of synthesis, from the headroom budget at ss_hot and at ss and -40 C, both at 1.08 V (near 0.3 V). Every bench holds the inputs at VICM through a level shift in its feedback path and reads it from the parameter file that sizing writes.
+     - Steps 7 and 8: the sizing report prints the headroom budget, and a test fails when it is negative at either corner.
+     - not built
+   * - R3
+     - The planted fault deletes the ptap ring around M3 and M4, yet LVS still matches, because signoff treats ptap1 as a wire and other ties reach the substrate. LU.b can still pass with other ties within 20 um, so the fault is never caught.
+     - medium
+     - ``rules/guard_ring.py`` requires every transistor to lie inside a closed, contacted tap ring of its substrate type. The fault entry uses ``command`` and ``says`` on that check.
+     - Steps 4 and 12: cases with a closed ring, a ring with a gap, a ring of the wrong type and a missing ring, then the fault run on the OTA.
+     - not built
+   * - R4
+     - The ``cmfb`` bench broke the loop at the error amplifier's output. That net lies inside the extracted cell, which a deck cannot cut, so the binding row never gets a figure.
+     - high
+     - The loop gain is derived from the ports as T = H/(1 − H) with H = Vout,cm/VCM.
+     - Step 9: the derived margin against a loop broken in a bench-only copy of the schematic, at five corners (see S1).
+     - not built
+   * - R5
+     - At 280 uA per side gm5 is near 2.5 mS. With C1 near 0.15 pF from Cgs5 at L = 0.5 um the effective load reaches 1.1 pF, and p2/fu falls well below 2.2.
+     - high
+     - Synthesis sizes gm5 from CL + C1 + CL·C1/Cc with C1 from Cgg, keeps M5 short, and fails when p2/fu is below 2.2 at tt, ss_hot or ff_cold.
+     - Step 7: the sizing report prints p2/fu at the three corners beside the simulated phase margin.
+     - not built
+   * - R6
+     - With one length for every device of a type, M5 must be short for p2 while M3 must be long for gain and offset. The DC gain budget fell to about 47 dB.
+     - high
+     - The EKV fit stays on one reference device of each type. Sweeps at further lengths give each length's Early voltage and Cgg, and synthesis chooses a length per role, with cascoded first-stage loads as the fallback.
+     - Steps 5 and 7: the model's length-scaling error against those sweeps is printed, and the predicted DC gain at ss_hot is compared with simulation.
+     - not built
+   * - R7
+     - With a fixed IBIAS the pair's gm/ID falls from about 12 at 27 C to 9.3 at 125 C. A 70 uA tail then gives gm1 = 0.33 mS and a noise of 13.9 to 15.3 nV/rtHz against a limit of 15.
+     - high
+     - The tail and gm1 are sized at ss_hot (about 80 uA), and Cc keeps the unity-gain bandwidth at 220 MHz or more there.
+     - Step 7: predicted against simulated noise at ss_hot in the sizing report.
+     - not built
+   * - R8
+     - Halving the pair's width at a fixed current lowered gm by 24% in a probe, so the noise rises only about 1.15 times. The fault is caught only where the clean noise at ss_hot is above about 13.1 nV/rtHz, and not at tt.
+     - medium
+     - The sizing report predicts the noise with the pair at half width at every corner before layout. The design is not changed to help the catch, and a miss is listed as a pending row with its figure.
+     - Steps 7 and 12: the prediction, then the fault run, with both noise figures side by side in this table.
+     - not built
+   * - R9
+     - ``dc_gain`` is met, a later change gives 49 dB at ss_hot, and the wildcard ``ota:*`` lets the row be listed as pending again, so CI stays green.
+     - high
+     - ``signoff/met`` lists the rows that passed in a whole run, written from ``report.json`` and committed. ``make check`` fails when a pending row covers a met row, or when a row of the project's own keys names something that exists.
+     - Step 2: cases with a met row under a wildcard, under an exact row, and a stale ``primitive:`` row, each of which must fail.
+     - not built
+   * - R10
+     - The synthesis step held four sizing modules, the schematic, six benches and three cross-checks, and the layout step needed many 12-minute signoff loops.
+     - low
+     - The work is cut into seventeen steps of about three hours each.
+     - Every issue is filed at the size of one step.
+     - in force
+   * - R11
+     - With ``bias`` and ``amp`` added, a whole run takes about 37 minutes on 8 cores and 74 to 111 minutes on 2, against a limit of 60.
+     - high
+     - Faults run on ``ota`` alone, ``amp`` skips the offset row, configurations run in parallel up to ``nproc``, and the budget is 25 minutes on 8 cores.
+     - Steps 12 and 16: the whole CI run timed with ``taskset`` on two cores, and the figure recorded.
+     - not built
+   * - R12
+     - With HOME empty and several xschem runs started together, a run can exit 1 without a netlist, and a fault build loses its schematic.
+     - medium
+     - ``.ci/run`` creates ``$HOME/.xschem``, and netlisting runs one schematic at a time with ``set undo_type memory``.
+     - CI on a clean clone with an empty HOME. The folder is made today, but no schematic is netlisted before step 8.
+     - partly built
+   * - R13
+     - ``.ci/run`` failed only on SIGNOFF FAIL or SIGNOFF ERROR, so a run that was killed or printed no verdict passed.
+     - high
+     - A run passes only when signoff exits 0 and the last line of its log is SIGNOFF PASS or SIGNOFF OPEN (``scripts/verdict.py``).
+     - ``tests/test_verdict.py``: a log cut before its verdict, PARTIAL, FAIL and ERROR logs, an empty log, a missing log and a PASS with a non-zero exit all fail.
+     - built
+   * - R14
+     - A constant-gm reference has a second DC solution with no current. An operating point of ``amp`` can land there, and every row is then judged on a dead circuit.
+     - high
+     - Every ``bias`` and ``amp`` bench prints the reference current, a row requires it above a minimum, and a transient bench starts the block from a supply ramp.
+     - Step 15: the start-up bench with the start-up circuit removed in a bench-only copy, which must fail.
+     - not built
+   * - R15
+     - Halving the pair's finger count can leave a count that the common-centroid pattern refuses. The ``ValueError`` is a crash, which is no catch.
+     - medium
+     - The half-width patch halves the finger width and keeps the count and the pattern. Every fault is tried on the first whole layout.
+     - Step 12: the three fault runs on the OTA.
+     - not built
+   * - S1
+     - The derived T = H/(1 − H) needs equal gain from VCM and from the sensed average. At ss_hot the error amplifier's tail is near triode (gtail = gm/4), the ratio is about 0.8, and a true margin of 40 degrees reads about 51 degrees. One comparison at tt cannot show it, because there the tail is saturated.
+     - high
+     - The broken-loop comparison runs at all five corners with extracted capacitances. Where the two figures differ by more than 3 degrees, the row is held to the broken-loop figure.
+     - Step 9: the comparison at five corners with the ``cmfb`` bench. Pending as ``ota:cmfb_loop_check`` until then.
+     - not built
+   * - S2
+     - The crossing study ran only ``op``, which capacitors do not change. With ss transistors against bcs capacitors p2/fu falls from 2.2 to about 1.7 and the phase margin to about 59 degrees, and the study records no miss.
+     - medium
+     - Every crossing runs ``op``, ``ac``, ``cmfb`` and ``noise``, and each figure is compared with its row's limit.
+     - Step 14: the crossing study. Pending under ``study:crossings`` until then.
+     - not built

@@ -16,12 +16,12 @@ The primitives gallery comes first, and the other blocks are built on it.
 | tool | use |
 |---|---|
 | KLayout Python module (`klayout` 0.30 or later, installed by pip) | drawing layouts and loading the kit's PCells |
-| ngspice 45 (44.2 works) | simulation of the testbenches |
+| ngspice 45 | simulation of the testbenches |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 | xschem | schematics and testbenches |
 | IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` |
 | `signoff` | sign-off of every block |
-| Python 3.11, `make` | build |
+| Python 3.11 with `venv` (Debian `python3`, `python3-venv`), `make` | build |
 
 ## Sign-off
 
@@ -42,24 +42,21 @@ Only `SIGNOFF PASS` is signed off. A run counts as passed in CI only when signof
 
 ## Setup and running
 
-On a fresh machine, the tools above must be installed, `PDK_ROOT` must name the folder that contains `ihp-sg13g2`, and `signoff` must be on `PATH`. The CI job is run as root, because it installs Debian packages.
+On a fresh machine, the tools above must be installed, `PDK_ROOT` must name the folder that contains `ihp-sg13g2`, and `signoff` must be on `PATH`. Then two commands do all the rest from a fresh clone:
 
 ```
-bash .ci/run
+make
+make check
 ```
 
-It installs `make` and `python3-venv` with apt-get, creates a fresh virtual environment in `build/venv`, sets `HOME` to the empty folder `build/home` (with `$HOME/.xschem`), sets `PDK=ihp-sg13g2` and runs `make check`. The time it took is printed at the end.
+`make` runs the main job: it creates `build/venv` with `python3 -m venv` when it is missing, installs the package and its test tools (pytest, docutils) into it with pip from the package index, draws the gallery and runs `signoff` on every configuration. `make check` is the test command: pytest, the gallery, the signoff runs, then the pending list. When `python3 -m venv` cannot run, make stops with a message that names the missing Debian package (`python3-venv`). The Makefile sets `PDK=ihp-sg13g2` for the simulations. `make PYTHON=/path/to/python ...` uses another Python with the package installed and leaves `build/venv` alone.
 
-For work on an existing machine, the environment is set up once and `make` is run with its Python.
-
-```
-python3 -m venv build/venv && build/venv/bin/pip install -e '.[test]'
-make check PYTHON=build/venv/bin/python
-```
+The CI job, `bash .ci/run`, is run as root. It installs `make` and `python3-venv` with apt-get, removes `build/venv` so that make creates it afresh, sets `HOME` to the empty folder `build/home` (with `$HOME/.xschem`) and runs `make -j $(nproc) check`. The time it took is printed at the end.
 
 | target | does |
 |---|---|
-| `make` (`all`) | the main job: the gallery, then `signoff run` on every configuration |
+| `make` (`all`) | the main job: the Python environment when it is missing, the gallery, then `signoff run` on every configuration |
+| `make venv` | creates `build/venv` and installs the package into it |
 | `make gallery` | writes `build/gds/*.gds` and `build/schematics/*.spice` |
 | `make signoff` | `signoff run` on every configuration in `CONFIGS` |
 | `make signoff-NAME` | `signoff run signoff/NAME.toml` alone |
@@ -78,8 +75,8 @@ Each configuration is its own target, so `make -j` runs them in parallel, and `.
 | `benches/` | testbenches and their measurement includes |
 | `signoff/` | configurations `NAME.toml`, locked `NAME.limits.toml`, the pending list |
 | `tests/` | pytest suites, `tests/cases/` for inputs the project writes, `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted-fault patches |
-| `docs/` | the gallery datasheet (`primitives.md`) and the review table (`review.md`) |
-| `scripts/` | `run_signoff.sh` and `verdict.py` |
+| `doc/` | every document: the gallery datasheet (`primitives.md`) and the design review table (`design_review.rst`) |
+| `scripts/` | `run_signoff.sh`, `verdict.py` and `review_table.py` (the check of the design review table) |
 | `.ci/run` | the CI job |
 | `Makefile`, `pyproject.toml` | build and Python package |
 
