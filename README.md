@@ -84,12 +84,10 @@ Built files go under `build/` and are never committed.
 
 ## Run time
 
-Measured on this machine (8 cores) on a clean clone of commit 36bfb4b, with the gallery of two pair cells.
+Measured with ngspice 45 on this machine (8 cores), on a clean clone of commit b6fae7f, with the gallery of two pair cells. The three commands were run one after the other in the same clone, with `HOME=build/home` and `PDK=ihp-sg13g2`.
 
 | command | wall time |
 |---|---|
-| `time bash .ci/run` (installs, pytest, gallery, signoff) | 37 s |
-| `time make -j8 check PYTHON=build/venv/bin/python` | 15 s |
-| `time scripts/run_signoff.sh signoff/primitives.toml` (the signoff part) | 11 s |
-
-The simulations of that run used ngspice 44.2 from Debian, because the machine's ngspice 45 binary was lost during the session and Debian's package was installed in its place.
+| `time bash .ci/run` (apt-get, a fresh `build/venv`, pytest, gallery, signoff) | 20 s |
+| `time make -j8 check` (`build/venv` already made: pytest, gallery, signoff) | 8 s |
+| `time scripts/run_signoff.sh signoff/primitives.toml` (the signoff part) | 5 s |

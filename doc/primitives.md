@@ -34,6 +34,8 @@ The following inputs are refused with a `ValueError` before any shape is drawn.
 
 ## Gallery cells
 
+Sizes are printed by `make gallery` and areas by signoff (`figures:` line), both from `bash .ci/run` on a clean clone of commit b6fae7f.
+
 | cell | device | per device | size | area |
 |---|---|---|---|---|
 | `pair_pmos` | `sg13_lv_pmos` in an ntap ring | 8 fingers of 2.5 um, L = 0.5 um | 14.18 x 12.67 um | 179.7 um2 |
@@ -50,7 +52,7 @@ The `pair` testbench biases both cells in saturation and drives one drain at a t
 | `pair_pmos` | `{vdd}` | VDD − 0.35 V | 0.3 V | 0.4 V | VDD |
 | `pair_nmos` | `{vdd}` | 0 | 0.45 V | 0.5 V | 0 |
 
-Figures of `make check` on commit 36bfb4b, on the extracted netlists (parasitics `c`).
+Figures of `signoff run signoff/primitives.toml`, run by `bash .ci/run` on a clean clone of commit b6fae7f with ngspice 45, on the extracted netlists (parasitics `c`). The values are the `pmos_cda_ff`, `pmos_cdb_ff`, `nmos_cda_ff` and `nmos_cdb_ff` lines of `build/signoff/primitives/spec/pair/CORNER/run.log`.
 
 | corner | `pair_pmos` CDA = CDB | `pair_nmos` CDA = CDB | imbalance |
 |---|---|---|---|
@@ -60,4 +62,30 @@ Figures of `make check` on commit 36bfb4b, on the extracted netlists (parasitics
 
 The two drains read equal to every printed digit, as the half-turn symmetry predicts. The limit is 1 %.
 
-The drain capacitance was compared once with a second method at tt. The bench was run in plain ngspice on the schematic netlists, which gave 11.22 fF (PMOS) and 12.54 fF (NMOS) of device capacitance. The wiring capacitance of `DA` in the extracted netlists adds up to 8.66 fF and 8.56 fF. Their sums, 19.88 fF and 21.10 fF, lie within 5 % of the extracted figures. The rest comes from the drain junction areas, which Magic extracts and the schematic leaves to the model's defaults.
+### Cross-check of the drain capacitance
+
+The tt figures were compared once with a second simulation and a hand sum, in plain ngspice 45 in a run folder of that clone, on the same commit. The decks are the `pair` bench with `.include` lines for the netlists in place of signoff's:
+
+```
+mkdir -p build/xcheck && cd build/xcheck
+cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
+cat ../signoff/primitives/netlists/pair_pmos.spice ../signoff/primitives/netlists/pair_nmos.spice > ext.spice
+grep -v '^C' ext.spice > ext_nowire.spice
+cat ../schematics/pair_pmos.spice ../schematics/pair_nmos.spice > cells.spice
+for n in ext ext_nowire cells; do
+    sed "s|^.include pair.control|.include $n.spice\n.include ../../benches/pair.control|" ../../benches/pair.spice > run_$n.sp
+    PDK=ihp-sg13g2 ngspice -b run_$n.sp | grep _ff
+done
+```
+
+| netlist | `pair_pmos` CDA | `pair_nmos` CDA |
+|---|---|---|
+| extracted, as signoff runs it | 18.899 fF | 22.112 fF |
+| extracted, with the 36 wiring capacitors of the two netlists removed | 10.234 fF | 13.553 fF |
+| difference | 8.665 fF | 8.559 fF |
+| hand sum of the capacitors on `DA` in the extracted netlist | 8.665 fF (6 capacitors) | 8.559 fF (5 capacitors) |
+| schematic netlist (`ng=8`, the model's `pre_layout=1`) | 11.216 fF | 12.539 fF |
+
+Plain ngspice on the extracted netlists gives signoff's tt figures. The wiring that the extraction adds to `DA` changes the bench's reading by exactly the sum of its capacitors, so the bench reads the drain capacitance in fF with the right sign and no factor of two. Every other node of the bench is held by a source, which is why the sum is exact.
+
+The schematic netlist differs from the extracted devices alone by +9.6 % (PMOS) and −7.5 % (NMOS). The two are not the same model input: with `pre_layout=1` the kit's model adds its own estimate of overlap and fringe capacitance, and it takes the drain junction of eight fingers from `ng`, while the extracted netlist has eight single-finger devices with `pre_layout=0` and the drawn drain areas and perimeters. The difference was not traced further.
