@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any block was built. The table holds every finding of that review (R1 to R15) and the two cases of the second review (S1 and S2), each with the failing case, its severity, the fix now in the plan and the test or run that covers it. Where the part is not built yet, the step of the plan that builds it is named, and the item stays on ``signoff/pending`` until then.
+The findings come from the plan's design review (Design review, R1 to R15) and from the two cases filed later from a second reading of the plan and the specification (Design review, S1 and S2; nothing was simulated for them). The table holds each of them with the failing case, its severity, the fix now in the plan and the test or run that covers it. Where the part is not built yet, the step of the plan that builds it is named, and the item stays on ``signoff/pending`` until then.
 
 High marks a case in which the planned design would miss a binding row, a missed row could pass CI, a row could never be judged, or CI could not finish within 60 minutes. Medium marks a case in which a check, a fault run or a study gives a wrong answer, or CI fails without a fault in the design. Low marks a case that touches only the plan of work.
 
