@@ -65,7 +65,7 @@ def test_a_missing_column_fails(tmp_path, column):
 
 @pytest.mark.parametrize("ident", ["R1", "R7", "R15", "S1", "S2"])
 def test_a_missing_id_fails(tmp_path, ident):
-    block = (f"   * - {ident}\n     - case {ident}\n     - {'high'}\n     - fix {ident}\n"
+    block = (f"   * - {ident}\n     - case {ident}\n     - high\n     - fix {ident}\n"
              f"     - test {ident}\n     - not built\n")
     found = check(tmp_path, edited(block, ""))
     assert found == [f"{tmp_path / 'case.rst'}: {ident} is missing"]
@@ -92,8 +92,13 @@ def test_an_unknown_column_fails(tmp_path):
     assert f"{tmp_path / 'case.rst'}: unknown column 'status'" in found
 
 
-def test_a_docutils_warning_fails():
-    found = problems(CASES / "bad_underline.rst")
+# the complete case under a title whose underline is shorter than the title, which docutils warns of
+SHORT_UNDERLINE = ("Review table, complete case\n===========================\n",
+                   "Review table, complete case\n==========\n")
+
+
+def test_a_docutils_warning_fails(tmp_path):
+    found = check(tmp_path, edited(*SHORT_UNDERLINE))
     assert len(found) == 1
     assert "(WARNING/2) Title underline too short." in found[0]
 
@@ -118,10 +123,14 @@ def test_an_empty_file_fails(tmp_path):
     assert check(tmp_path, "") == [f"{tmp_path / 'case.rst'}: empty file"]
 
 
-@pytest.mark.parametrize("case, code", [("complete.rst", 0), ("bad_underline.rst", 1), ("garbled.rst", 1),
+@pytest.mark.parametrize("case, code", [("complete.rst", 0), ("short_underline", 1), ("garbled.rst", 1),
                                         ("absent.rst", 1)])
-def test_command_line_exit_status(case, code):
-    result = subprocess.run([sys.executable, SCRIPT, CASES / case], capture_output=True, text=True)
+def test_command_line_exit_status(tmp_path, case, code):
+    path = CASES / case
+    if case == "short_underline":
+        path = tmp_path / "case.rst"
+        path.write_text(edited(*SHORT_UNDERLINE))
+    result = subprocess.run([sys.executable, SCRIPT, path], capture_output=True, text=True)
     assert result.returncode == code
     assert result.stdout.splitlines()[-1].endswith(" problems")
 

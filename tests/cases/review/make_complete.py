@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Types out complete.rst, the complete review table case, and bad_underline.rst, the same table under a
-title with a short underline. Run from this folder; the two files are committed."""
+"""Types out complete.rst, the complete review table case; the file is committed. The broken cases are
+made from it by exact edits in tests/test_design_review.py."""
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -23,10 +23,6 @@ def main():
         "Review table, complete case\n===========================\n\n"
         "A test input, typed out by make_complete.py: every id of the review with all six columns filled.\n\n"
         + table())
-    (HERE / "bad_underline.rst").write_text(
-        "Review table, warning case\n==========\n\n"
-        "A test input, typed out by make_complete.py: the complete table under a title whose underline is shorter"
-        " than the title, which docutils reports as a warning.\n\n" + table())
 
 
 if __name__ == "__main__":
