@@ -6,7 +6,7 @@ import klayout.db as db
 root = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(root))
 
-from sg13analog.layout import diff_pair, label, new_layout, write_gds  # noqa: E402
+from sg13analog.layout import cascode_mirror, diff_pair, label, mirror, new_layout, write_gds  # noqa: E402
 
 GDS = root / "build" / "gds"
 SCHEMATICS = root / "build" / "schematics"
@@ -15,6 +15,14 @@ SCHEMATICS = root / "build" / "schematics"
 PAIRS = {
     "pair_pmos": dict(device="sg13_lv_pmos", w=2.5, l=0.5, fingers=8, dummies=1),
     "pair_nmos": dict(device="sg13_lv_nmos", w=2.5, l=0.5, fingers=8, dummies=1),
+}
+
+# bias mirrors of the OTA, fed with the 20 uA reference; the cascode mirror's long devices and wide
+# cascodes hold its output within 1 % from 0.5 V to VDD
+MIRRORS = {
+    "mirror_nmos": (mirror, dict(device="sg13_lv_nmos", w=1.0, l=1.0, fingers=4, ratios=[1, 4])),
+    "cascode_mirror_nmos": (cascode_mirror, dict(device="sg13_lv_nmos", w=2.0, l=3.0, fingers=2, ratios=[2],
+                                                  lc=1.0, wc=4.0)),
 }
 
 
@@ -28,9 +36,11 @@ def gallery_cell(layout, name, primitive):
 def main():
     GDS.mkdir(parents=True, exist_ok=True)
     SCHEMATICS.mkdir(parents=True, exist_ok=True)
-    for name, params in PAIRS.items():
+    cells = {name: (diff_pair, params) for name, params in PAIRS.items()}
+    cells.update(MIRRORS)
+    for name, (primitive_function, params) in cells.items():
         layout = new_layout()
-        primitive = diff_pair(layout, **params)
+        primitive = primitive_function(layout, **params, name=f"{name}_core")
         top = gallery_cell(layout, name, primitive)
         write_gds(top, GDS / f"{name}.gds")
         (SCHEMATICS / f"{name}.spice").write_text(primitive.spice(name))

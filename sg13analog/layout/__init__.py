@@ -2,8 +2,9 @@ from .diff_pair import diff_pair
 from .draw import Port, Primitive, contact, label, strap, via, via_stack, write_gds
 from .guard_ring import guard_ring
 from .kit import load_pcells, new_layout
+from .mirror import cascode_mirror, mirror
 
 __all__ = [
-    "contact", "diff_pair", "guard_ring", "label", "load_pcells", "new_layout",
+    "cascode_mirror", "contact", "diff_pair", "guard_ring", "label", "load_pcells", "mirror", "new_layout",
     "Port", "Primitive", "strap", "via", "via_stack", "write_gds",
 ]
