@@ -1,0 +1,137 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "mirror.spice"
+CASES = ROOT / "tests" / "cases" / "mirror"
+FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+JUDGED = ("simple_error_pct", "cascode_error_pct")
+HELPERS = ("simple_out1_pct", "simple_out2_pct", "cascode_low_pct", "cascode_high_pct", "cascode_worst_v")
+
+
+def run_bench(folder, cells):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+
+    # the stand-ins are ideal elements, so the kit's models are left out
+    deck = BENCH.read_text()
+    deck = re.sub(r"(?m)^\.lib\b.*\n", "", deck)
+    deck = re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {BENCH.parent / match[1]}", deck)
+    title, body = deck.split("\n", 1)
+    (folder / "mirror.spice").write_text(f"{title}\n.include {cells}\n{body}")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+
+    environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    done = subprocess.run([ngspice, "-b", "mirror.spice"], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+    figures = {}
+    for name, text in FIGURE.findall(done.stdout):
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        figures.setdefault(name.lower(), []).append(value)
+    return done, figures
+
+
+def figures_of(tmp_path, case):
+    done, figures = run_bench(tmp_path, CASES / case)
+    assert done.returncode == 0, done.stderr
+    for name in JUDGED + HELPERS:
+        assert len(figures.get(name, [])) == 1, done.stdout
+    return {name: values[0] for name, values in figures.items()}
+
+
+def test_exact_outputs_read_zero(tmp_path):
+    figures = figures_of(tmp_path, "exact.spice")
+
+    for name in JUDGED + HELPERS[:4]:
+        assert figures[name] == pytest.approx(0, abs=1e-6), name
+
+
+@pytest.mark.parametrize("case, expected, passes", [
+    ("inside_limit.spice", 0.99, True),
+    ("past_limit.spice", 1.01, False),
+])
+def test_limit_edges(tmp_path, case, expected, passes):
+    figures = figures_of(tmp_path, case)
+
+    for name in JUDGED:
+        assert figures[name] == pytest.approx(expected, rel=1e-6), name
+        assert (figures[name] <= 1) == passes, name
+
+
+@pytest.mark.parametrize("case, out1, out2", [
+    ("simple_out1_larger.spice", 0.8, 0.3),
+    ("simple_out2_larger.spice", 0.3, 0.8),
+])
+def test_larger_simple_output_is_reported(tmp_path, case, out1, out2):
+    figures = figures_of(tmp_path, case)
+
+    assert figures["simple_out1_pct"] == pytest.approx(out1, rel=1e-6)
+    assert figures["simple_out2_pct"] == pytest.approx(out2, rel=1e-6)
+    assert figures["simple_error_pct"] == pytest.approx(0.8, rel=1e-6)
+    assert figures["cascode_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
+# the 5 Mohm in each stand-in adds 0.1 uA at 0.5 V and 0.24 uA at 1.2 V to the 40 uA share
+@pytest.mark.parametrize("case, low, high, worst_v", [
+    # 1.984 x 20 uA = 39.68 uA, so 39.78 uA (-0.55 %) at 0.5 V and 39.92 uA (-0.2 %) at 1.2 V
+    ("cascode_low_end.spice", 0.55, 0.2, 0.5),
+    # 2.002 x 20 uA = 40.04 uA, so 40.14 uA (+0.35 %) at 0.5 V and 40.28 uA (+0.7 %) at 1.2 V
+    ("cascode_high_end.spice", 0.35, 0.7, 1.2),
+])
+def test_larger_cascode_end_is_reported(tmp_path, case, low, high, worst_v):
+    figures = figures_of(tmp_path, case)
+
+    assert figures["cascode_low_pct"] == pytest.approx(low, rel=1e-6)
+    assert figures["cascode_high_pct"] == pytest.approx(high, rel=1e-6)
+    assert figures["cascode_error_pct"] == pytest.approx(max(low, high), rel=1e-6)
+    assert figures["cascode_worst_v"] == pytest.approx(worst_v, rel=1e-6)
+    assert figures["simple_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_low_outputs_read_positive(tmp_path):
+    figures = figures_of(tmp_path, "low_sign.spice")
+
+    for name in JUDGED + HELPERS[:4]:
+        assert figures[name] == pytest.approx(0.5, rel=1e-6), name
+
+
+@pytest.mark.parametrize("case", ["missing_cell.spice", "wrong_ports.spice"])
+def test_bad_cells_give_no_figure(tmp_path, case):
+    assert (CASES / case).exists()
+
+    done, figures = run_bench(tmp_path, CASES / case)
+
+    for name in JUDGED:
+        assert name not in figures, done.stdout
+    assert done.returncode != 0 or re.search(r"(?im)^\s*error\b", done.stderr), done.stderr
+
+
+@pytest.mark.parametrize("case, message", [
+    ("open_simple_out1.spice", "mirror_nmos OUT1"),
+    ("open_simple_out2.spice", "mirror_nmos OUT2"),
+    ("open_cascode_out1.spice", "cascode_mirror_nmos OUT1"),
+])
+def test_open_output_stops_the_run(tmp_path, case, message):
+    done, figures = run_bench(tmp_path, CASES / case)
+
+    assert not figures, done.stdout
+    assert done.returncode != 0
+    assert re.search(rf"(?m)^Error: {message} carries no current", done.stdout), done.stdout
+
+
+def test_missing_cells_file_gives_no_figure(tmp_path):
+    done, figures = run_bench(tmp_path, tmp_path / "absent.spice")
+
+    for name in JUDGED:
+        assert name not in figures, done.stdout
+    assert done.returncode != 0
