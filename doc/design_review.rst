@@ -69,8 +69,8 @@ The form of this table (the six columns, a severity of high, medium or low, no e
      - ``dc_gain`` is met, a later change gives 49 dB at ss_hot, and the wildcard ``ota:*`` lets the row be listed as pending again, so CI stays green.
      - high
      - ``signoff/met`` lists the rows that passed in a whole run, written from ``report.json`` and committed. ``make check`` fails when a pending row covers a met row, or when a row of the project's own keys names something that exists.
-     - Step 2: cases with a met row under a wildcard, under an exact row, and a stale ``primitive:`` row, each of which must fail.
-     - not built
+     - ``tests/test_met_rows.py``: a met row under a wildcard (``primitives:*``, ``primitives:spec:*``), under an exact row and under a ``NAME:CHECK`` row, a stale ``primitive:diff_pair`` row and a stale ``fault:`` row each fail, as do a garbled met or pending list and a report of a run that was not whole. ``make check`` runs ``make met-check`` on the committed lists. Rows under ``rules:``, ``study:`` and ``cace:`` are not checked against what exists.
+     - partly built
    * - R10
      - The synthesis step held four sizing modules, the schematic, six benches and three cross-checks, and the layout step needed many 12-minute signoff loops.
      - low

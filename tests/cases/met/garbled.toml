@@ -1,0 +1,3 @@
+include = "signoff/ota.limits.toml"
+[[fault]
+name = "cc_third"

@@ -40,6 +40,8 @@ Only `SIGNOFF PASS` is signed off. A run counts as passed in CI only when signof
 
 `signoff/pending` holds one row for every item that is not met yet. `make check` prints the whole list after every run, and no release is cut while it holds a row.
 
+`signoff/met` lists every row (`NAME:CHECK` or `NAME:CHECK:ITEM`) that passed in a whole run. It is written by `make met` with `scripts/met_rows.py` from each configuration's `report.json`, which must come from a whole run with the verdict PASS or OPEN, and is then committed. A row once met stays in the list. `make check` fails when a pending row, exact or wildcard, covers a met row, when a `primitive:` row names a primitive that `sg13analog.layout` exports, or when a `fault:` row names a `[[fault]]` of a configuration.
+
 ## Setup and running
 
 On a fresh machine, the tools above must be installed, `PDK_ROOT` must name the folder that contains `ihp-sg13g2`, and `signoff` must be on `PATH`. Then two commands do all the rest from a fresh clone:
@@ -49,7 +51,7 @@ make
 make check
 ```
 
-`make` runs the main job: it creates `build/venv` with `python3 -m venv` when it is missing, installs the package and its test tools (pytest, docutils) into it with pip from the package index, draws the gallery and runs `signoff` on every configuration. `make check` is the test command: pytest, the gallery, the signoff runs, then the pending list. When `python3 -m venv` cannot run, make stops with a message that names the missing Debian package (`python3-venv`). The Makefile sets `PDK=ihp-sg13g2` for the simulations. `make PYTHON=/path/to/python ...` uses another Python with the package installed and leaves `build/venv` alone.
+`make` runs the main job: it creates `build/venv` with `python3 -m venv` when it is missing, installs the package and its test tools (pytest, docutils) into it with pip from the package index, draws the gallery and runs `signoff` on every configuration. `make check` is the test command: pytest, the gallery, the signoff runs, the pending list and the met-row check. When `python3 -m venv` cannot run, make stops with a message that names the missing Debian package (`python3-venv`). The Makefile sets `PDK=ihp-sg13g2` for the simulations. `make PYTHON=/path/to/python ...` uses another Python with the package installed and leaves `build/venv` alone.
 
 The CI job, `bash .ci/run`, is run as root. It installs `make` and `python3-venv` with apt-get, removes `build/venv` so that make creates it afresh, sets `HOME` to the empty folder `build/home` (with `$HOME/.xschem`) and runs `make -j $(nproc) check`. The time it took is printed at the end.
 
@@ -61,7 +63,9 @@ The CI job, `bash .ci/run`, is run as root. It installs `make` and `python3-venv
 | `make signoff` | `signoff run` on every configuration in `CONFIGS` |
 | `make signoff-NAME` | `signoff run signoff/NAME.toml` alone |
 | `make test` | pytest |
-| `make check` | the test command: pytest, the gallery, the signoff runs, then the pending list |
+| `make met` | rewrites `signoff/met` from the reports of the last run, keeping the rows already listed |
+| `make met-check` | holds `signoff/pending` against `signoff/met`, the library's primitives and the configured faults, and is run by `make check` after the pending list |
+| `make check` | the test command: pytest, the gallery, the signoff runs, the pending list, then `make met-check` |
 | `make clean` | removes `build/` |
 
 Each configuration is its own target, so `make -j` runs them in parallel, and `.ci/run` uses `-j $(nproc)`. The output of each run is kept in `build/logs/signoff-NAME.out`, and signoff writes its report and the tools' logs to `build/signoff/NAME/`. A whole run takes minutes.
@@ -76,7 +80,7 @@ Each configuration is its own target, so `make -j` runs them in parallel, and `.
 | `signoff/` | configurations `NAME.toml`, locked `NAME.limits.toml`, the pending list |
 | `tests/` | pytest suites, `tests/cases/` for inputs the project writes, `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted-fault patches |
 | `doc/` | every document: the gallery datasheet (`primitives.md`) and the design review table (`design_review.rst`) |
-| `scripts/` | `run_signoff.sh`, `verdict.py` and `review_table.py` (the check of the design review table) |
+| `scripts/` | `run_signoff.sh`, `verdict.py`, `review_table.py` (the check of the design review table) and `met_rows.py` (the met list and its check) |
 | `.ci/run` | the CI job |
 | `Makefile`, `pyproject.toml` | build and Python package |
 
