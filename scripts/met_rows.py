@@ -89,14 +89,20 @@ def report_rows(path):
 
 # met file
 
+def read_lines(path):
+    try:
+        return path.read_text().splitlines(), None
+    except FileNotFoundError:
+        return None, f"{path}: no such file"
+    except (OSError, UnicodeDecodeError) as error:
+        return None, f"{path}: cannot be read ({error})"
+
+
 def read_met(path):
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        return [], [f"{path}: no such file"]
-    except (OSError, UnicodeDecodeError) as error:
-        return [], [f"{path}: cannot be read ({error})"]
+    lines, problem = read_lines(path)
+    if problem:
+        return [], [problem]
 
     if not lines or not lines[0].startswith(HEADER):
         return [], [f"{path}:1: the first line is not the one scripts/met_rows.py writes"]
@@ -140,12 +146,9 @@ def write(arguments):
 
 def read_pending(path):
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        return [], [f"{path}: no such file"]
-    except (OSError, UnicodeDecodeError) as error:
-        return [], [f"{path}: cannot be read ({error})"]
+    lines, problem = read_lines(path)
+    if problem:
+        return [], [problem]
 
     rows, problems = [], []
     for number, line in enumerate(lines, start=1):

@@ -1,44 +1,19 @@
-import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import bench_run
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "mirror.spice"
 CASES = ROOT / "tests" / "cases" / "mirror"
-FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 JUDGED = ("simple_error_pct", "cascode_error_pct")
 HELPERS = ("simple_out1_pct", "simple_out2_pct", "cascode_low_pct", "cascode_high_pct", "cascode_worst_v")
 
 
 def run_bench(folder, cells):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-
-    # the stand-ins are ideal elements, so the kit's models are left out
-    deck = BENCH.read_text()
-    deck = re.sub(r"(?m)^\.lib\b.*\n", "", deck)
-    deck = re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {BENCH.parent / match[1]}", deck)
-    title, body = deck.split("\n", 1)
-    (folder / "mirror.spice").write_text(f"{title}\n.include {cells}\n{body}")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-
-    environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run([ngspice, "-b", "mirror.spice"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=120)
-
-    figures = {}
-    for name, text in FIGURE.findall(done.stdout):
-        try:
-            value = float(text)
-        except ValueError:
-            value = math.nan
-        figures.setdefault(name.lower(), []).append(value)
-    return done, figures
+    return bench_run.run_bench(BENCH, folder, cells)
 
 
 def figures_of(tmp_path, case):

@@ -1,16 +1,13 @@
-import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import bench_run
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "pair.spice"
 CASES = ROOT / "tests" / "cases" / "pair"
-FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 def imbalance(first, second):
@@ -18,29 +15,7 @@ def imbalance(first, second):
 
 
 def run_bench(folder, cells):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-
-    # the stand-ins are ideal elements, so the kit's models are left out
-    deck = BENCH.read_text()
-    deck = re.sub(r"(?m)^\.lib\b.*\n", "", deck)
-    deck = re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {BENCH.parent / match[1]}", deck)
-    title, body = deck.split("\n", 1)
-    (folder / "pair.spice").write_text(f"{title}\n.include {cells}\n{body}")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-
-    environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run([ngspice, "-b", "pair.spice"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=120)
-
-    figures = {}
-    for name, text in FIGURE.findall(done.stdout):
-        try:
-            value = float(text)
-        except ValueError:
-            value = math.nan
-        figures.setdefault(name.lower(), []).append(value)
-    return done, figures
+    return bench_run.run_bench(BENCH, folder, cells)
 
 
 def imbalances(tmp_path, case):

@@ -1,0 +1,34 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+
+FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def run_bench(bench, folder, cells):
+    """Runs a bench deck in plain ngspice with stand-in cells; returns the run and its figures by name."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+
+    # the stand-ins are ideal elements, so the kit's models are left out
+    deck = bench.read_text()
+    deck = re.sub(r"(?m)^\.lib\b.*\n", "", deck)
+    deck = re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {bench.parent / match[1]}", deck)
+    title, body = deck.split("\n", 1)
+    (folder / bench.name).write_text(f"{title}\n.include {cells}\n{body}")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+
+    environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    done = subprocess.run([ngspice, "-b", bench.name], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+    figures = {}
+    for name, text in FIGURE.findall(done.stdout):
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        figures.setdefault(name.lower(), []).append(value)
+    return done, figures
