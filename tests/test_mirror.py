@@ -234,3 +234,10 @@ def test_cascode_rows_hold_dummies_at_both_ends():
     gates = flat(primitive.cell, "Activ") & flat(primitive.cell, "GatPoly")
     # mirror row: 12 fingers and 2 dummies, cascode row: 12 fingers and 2 dummies
     assert gates.count() == 28
+
+
+@pytest.mark.parametrize("function, base", BOTH)
+def test_pmos_wells_are_one_without_a_ring(function, base):
+    primitive = drawn(function, {**base, "device": "sg13_lv_pmos"}, ring=False)
+    assert flat(primitive.cell, "NWell").count() == 1
+    assert "B" not in primitive.ports

@@ -1,8 +1,8 @@
 import klayout.db as db
 
 from . import kit
-from .draw import Port, Primitive, box, centred, contact, nm, on_grid, rect, snap, via
-from .guard_ring import check_width, guard_ring
+from .draw import Port, Primitive, box, centred, contact, merged_boxes, nm, on_grid, rect, snap, via
+from .guard_ring import check_width, join_wells, ring_around
 
 MIN_FINGER_WIDTH = 0.30
 MIN_LENGTH = 0.13
@@ -13,7 +13,6 @@ TRACK_PITCH = 0.50
 BAR = 0.24
 STUB = 0.21
 VIA_REACH = 0.145
-RING_MARGIN = 0.50
 
 
 def check(device, w, l, fingers, dummies):
@@ -38,11 +37,6 @@ def check(device, w, l, fingers, dummies):
         raise ValueError("dummies per row end must be a whole number of at least 1")
 
 
-def _boxes(cell, name):
-    region = db.Region(cell.begin_shapes_rec(kit.layer(cell.layout(), name))).merged()
-    return sorted((shape.bbox() for shape in region.each()), key=lambda item: item.left)
-
-
 def _half(layout, device_cell, w, l, fingers, dummies):
     """Upper row, its tracks and its half of the joins, drawn about the pair's centre.
 
@@ -53,7 +47,7 @@ def _half(layout, device_cell, w, l, fingers, dummies):
     gates = fingers + 2 * dummies
     quarter = fingers // 4
 
-    activ = _boxes(device_cell, "Activ")[0]
+    activ = merged_boxes(device_cell, "Activ")[0]
     width_activ = activ.width() * kit.DBU
     y_first, y_second = 2 * TRACK_PITCH, TRACK_PITCH
     y_bottom = y_first + 0.35
@@ -62,8 +56,8 @@ def _half(layout, device_cell, w, l, fingers, dummies):
     offset = db.Trans(nm(-width_activ / 2) - activ.left, nm(y_bottom) - activ.bottom)
     half.insert(db.CellInstArray(device_cell.cell_index(), offset))
 
-    gate_boxes = [item.transformed(offset) for item in _boxes(device_cell, "GatPoly")]
-    strip_boxes = [item.transformed(offset) for item in _boxes(device_cell, "Metal1")]
+    gate_boxes = [item.transformed(offset) for item in merged_boxes(device_cell, "GatPoly")]
+    strip_boxes = [item.transformed(offset) for item in merged_boxes(device_cell, "Metal1")]
     if len(gate_boxes) != gates or len(strip_boxes) != gates + 1:
         raise ValueError("the transistor PCell did not draw the expected gates and contacts")
     gate_x = [item.center().x * kit.DBU for item in gate_boxes]
@@ -154,22 +148,9 @@ def diff_pair(layout, device, w, l, fingers, dummies=1, ring=True, ring_width=0.
         "S": half_ports["S"],
     }
 
-    if device == "sg13_lv_pmos":
-        wells = db.Region(cell.begin_shapes_rec(kit.layer(layout, "NWell")))
-        cell.shapes(kit.layer(layout, "NWell")).insert(wells.bbox())
-
+    join_wells(cell, device)
     if ring:
-        extent = db.Region()
-        for name_ in ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3"):
-            extent += db.Region(cell.begin_shapes_rec(kit.layer(layout, name_)))
-        inner = extent.bbox()
-        margin = RING_MARGIN
-        inner_um = tuple(snap(value * kit.DBU) for value in (inner.left, inner.bottom, inner.right, inner.top))
-        inner_um = (inner_um[0] - margin, inner_um[1] - margin, inner_um[2] + margin, inner_um[3] + margin)
-        kind = "ntap" if device == "sg13_lv_pmos" else "ptap"
-        ring_cell = guard_ring(layout, kind, inner_um, ring_width, net="B", name=f"{cell.name}_ring")
-        cell.insert(db.CellInstArray(ring_cell.cell.cell_index(), db.Trans()))
-        ports["B"] = ring_cell.ports["B"]
+        ring_around(cell, device, ring_width, ports)
 
     total = round(fingers * w, 3)
     devices = [

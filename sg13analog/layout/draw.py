@@ -25,6 +25,12 @@ def snap(value, step=GRID):
     return round(value / step) * step
 
 
+def merged_boxes(cell, name):
+    """Merged shapes of one layer under the cell, as boxes from left to right."""
+    region = db.Region(cell.begin_shapes_rec(layer(cell.layout(), name))).merged()
+    return sorted((shape.bbox() for shape in region.each()), key=lambda item: item.left)
+
+
 def box(x1, y1, x2, y2):
     return db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
 

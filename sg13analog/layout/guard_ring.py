@@ -3,13 +3,15 @@ import math
 import klayout.db as db
 
 from . import kit
-from .draw import Port, Primitive, box, contact, nm, on_grid
+from .draw import Port, Primitive, box, contact, nm, on_grid, snap
 
 KINDS = ("ptap", "ntap")
 MIN_WIDTH = 0.30
 CONT_PITCH = 0.36
 PSD_ENCLOSURE = 0.10
 NWELL_ENCLOSURE = 0.24
+# space between a primitive's shapes and the inner edge of its ring
+RING_MARGIN = 0.50
 
 
 def _row(start, stop, pitch):
@@ -73,3 +75,27 @@ def guard_ring(layout, kind, inner, width=0.5, net="B", name=None):
 
     ports = {net: Port("Metal1", box(outer[0], outer[1], outer[2], outer[1] + width))}
     return Primitive(cell, ports, [net])
+
+
+def join_wells(cell, device):
+    """One NWell box over every PMOS device of the cell, so that no gap is left between rows or units."""
+    if device != "sg13_lv_pmos":
+        return
+    layout = cell.layout()
+    wells = db.Region(cell.begin_shapes_rec(kit.layer(layout, "NWell")))
+    cell.shapes(kit.layer(layout, "NWell")).insert(wells.bbox())
+
+
+def ring_around(cell, device, width, ports):
+    """Tap ring of the device's substrate type around everything drawn in the cell, as port B."""
+    layout = cell.layout()
+    extent = db.Region()
+    for name in ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3"):
+        extent += db.Region(cell.begin_shapes_rec(kit.layer(layout, name)))
+    inner = extent.bbox()
+    x1, y1, x2, y2 = (snap(value * kit.DBU) for value in (inner.left, inner.bottom, inner.right, inner.top))
+    inner_um = (x1 - RING_MARGIN, y1 - RING_MARGIN, x2 + RING_MARGIN, y2 + RING_MARGIN)
+    kind = "ntap" if device == "sg13_lv_pmos" else "ptap"
+    ring = guard_ring(layout, kind, inner_um, width, net="B", name=f"{cell.name}_ring")
+    cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
+    ports["B"] = ring.ports["B"]

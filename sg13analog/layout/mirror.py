@@ -3,9 +3,9 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from . import kit
-from .diff_pair import BAR, MIN_FINGER_WIDTH, MIN_LENGTH, RING_MARGIN, STUB, TRACK, TRACK_PITCH, VIA_REACH
-from .draw import Port, Primitive, box, centred, contact, nm, on_grid, rect, snap, via
-from .guard_ring import check_width, guard_ring
+from .diff_pair import BAR, MIN_FINGER_WIDTH, MIN_LENGTH, STUB, TRACK, TRACK_PITCH, VIA_REACH
+from .draw import Port, Primitive, box, centred, contact, merged_boxes, nm, on_grid, rect, snap, via
+from .guard_ring import check_width, join_wells, ring_around
 
 # the kit's nmos_maxW, nmos_maxL and nmos_maxNG, taken per finger and per row
 MAX_FINGER_WIDTH = 10.0
@@ -99,11 +99,6 @@ class _Piece:
     gates: list
 
 
-def _boxes(cell, name):
-    region = db.Region(cell.begin_shapes_rec(kit.layer(cell.layout(), name))).merged()
-    return sorted((shape.bbox() for shape in region.each()), key=lambda item: item.left)
-
-
 def _row(layout, name, pieces, w, l, tracks, gate_net, gap):
     """Pieces side by side, strips down to Metal2 tracks and gates up to one gate track.
 
@@ -115,15 +110,15 @@ def _row(layout, name, pieces, w, l, tracks, gate_net, gap):
     y_gate = y_top + 0.60
     track_y = {net: index * TRACK_PITCH for index, net in enumerate(tracks)}
 
-    widths = [_boxes(piece.cell, "Activ")[0].width() * kit.DBU for piece in pieces]
+    widths = [merged_boxes(piece.cell, "Activ")[0].width() * kit.DBU for piece in pieces]
     x = -(sum(widths) + gap * (len(pieces) - 1)) / 2
     left_edge = x
     for piece, width in zip(pieces, widths):
-        activ = _boxes(piece.cell, "Activ")[0]
+        activ = merged_boxes(piece.cell, "Activ")[0]
         offset = db.Trans(nm(snap(x)) - activ.left, nm(y_bottom) - activ.bottom)
         row.insert(db.CellInstArray(piece.cell.cell_index(), offset))
-        strips = [item.transformed(offset) for item in _boxes(piece.cell, "Metal1")]
-        gates = [item.transformed(offset) for item in _boxes(piece.cell, "GatPoly")]
+        strips = [item.transformed(offset) for item in merged_boxes(piece.cell, "Metal1")]
+        gates = [item.transformed(offset) for item in merged_boxes(piece.cell, "GatPoly")]
         if len(strips) != len(piece.strips) or len(gates) != len(piece.gates):
             raise ValueError("the transistor PCell did not draw the expected gates and contacts")
         strip_x = [item.center().x * kit.DBU for item in strips]
@@ -148,7 +143,7 @@ def _row(layout, name, pieces, w, l, tracks, gate_net, gap):
         # dummy gates tied to the outer strips of the piece
         dummy = [net is None for net in piece.gates]
         if all(dummy):
-            for position, strip in zip(strip_x, strips):
+            for strip in strips:
                 rect(row, "Metal1", strip.left * kit.DBU, y_top - 0.05, strip.right * kit.DBU, y_top + 0.44)
             rect(row, "Metal1", strips[0].left * kit.DBU, y_top + 0.18, strips[-1].right * kit.DBU, y_top + 0.44)
         else:
@@ -206,22 +201,6 @@ def _separate(layout, device, w, l, order, sources, drains, dummies, gate_net):
     return pieces
 
 
-def _ring(layout, cell, device, ring_width, ports):
-    if device == "sg13_lv_pmos":
-        wells = db.Region(cell.begin_shapes_rec(kit.layer(layout, "NWell")))
-        cell.shapes(kit.layer(layout, "NWell")).insert(wells.bbox())
-    extent = db.Region()
-    for layer_name in ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3"):
-        extent += db.Region(cell.begin_shapes_rec(kit.layer(layout, layer_name)))
-    inner = extent.bbox()
-    inner_um = [snap(value * kit.DBU) for value in (inner.left, inner.bottom, inner.right, inner.top)]
-    inner_um = (inner_um[0] - RING_MARGIN, inner_um[1] - RING_MARGIN, inner_um[2] + RING_MARGIN, inner_um[3] + RING_MARGIN)
-    kind = "ntap" if device == "sg13_lv_pmos" else "ptap"
-    ring = guard_ring(layout, kind, inner_um, ring_width, net="B", name=f"{cell.name}_ring")
-    cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
-    ports["B"] = ring.ports["B"]
-
-
 def _bar(cell, x, y_low, y_high):
     """Metal3 bar with a Via2 at each end, onto the Metal2 tracks at y_low and y_high."""
     shape = rect(cell, "Metal3", x - BAR / 2, y_low - VIA_REACH, x + BAR / 2, y_high + VIA_REACH)
@@ -265,8 +244,9 @@ def mirror(layout, device, w, l, fingers, ratios, dummies=1, ring=True, ring_wid
     ports = {"IN": Port("Metal3", _bar(cell, x_bar, track_y["IN"], y_gate))}
     for net in nets[1:] + ["S"]:
         ports[net] = _track_port(track_y, net, span)
+    join_wells(cell, device)
     if ring:
-        _ring(layout, cell, device, ring_width, ports)
+        ring_around(cell, device, ring_width, ports)
 
     devices = [_schematic_line("XMIN", "IN", "IN", "S", device, w, l, fingers)]
     for index in range(1, outputs + 1):
@@ -331,8 +311,9 @@ def cascode_mirror(layout, device, w, l, fingers, ratios, lc, wc=None, dummies=1
     ports["BC"] = Port("Metal2", box(snap(high_span[0] - SIDE) - VIA_REACH, high_gate - TRACK / 2,
                                      snap(high_span[1] + SIDE) + VIA_REACH, high_gate + TRACK / 2))
     ports["S"] = _track_port(low_y, "S", low_span)
+    join_wells(cell, device)
     if ring:
-        _ring(layout, cell, device, ring_width, ports)
+        ring_around(cell, device, ring_width, ports)
 
     devices = []
     for index in range(outputs + 1):
