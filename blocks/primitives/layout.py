@@ -6,7 +6,7 @@ import klayout.db as db
 root = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(root))
 
-from sg13analog.layout import cascode_mirror, diff_pair, label, mirror, new_layout, write_gds  # noqa: E402
+from sg13analog.layout import cap_array, cascode_mirror, diff_pair, label, mirror, new_layout, write_gds  # noqa: E402
 
 GDS = root / "build" / "gds"
 SCHEMATICS = root / "build" / "schematics"
@@ -25,6 +25,11 @@ MIRRORS = {
                                                   lc=1.0, wc=4.0)),
 }
 
+# binary-weighted array of about 50 fF units
+PASSIVES = {
+    "caparray_124": (cap_array, dict(w=5.75, pattern=[1, 2, 4])),
+}
+
 
 def gallery_cell(layout, name, primitive):
     top = layout.create_cell(name)
@@ -38,6 +43,7 @@ def main():
     SCHEMATICS.mkdir(parents=True, exist_ok=True)
     cells = {name: (diff_pair, params) for name, params in PAIRS.items()}
     cells.update(MIRRORS)
+    cells.update(PASSIVES)
     for name, (primitive_function, params) in cells.items():
         layout = new_layout()
         primitive = primitive_function(layout, **params, name=f"{name}_core")

@@ -27,8 +27,12 @@ LAYERS = {
     "Metal4": (50, 0),
     "Via4": (66, 0),
     "Metal5": (67, 0),
+    "MIM": (36, 0),
+    "Vmim": (129, 0),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
 }
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25

@@ -1,0 +1,5 @@
+.subckt caparray_124 TOP1 TOP2 TOP3 BOT
+c1 TOP1 BOT 50f
+c2 TOP2 BOT 100.49f
+c3 TOP3 BOT 200.98f
+.ends

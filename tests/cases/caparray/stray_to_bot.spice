@@ -1,0 +1,6 @@
+.subckt caparray_124 TOP1 TOP2 TOP3 BOT
+c1 TOP1 BOT 50f
+c2 TOP2 BOT 100f
+c3 TOP3 BOT 200f
+cstray TOP1 BOT 0.5f
+.ends

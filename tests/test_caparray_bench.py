@@ -1,0 +1,121 @@
+import re
+from pathlib import Path
+
+import pytest
+
+import bench_run
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "caparray.spice"
+CASES = ROOT / "tests" / "cases" / "caparray"
+JUDGED = ("ratio_error_pct",)
+HELPERS = ("c1_ff", "c2_ff", "c3_ff", "ratio2", "ratio3", "ratio2_error_pct", "ratio3_error_pct")
+
+
+def run_bench(folder, cells):
+    return bench_run.run_bench(BENCH, folder, cells)
+
+
+def figures_of(tmp_path, case):
+    done, figures = run_bench(tmp_path, CASES / case)
+    assert done.returncode == 0, done.stderr
+    for name in JUDGED + HELPERS:
+        assert len(figures.get(name, [])) == 1, done.stdout
+    return {name: values[0] for name, values in figures.items()}
+
+
+def test_drawn_values_read_zero(tmp_path):
+    figures = figures_of(tmp_path, "exact.spice")
+
+    assert figures["c1_ff"] == pytest.approx(50, rel=1e-6)
+    assert figures["c2_ff"] == pytest.approx(100, rel=1e-6)
+    assert figures["c3_ff"] == pytest.approx(200, rel=1e-6)
+    assert figures["ratio2"] == pytest.approx(2, rel=1e-6)
+    assert figures["ratio3"] == pytest.approx(4, rel=1e-6)
+    for name in ("ratio2_error_pct", "ratio3_error_pct", "ratio_error_pct"):
+        assert figures[name] == pytest.approx(0, abs=1e-6), name
+
+
+@pytest.mark.parametrize("case, expected, passes", [
+    ("inside_limit.spice", 0.49, True),
+    ("past_limit.spice", 0.51, False),
+])
+def test_limit_edges(tmp_path, case, expected, passes):
+    figures = figures_of(tmp_path, case)
+
+    for name in ("ratio2_error_pct", "ratio3_error_pct", "ratio_error_pct"):
+        assert figures[name] == pytest.approx(expected, rel=1e-6), name
+    assert (figures["ratio_error_pct"] <= 0.5) == passes
+
+
+@pytest.mark.parametrize("case, ratio2_error, ratio3_error", [
+    ("ratio2_larger.spice", 0.3, 0.2),
+    ("ratio3_larger.spice", 0.2, 0.3),
+])
+def test_larger_ratio_error_is_reported(tmp_path, case, ratio2_error, ratio3_error):
+    figures = figures_of(tmp_path, case)
+
+    assert figures["ratio2_error_pct"] == pytest.approx(ratio2_error, rel=1e-6)
+    assert figures["ratio3_error_pct"] == pytest.approx(ratio3_error, rel=1e-6)
+    assert figures["ratio_error_pct"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_low_ratios_read_positive(tmp_path):
+    figures = figures_of(tmp_path, "low_sign.spice")
+
+    assert figures["ratio2"] < 2
+    assert figures["ratio3"] < 4
+    for name in ("ratio2_error_pct", "ratio3_error_pct", "ratio_error_pct"):
+        assert figures[name] == pytest.approx(0.5, rel=1e-6), name
+
+
+# the other tops sit on their own 0 V sources and the substrate goes to ground, so neither reaches the BOT ammeter
+@pytest.mark.parametrize("case", ["stray_between_tops.spice", "stray_to_substrate.spice"])
+def test_strays_away_from_bot_leave_the_figure(tmp_path, case):
+    figures = figures_of(tmp_path, case)
+
+    assert figures["c1_ff"] == pytest.approx(50, rel=1e-6)
+    assert figures["c2_ff"] == pytest.approx(100, rel=1e-6)
+    assert figures["c3_ff"] == pytest.approx(200, rel=1e-6)
+    assert figures["ratio_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_stray_to_bot_moves_the_figure(tmp_path):
+    figures = figures_of(tmp_path, "stray_to_bot.spice")
+
+    # 0.5 fF on TOP1 makes C1 50.5 fF, so both ratios read 50/50.5 of drawn, 0.990 % low
+    assert figures["c1_ff"] == pytest.approx(50.5, rel=1e-6)
+    for name in ("ratio2_error_pct", "ratio3_error_pct", "ratio_error_pct"):
+        assert figures[name] == pytest.approx(100 * (1 - 50 / 50.5), rel=1e-6), name
+
+
+@pytest.mark.parametrize("case", ["missing_cell.spice", "wrong_ports.spice"])
+def test_bad_cells_give_no_figure(tmp_path, case):
+    assert (CASES / case).exists()
+
+    done, figures = run_bench(tmp_path, CASES / case)
+
+    for name in JUDGED + HELPERS:
+        assert name not in figures, done.stdout
+    assert done.returncode != 0 or re.search(r"(?im)^\s*error\b", done.stderr), done.stderr
+
+
+@pytest.mark.parametrize("case, plate", [
+    ("open_top1.spice", "TOP1"),
+    ("open_top2.spice", "TOP2"),
+    ("open_top3.spice", "TOP3"),
+])
+def test_open_top_plate_stops_the_run(tmp_path, case, plate):
+    done, figures = run_bench(tmp_path, CASES / case)
+
+    assert not figures, done.stdout
+    assert done.returncode != 0
+    assert re.search(rf"(?m)^Error: caparray_124 {plate} is open", done.stdout), done.stdout
+
+
+def test_missing_cells_file_gives_no_figure(tmp_path):
+    done, figures = run_bench(tmp_path, tmp_path / "absent.spice")
+
+    for name in JUDGED + HELPERS:
+        assert name not in figures, done.stdout
+    assert done.returncode != 0
