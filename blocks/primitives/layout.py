@@ -6,7 +6,9 @@ import klayout.db as db
 root = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(root))
 
-from sg13analog.layout import cap_array, cascode_mirror, diff_pair, label, mirror, new_layout, write_gds  # noqa: E402
+from sg13analog.layout import (  # noqa: E402
+    cap_array, cascode_mirror, diff_pair, label, mirror, new_layout, resistor_ladder, write_gds,
+)
 
 GDS = root / "build" / "gds"
 SCHEMATICS = root / "build" / "schematics"
@@ -25,9 +27,11 @@ MIRRORS = {
                                                   lc=1.0, wc=4.0)),
 }
 
-# binary-weighted array of about 50 fF units
+# binary-weighted array of about 50 fF units, and an eight-step divider of 15 kohm units that
+# draws about 10 uA from 1.2 V
 PASSIVES = {
     "caparray_124": (cap_array, dict(w=5.75, pattern=[1, 2, 4])),
+    "ladder_8": (resistor_ladder, dict(w=1.0, l=28.25, units=8, b=1)),
 }
 
 

@@ -1,0 +1,222 @@
+import math
+from numbers import Integral, Real
+
+import klayout.db as db
+
+from . import kit
+from .draw import Port, Primitive, merged_boxes, nm, on_grid
+
+# the kit's rppd_minW, rppd_minL, rppd_maxL and rppd_maxW
+MIN_WIDTH = 0.5
+MIN_LENGTH = 0.5
+MAX_SIZE = 1000.0
+# rppd_maxB, rppd_minPS and rppd_maxPS
+MAX_BENDS = 100
+MIN_SPACE = 0.18
+MAX_SPACE = 9.99
+# Sal_c + Sal_d: below this stripe space the PCell moves the contacts out of the body
+PUSH_SPACE = 0.40
+SALBLOCK_OVER = 0.20
+# With two or more bends the PCell stops on a Python error in its pSD notch fill for a stripe
+# space strictly between these two, and leaves the device unfinished.
+NOTCH_SPACES = (0.36, 0.67)
+
+EXTBLOCK = (111, 0)
+EXTBLOCK_SPACE = 0.31
+
+# body to body, for SalBlock space (Sal.b, 0.42 um) and pSD space (0.31 um)
+GAP = 0.90
+# Metal1 that ties a dummy's far contact round its outer side
+TIE_OFFSET = 0.20
+TIE_WIDTH = 0.30
+
+
+def _number(what, value):
+    if isinstance(value, bool) or not isinstance(value, Real):
+        raise ValueError(f"{what} must be a number, not {value!r}")
+    return float(value)
+
+
+def _whole(what, value):
+    if isinstance(value, bool) or not isinstance(value, Real):
+        raise ValueError(f"{what} must be a whole number, not {value!r}")
+    if isinstance(value, Integral):
+        return int(value)
+    if not math.isfinite(value) or value != int(value):
+        raise ValueError(f"{what} {value!r} is not a whole number")
+    return int(value)
+
+
+def _check_size(what, value, low):
+    value = _number(what, value)
+    if value < low - 1e-9:
+        raise ValueError(f"{what} {value} um is below the PCell's {low} um")
+    if value > MAX_SIZE + 1e-9:
+        raise ValueError(f"{what} {value} um is above the PCell's {MAX_SIZE:g} um")
+    if not on_grid(value, kit.GRID):
+        raise ValueError(f"{what} {value} um is off the PCell's 5 nm grid")
+    return round(value, 3)
+
+
+def _grid_fix(value):
+    """The PCell's GridFix: down to the 5 nm grid."""
+    return math.trunc(value / kit.GRID + 0.001) * kit.GRID
+
+
+def stripe_cut(w, b, ps):
+    """Length the PCell takes off the inner stripes when it moves the contacts out of the body, else 0."""
+    if b < 2 or _grid_fix(ps) >= PUSH_SPACE:
+        return 0.0
+    return round(_grid_fix(2 * (w + SALBLOCK_OVER) / (b + 1)) + kit.GRID, 3)
+
+
+def _check_bends(w, l, b, ps):
+    b = _whole("bends", b)
+    if not 0 <= b <= MAX_BENDS:
+        raise ValueError(f"{b} bends is outside the PCell's 0 to {MAX_BENDS}")
+    ps = _number("stripe space", ps)
+    if ps < MIN_SPACE - 1e-9:
+        raise ValueError(f"stripe space {ps} um is below the PCell's {MIN_SPACE} um")
+    if ps > MAX_SPACE + 1e-9:
+        raise ValueError(f"stripe space {ps} um is above the PCell's {MAX_SPACE} um")
+    if not on_grid(ps, kit.GRID):
+        raise ValueError(f"stripe space {ps} um is off the PCell's 5 nm grid")
+    ps = round(ps, 3)
+
+    # the PCell draws these broken and goes on
+    if b >= 2 and b % 2 == 0 and ps >= PUSH_SPACE - 1e-9:
+        raise ValueError(f"{b} bends with a stripe space of {ps} um: the PCell draws an even b broken "
+                         f"from {PUSH_SPACE} um, so use an odd b")
+
+    # Magic extracts the shorted dummy of an even-bend unit with an unset width, so signoff's
+    # LVS passes or fails from run to run; the PCell itself draws these cleanly
+    if b >= 2 and b % 2 == 0:
+        raise ValueError(f"{b} bends: with an even b above 0, Magic gives the shorted dummy no width "
+                         "and LVS fails at random, so use an odd b")
+    low, high = NOTCH_SPACES
+    if b >= 2 and low + 1e-9 < ps < high - 1e-9:
+        raise ValueError(f"{b} bends with a stripe space of {ps} um: the PCell leaves the device unfinished "
+                         f"above {low} um and below {high} um")
+    cut = stripe_cut(w, b, ps)
+    if cut and l - cut < MIN_LENGTH - 1e-9:
+        raise ValueError(f"length {l} um with {b} bends at {ps} um: the PCell draws the inner stripes "
+                         f"{cut} um shorter, and they must keep the PCell's {MIN_LENGTH} um, "
+                         f"so l must be at least {round(cut + MIN_LENGTH, 3)} um")
+    return b, ps
+
+
+def _check_taps(units, taps):
+    units = _whole("units", units)
+    if units < 2:
+        raise ValueError(f"{units} units is below the 2 that a ladder needs")
+    if taps is None:
+        return units, list(range(1, units))
+    if isinstance(taps, (str, bytes, Real)):
+        raise ValueError(f"taps must be a list of whole numbers, not {taps!r}")
+    chosen = []
+    for tap in taps:
+        tap = _whole("tap", tap)
+        if not 1 <= tap <= units - 1:
+            raise ValueError(f"tap {tap} is outside the ladder's inner taps 1 to {units - 1}")
+        if tap in chosen:
+            raise ValueError(f"tap {tap} is given twice")
+        chosen.append(tap)
+    return units, sorted(chosen)
+
+
+def _span(*boxes):
+    total = db.Box()
+    for item in boxes:
+        total += item
+    return total
+
+
+def _tie_dummy(cell, contacts, end, outer_x):
+    """Dummy contacts onto the ladder's end contact, a far one round the dummy's outer side at outer_x."""
+    metal = kit.layer(cell.layout(), "Metal1")
+    near = [item for item in contacts if item.top >= end.bottom and item.bottom <= end.top]
+    far = [item for item in contacts if item not in near]
+    row = _span(end, *near)
+    if not far:
+        cell.shapes(metal).insert(row)
+        return
+    strip = db.Box(nm(outer_x - TIE_WIDTH / 2), min(item.bottom for item in contacts + [end]),
+                   nm(outer_x + TIE_WIDTH / 2), max(item.top for item in contacts + [end]))
+    cell.shapes(metal).insert(strip)
+    for item in [row] + far:
+        cell.shapes(metal).insert(_span(item, db.Box(strip.left, item.bottom, strip.right, item.top)))
+
+
+def _fill_extblock(cell):
+    """EXTBlock over the notches that the PCell leaves between its contact heads and bends (EXTB.b)."""
+    layer = cell.layout().layer(*EXTBLOCK)
+    drawn = db.Region(cell.begin_shapes_rec(layer))
+    gaps = drawn.space_check(nm(EXTBLOCK_SPACE), False, db.Region.Projection).polygons()
+    cell.shapes(layer).insert(gaps)
+
+
+def _value(number):
+    return f"{round(number, 3)}u"
+
+
+def resistor_ladder(layout, w, l, units, taps=None, b=0, ps=0.18, name=None):
+    """rppd units of width w and stripe length l um in series, with a shorted dummy at each end."""
+    w = _check_size("width", w, MIN_WIDTH)
+    l = _check_size("length", l, MIN_LENGTH)
+    b, ps = _check_bends(w, l, b, ps)
+    units, taps = _check_taps(units, taps)
+    kit.kit_root()
+
+    cell = layout.create_cell(name or "resistor_ladder")
+    unit = kit.pcell(layout, "rppd", w=_value(w), l=_value(l), b=str(b), ps=_value(ps))
+    contacts = merged_boxes(unit, "Metal1")
+    if len(contacts) != 2:
+        raise ValueError("the rppd PCell did not draw two contacts")
+
+    # the PCell's first contact is at the lower left, its second at the far end of the last stripe
+    if b % 2:
+        first, second = sorted(contacts, key=lambda item: item.left)
+    else:
+        first, second = sorted(contacts, key=lambda item: item.bottom)
+    body_width = (b + 1) * w + b * ps
+    pitch = body_width + GAP
+
+    # units 1 .. N, with the dummies at 0 and N + 1
+    placed = []
+    for index in range(units + 2):
+        shift = db.Trans(nm(index * pitch), 0)
+        cell.insert(db.CellInstArray(unit.cell_index(), shift))
+        placed.append((first.transformed(shift), second.transformed(shift)))
+
+    # with the contacts at opposite ends every other unit runs backwards
+    def start(index):
+        return placed[index][1 if b % 2 == 0 and index % 2 == 0 else 0]
+
+    def end(index):
+        return placed[index][0 if b % 2 == 0 and index % 2 == 0 else 1]
+
+    # series joints
+    metal = kit.layer(layout, "Metal1")
+    nets = ["T0"]
+    ports = {"T0": Port("Metal1", start(1))}
+    for index in range(1, units):
+        jumper = _span(end(index), start(index + 1))
+        cell.shapes(metal).insert(jumper)
+        net = f"T{index}" if index in taps else f"J{index}"
+        if index in taps:
+            ports[net] = Port("Metal1", jumper)
+        nets.append(net)
+    last = f"T{units}"
+    nets.append(last)
+    ports[last] = Port("Metal1", end(units))
+
+    # dummies shorted onto the ends
+    _tie_dummy(cell, list(placed[0]), start(1), -TIE_OFFSET - TIE_WIDTH / 2)
+    right = (units + 1) * pitch + body_width
+    _tie_dummy(cell, list(placed[-1]), end(units), right + TIE_OFFSET + TIE_WIDTH / 2)
+    _fill_extblock(cell)
+
+    size = f"w={_value(w)} l={_value(l)} b={b}" + (f" ps={_value(ps)}" if b else "")
+    devices = [f"XR{index} {nets[index - 1]} {nets[index]} sub! rppd {size} m=1" for index in range(1, units + 1)]
+    port_order = ["T0"] + [f"T{tap}" for tap in taps] + [last]
+    return Primitive(cell, ports, port_order, devices)

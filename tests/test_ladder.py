@@ -1,0 +1,267 @@
+import klayout.db as db
+import pytest
+
+from sg13analog.layout import kit, new_layout
+from sg13analog.layout.draw import merged_boxes
+from sg13analog.layout.ladder import EXTBLOCK, EXTBLOCK_SPACE, resistor_ladder, stripe_cut
+
+BASE = dict(w=1.0, l=10.0, units=4)
+
+
+def flat(cell, name):
+    return db.Region(cell.begin_shapes_rec(kit.layer(cell.layout(), name))).merged()
+
+
+def refused(match, **changes):
+    layout = new_layout()
+    with pytest.raises(ValueError, match=match):
+        resistor_ladder(layout, **{**BASE, **changes})
+    assert layout.cells() == 0, "shapes were drawn before the refusal"
+
+
+def drawn(**changes):
+    layout = new_layout()
+    primitive = resistor_ladder(layout, **{**BASE, **changes})
+    # the cell lives only as long as its layout
+    primitive.layout = layout
+    return primitive
+
+
+def units_in(primitive):
+    """rppd instances from left to right, each with its two contact boxes in the ladder's frame."""
+    found = []
+    for instance in primitive.cell.each_inst():
+        if instance.cell.name.startswith("rppd"):
+            contacts = [item.transformed(instance.trans) for item in merged_boxes(instance.cell, "Metal1")]
+            found.append((instance.trans.disp.x, contacts))
+    return [contacts for _, contacts in sorted(found, key=lambda item: item[0])]
+
+
+def net_of(primitive, port):
+    metal = flat(primitive.cell, "Metal1")
+    return metal.interacting(db.Region(primitive.ports[port].box))
+
+
+# width and length against the PCell limits
+@pytest.mark.parametrize("size", ["w", "l"])
+@pytest.mark.parametrize("value", [0.5, 1000.0, 0.505])
+def test_size_at_limits_is_drawn(size, value):
+    assert len(drawn(units=2, **{size: value}).devices) == 2
+
+
+@pytest.mark.parametrize("size, what", [("w", "width"), ("l", "length")])
+@pytest.mark.parametrize("value, match", [(0.495, "below the PCell's 0.5 um"), (0.0, "below the PCell's 0.5 um"),
+                                          (-1.0, "below the PCell's 0.5 um"),
+                                          (1000.005, "above the PCell's 1000 um"), (0.502, "5 nm grid")])
+def test_size_past_limits_is_refused(size, what, value, match):
+    refused(f"{what} .*{match}", **{size: value})
+
+
+@pytest.mark.parametrize("value", [True, "1.0", "1.0u", None, [1.0]])
+@pytest.mark.parametrize("key", ["w", "l", "ps"])
+def test_size_that_is_not_a_number_is_refused(key, value):
+    refused("must be a number", **{key: value})
+
+
+def test_integer_size_is_taken_in_um():
+    primitive = drawn(w=1, l=10)
+    assert primitive.devices[0] == "XR1 T0 T1 sub! rppd w=1.0u l=10.0u b=0 m=1"
+    assert flat(primitive.cell, "Metal1").bbox().height() < 12000
+
+
+# bends and stripe space
+@pytest.mark.parametrize("b, ps, l", [(0, 0.18, 10.0), (1, 0.18, 10.0), (3, 0.18, 10.0),
+                                      (99, 0.18, 1.0), (1, 9.99, 10.0), (3.0, 0.18, 10.0)])
+def test_bends_within_limits_are_drawn(b, ps, l):
+    assert drawn(units=2, b=b, ps=ps, l=l).devices
+
+
+@pytest.mark.parametrize("b, match", [(101, "outside the PCell's 0 to 100"), (-1, "outside the PCell's 0 to 100"),
+                                      (1.5, "not a whole number"), (True, "whole number"), ("1", "whole number"),
+                                      (None, "whole number")])
+def test_bends_past_limits_are_refused(b, match):
+    refused(match, b=b)
+
+
+@pytest.mark.parametrize("ps, match", [(0.175, "below the PCell's 0.18 um"), (9.995, "above the PCell's 9.99 um"),
+                                       (0.182, "5 nm grid")])
+def test_stripe_space_past_limits_is_refused(ps, match):
+    refused(match, b=1, ps=ps)
+
+
+@pytest.mark.parametrize("b, ps", [(0, 0.4), (0, 5.0), (1, 0.4), (1, 0.18)])
+def test_straight_and_odd_bends_at_any_space_are_drawn(b, ps):
+    assert drawn(units=2, b=b, ps=ps).devices
+
+
+@pytest.mark.parametrize("b, ps", [(2, 0.4), (2, 9.99), (4, 0.7)])
+def test_even_bends_at_wide_space_are_refused(b, ps):
+    refused("draws an even b broken from 0.4 um", b=b, ps=ps)
+
+
+@pytest.mark.parametrize("b, ps", [(2, 0.18), (2, 0.395), (4, 0.36), (100, 0.18), (2.0, 0.18)])
+def test_even_bends_below_wide_space_are_refused(b, ps):
+    refused("even b above 0, Magic gives the shorted dummy no width", b=b, ps=ps)
+
+
+@pytest.mark.parametrize("b, ps", [(3, 0.36), (3, 0.67), (5, 0.67), (1, 0.365), (1, 0.665)])
+def test_space_outside_the_unfinished_range_is_drawn(b, ps):
+    assert drawn(units=2, b=b, ps=ps).devices
+
+
+@pytest.mark.parametrize("b, ps", [(3, 0.365), (3, 0.665), (5, 0.5)])
+def test_space_inside_the_unfinished_range_is_refused(b, ps):
+    refused("unfinished above 0.36 um and below 0.67 um", b=b, ps=ps)
+
+
+def test_stripe_cut_follows_the_pcell():
+    # inner stripes of the PCell drawn at w 1, b 2, ps 0.18 and at w 0.5, b 4: 9.195 and 0.215 um of 10 and 0.5
+    assert stripe_cut(1.0, 2, 0.18) == pytest.approx(0.805)
+    assert stripe_cut(0.5, 4, 0.18) == pytest.approx(0.285)
+    assert stripe_cut(1.0, 1, 0.18) == 0
+    assert stripe_cut(1.0, 3, 0.67) == 0
+
+
+def test_length_that_keeps_the_inner_stripes_is_drawn():
+    # three bends at w 1 and ps 0.18 lose 0.605 um of each inner stripe
+    assert drawn(units=2, b=3, l=1.105).devices
+
+
+def test_length_that_shortens_the_inner_stripes_too_far_is_refused():
+    refused("l must be at least 1.105 um", b=3, l=1.1)
+
+
+# units and taps
+@pytest.mark.parametrize("units", [2, 3, 2.0])
+def test_units_from_two_are_drawn(units):
+    primitive = drawn(units=units)
+    assert len(primitive.devices) == int(units)
+
+
+@pytest.mark.parametrize("units, match", [(1, "below the 2"), (0, "below the 2"), (-3, "below the 2"),
+                                          (2.5, "not a whole number"), (True, "whole number"), ("4", "whole number")])
+def test_bad_units_are_refused(units, match):
+    refused(match, units=units)
+
+
+@pytest.mark.parametrize("taps", [[], [1], [3], [1, 3], [3.0]])
+def test_taps_inside_the_ladder_are_drawn(taps):
+    primitive = drawn(taps=taps)
+    assert primitive.port_order == ["T0"] + [f"T{int(tap)}" for tap in taps] + ["T4"]
+
+
+@pytest.mark.parametrize("taps", [[0], [4], [-1], [1, 5]])
+def test_taps_outside_the_ladder_are_refused(taps):
+    refused(r"outside the ladder's inner taps 1 to 3", taps=taps)
+
+
+@pytest.mark.parametrize("taps, match", [([2, 2], "tap 2 is given twice"), ([1, 3, 1], "tap 1 is given twice"),
+                                         ([1.5], "not a whole number"), ([True], "whole number"),
+                                         (["1"], "whole number"), (2, "must be a list"), ("12", "must be a list")])
+def test_bad_taps_are_refused(taps, match):
+    refused(match, taps=taps)
+
+
+def test_unset_pdk_root_is_refused(monkeypatch):
+    layout = new_layout()
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(ValueError, match="PDK_ROOT is not set"):
+        resistor_ladder(layout, **BASE)
+    assert layout.cells() == 0
+
+
+# ports and schematic
+def test_default_ports_are_every_inner_tap():
+    primitive = drawn(units=8)
+    assert primitive.port_order == [f"T{index}" for index in range(9)]
+    assert set(primitive.ports) == set(primitive.port_order)
+    assert all(port.layer == "Metal1" for port in primitive.ports.values())
+
+
+@pytest.mark.parametrize("taps", [[3, 1], [1, 3]])
+def test_taps_come_in_ascending_order(taps):
+    primitive = drawn(taps=taps)
+    assert primitive.port_order == ["T0", "T1", "T3", "T4"]
+    assert set(primitive.ports) == set(primitive.port_order)
+
+
+def test_schematic_with_taps_left_out():
+    primitive = drawn(w=0.5, l=2.0, units=5, taps=[3])
+    assert primitive.spice("lad").splitlines() == [
+        ".subckt lad T0 T3 T5",
+        "XR1 T0 J1 sub! rppd w=0.5u l=2.0u b=0 m=1",
+        "XR2 J1 J2 sub! rppd w=0.5u l=2.0u b=0 m=1",
+        "XR3 J2 T3 sub! rppd w=0.5u l=2.0u b=0 m=1",
+        "XR4 T3 J4 sub! rppd w=0.5u l=2.0u b=0 m=1",
+        "XR5 J4 T5 sub! rppd w=0.5u l=2.0u b=0 m=1",
+        ".ends lad",
+    ]
+
+
+def test_bent_schematic_gives_the_stripe_space():
+    primitive = drawn(units=2, taps=[], b=1, ps=0.5)
+    assert primitive.devices == [
+        "XR1 T0 J1 sub! rppd w=1.0u l=10.0u b=1 ps=0.5u m=1",
+        "XR2 J1 T2 sub! rppd w=1.0u l=10.0u b=1 ps=0.5u m=1",
+    ]
+    assert primitive.port_order == ["T0", "T2"]
+
+
+# geometry
+SHAPES = [dict(), dict(units=3), dict(b=1), dict(b=1, units=3), dict(b=3, units=3), dict(b=5),
+          dict(b=3, w=0.5, l=5.0), dict(w=0.5, units=2)]
+
+
+@pytest.mark.parametrize("changes", SHAPES)
+def test_units_and_two_dummies_are_placed(changes):
+    primitive = drawn(**changes)
+    units = changes.get("units", BASE["units"])
+    assert len(units_in(primitive)) == units + 2
+    assert all(len(contacts) == 2 for contacts in units_in(primitive))
+
+
+@pytest.mark.parametrize("changes", SHAPES)
+def test_dummies_are_shorted_onto_the_ends(changes):
+    primitive = drawn(**changes)
+    placed = units_in(primitive)
+    last = primitive.port_order[-1]
+    for contacts, port in ((placed[0], "T0"), (placed[-1], last)):
+        net = net_of(primitive, port)
+        for contact in contacts:
+            assert not net.interacting(db.Region(contact)).is_empty(), port
+        others = [name for name in primitive.ports if name != port]
+        assert all(net.interacting(db.Region(primitive.ports[name].box)).is_empty() for name in others), port
+
+
+@pytest.mark.parametrize("changes", SHAPES)
+def test_every_joint_meets_two_units(changes):
+    primitive = drawn(**changes)
+    placed = units_in(primitive)
+    units = len(placed) - 2
+    for index in range(1, units):
+        net = net_of(primitive, f"T{index}")
+        touched = [position for position, contacts in enumerate(placed)
+                   if any(not net.interacting(db.Region(contact)).is_empty() for contact in contacts)]
+        assert touched == [index, index + 1], f"T{index}"
+
+
+@pytest.mark.parametrize("changes", SHAPES)
+def test_ports_lie_on_metal(changes):
+    primitive = drawn(**changes)
+    metal = flat(primitive.cell, "Metal1")
+    for name, port in primitive.ports.items():
+        assert (db.Region(port.box) - metal).is_empty(), name
+
+
+def test_odd_bends_put_every_joint_on_one_edge():
+    primitive = drawn(units=8, b=1)
+    bottoms = {port.box.bottom for port in primitive.ports.values()}
+    assert len(bottoms) == 1
+
+
+@pytest.mark.parametrize("b, ps", [(1, 0.5), (1, 0.37), (3, 0.67), (5, 0.67)])
+def test_extblock_notches_are_filled(b, ps):
+    primitive = drawn(units=2, b=b, ps=ps, w=0.5, l=5.0)
+    layer = primitive.cell.layout().layer(*EXTBLOCK)
+    extblock = db.Region(primitive.cell.begin_shapes_rec(layer))
+    assert extblock.space_check(round(EXTBLOCK_SPACE * 1000)).is_empty()
