@@ -32,3 +32,17 @@ def run_bench(bench, folder, cells):
             value = math.nan
         figures.setdefault(name.lower(), []).append(value)
     return done, figures
+
+
+def assert_no_figures(done, figures, names):
+    """A broken or missing cell prints none of the figures, and ngspice reports an error or fails."""
+    for name in names:
+        assert name not in figures, done.stdout
+    assert done.returncode != 0 or re.search(r"(?im)^\s*error\b", done.stderr), done.stderr
+
+
+def assert_stopped(done, figures, message):
+    """The bench's own check stopped the run before any figure was printed."""
+    assert not figures, done.stdout
+    assert done.returncode != 0
+    assert re.search(rf"(?m)^Error: {message}", done.stdout), done.stdout

@@ -1,4 +1,3 @@
-import re
 from pathlib import Path
 
 import pytest
@@ -95,9 +94,7 @@ def test_bad_cells_give_no_figure(tmp_path, case):
 
     done, figures = run_bench(tmp_path, CASES / case)
 
-    for name in JUDGED + HELPERS:
-        assert name not in figures, done.stdout
-    assert done.returncode != 0 or re.search(r"(?im)^\s*error\b", done.stderr), done.stderr
+    bench_run.assert_no_figures(done, figures, JUDGED + HELPERS)
 
 
 @pytest.mark.parametrize("case, plate", [
@@ -108,14 +105,11 @@ def test_bad_cells_give_no_figure(tmp_path, case):
 def test_open_top_plate_stops_the_run(tmp_path, case, plate):
     done, figures = run_bench(tmp_path, CASES / case)
 
-    assert not figures, done.stdout
-    assert done.returncode != 0
-    assert re.search(rf"(?m)^Error: caparray_124 {plate} is open", done.stdout), done.stdout
+    bench_run.assert_stopped(done, figures, f"caparray_124 {plate} is open")
 
 
 def test_missing_cells_file_gives_no_figure(tmp_path):
     done, figures = run_bench(tmp_path, tmp_path / "absent.spice")
 
-    for name in JUDGED + HELPERS:
-        assert name not in figures, done.stdout
+    bench_run.assert_no_figures(done, figures, JUDGED + HELPERS)
     assert done.returncode != 0

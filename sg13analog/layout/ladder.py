@@ -47,12 +47,12 @@ def _whole(what, value):
     return int(value)
 
 
-def _check_size(what, value, low):
+def _check_size(what, value, low, high=MAX_SIZE):
     value = _number(what, value)
     if value < low - 1e-9:
         raise ValueError(f"{what} {value} um is below the PCell's {low} um")
-    if value > MAX_SIZE + 1e-9:
-        raise ValueError(f"{what} {value} um is above the PCell's {MAX_SIZE:g} um")
+    if value > high + 1e-9:
+        raise ValueError(f"{what} {value} um is above the PCell's {high:g} um")
     if not on_grid(value, kit.GRID):
         raise ValueError(f"{what} {value} um is off the PCell's 5 nm grid")
     return round(value, 3)
@@ -74,14 +74,7 @@ def _check_bends(w, l, b, ps):
     b = _whole("bends", b)
     if not 0 <= b <= MAX_BENDS:
         raise ValueError(f"{b} bends is outside the PCell's 0 to {MAX_BENDS}")
-    ps = _number("stripe space", ps)
-    if ps < MIN_SPACE - 1e-9:
-        raise ValueError(f"stripe space {ps} um is below the PCell's {MIN_SPACE} um")
-    if ps > MAX_SPACE + 1e-9:
-        raise ValueError(f"stripe space {ps} um is above the PCell's {MAX_SPACE} um")
-    if not on_grid(ps, kit.GRID):
-        raise ValueError(f"stripe space {ps} um is off the PCell's 5 nm grid")
-    ps = round(ps, 3)
+    ps = _check_size("stripe space", ps, MIN_SPACE, MAX_SPACE)
 
     # the PCell draws these broken and goes on
     if b >= 2 and b % 2 == 0 and ps >= PUSH_SPACE - 1e-9:
