@@ -46,3 +46,12 @@ def assert_stopped(done, figures, message):
     assert not figures, done.stdout
     assert done.returncode != 0
     assert re.search(rf"(?m)^Error: {message}", done.stdout), done.stdout
+
+
+def figures_once(bench, folder, cells, names):
+    """Runs a bench that must pass, with every named figure printed exactly once; returns them by name."""
+    done, figures = run_bench(bench, folder, cells)
+    assert done.returncode == 0, done.stderr
+    for name in names:
+        assert len(figures.get(name, [])) == 1, done.stdout
+    return {name: values[0] for name, values in figures.items()}

@@ -17,11 +17,7 @@ def run_bench(folder, cells):
 
 
 def figures_of(tmp_path, case):
-    done, figures = run_bench(tmp_path, CASES / case)
-    assert done.returncode == 0, done.stderr
-    for name in JUDGED + HELPERS:
-        assert len(figures.get(name, [])) == 1, done.stdout
-    return {name: values[0] for name, values in figures.items()}
+    return bench_run.figures_once(BENCH, tmp_path, CASES / case, JUDGED + HELPERS)
 
 
 def tap_errors(figures):
