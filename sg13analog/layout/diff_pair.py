@@ -1,18 +1,11 @@
 import klayout.db as db
 
 from . import kit
-from .draw import Port, Primitive, box, centred, contact, merged_boxes, nm, on_grid, rect, snap, via
+from .draw import (BAR, MIN_FINGER_WIDTH, MIN_LENGTH, STUB, TRACK, TRACK_PITCH, VIA_REACH, Port, Primitive, box,
+                   centred, contact, merged_boxes, nm, on_grid, rect, snap, via)
 from .guard_ring import check_width, join_wells, ring_around
 
-MIN_FINGER_WIDTH = 0.30
-MIN_LENGTH = 0.13
 FINGER_STEP = 8
-
-TRACK = 0.24
-TRACK_PITCH = 0.50
-BAR = 0.24
-STUB = 0.21
-VIA_REACH = 0.145
 
 
 def check(device, w, l, fingers, dummies):

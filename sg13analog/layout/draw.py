@@ -12,6 +12,17 @@ PAD = 0.38
 VIA_LAYERS = {1: "Via1", 2: "Via2", 3: "Via3", 4: "Via4"}
 METALS = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5"}
 
+# smallest finger of the kit's MOS PCells that keeps its contacts
+MIN_FINGER_WIDTH = 0.30
+MIN_LENGTH = 0.13
+
+# MOS row routing
+TRACK = 0.24
+TRACK_PITCH = 0.50
+BAR = 0.24
+STUB = 0.21
+VIA_REACH = 0.145
+
 
 def nm(value):
     return int(round(value / DBU))

@@ -3,8 +3,8 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from . import kit
-from .diff_pair import BAR, MIN_FINGER_WIDTH, MIN_LENGTH, STUB, TRACK, TRACK_PITCH, VIA_REACH
-from .draw import Port, Primitive, box, centred, contact, merged_boxes, nm, on_grid, rect, snap, via
+from .draw import (BAR, MIN_FINGER_WIDTH, MIN_LENGTH, STUB, TRACK, TRACK_PITCH, VIA_REACH, Port, Primitive, box,
+                   centred, contact, merged_boxes, nm, on_grid, rect, snap, via)
 from .guard_ring import check_width, join_wells, ring_around
 
 # the kit's nmos_maxW, nmos_maxL and nmos_maxNG, taken per finger and per row
