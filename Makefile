@@ -8,7 +8,7 @@ export PDK = ihp-sg13g2
 
 SIGNOFF_RUNS = $(addprefix signoff-,$(CONFIGS))
 
-.PHONY: all venv gallery signoff $(SIGNOFF_RUNS) test met met-check check clean
+.PHONY: all venv gallery signoff $(SIGNOFF_RUNS) test pending-check check clean
 
 all: gallery signoff
 
@@ -46,25 +46,17 @@ signoff-primitives: gallery
 test: $(PYTHON_READY)
 	$(PYTHON) -m pytest -q tests
 
-# met rows of whole runs
-MET_REPORTS = $(foreach name,$(CONFIGS),build/signoff/$(name)/report.json)
+# the project's own pending rows, which signoff does not judge; the library is imported for primitive:
+# rows, so the project's python runs the check
+pending-check: $(PYTHON_READY)
+	$(PYTHON) scripts/pending_rows.py --pending signoff/pending --configs 'signoff/*.toml'
 
-# the list is written to build/ first, because a redirection to signoff/met would empty it before --keep reads it
-met:
-	@mkdir -p build
-	python3 scripts/met_rows.py write --keep signoff/met $(MET_REPORTS) > build/met.new
-	mv build/met.new signoff/met
-
-# the library is imported for primitive: rows, so the project's python runs the check
-met-check: $(PYTHON_READY)
-	$(PYTHON) scripts/met_rows.py check --pending signoff/pending --met signoff/met --configs 'signoff/*.toml'
-
-# the pending list is printed even after a failed run and then held against the met list, and the first failing status is kept
+# the pending list is printed even after a failed run and then checked, and the first failing status is kept
 check: test
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	echo; echo "pending rows:"; cat signoff/pending || status=1; \
 	if [ $$status -ne 0 ]; then echo "check failed before the pending list" >&2; fi; \
-	echo; if ! $(MAKE) --no-print-directory met-check; then [ $$status -ne 0 ] || status=1; fi; \
+	echo; if ! $(MAKE) --no-print-directory pending-check; then [ $$status -ne 0 ] || status=1; fi; \
 	exit $$status
 
 clean:

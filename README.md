@@ -40,7 +40,7 @@ Only `SIGNOFF PASS` is signed off. A run counts as passed in CI only when signof
 
 `signoff/pending` holds one row for every item that is not met yet. `make check` prints the whole list after every run, and no release is cut while it holds a row.
 
-`signoff/met` lists every row (`NAME:CHECK` or `NAME:CHECK:ITEM`) that passed in a whole run. It is written by `make met` with `scripts/met_rows.py` from each configuration's `report.json`, which must come from a whole run with the verdict PASS or OPEN, and is then committed. A row once met stays in the list. `make check` fails when a pending row, exact or wildcard, covers a met row, when a `primitive:` row names a primitive that `sg13analog.layout` exports, or when a `fault:` row names a `[[fault]]` of a configuration.
+signoff judges the rows of its own keys (`NAME:CHECK` or `NAME:CHECK:ITEM`, wildcards included). A run fails when such a row has nothing failing under it, and the lock check fails on a row that is not on the locked list. Rows of the project's own keys (`primitive:`, `fault:`, `rules:`, `study:`, `cace:`) are not judged by signoff. `make check` runs `scripts/pending_rows.py` on them, which fails when a `primitive:` row names a primitive that `sg13analog.layout` exports, when a `fault:` row names a `[[fault]]` of a configuration, or when a line of the list cannot be read as a key with a reason.
 
 ## Setup and running
 
@@ -51,7 +51,7 @@ make
 make check
 ```
 
-`make` runs the main job: it creates `build/venv` with `python3 -m venv` when it is missing, installs the package and its test tools (pytest, docutils) into it with pip from the package index, draws the gallery and runs `signoff` on every configuration. `make check` is the test command: pytest, the gallery, the signoff runs, the pending list and the met-row check. When `python3 -m venv` cannot run, make stops with a message that names the missing Debian package (`python3-venv`). The Makefile sets `PDK=ihp-sg13g2` for the simulations. `make PYTHON=/path/to/python ...` uses another Python with the package installed and leaves `build/venv` alone.
+`make` runs the main job: it creates `build/venv` with `python3 -m venv` when it is missing, installs the package and its test tools (pytest, docutils) into it with pip from the package index, draws the gallery and runs `signoff` on every configuration. `make check` is the test command: pytest, the gallery, the signoff runs, the pending list and the check of its own rows. When `python3 -m venv` cannot run, make stops with a message that names the missing Debian package (`python3-venv`). The Makefile sets `PDK=ihp-sg13g2` for the simulations. `make PYTHON=/path/to/python ...` uses another Python with the package installed and leaves `build/venv` alone.
 
 The CI job, `bash .ci/run`, is run as root. It installs `make` and `python3-venv` with apt-get, removes `build/venv` so that make creates it afresh, sets `HOME` to the empty folder `build/home` (with `$HOME/.xschem`) and runs `make -j $(nproc) check`. The time it took is printed at the end.
 
@@ -63,9 +63,8 @@ The CI job, `bash .ci/run`, is run as root. It installs `make` and `python3-venv
 | `make signoff` | `signoff run` on every configuration in `CONFIGS` |
 | `make signoff-NAME` | `signoff run signoff/NAME.toml` alone |
 | `make test` | pytest |
-| `make met` | rewrites `signoff/met` from the reports of the last run, keeping the rows already listed |
-| `make met-check` | holds `signoff/pending` against `signoff/met`, the library's primitives and the configured faults, and is run by `make check` after the pending list |
-| `make check` | the test command: pytest, the gallery, the signoff runs, the pending list, then `make met-check` |
+| `make pending-check` | holds the `primitive:` and `fault:` rows of `signoff/pending` against the library's primitives and the configured faults, and is run by `make check` after the pending list |
+| `make check` | the test command: pytest, the gallery, the signoff runs, the pending list, then `make pending-check` |
 | `make clean` | removes `build/` |
 
 Each configuration is its own target, so `make -j` runs them in parallel, and `.ci/run` uses `-j $(nproc)`. The output of each run is kept in `build/logs/signoff-NAME.out`, and signoff writes its report and the tools' logs to `build/signoff/NAME/`. A whole run takes minutes.
@@ -80,7 +79,7 @@ Each configuration is its own target, so `make -j` runs them in parallel, and `.
 | `signoff/` | configurations `NAME.toml`, locked `NAME.limits.toml`, the pending list |
 | `tests/` | pytest suites, `tests/cases/` for inputs the project writes, `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted-fault patches |
 | `doc/` | every document: the gallery datasheet (`primitives.md`) and the design review table (`design_review.rst`) |
-| `scripts/` | `run_signoff.sh`, `verdict.py`, `review_table.py` (the check of the design review table) and `met_rows.py` (the met list and its check) |
+| `scripts/` | `run_signoff.sh`, `verdict.py`, `review_table.py` (the check of the design review table) and `pending_rows.py` (the check of the project's own pending rows) |
 | `.ci/run` | the CI job |
 | `Makefile`, `pyproject.toml` | build and Python package |
 
