@@ -1,0 +1,4 @@
+.subckt pair_pmos GA GB DA DB S B
+rgate GA S 1meg
+bb S DB i = 100u*(v(S, GB) - 0.4)
+.ends

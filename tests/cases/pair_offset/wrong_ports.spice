@@ -1,0 +1,4 @@
+.subckt pair_pmos GA GB DA DB S
+ba S DA i = 100u*(v(S, GA) - 0.4)
+bb S DB i = 100u*(v(S, GB) - 0.4)
+.ends
