@@ -1,11 +1,11 @@
 Design review
 =============
 
-The findings come from the plan's design review (Design review, R1 to R15) and from the two cases filed later from a second reading of the plan and the specification (Design review, S1 and S2; nothing was simulated for them). The table holds each of them with the failing case, its severity, the fix now in the plan and the test or run that covers it. Where the part is not built yet, the step of the plan that builds it is named, and the item stays on ``signoff/pending`` until then.
+The findings come from the plan's design review (Design review, R1 to R15), from the two cases filed later from a second reading of the plan and the specification (Design review, S1 and S2; nothing was simulated for them), from the third review of the primitives that the OTA will use (Design review, Third review, P1 to P5) and from the fourth review of the plan's changes after the third (Design review, Fourth review, Q1 to Q3). The table holds each of them with the failing case, its severity, the fix now in the plan and the test or run that covers it. Where the part is not built yet, the step of the plan that builds it is named, and the item stays on ``signoff/pending`` until then. P3 and P4 (the sense-network resistors and the split-plate Miller pair) enter the table with the primitives that mend them.
 
 High marks a case in which the planned design would miss a binding row, a missed row could pass CI, a row could never be judged, or CI could not finish within 60 minutes. Medium marks a case in which a check, a fault run or a study gives a wrong answer, or CI fails without a fault in the design. Low marks a case that touches only the plan of work.
 
-The form of this table (the six columns, a severity of high, medium or low, no empty cell, every id from R1 to R15, S1 and S2, and no docutils warning) is checked by ``tests/test_design_review.py`` with ``scripts/review_table.py``.
+The form of this table (the six columns, a severity of high, medium or low, no empty cell, every id from R1 to R15, S1, S2, P1, P2, P5 and Q1 to Q3, and no docutils warning) is checked by ``tests/test_design_review.py`` with ``scripts/review_table.py``.
 
 .. list-table::
    :header-rows: 1
@@ -68,9 +68,9 @@ The form of this table (the six columns, a severity of high, medium or low, no e
    * - R9
      - ``dc_gain`` is met, a later change gives 49 dB at ss_hot, and the wildcard ``ota:*`` lets the row be listed as pending again, so CI stays green.
      - high
-     - ``signoff/met`` lists the rows that passed in a whole run, written from ``report.json`` and committed. ``make check`` fails when a pending row covers a met row, or when a row of the project's own keys names something that exists.
-     - ``tests/test_met_rows.py``: a met row under a wildcard (``primitives:*``, ``primitives:spec:*``), under an exact row and under a ``NAME:CHECK`` row, a stale ``primitive:diff_pair`` row and a stale ``fault:`` row each fail, as do a garbled met or pending list and a report of a run that was not whole. ``make check`` runs ``make met-check`` on the committed lists. Rows under ``rules:``, ``study:`` and ``cace:`` are not checked against what exists.
-     - partly built
+     - signoff fails a run when a pending row of its own keys (``NAME:CHECK`` or ``NAME:CHECK:ITEM``, wildcards included) has nothing failing under it, and its lock check fails on a row that is not on the locked list. The project's own check holds only the rows that signoff does not judge: a ``primitive:`` row must name no primitive that ``sg13analog.layout`` exports, and a ``fault:`` row no ``[[fault]]`` of a configuration (see P5).
+     - signoff's own pending and lock checks in every ``signoff run``. ``tests/test_pending_rows.py``: a stale ``primitive:diff_pair`` row, a wildcard ``primitive:`` row and a stale ``fault:`` row each fail, as do a garbled or missing pending list, an unreadable library and an unreadable configuration. ``make check`` runs ``make pending-check`` on the committed list. Rows under ``rules:``, ``study:`` and ``cace:`` are not checked against what exists.
+     - built
    * - R10
      - The synthesis step held four sizing modules, the schematic, six benches and three cross-checks, and the layout step needed many 12-minute signoff loops.
      - low
@@ -118,4 +118,40 @@ The form of this table (the six columns, a severity of high, medium or low, no e
      - medium
      - Every crossing runs ``op``, ``ac``, ``cmfb`` and ``noise``, and each figure is compared with its row's limit.
      - Step 14: the crossing study. Pending under ``study:crossings`` until then.
+     - not built
+   * - P1
+     - The simple mirror's row holds both outputs at V(IN) (0.42 V), so ``mirror_nmos`` (L = 1 um) reads 0.1% while the same cell gives -7% at 0.25 V, +6% at 0.6 V and +22% at 1.2 V at tt. A tail or load mirror sized from the row would carry the wrong current at its real drain voltage.
+     - high
+     - The row stays as the specification has it. The ``mirror`` bench also prints ``simple_slope_pct`` (OUT2 error per 100 mV around V(IN)) and ``simple_error_06_pct`` (OUT2 at 0.6 V) at every corner, and the gallery datasheet gives the windows per corner. Synthesis takes each mirror's error at its real drain voltage.
+     - The ``mirror`` bench in every ``signoff run`` of ``primitives`` at tt, ss_hot and ff_cold, ``tests/test_mirror_bench.py``, and the hand value of the slope from the model's gds/ID at tt in the gallery datasheet. Synthesis is step 7.
+     - partly built
+   * - P2
+     - At ss_hot the cascode mirror is -1.0% at 0.45 V and -4.9% at 0.35 V, while its row's sweep starts at 0.5 V. An output that feeds a PMOS diode sits near 0.355 V.
+     - medium
+     - The ``mirror`` bench prints ``cascode_knee_v``, the lowest output voltage from which the error stays within 1%, from a sweep that starts at 0.3 V, at every corner. The bias tree's benches hold its mirrors at their real output voltages with a bias from a real device.
+     - The ``mirror`` bench at three corners and ``tests/test_mirror_bench.py``. The bias benches are step 15.
+     - partly built
+   * - P5
+     - signoff fails a run whose pending row of its own keys has nothing failing under it, and its lock check fails a row that is not locked, yet ``scripts/met_rows.py`` judged the same rows a second time from ``report.json`` against a committed met list.
+     - low
+     - The met list, ``make met`` and the reading of ``report.json`` are removed. ``scripts/pending_rows.py`` keeps only the ``primitive:`` and ``fault:`` rows, which signoff does not judge.
+     - signoff's pending and lock checks, and ``tests/test_pending_rows.py`` (see R9).
+     - built
+   * - Q1
+     - With shunt capacitors of 25 fF and a midpoint load of 25 fF the rhigh sense network passes about 0.67 of the output average above 1/(R·Cs), and rhigh spreads from 0.60 to 1.45 times typical over the seven corners. T = H/(1 − H) with H = Vout,cm/VCM then reads 4 to 23 degrees low, and at ff_cold a true margin of 60.4 degrees reads 42.6 degrees, below the 45-degree row.
+     - medium
+     - The loop gain is taken as T = Vs/(VCM − Vs) at the sense midpoint, which the schematic names and the layout labels. The broken-loop comparison of S1 stays for the error amplifier's unequal input gains.
+     - Step 9: the ``cmfb`` bench against the broken loop at the seven corners. Pending as ``ota:cmfb_loop_check`` until then.
+     - not built
+   * - Q2
+     - The sweeps cover tt, ss_hot, ff_cold and ss at -40 C only, so nothing predicts sf or fs, and synthesis has no resistor or capacitor corner factors. Cc sized at ss_hot misses ss_hot_rc, which is the worst corner for bandwidth, and ff_cold_rc, the worst for phase margin.
+     - high
+     - Sweeps and the EKV fit also at sf and fs (27 C). Synthesis runs at all seven corners with the kit's passive corner factors and temperature coefficients, sizes Cc at ss_hot_rc and checks p2/fu at ff_cold_rc, sf and fs. The simulated column comes from signoff's own benches on the schematic in step 8.
+     - Steps 6 to 8: the sizing report beside ``signoff sim`` on the schematic at seven corners. Pending under ``study:*`` until then.
+     - not built
+   * - Q3
+     - The datasheet's 5 process x 3 passive x 3 supply x 3 temperature conditions move res and cap together, so ss_hot_rc and ff_cold_rc, which gate the OTA, are never characterised, and the least bandwidth and margin come from milder corners.
+     - medium
+     - The two crossing corners are added at their own supply and temperature, 137 conditions in all.
+     - The CACE datasheet of the OTA. Pending as ``cace:ota`` until then.
      - not built

@@ -54,7 +54,8 @@ def test_complete_case_has_no_problems():
                                     "state"])
 def test_a_missing_column_fails(tmp_path, column):
     text = drop_column(column)
-    assert text.count("\n") == COMPLETE.count("\n") - 18
+    # one line fewer per row, header included
+    assert text.count("\n") == COMPLETE.count("\n") - COMPLETE.count("   * - ")
     found = check(tmp_path, text)
     if column == "id":
         # without its id column the table is no longer the review table
@@ -63,12 +64,27 @@ def test_a_missing_column_fails(tmp_path, column):
         assert found == [f"{tmp_path / 'case.rst'}: no column '{column}'"]
 
 
-@pytest.mark.parametrize("ident", ["R1", "R7", "R15", "S1", "S2"])
+@pytest.mark.parametrize("ident", ["R1", "R7", "R15", "S1", "S2", "P1", "P5", "Q1", "Q3"])
 def test_a_missing_id_fails(tmp_path, ident):
     block = (f"   * - {ident}\n     - case {ident}\n     - high\n     - fix {ident}\n"
              f"     - test {ident}\n     - not built\n")
     found = check(tmp_path, edited(block, ""))
     assert found == [f"{tmp_path / 'case.rst'}: {ident} is missing"]
+
+
+@pytest.mark.parametrize("ident", ["P3", "Q4"])
+def test_a_further_review_id_is_taken(tmp_path, ident):
+    block = (f"   * - {ident}\n     - case {ident}\n     - high\n     - fix {ident}\n"
+             f"     - test {ident}\n     - not built\n")
+    assert check(tmp_path, COMPLETE + block) == []
+
+
+@pytest.mark.parametrize("ident", ["T1", "P", "r1"])
+def test_an_id_of_another_form_fails(tmp_path, ident):
+    block = (f"   * - {ident}\n     - case\n     - high\n     - fix\n"
+             f"     - test\n     - not built\n")
+    assert check(tmp_path, COMPLETE + block) == [
+        f"{tmp_path / 'case.rst'}: row id '{ident}' is not of the form R1, S1, P1 or Q1"]
 
 
 def test_a_bad_severity_fails(tmp_path):
