@@ -3,7 +3,7 @@ import pytest
 
 from sg13analog.layout import kit, new_layout
 from sg13analog.layout.draw import merged_boxes
-from sg13analog.layout.ladder import EXTBLOCK, EXTBLOCK_SPACE, resistor_ladder, stripe_cut
+from sg13analog.layout.ladder import EXTBLOCK, EXTBLOCK_SPACE, GAP, resistor_ladder, stripe_cut
 
 BASE = dict(w=1.0, l=10.0, units=4)
 
@@ -99,9 +99,9 @@ def test_even_bends_at_wide_space_are_refused(b, ps):
     refused("draws an even b broken from 0.4 um", b=b, ps=ps)
 
 
-@pytest.mark.parametrize("b, ps", [(2, 0.18), (2, 0.395), (4, 0.36), (100, 0.18), (2.0, 0.18)])
-def test_even_bends_below_wide_space_are_refused(b, ps):
-    refused("even b above 0, Magic gives the shorted dummy no width", b=b, ps=ps)
+@pytest.mark.parametrize("b, ps", [(2, 0.18), (2, 0.36), (4, 0.36), (100, 0.18), (2.0, 0.18)])
+def test_even_bends_below_wide_space_are_drawn(b, ps):
+    assert len(drawn(units=2, b=b, ps=ps).devices) == 2
 
 
 @pytest.mark.parametrize("b, ps", [(3, 0.36), (3, 0.67), (5, 0.67), (1, 0.365), (1, 0.665)])
@@ -109,7 +109,7 @@ def test_space_outside_the_unfinished_range_is_drawn(b, ps):
     assert drawn(units=2, b=b, ps=ps).devices
 
 
-@pytest.mark.parametrize("b, ps", [(3, 0.365), (3, 0.665), (5, 0.5)])
+@pytest.mark.parametrize("b, ps", [(3, 0.365), (3, 0.665), (5, 0.5), (2, 0.365), (2, 0.395)])
 def test_space_inside_the_unfinished_range_is_refused(b, ps):
     refused("unfinished above 0.36 um and below 0.67 um", b=b, ps=ps)
 
@@ -209,7 +209,8 @@ def test_bent_schematic_gives_the_stripe_space():
 
 # geometry
 SHAPES = [dict(), dict(units=3), dict(b=1), dict(b=1, units=3), dict(b=3, units=3), dict(b=5),
-          dict(b=3, w=0.5, l=5.0), dict(w=0.5, units=2)]
+          dict(b=3, w=0.5, l=5.0), dict(w=0.5, units=2), dict(b=2), dict(b=2, units=3), dict(b=4, units=3),
+          dict(b=2, w=0.5, l=5.0, ps=0.3)]
 
 
 @pytest.mark.parametrize("changes", SHAPES)
@@ -251,6 +252,30 @@ def test_ports_lie_on_metal(changes):
     metal = flat(primitive.cell, "Metal1")
     for name, port in primitive.ports.items():
         assert (db.Region(port.box) - metal).is_empty(), name
+
+
+def instances_in(primitive):
+    return sorted(primitive.cell.each_inst(), key=lambda instance: instance.trans.disp.x)
+
+
+@pytest.mark.parametrize("b, dummy_bends", [(0, "0"), (1, "1"), (2, "0"), (3, "3"), (4, "0")])
+def test_dummies_are_unbent_for_an_even_b(b, dummy_bends):
+    primitive = drawn(b=b)
+    bends = [instance.pcell_parameter("b") for instance in instances_in(primitive)]
+    assert bends == [dummy_bends] + [str(b)] * 4 + [dummy_bends]
+    for instance in instances_in(primitive):
+        assert (instance.pcell_parameter("w"), instance.pcell_parameter("l")) == ("1.0u", "10.0u")
+
+
+@pytest.mark.parametrize("b", [0, 1, 2, 4])
+def test_dummies_keep_the_gap_to_the_ends(b):
+    primitive = drawn(b=b, ps=0.18)
+    body_width = (b + 1) * 1.0 + b * 0.18
+    dummy_width = body_width if b % 2 else 1.0
+    lefts = [instance.trans.disp.x for instance in instances_in(primitive)]
+    assert lefts[0] == 0
+    assert lefts[1] - lefts[0] == round((dummy_width + GAP) * 1000)
+    assert lefts[-1] - lefts[-2] == round((body_width + GAP) * 1000)
 
 
 def test_odd_bends_put_every_joint_on_one_edge():

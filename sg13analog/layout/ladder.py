@@ -81,11 +81,6 @@ def _check_bends(w, l, b, ps):
         raise ValueError(f"{b} bends with a stripe space of {ps} um: the PCell draws an even b broken "
                          f"from {PUSH_SPACE} um, so use an odd b")
 
-    # Magic extracts the shorted dummy of an even-bend unit with an unset width, so signoff's
-    # LVS passes or fails from run to run; the PCell itself draws these cleanly
-    if b >= 2 and b % 2 == 0:
-        raise ValueError(f"{b} bends: with an even b above 0, Magic gives the shorted dummy no width "
-                         "and LVS fails at random, so use an odd b")
     low, high = NOTCH_SPACES
     if b >= 2 and low + 1e-9 < ps < high - 1e-9:
         raise ValueError(f"{b} bends with a stripe space of {ps} um: the PCell leaves the device unfinished "
@@ -174,12 +169,25 @@ def resistor_ladder(layout, w, l, units, taps=None, b=0, ps=0.18, name=None):
     body_width = (b + 1) * w + b * ps
     pitch = body_width + GAP
 
+    # an even b gets unbent dummies, because Magic gives a shorted dummy with an even b above 0 a
+    # width it never sets, and signoff's LVS and extraction then fail at random
+    if b % 2:
+        dummy, dummy_width = unit, body_width
+    else:
+        dummy, dummy_width = kit.pcell(layout, "rppd", w=_value(w), l=_value(l), b="0", ps=_value(ps)), w
+    dummy_contacts = merged_boxes(dummy, "Metal1")
+
+    def place(pcell, boxes, x):
+        shift = db.Trans(nm(x), 0)
+        cell.insert(db.CellInstArray(pcell.cell_index(), shift))
+        return tuple(item.transformed(shift) for item in boxes)
+
     # units 1 .. N, with the dummies at 0 and N + 1
-    placed = []
-    for index in range(units + 2):
-        shift = db.Trans(nm(index * pitch), 0)
-        cell.insert(db.CellInstArray(unit.cell_index(), shift))
-        placed.append((first.transformed(shift), second.transformed(shift)))
+    offset = dummy_width + GAP
+    right = offset + units * pitch
+    placed = [place(dummy, dummy_contacts, 0.0)]
+    placed += [place(unit, (first, second), offset + index * pitch) for index in range(units)]
+    placed.append(place(dummy, dummy_contacts, right))
 
     # with the contacts at opposite ends every other unit runs backwards
     def start(index):
@@ -205,8 +213,7 @@ def resistor_ladder(layout, w, l, units, taps=None, b=0, ps=0.18, name=None):
 
     # dummies shorted onto the ends
     _tie_dummy(cell, list(placed[0]), start(1), -TIE_OFFSET - TIE_WIDTH / 2)
-    right = (units + 1) * pitch + body_width
-    _tie_dummy(cell, list(placed[-1]), end(units), right + TIE_OFFSET + TIE_WIDTH / 2)
+    _tie_dummy(cell, list(placed[-1]), end(units), right + dummy_width + TIE_OFFSET + TIE_WIDTH / 2)
     _fill_extblock(cell)
 
     size = f"w={_value(w)} l={_value(l)} b={b}" + (f" ps={_value(ps)}" if b else "")
