@@ -99,7 +99,7 @@ All bottom plates are one net. A split bottom, one per group as the OTA's two Mi
 
 ## Resistor ladder
 
-`resistor_ladder(layout, w, l, units, taps=None, b=0, ps=0.18)` draws `units` rppd units of width `w` and stripe length `l` in series, side by side with 0.9 um between their bodies. Each unit is one kit PCell, bent `b` times at a stripe space `ps`. A straight unit (b = 0) has its contacts at opposite ends, so every other unit runs backwards and the joints alternate between the bottom and the top edge. An odd `b` brings both contacts of a unit to the bottom, and every joint then lies on the bottom edge. The joints are Metal1 jumpers between neighbouring contacts. A dummy unit of the same size at each end has both contacts tied to the adjacent end of the ladder, so LVS drops it as a shorted device. The PCell leaves gaps in EXTBlock narrower than EXTB.b allows for some bends and spaces, and the primitive fills them.
+`resistor_ladder(layout, w, l, units, taps=None, b=0, ps=0.18)` draws `units` rppd units of width `w` and stripe length `l` in series, side by side with 0.9 um between their bodies. Each unit is one kit PCell, bent `b` times at a stripe space `ps`. A straight unit (b = 0) has its contacts at opposite ends, so every other unit runs backwards and the joints alternate between the bottom and the top edge. An odd `b` brings both contacts of a unit to the bottom, and every joint then lies on the bottom edge. The joints are Metal1 jumpers between neighbouring contacts. A dummy at each end, 0.9 um from the end unit, has both contacts tied to the adjacent end of the ladder, so LVS drops it as a shorted device. For a straight unit or an odd `b` the dummy is a unit of the same size, and for an even `b` of 2 or more it is a single unbent stripe of the same `w` and `l` (see below). The PCell leaves gaps in EXTBlock narrower than EXTB.b allows for some bends and spaces, and the primitive fills them.
 
 | port | layer | place |
 |---|---|---|
@@ -112,14 +112,21 @@ The schematic has one `rppd` per unit with its bulk on `sub!`, and `ps` when the
 | input | limit |
 |---|---|
 | `w`, `l` | from 0.5 um to 1000 um and on the PCell's 5 nm grid |
-| `b` | a whole number from 0 to 100, and not even above 0 (see below) |
-| `ps` | from 0.18 um to 9.99 um and on the 5 nm grid; with two or more bends not between 0.36 and 0.67 um, where the PCell stops on an error in its pSD notch fill and leaves the unit unfinished |
+| `b` | a whole number from 0 to 100 |
+| `ps` | from 0.18 um to 9.99 um and on the 5 nm grid; with two or more bends not between 0.36 and 0.67 um, where the PCell stops on an error in its pSD notch fill and leaves the unit unfinished; with an even `b` of 2 or more below 0.4 um, because from 0.4 um the PCell draws such a unit broken without a warning |
 | `l` with bends | with two or more bends and `ps` below 0.4 um the PCell moves the contacts out and shortens the inner stripes, which must keep 0.5 um |
 | `units` | a whole number of at least 2 |
 | `taps` | whole numbers from 1 to N − 1, each once |
 | kit | `PDK_ROOT` set and holding `ihp-sg13g2` |
 
-An even `b` is refused. From a stripe space of 0.4 um the PCell draws such a unit broken without a warning. Below 0.4 um it draws it cleanly, but Magic then extracts the shorted dummy with a width that was never set, and signoff's LVS and extraction stop with `X4 (rppd) needs 2 nodes and sizes above zero` in some runs and pass in others (6 of 11 trial runs of ladders with an even b failed). Mirroring, turning or shifting the dummy did not mend it.
+A unit with an even `b` of 2 or more has its contacts at opposite ends, like a straight unit, and it can only be drawn with `ps` from 0.18 to 0.36 um. Its end dummies are unbent, because Magic extracts a shorted dummy with an even number of bends at twice the unit's length and with a width that it never sets. Mirroring, turning or shifting a bent dummy did not mend this. The figures below come from eight-unit ladders sized like `ladder_8` (w = 1 um, l = 28.25 um, ps = 0.18 um) with b = 2 and b = 4, drawn by a scratch script with the refusal bypassed on the earlier drawing (bent dummies) and with the library of this change (unbent dummies). Each ladder was run through `signoff run CONFIG --only drc,lvs,pex` with a scratch configuration under `build/` that held that cell alone, with `parasitics = "rc"` and no testbench.
+
+| dummies | b = 2 | b = 4 |
+|---|---|---|
+| bent like the units | 2 of 5 runs passed | 1 of 5 runs passed |
+| unbent | 10 of 10 runs passed | 10 of 10 runs passed |
+
+With bent dummies, every run extracted the dummy on `TN` with an unset width. It was given without a unit and ranged from −9.3 to 10.3. A run with a negative width stopped in LVS or extraction with `X0 (rppd) needs 2 nodes and sizes above zero`, and a run with a positive width passed only because LVS drops the shorted device. With unbent dummies, every dummy in the 20 runs was extracted at w = 1 um and l = 28.25 um. The unbent dummy lies along the outer stripe of the end unit, and its body ends where that stripe turns into its bend.
 
 ## Gallery cells
 
@@ -183,16 +190,81 @@ Plain ngspice on the extracted netlists gives signoff's tt figures. The wiring t
 
 The schematic netlist differs from the extracted devices alone by +9.6 % (PMOS) and −7.5 % (NMOS). The two are not the same model input: with `pre_layout=1` the kit's model adds its own estimate of overlap and fringe capacitance, and it takes the drain junction of eight fingers from `ng`, while the extracted netlist has eight single-finger devices with `pre_layout=0` and the drawn drain areas and perimeters. The difference was not traced further.
 
+## Pair offset
+
+The `pair_offset` testbench connects each half of `pair_pmos` as a diode. `S` and the well `B` are held at VDD, each gate is tied to its own drain through an ammeter, and an ideal 20 uA source pulls each drain to ground. The operating point gives `vos_mv`, which is V(`GA`) − V(`GB`) in mV with its sign. A half whose ammeter carries less than nine tenths of the 20 uA stops the run with an error, and so does a gate less than 50 mV below VDD, so an open or shorted half gives no figure.
+
+| figure | method | limit |
+|---|---|---|
+| `vos_mv` | operating point, V(`GA`) − V(`GB`) | sigma of 40 mismatch samples at most 1.5 mV |
+
+The limit is held by the row `pair_offset_sigma`. For a row with `samples`, signoff loads the `_mismatch` section of every model library of the corner (`mos_tt_mismatch` of `cornerMOSlv.lib` for the pair) and runs the deck once for each of the seeds 1 to 40. The row names no corners, so it is judged at tt alone. The deck itself loads `mos_tt`, sets no seed and computes no statistic. The extracted cell has eight single-finger devices per half (w = 2.5 um, l = 0.5 um) and four dummies, and every instance draws its own mismatch.
+
+Figures of `signoff run build/scratch/pairoff.toml --only spec -j 2` (the row) and `signoff sim build/scratch/pairoff.toml pair_offset --corner CORNER -j 2` (all corners), with ngspice 45 on the extracted netlist, where `build/scratch/pairoff.toml` is a copy of `signoff/primitives.toml` with the `pair_offset` bench. The runs were made in the working tree of commit 9383690 before the bench was committed.
+
+| corner | samples | sigma of `vos_mv` | range | row |
+|---|---|---|---|---|
+| tt | 40 | 0.796 mV | −1.467 to 1.481 mV | met (at most 1.5 mV) |
+| ss_hot | 40 | 0.794 mV | −1.438 to 1.486 mV | not judged |
+| ff_cold | 40 | 0.798 mV | −1.491 to 1.468 mV | not judged |
+| tt (`--samples 300`) | 300 | 0.952 mV | −2.658 to 2.189 mV | not judged |
+
+The mean at tt is 0.042 mV over 40 samples and −0.015 mV over 300. The three corners use the same seeds, and the offset is almost wholly a threshold difference, so they read nearly alike. The 40-sample figure is low by sampling chance. With 40 samples the sigma itself has a spread of about 11 %, and the first 40 of the 300 samples are the same 40.
+
+### Cross-check of the pair offset
+
+The tt figure was compared once with Pelgrom's law, using the kit's mismatch parameters and the drawn size. The parameters are in `sg13g2_moslv_mismatch.lib`, which the `mos_tt_mismatch` section of `cornerMOSlv.lib` includes. `sg13g2_moslv_mod_mismatch.lib` applies them in its `sg13_lv_pmos` subcircuit as `delvto = agauss(0, sg13g2_lv_pmos_delvto_mm/sqrt(m*l*w*1e12), 1)` and `factuo = agauss(1, sg13g2_lv_pmos_factuo_mm/sqrt(m*l*w*1e12), 1)`, so one device has a threshold sigma of the parameter over the square root of its gate area in um2. Its `w` and `l` also get an absolute sigma of `sg13g2_lv_pmos_dw_mm` and `sg13g2_lv_pmos_dl_mm`, which does not scale with area.
+
+| parameter | value |
+|---|---|
+| `sg13g2_lv_pmos_delvto_mm` | 2.2 mV um (A_VT of one device; 3.11 mV um for the difference of two) |
+| `sg13g2_lv_pmos_factuo_mm` | 0.33 % um (mobility factor) |
+| `sg13g2_lv_pmos_dw_mm` | 4 nm |
+| `sg13g2_lv_pmos_dl_mm` | 2 nm |
+
+Each half of `pair_pmos` is drawn as W = 20 um (8 fingers of 2.5 um) and L = 0.5 um, 10 um2. Eight fingers that each draw their own threshold average to the same sigma as one device of the whole area.
+
+| quantity | hand | simulated |
+|---|---|---|
+| sigma(Vth) of one half, 2.2 mV um / sqrt(10 um2) | 0.696 mV | |
+| sigma(dVth) of the pair, sqrt(2) x 0.696 mV | 0.984 mV | 0.940 mV (300 samples, threshold alone) |
+| current-factor terms (`factuo`, `dl`, `dw`) | 0.139 mV | 0.135 mV (300 samples, threshold held at zero) |
+| sigma of `vos_mv`, both in quadrature | 0.994 mV | 0.952 mV (300 samples) |
+| ratio of the Pelgrom sigma(dVth) to the row's 0.796 mV | 1.24 | |
+
+The ratio lies within the factor of 1.5 that the cross-check allows. `python3 scripts/pelgrom.py --measured 0.7962885`, run from the project's root, prints the parameter with its file, the area of each half, sigma(dVth) and the ratio, and exits non-zero when the ratio is outside 1/1.5 to 1.5. It reads the parameters from the kit under `$PDK_ROOT` and the drawn sizes from `build/schematics/pair_pmos.spice`, and it refuses a kit file that scales `delvto` or `factuo` in another way.
+
+At equal currents a diode-connected half moves its gate by −(I/gm) dβ/β, so the kit's current-factor mismatch adds to the threshold term. I/gm was read as about 67 mV at tt, from the offset that a 1 % larger current in half A gives on the nominal models (−0.674 mV). The `factuo` term is then 67 mV x sqrt(2) x 0.33 % / sqrt(10) = 0.099 mV. One nm more length on every finger of half A moved the offset by −0.083 mV, and one nm more width by +0.025 mV. The per-finger sigmas of 2 nm and 4 nm average over eight fingers and add over two halves to 1 nm and 2 nm, which gives 0.083 mV and 0.051 mV. All three together are 0.139 mV, and they raise the threshold figure by about 1 %. The simulated columns come from the deck in plain ngspice 45 on the extracted netlist with `mos_tt_mismatch`, seeds 1 to 300, with the other parameters set to zero by `.param` lines after the library. The runs with all parameters reproduce signoff's 0.952 mV and 0.796 mV exactly. Zeroing a parameter changes which random numbers the others draw, so the split holds for the statistics and not for single samples.
+
 ## Mirror accuracy
 
-The `mirror` testbench feeds a 20 uA reference from an ideal current source into `IN` of each mirror cell, with `S` and `B` at ground. Each output current is compared with the drawn ratio times the reference, and the error is printed as an absolute percentage.
+The `mirror` testbench feeds a 20 uA reference from an ideal current source into `IN` of each mirror cell, with `S` and `B` at ground. Each output current is compared with the drawn ratio times the reference. The two rows take the absolute error in percent. The window figures keep the sign, and a positive error means that the output carries more than its drawn share.
 
 | figure | method | limit |
 |---|---|---|
 | `simple_error_pct` | operating point of `mirror_nmos` with both outputs held at the input's voltage by ideal voltage-controlled sources, the larger of the two output errors | 1 % |
 | `cascode_error_pct` | DC sweep of the `cascode_mirror_nmos` output from 0.5 V to VDD in 101 points, the largest error over the sweep | 1 % |
+| `simple_slope_pct` | `OUT2` error with both outputs 50 mV above the input's voltage, less the `OUT2` error with both 50 mV below it, in % per 100 mV | none |
+| `simple_error_06_pct` | `OUT2` error with both outputs at 0.6 V | none |
+| `cascode_knee_v` | DC sweep of the `cascode_mirror_nmos` output from 0.3 V in steps of 10 mV, the lowest swept voltage from which every point up to VDD is within 1 % | none |
 
-The bench also prints each output's error (`simple_out1_pct`, `simple_out2_pct`), the cascode error at both ends of the sweep (`cascode_low_pct`, `cascode_high_pct`) and the output voltage at the worst point (`cascode_worst_v`). `BC` is held 0.2 V above `IN` by an ideal voltage-controlled source, so it follows the corner. That keeps both mirror devices and the input cascode above the model's `vdss` at every corner. At ss_hot the output cascode is below its `vdss` by up to 80 mV at the low end of the sweep. A mirror output that carries less than a tenth of its share stops the run with an error, so an open output gives no figure.
+### What the rows hold
+
+`simple_error_pct` holds every output at the input's voltage, so each output device is biased exactly like the input device. The row therefore contains only the wiring (the drop along the source and drain tracks) and the match of the devices as drawn. It does not contain the output conductance, which is by far the largest error of a simple mirror at any other drain voltage. At tt the same cell's `OUT2` reads −7.0 % at 0.25 V, +6.1 % at 0.6 V and +21.7 % at 1.2 V.
+
+`cascode_error_pct` holds the worst error from 0.5 V to VDD, with the finite output resistance of the cascode and the wiring included. It does not contain anything below 0.5 V. The sweep starts close to the knee at ss_hot, where the error is −1.0 % at 0.45 V and −5.0 % at 0.35 V. `BC` comes from an ideal source, so the error of a real bias circuit is not included.
+
+Neither row contains random mismatch. The runs use the kit's corner models without mismatch (`mos_tt`, `mos_ss`, `mos_ff`) and one sample.
+
+### Bench details
+
+The bench also prints each output's error (`simple_out1_pct`, `simple_out2_pct`), the cascode error at both ends of the 0.5 V sweep (`cascode_low_pct`, `cascode_high_pct`) and the output voltage at the worst point (`cascode_worst_v`). `BC` is held 0.2 V above `IN` by an ideal voltage-controlled source, so it follows the corner. That keeps both mirror devices and the input cascode above the model's `vdss` at every corner. At ss_hot the output cascode is below its `vdss` by up to 80 mV at the low end of the sweep. A mirror output that carries less than a tenth of its share stops the run with an error, so an open output gives no figure.
+
+The simple windows come from three more `mirror_nmos` instances in the same operating point, each with its own 20 uA reference. Two hold both outputs 50 mV below and above their own input's voltage, and the third holds both at 0.6 V. The two points of `simple_slope_pct` are 100 mV apart, so their difference is the slope per 100 mV around the input's voltage.
+
+The knee sweep moves the cascode output from 0.3 V to 1.32 V, the highest supply of the corners, and judges only the points up to the corner's VDD. The knee is the swept point just above the highest point that is more than 1 % off. It is resolved to 10 mV, so the error crosses 1 % between the printed voltage and 10 mV below it. A figure of 0.3 V means that the whole sweep is within 1 %, and the knee may lie lower. An output that is more than 1 % off at VDD has no knee. The run then stops with an error after the other figures are printed, so the log still shows how far off the output is. A supply above 1.32 V also stops the run.
+
+### Figures
 
 Figures of `signoff run signoff/primitives.toml`, run by `bash .ci/run` on a clean clone of commit 1a5d15e with ngspice 45, on the extracted netlists with wire resistance (`build/signoff/primitives/spec/mirror/CORNER/run.log`), and of `signoff sim signoff/primitives.toml mirror --schematic --corner CORNER` on the schematics of the same tree.
 
@@ -203,6 +275,55 @@ Figures of `signoff run signoff/primitives.toml`, run by `bash .ci/run` on a cle
 | ff_cold | 0.115 % | 0.0003 % | 0.681 % | 0.628 % | 0.085 % | 1.32 V |
 
 On the schematic the simple mirror's outputs sit at the input's voltage with devices of the same geometry, and the error stays below 0.001 %. The extracted figure includes the wiring resistance, and it is largest for `OUT2`, which carries 80 uA. The cascode error grows with the output voltage, because the middle node under the output cascode rises by about 22 mV over the sweep (schematic, tt) and the mirror device's output conductance turns that into current.
+
+Window figures of `signoff sim build/scratch/scratchsim.toml mirror --corner CORNER` with ngspice 45, on the extracted netlists with wire resistance. The same runs repeat the two rows of the table above to the printed digits. `IN` is the input's voltage at 20 uA, read from the operating point of the same netlists.
+
+| corner | `IN`, simple | `simple_slope_pct` | `simple_error_06_pct` | `IN`, cascode | `cascode_knee_v` |
+|---|---|---|---|---|---|
+| tt | 0.424 V | +3.70 % | +6.08 % | 0.523 V | 0.36 V |
+| ss_hot | 0.452 V | +3.10 % | +4.34 % | 0.591 V | 0.46 V |
+| ff_cold | 0.392 V | +4.28 % | +8.26 % | 0.470 V | 0.31 V |
+
+### Error at the drain voltage
+
+The tables below give the signed error of each mirror at the voltage on its output, for sizing a tail or a load mirror. They come from scratch copies of the bench's run decks (`run.sp` and `cells.spice` of each corner's run above), with the control section replaced by two DC sweeps from 0.2 V to 1.32 V in steps of 10 mV, run in plain ngspice 45 with the kit's `.spiceinit`. The simple sweep moves both outputs of one `mirror_nmos` together, and the cascode sweep moves the `cascode_mirror_nmos` output with `BC` 0.2 V above `IN` as in the bench. A dash marks a voltage above the corner's VDD.
+
+`mirror_nmos`, `OUT2` (1:4). `OUT1` (1:1) reads within 0.06 % of `OUT2` at every point.
+
+| corner | 0.25 V | 0.3 V | 0.35 V | 0.4 V | 0.45 V | 0.5 V | 0.6 V | 0.9 V | 1.08 V | 1.2 V | 1.32 V |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | −7.03 % | −4.82 % | −2.76 % | −0.82 % | +1.03 % | +2.79 % | +6.08 % | +14.60 % | +18.97 % | +21.65 % | – |
+| ss_hot | −7.54 % | −5.19 % | −3.29 % | −1.57 % | +0.02 % | +1.53 % | +4.34 % | +11.50 % | +15.14 % | – | – |
+| ff_cold | −6.40 % | −3.99 % | −1.70 % | +0.47 % | +2.55 % | +4.53 % | +8.26 % | +17.96 % | +22.97 % | +26.05 % | +28.95 % |
+
+`cascode_mirror_nmos`, `OUT1` (1:2).
+
+| corner | 0.25 V | 0.3 V | 0.35 V | 0.4 V | 0.45 V | 0.5 V | 0.6 V | 0.9 V | 1.08 V | 1.2 V | 1.32 V |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | −6.18 % | −2.63 % | −1.11 % | −0.39 % | −0.09 % | +0.01 % | +0.13 % | +0.39 % | +0.51 % | +0.58 % | – |
+| ss_hot | −16.74 % | −9.60 % | −5.01 % | −2.39 % | −1.04 % | −0.37 % | +0.04 % | +0.42 % | +0.58 % | – | – |
+| ff_cold | −2.58 % | −1.14 % | −0.38 % | −0.06 % | +0.03 % | +0.08 % | +0.19 % | +0.43 % | +0.55 % | +0.62 % | +0.68 % |
+
+The points at 0.6 V repeat `simple_error_06_pct`, and the cascode points on either side of 1 % agree with `cascode_knee_v`. At 0.5 V the cascode points differ from `cascode_low_pct` by up to 0.008 %, which is below the solver's default relative tolerance (`reltol` = 1e-3).
+
+### Hand check of the slope
+
+The slope of the simple mirror follows from the output device's own conductance. With the input at its own gate voltage, the input device's `gds` does not enter, and a change ΔV on `OUT2` moves its error by 100 % × (gds/ID) × ΔV. `benches/mirror_hand.spice` holds the schematic's input device (w = 4 um, 4 fingers, l = 1 um) at 20 uA and its `OUT2` device (w = 16 um, 16 fingers) with the drain at the input's voltage, at tt and 27 C, and prints `gds` and `ids` of the `OUT2` device from the PSP model's operating point. It is run from the repository root with
+
+```
+PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice ngspice -b benches/mirror_hand.spice
+```
+
+| quantity | value |
+|---|---|
+| `IN` | 0.4241 V |
+| gds of the `OUT2` device | 29.52 uS |
+| ID of the `OUT2` device | 80.00 uA |
+| 100 % × gds/ID × 0.1 V | 3.690 % per 100 mV |
+| `simple_slope_pct` at tt (window figures above) | 3.696 % per 100 mV |
+| bench / hand | 1.002 |
+
+The bench figure is taken over 100 mV on the extracted netlist, and the hand figure is the derivative on the schematic's devices, yet the two agree to 0.2 %.
 
 ### Sizing of the cascode mirror
 
