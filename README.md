@@ -87,12 +87,12 @@ Built files go under `build/` and are never committed.
 
 ## Run time
 
-Measured with ngspice 45 on this machine (8 cores), on a clean clone of commit 316edce, with the gallery of two pair cells, two mirror cells, the capacitor array and the resistor ladder. The three commands were run one after the other in the same clone, with `HOME=build/home` and `PDK=ihp-sg13g2`.
+Measured with ngspice 45 on this machine (8 cores), on a clean clone of commit fc1e2ec, with the gallery of two pair cells, two mirror cells, the capacitor array and the resistor ladder, and the pair's 40 mismatch samples. The three commands were run one after the other in the same clone, with `HOME=build/home` and `PDK=ihp-sg13g2`.
 
 | command | wall time |
 |---|---|
-| `time bash .ci/run` (apt-get, a fresh `build/venv`, pytest, gallery, signoff, met-row check) | 49 s |
-| `time make -j8 check` (`build/venv` already made: pytest, gallery, signoff, met-row check) | 29 s |
-| `time scripts/run_signoff.sh signoff/primitives.toml` (the signoff part) | 9 s |
+| `time bash .ci/run` (apt-get, a fresh `build/venv`, pytest, gallery, signoff, pending-row check) | 28 s |
+| `time scripts/run_signoff.sh signoff/primitives.toml` (the signoff part) | 6 s |
+| `time make -j8 check` (`build/venv` already made: pytest, gallery, signoff, pending-row check) | 16 s |
 
-pytest takes about 20 s of it.
+pytest takes about 10 s of it.

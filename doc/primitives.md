@@ -200,7 +200,7 @@ The `pair_offset` testbench connects each half of `pair_pmos` as a diode. `S` an
 
 The limit is held by the row `pair_offset_sigma`. For a row with `samples`, signoff loads the `_mismatch` section of every model library of the corner (`mos_tt_mismatch` of `cornerMOSlv.lib` for the pair) and runs the deck once for each of the seeds 1 to 40. The row names no corners, so it is judged at tt alone. The deck itself loads `mos_tt`, sets no seed and computes no statistic. The extracted cell has eight single-finger devices per half (w = 2.5 um, l = 0.5 um) and four dummies, and every instance draws its own mismatch.
 
-Figures of `signoff run build/scratch/pairoff.toml --only spec -j 2` (the row) and `signoff sim build/scratch/pairoff.toml pair_offset --corner CORNER -j 2` (all corners), with ngspice 45 on the extracted netlist, where `build/scratch/pairoff.toml` is a copy of `signoff/primitives.toml` with the `pair_offset` bench. The runs were made in the working tree of commit 9383690 before the bench was committed.
+The tt row is from `signoff run signoff/primitives.toml`, run by `bash .ci/run` on a clean clone of commit fc1e2ec with ngspice 45 on the extracted netlist (`build/signoff/primitives/spec/pair_offset/tt_sample_N/run.log`). The other corners and the 300 samples are from `signoff sim CONFIG pair_offset --corner CORNER` on the working tree of commit 9383690, with a scratch copy of the configuration that is the same as `signoff/primitives.toml` of commit acabb02. These corners are not judged.
 
 | corner | samples | sigma of `vos_mv` | range | row |
 |---|---|---|---|---|
@@ -266,7 +266,7 @@ The knee sweep moves the cascode output from 0.3 V to 1.32 V, the highest supply
 
 ### Figures
 
-Figures of `signoff run signoff/primitives.toml`, run by `bash .ci/run` on a clean clone of commit 1a5d15e with ngspice 45, on the extracted netlists with wire resistance (`build/signoff/primitives/spec/mirror/CORNER/run.log`), and of `signoff sim signoff/primitives.toml mirror --schematic --corner CORNER` on the schematics of the same tree.
+The extracted figures are from `signoff run signoff/primitives.toml`, run by `bash .ci/run` on a clean clone of commit fc1e2ec with ngspice 45, on the extracted netlists with wire resistance (`build/signoff/primitives/spec/mirror/CORNER/run.log`). They are the same to the printed digits as those of commit 1a5d15e. The schematic figures are from `signoff sim signoff/primitives.toml mirror --schematic --corner CORNER` on the tree of commit 1a5d15e.
 
 | corner | simple, extracted | simple, schematic | cascode, extracted | cascode, schematic | cascode at 0.5 V, extracted | worst at |
 |---|---|---|---|---|---|---|
@@ -276,7 +276,7 @@ Figures of `signoff run signoff/primitives.toml`, run by `bash .ci/run` on a cle
 
 On the schematic the simple mirror's outputs sit at the input's voltage with devices of the same geometry, and the error stays below 0.001 %. The extracted figure includes the wiring resistance, and it is largest for `OUT2`, which carries 80 uA. The cascode error grows with the output voltage, because the middle node under the output cascode rises by about 22 mV over the sweep (schematic, tt) and the mirror device's output conductance turns that into current.
 
-Window figures of `signoff sim build/scratch/scratchsim.toml mirror --corner CORNER` with ngspice 45, on the extracted netlists with wire resistance. The same runs repeat the two rows of the table above to the printed digits. `IN` is the input's voltage at 20 uA, read from the operating point of the same netlists.
+The window figures are from the same run of commit fc1e2ec. `IN` is the input's voltage at 20 uA, read from the operating point of the same netlists in a `signoff sim` run of the working tree before that commit.
 
 | corner | `IN`, simple | `simple_slope_pct` | `simple_error_06_pct` | `IN`, cascode | `cascode_knee_v` |
 |---|---|---|---|---|---|
@@ -286,7 +286,7 @@ Window figures of `signoff sim build/scratch/scratchsim.toml mirror --corner COR
 
 ### Error at the drain voltage
 
-The tables below give the signed error of each mirror at the voltage on its output, for sizing a tail or a load mirror. They come from scratch copies of the bench's run decks (`run.sp` and `cells.spice` of each corner's run above), with the control section replaced by two DC sweeps from 0.2 V to 1.32 V in steps of 10 mV, run in plain ngspice 45 with the kit's `.spiceinit`. The simple sweep moves both outputs of one `mirror_nmos` together, and the cascode sweep moves the `cascode_mirror_nmos` output with `BC` 0.2 V above `IN` as in the bench. A dash marks a voltage above the corner's VDD.
+The tables below give the signed error of each mirror at the voltage on its output, for sizing a tail or a load mirror. They come from scratch copies of the bench's run decks (`run.sp` and `cells.spice` of each corner's `signoff sim` run of the working tree before commit fc1e2ec, whose cells are those of the run above), with the control section replaced by two DC sweeps from 0.2 V to 1.32 V in steps of 10 mV, run in plain ngspice 45 with the kit's `.spiceinit`. The simple sweep moves both outputs of one `mirror_nmos` together, and the cascode sweep moves the `cascode_mirror_nmos` output with `BC` 0.2 V above `IN` as in the bench. A dash marks a voltage above the corner's VDD.
 
 `mirror_nmos`, `OUT2` (1:4). `OUT1` (1:1) reads within 0.06 % of `OUT2` at every point.
 
