@@ -39,7 +39,7 @@ The form of this table (the six columns, a severity of high, medium or low, no e
      - The ``cmfb`` bench broke the loop at the error amplifier's output. That net lies inside the extracted cell, which a deck cannot cut, so the binding row never gets a figure.
      - high
      - The loop gain is derived from the ports as T = H/(1 − H) with H = Vout,cm/VCM.
-     - Step 9: the derived margin against a loop broken in a bench-only copy of the schematic, at five corners (see S1).
+     - Step 9: the derived margin against a loop broken in a bench-only copy of the schematic, at the seven corners of the OTA's limits (see S1 and Q1).
      - not built
    * - R5
      - At 280 uA per side gm5 is near 2.5 mS. With C1 near 0.15 pF from Cgs5 at L = 0.5 um the effective load reaches 1.1 pF, and p2/fu falls well below 2.2.
@@ -110,8 +110,8 @@ The form of this table (the six columns, a severity of high, medium or low, no e
    * - S1
      - The derived T = H/(1 − H) needs equal gain from VCM and from the sensed average. At ss_hot the error amplifier's tail is near triode (gtail = gm/4), the ratio is about 0.8, and a true margin of 40 degrees reads about 51 degrees. One comparison at tt cannot show it, because there the tail is saturated.
      - high
-     - The broken-loop comparison runs at all five corners with extracted capacitances. Where the two figures differ by more than 3 degrees, the row is held to the broken-loop figure.
-     - Step 9: the comparison at five corners with the ``cmfb`` bench. Pending as ``ota:cmfb_loop_check`` until then.
+     - The broken-loop comparison runs at all seven corners of the OTA's limits with extracted capacitances. Where the two figures differ by more than 3 degrees, the row is held to the broken-loop figure.
+     - Step 9: the comparison with the ``cmfb`` bench, now at the seven corners of the OTA's limits (see Q1). Pending as ``ota:cmfb_loop_check`` until then.
      - not built
    * - S2
      - The crossing study ran only ``op``, which capacitors do not change. With ss transistors against bcs capacitors p2/fu falls from 2.2 to about 1.7 and the phase margin to about 59 degrees, and the study records no miss.

@@ -171,10 +171,10 @@ def resistor_ladder(layout, w, l, units, taps=None, b=0, ps=0.18, name=None):
 
     # an even b gets unbent dummies, because Magic gives a shorted dummy with an even b above 0 a
     # width it never sets, and signoff's LVS and extraction then fail at random
-    if b % 2:
-        dummy, dummy_width = unit, body_width
-    else:
+    if b >= 2 and b % 2 == 0:
         dummy, dummy_width = kit.pcell(layout, "rppd", w=_value(w), l=_value(l), b="0", ps=_value(ps)), w
+    else:
+        dummy, dummy_width = unit, body_width
     dummy_contacts = merged_boxes(dummy, "Metal1")
 
     def place(pcell, boxes, x):
