@@ -8,7 +8,7 @@ export PDK = ihp-sg13g2
 
 SIGNOFF_RUNS = $(addprefix signoff-,$(CONFIGS))
 
-.PHONY: all venv gallery signoff $(SIGNOFF_RUNS) test pending-check check clean
+.PHONY: all venv gallery rules signoff $(SIGNOFF_RUNS) test pending-check check clean
 
 all: gallery signoff
 
@@ -35,6 +35,17 @@ $(VENV)/.installed: pyproject.toml
 gallery: $(PYTHON_READY)
 	$(PYTHON) blocks/primitives/layout.py
 
+# the own layout checks on every built GDS; no GDS at all is a failure, and every file is checked
+# even after one has failed
+RULES = latchup guard_ring
+
+rules: gallery
+	@status=0; set -- build/gds/*.gds; \
+	if [ ! -e "$$1" ]; then echo "no GDS under build/gds for the own layout checks" >&2; exit 1; fi; \
+	for gds in "$$@"; do for rule in $(RULES); do \
+	    $(PYTHON) rules/$$rule.py "$$gds" || status=1; \
+	done; done; exit $$status
+
 # one signoff run per configuration, so that make -j runs them side by side
 signoff: $(SIGNOFF_RUNS)
 
@@ -53,7 +64,7 @@ pending-check: $(PYTHON_READY)
 
 # the pending list is printed even after a failed run and then checked, and the first failing status is kept
 check: test
-	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	@status=0; $(MAKE) --no-print-directory -k signoff rules || status=$$?; \
 	echo; echo "pending rows:"; cat signoff/pending || status=1; \
 	if [ $$status -ne 0 ]; then echo "check failed before the pending list" >&2; fi; \
 	echo; if ! $(MAKE) --no-print-directory pending-check; then [ $$status -ne 0 ] || status=1; fi; \

@@ -60,3 +60,46 @@ def test_another_python_leaves_the_venv_alone(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0
     assert result.stdout.splitlines() == ["/some/python -m pytest -q tests"]
+
+
+def rules_run(tmp_path, cells):
+    """`make rules` on the GDS files given as {name: shapes}, with the gallery taken as built."""
+    import sys
+
+    import klayout.db as db
+
+    assert MAKE is not None, "make is not installed"
+    shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    os.symlink(ROOT / "rules", tmp_path / "rules")
+    folder = tmp_path / "build" / "gds"
+    folder.mkdir(parents=True)
+    for name, boxes in cells.items():
+        layout = db.Layout()
+        cell = layout.create_cell(name)
+        for layer, box in boxes:
+            cell.shapes(layout.layer(layer, 0)).insert(db.Box(*box))
+        layout.write(str(folder / f"{name}.gds"))
+    env = {**os.environ, "HOME": str(tmp_path)}
+    return subprocess.run([MAKE, "-s", "-o", "gallery", "rules", f"PYTHON={sys.executable}"], cwd=tmp_path, env=env,
+                          capture_output=True, text=True)
+
+
+def test_rules_without_any_gds_fail(tmp_path):
+    result = rules_run(tmp_path, {})
+    assert result.returncode != 0
+    assert "no GDS under build/gds" in result.stderr
+
+
+def test_rules_check_every_file_after_a_violation(tmp_path):
+    # a lone N+ Activ area breaks LU.b; the metal square is clean
+    result = rules_run(tmp_path, {"a_lone": [(1, (0, 0, 1000, 1000))], "b_metal": [(8, (0, 0, 1000, 1000))]})
+    assert result.returncode != 0
+    summaries = [line for line in result.stdout.splitlines() if ".gds cell " in line]
+    assert len(summaries) == 4
+    assert any(line.startswith("latchup: build/gds/a_lone.gds") and "1 violation" in line for line in summaries)
+    assert any(line.startswith("guard_ring: build/gds/b_metal.gds") for line in summaries)
+
+
+def test_rules_pass_on_clean_files(tmp_path):
+    result = rules_run(tmp_path, {"metal": [(8, (0, 0, 1000, 1000))]})
+    assert result.returncode == 0, result.stdout + result.stderr

@@ -178,12 +178,13 @@ def test_the_repository_list_passes():
 STAND_IN_PYTHON = """#!/bin/sh
 case "$1" in
     -m|blocks/*) exit 0 ;;
+    rules/*) exit {rules_status} ;;
 esac
 exec {python} "$@"
 """
 
 
-def project_copy(folder, signoff_status=0):
+def project_copy(folder, signoff_status=0, rules_status=0):
     assert MAKE is not None, "make is not installed"
     for name in ("Makefile", "pyproject.toml", "scripts/pending_rows.py"):
         (folder / name).parent.mkdir(parents=True, exist_ok=True)
@@ -191,9 +192,12 @@ def project_copy(folder, signoff_status=0):
     (folder / "signoff").mkdir()
     shutil.copy(CASES / "clean.toml", folder / "signoff" / "primitives.toml")
 
-    # the gallery and pytest are skipped, and the signoff run only exits with the given status
+    # the gallery and pytest are skipped, and the signoff run and the own layout checks only exit with the
+    # given status
+    (folder / "build" / "gds").mkdir(parents=True)
+    (folder / "build" / "gds" / "cell.gds").touch()
     python = folder / "python"
-    python.write_text(STAND_IN_PYTHON.format(python=sys.executable))
+    python.write_text(STAND_IN_PYTHON.format(python=sys.executable, rules_status=rules_status))
     python.chmod(0o755)
     run_signoff = folder / "scripts" / "run_signoff.sh"
     run_signoff.write_text(f"#!/bin/sh\nexit {signoff_status}\n")
@@ -222,6 +226,14 @@ def test_make_check_runs_the_pending_check(tmp_path, extra, signoff_status, coun
     assert (result.returncode == 0) == ok, result.stdout + result.stderr
     assert "pending rows:" in result.stdout
     assert f"{count} findings in" in result.stdout
+
+
+def test_make_check_fails_when_an_own_layout_check_fails(tmp_path):
+    folder = project_copy(tmp_path, rules_status=1)
+    pending_file(folder / "signoff", CLEAN_PENDING)
+    result = make(folder, "check")
+    assert result.returncode != 0
+    assert "pending rows:" in result.stdout and "0 findings in" in result.stdout
 
 
 def test_make_check_fails_without_a_pending_list(tmp_path):
