@@ -32,9 +32,9 @@ The form of this table (the six columns, a severity of high, medium or low, no e
    * - R3
      - The planted fault deletes the ptap ring around M3 and M4, yet LVS still matches, because signoff treats ptap1 as a wire and other ties reach the substrate. LU.b can still pass with other ties within 20 um, so the fault is never caught.
      - medium
-     - ``rules/guard_ring.py`` requires every transistor to lie inside a closed, contacted tap ring of its substrate type. The fault entry uses ``command`` and ``says`` on that check.
-     - Steps 4 and 12: cases with a closed ring, a ring with a gap, a ring of the wrong type and a missing ring, then the fault run on the OTA.
-     - not built
+     - ``rules/guard_ring.py`` requires every transistor to lie inside a closed, contacted tap ring of its substrate type, and that ring must hold no other ring, so a local ring deleted inside a ring around the whole block is still caught. ``make rules`` runs it on every GDS in ``make check``. The fault entry uses ``command`` and ``says`` on that check.
+     - ``tests/test_rules_guard_ring.py``: a closed ring passes, and a ring with a gap, a missing ring, rings of the wrong type, a ring without contacts on a side and a transistor in a ring that also holds another ring each fail; ``test_gallery_cell_without_its_ring_fails`` deletes the ring of the gallery's ``pair_nmos`` and runs the command. Step 12: the fault run on the OTA.
+     - partly built
    * - R4
      - The ``cmfb`` bench broke the loop at the error amplifier's output. That net lies inside the extracted cell, which a deck cannot cut, so the binding row never gets a figure.
      - high

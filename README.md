@@ -51,7 +51,7 @@ make
 make check
 ```
 
-`make` runs the main job: it creates `build/venv` with `python3 -m venv` when it is missing, installs the package and its test tools (pytest, docutils) into it with pip from the package index, draws the gallery and runs `signoff` on every configuration. `make check` is the test command: pytest, the gallery, the signoff runs, the pending list and the check of its own rows. When `python3 -m venv` cannot run, make stops with a message that names the missing Debian package (`python3-venv`). The Makefile sets `PDK=ihp-sg13g2` for the simulations. `make PYTHON=/path/to/python ...` uses another Python with the package installed and leaves `build/venv` alone.
+`make` runs the main job: it creates `build/venv` with `python3 -m venv` when it is missing, installs the package and its test tools (pytest, docutils) into it with pip from the package index, draws the gallery and runs `signoff` on every configuration. `make check` is the test command: pytest, the gallery, the signoff runs, the project's own layout checks, the pending list and the check of its own rows. When `python3 -m venv` cannot run, make stops with a message that names the missing Debian package (`python3-venv`). The Makefile sets `PDK=ihp-sg13g2` for the simulations. `make PYTHON=/path/to/python ...` uses another Python with the package installed and leaves `build/venv` alone.
 
 The CI job, `bash .ci/run`, is run as root. It installs `make` and `python3-venv` with apt-get, removes `build/venv` so that make creates it afresh, sets `HOME` to the empty folder `build/home` (with `$HOME/.xschem`) and runs `make -j $(nproc) check`. The time it took is printed at the end.
 
@@ -63,8 +63,9 @@ The CI job, `bash .ci/run`, is run as root. It installs `make` and `python3-venv
 | `make signoff` | `signoff run` on every configuration in `CONFIGS` |
 | `make signoff-NAME` | `signoff run signoff/NAME.toml` alone |
 | `make test` | pytest |
+| `make rules` | the gallery, then the project's own layout checks (`rules/latchup.py`, `rules/guard_ring.py`) on every GDS under `build/gds/`; it fails on a violation, an unreadable file or an empty folder |
 | `make pending-check` | holds the `primitive:` and `fault:` rows of `signoff/pending` against the library's primitives and the configured faults, and is run by `make check` after the pending list |
-| `make check` | the test command: pytest, the gallery, the signoff runs, the pending list, then `make pending-check` |
+| `make check` | the test command: pytest, the gallery, the signoff runs and `make rules`, the pending list, then `make pending-check` |
 | `make clean` | removes `build/` |
 
 Each configuration is its own target, so `make -j` runs them in parallel, and `.ci/run` uses `-j $(nproc)`. The output of each run is kept in `build/logs/signoff-NAME.out`, and signoff writes its report and the tools' logs to `build/signoff/NAME/`. A whole run takes minutes.
@@ -75,10 +76,11 @@ Each configuration is its own target, so `make -j` runs them in parallel, and `.
 |---|---|
 | `sg13analog/layout/` | layout primitives, routing helpers, ports and kit access |
 | `blocks/primitives/` | the gallery of primitives (`layout.py`) |
+| `rules/` | the project's own layout checks in KLayout Python, described in `doc/rules.md` |
 | `benches/` | testbenches and their measurement includes |
 | `signoff/` | configurations `NAME.toml`, locked `NAME.limits.toml`, the pending list |
 | `tests/` | pytest suites, `tests/cases/` for inputs the project writes, `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted-fault patches |
-| `doc/` | every document: the gallery datasheet (`primitives.md`) and the design review table (`design_review.rst`) |
+| `doc/` | every document: the gallery datasheet (`primitives.md`), the own layout checks (`rules.md`) and the design review table (`design_review.rst`) |
 | `scripts/` | `run_signoff.sh`, `verdict.py`, `review_table.py` (the check of the design review table) and `pending_rows.py` (the check of the project's own pending rows) |
 | `.ci/run` | the CI job |
 | `Makefile`, `pyproject.toml` | build and Python package |
