@@ -35,9 +35,19 @@ def load(path, cell_name=None):
             names = ", ".join(sorted(top.name for top in tops))
             raise InputError(f"{path}: several top cells ({names}); name the one to check")
         cell = tops[0]
-    if cell.bbox().empty():
+    if not has_geometry(cell):
         raise InputError(f"{path}: cell {cell.name} holds no shapes")
     return layout, cell
+
+
+def has_geometry(cell):
+    """True when a polygon, box or path lies anywhere under the cell; texts alone do not count."""
+    for index in cell.layout().layer_indexes():
+        shapes = cell.begin_shapes_rec(index)
+        shapes.shape_flags = db.Shapes.SPolygons | db.Shapes.SBoxes | db.Shapes.SPaths
+        if not shapes.at_end():
+            return True
+    return False
 
 
 def region(cell, name):

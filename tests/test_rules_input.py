@@ -76,6 +76,15 @@ def test_empty_layout_fails(name, tmp_path):
     assert "holds no shapes" in result.stderr
 
 
+def test_cell_with_only_a_label_fails(tmp_path):
+    layout = db.Layout()
+    cell = layout.create_cell("label")
+    cell.shapes(layout.layer(8, 25)).insert(db.Text("B", db.Trans(0, 0)))
+    layout.write(str(tmp_path / "label.gds"))
+    with pytest.raises(InputError, match="holds no shapes"):
+        load(tmp_path / "label.gds")
+
+
 @pytest.mark.parametrize("name", CHECKS)
 def test_clean_cell_passes_with_a_summary(name, clean_gds):
     result = command(name, clean_gds)
