@@ -21,16 +21,18 @@ class Ring:
     hole_area: int
 
 
-def materials(cell):
+LAYERS = ("Activ", "GatPoly", "pSD", "NWell", "nSDBlock", "PWellBlock", "Cont")
+
+
+def materials(layers):
     """Diffusion outside the gates, sorted by implant and well."""
-    activ = region(cell, "Activ")
-    diffusion = activ - region(cell, "GatPoly")
-    psd = region(cell, "pSD")
-    nwell = region(cell, "NWell")
-    nplus = diffusion - psd - region(cell, "nSDBlock")
+    diffusion = layers["Activ"] - layers["GatPoly"]
+    psd = layers["pSD"]
+    nwell = layers["NWell"]
+    nplus = diffusion - psd - layers["nSDBlock"]
     pplus = diffusion & psd
     return {
-        "ptap": (pplus - nwell - region(cell, "PWellBlock")).merged(),
+        "ptap": (pplus - nwell - layers["PWellBlock"]).merged(),
         "ntap": (nplus & nwell).merged(),
         "NMOS": (nplus - nwell).merged(),
         "PMOS": (pplus & nwell).merged(),
@@ -66,9 +68,7 @@ def judge(device, island, extent, rings, taps, contacts, nwell, activ):
     wanted = RING_FOR[device]
     around = [ring for ring in rings if (island - ring.hole).is_empty()]
     if not around:
-        box = island.bbox()
-        if any(tap.bbox().contains(box.p1) and tap.bbox().contains(box.p2)
-               for kind in ("ptap", "ntap") for tap in taps[kind].each()):
+        if any(island.bbox().inside(tap.bbox()) for kind in ("ptap", "ntap") for tap in taps[kind].each()):
             return "its tap ring is not closed around it"
         return "lies in no tap ring"
 
@@ -92,27 +92,25 @@ def judge(device, island, extent, rings, taps, contacts, nwell, activ):
 
 def check(cell):
     dbu = cell.layout().dbu
-    activ = region(cell, "Activ")
-    gatpoly = region(cell, "GatPoly")
+    layers = {name: region(cell, name) for name in LAYERS}
+    activ, gatpoly, contacts, nwell = (layers[name] for name in ("Activ", "GatPoly", "Cont", "NWell"))
     channels = activ & gatpoly
-    diffusion = materials(cell)
+    diffusion = materials(layers)
     taps = {kind: diffusion[kind] for kind in ("ptap", "ntap")}
     rings = closed_rings(taps)
-    contacts = region(cell, "Cont")
-    nwell = region(cell, "NWell")
 
     found = []
     devices = {"NMOS": 0, "PMOS": 0}
     for polygon in activ.interacting(channels).each():
         island = db.Region(polygon)
         kinds = [kind for kind in ("NMOS", "PMOS") if not (diffusion[kind] & island).is_empty()]
-        where = place(polygon.bbox().center(), dbu)
+        where = place(polygon.bbox().center().to_dtype(dbu))
         if len(kinds) == 2:
             found.append((polygon.bbox().center(), f"transistor at {where} um has source and drain diffusion of both types"))
             continue
         if not kinds:
             gate = (channels & island).bbox().center()
-            found.append((gate, f"gate at {place(gate, dbu)} um lies on tap diffusion (N+ in NWell or P+ "
+            found.append((gate, f"gate at {place(gate.to_dtype(dbu))} um lies on tap diffusion (N+ in NWell or P+ "
                                                    "outside NWell), a transistor in the wrong well or GatPoly across a tap"))
             continue
         device = kinds[0]

@@ -15,13 +15,12 @@ LIMIT = 20.0
 TOLERANCE = 1e-5
 
 
-def _convex_pieces(polygons, dbu):
-    """Trapezoids of the polygons as vertex lists in um."""
-    pieces = []
-    for polygon in polygons:
-        for piece in polygon.decompose_trapezoids(db.Polygon.TD_simple):
-            pieces.append([(point.x * dbu, point.y * dbu) for point in piece.each_point()])
-    return pieces
+def _trapezoids(polygons):
+    return [piece for polygon in polygons for piece in polygon.decompose_trapezoids(db.Polygon.TD_simple)]
+
+
+def _points(piece, dbu):
+    return [(point.x * dbu, point.y * dbu) for point in piece.each_point()]
 
 
 def _bounds(points):
@@ -40,15 +39,14 @@ def _segment_distance(px, py, ax, ay, bx, by):
 class _Tie:
     """One convex piece of a substrate tie; the distance to it is a convex function of the point."""
 
-    def __init__(self, points):
-        self.points = points
-        self.bounds = _bounds(points)
-        self.is_box = len(points) == 4 and all(
-            x in (self.bounds[0], self.bounds[2]) and y in (self.bounds[1], self.bounds[3]) for x, y in points)
+    def __init__(self, piece, dbu):
+        self.points = _points(piece, dbu)
+        self.bounds = _bounds(self.points)
+        self.is_box = piece.is_box()
 
     def distance(self, x, y):
-        x1, y1, x2, y2 = self.bounds
         if self.is_box:
+            x1, y1, x2, y2 = self.bounds
             return math.hypot(max(x1 - x, 0.0, x - x2), max(y1 - y, 0.0, y - y2))
         edges = list(zip(self.points, self.points[1:] + self.points[:1]))
         crosses = [(bx - ax) * (y - ay) - (by - ay) * (x - ax) for (ax, ay), (bx, by) in edges]
@@ -132,26 +130,26 @@ def areas_and_ties(cell):
 def check(cell, limit=LIMIT):
     dbu = cell.layout().dbu
     nplus, ties = areas_and_ties(cell)
-    tie_pieces = [_Tie(points) for points in _convex_pieces(ties.each(), dbu)]
+    tie_pieces = [_Tie(piece, dbu) for piece in _trapezoids(ties.each())]
 
     results = []
     for area in nplus.each():
         if not tie_pieces:
             results.append((math.inf, None, area))
             continue
-        distance, where = max(farthest_point(piece, tie_pieces) for piece in _convex_pieces([area], dbu))
+        distance, where = max(farthest_point(_points(piece, dbu), tie_pieces) for piece in _trapezoids([area]))
         results.append((distance, where, area))
 
     lines = []
     for distance, where, area in sorted(results, key=lambda item: (-item[0], item[2].bbox().left, item[2].bbox().bottom)):
         if distance <= limit:
             continue
-        box = area.bbox()
-        span = f"N+ Activ area {place(box.p1, dbu)} to {place(box.p2, dbu)} um"
+        box = area.bbox().to_dtype(dbu)
+        span = f"N+ Activ area {place(box.p1)} to {place(box.p2)} um"
         if where is None:
             lines.append(f"LU.b {span}: no contacted pSD tie outside NWell in the cell")
         else:
-            lines.append(f"LU.b {span}: its point ({where[0]:.3f}, {where[1]:.3f}) um lies {distance:.2f} um "
+            lines.append(f"LU.b {span}: its point {place(db.DPoint(*where))} um lies {distance:.2f} um "
                          f"from the nearest pSD tie, above {limit:.2f} um")
 
     found = f"{count(len(results), 'N+ Activ area')} outside NWell, {count(ties.count(), 'contacted pSD tie')}"
@@ -161,7 +159,7 @@ def check(cell, limit=LIMIT):
     if where is None:
         farthest = "no tie"
     else:
-        farthest = f"{worst:.2f} um at ({where[0]:.3f}, {where[1]:.3f}) um"
+        farthest = f"{worst:.2f} um at {place(db.DPoint(*where))} um"
     summary = f"{found}, {count(len(lines), 'violation')} of LU.b ({limit:.2f} um), farthest {farthest}"
     return lines, summary, bool(lines)
 

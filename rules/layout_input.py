@@ -60,16 +60,13 @@ def region(cell, name):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def um(value, dbu):
-    return value * dbu
-
-
 def count(number, word, plural=None):
     return f"{number} {word if number == 1 else plural or word + 's'}"
 
 
-def place(point, dbu):
-    return f"({point.x * dbu:.3f}, {point.y * dbu:.3f})"
+def place(point):
+    """A point in um (klayout.db.DPoint), to 1 nm."""
+    return f"({point.x:.3f}, {point.y:.3f})"
 
 
 def run(check, description, argv=None):

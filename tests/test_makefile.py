@@ -1,7 +1,10 @@
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
+
+import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
 MAKE = shutil.which("make")
@@ -64,10 +67,6 @@ def test_another_python_leaves_the_venv_alone(tmp_path):
 
 def rules_run(tmp_path, cells):
     """`make rules` on the GDS files given as {name: shapes}, with the gallery taken as built."""
-    import sys
-
-    import klayout.db as db
-
     assert MAKE is not None, "make is not installed"
     shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
     os.symlink(ROOT / "rules", tmp_path / "rules")

@@ -4,7 +4,7 @@ import random
 import klayout.db as db
 import pytest
 
-from rules.latchup import LIMIT, _convex_pieces, _Tie, areas_and_ties, check, farthest_point
+from rules.latchup import LIMIT, _points, _Tie, _trapezoids, areas_and_ties, check, farthest_point
 from sg13analog.layout.draw import contact, rect
 
 
@@ -146,13 +146,12 @@ def test_farthest_point_agrees_with_a_dense_grid(cell):
         x, y = round(generator.uniform(0, 60), 2), round(generator.uniform(0, 60), 2)
         areas.append((x, y, x + round(generator.uniform(1, 12), 2), y + round(generator.uniform(0.5, 4), 2)))
         nplus(cell, *areas[-1])
-    _, ties = areas_and_ties(cell)
-    pieces = [_Tie(points) for points in _convex_pieces(ties.each(), 0.001)]
-    nplus_region, _ = areas_and_ties(cell)
+    nplus_region, ties = areas_and_ties(cell)
+    pieces = [_Tie(piece, 0.001) for piece in _trapezoids(ties.each())]
     step = 0.05
     for area in nplus_region.each():
         box = area.bbox()
-        measured = max(farthest_point(piece, pieces)[0] for piece in _convex_pieces([area], 0.001))
+        measured = max(farthest_point(_points(piece, 0.001), pieces)[0] for piece in _trapezoids([area]))
         sampled = 0.0
         columns, rows = math.ceil(box.width() / 1000 / step), math.ceil(box.height() / 1000 / step)
         for i in range(columns + 1):
