@@ -8,7 +8,7 @@ export PDK = ihp-sg13g2
 
 SIGNOFF_RUNS = $(addprefix signoff-,$(CONFIGS))
 
-.PHONY: all venv gallery rules signoff $(SIGNOFF_RUNS) test pending-check check clean
+.PHONY: all venv gallery rules signoff $(SIGNOFF_RUNS) test pending-check check sweeps clean
 
 all: gallery signoff
 
@@ -53,6 +53,13 @@ $(SIGNOFF_RUNS): signoff-%:
 	scripts/run_signoff.sh signoff/$*.toml
 
 signoff-primitives: gallery
+
+# the device sweeps that the EKV fit and the capacitance tables read, written to tests/cases/sweeps; a slow
+# study outside CI, one ngspice thread per run
+SWEEP_JOBS ?= 4
+
+sweeps: $(PYTHON_READY)
+	$(PYTHON) -m sg13analog.sizing.sweep --jobs $(SWEEP_JOBS)
 
 test: $(PYTHON_READY)
 	$(PYTHON) -m pytest -q tests

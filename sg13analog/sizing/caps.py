@@ -1,0 +1,66 @@
+"""Gate capacitances per micron of width against VGS, from the committed sweeps of each length.
+
+The kit's PSP model reports the intrinsic cgg and cgd apart from the overlap and fringe parts (cgsol,
+cgdol), so the gate's whole capacitance is cgg + cgsol + cgdol and its whole gate-drain capacitance is
+cgd + cgdol. An AC run agrees with those sums (cgg_check); cgg alone is about 40% short at moderate
+inversion. Values are interpolated linearly in VGS and between the three VDS values of the sweeps, and a
+VDS outside them is refused rather than extrapolated, because the capacitances change fast in triode.
+"""
+
+from functools import lru_cache
+
+import numpy as np
+
+from sg13analog.sizing import sweep
+
+
+@lru_cache(maxsize=None)
+def _table(kind, corner, length_um, folder):
+    if not any(abs(length_um - length) < 1e-9 for length in sweep.LENGTHS_UM):
+        raise ValueError(f"L = {length_um:g} um is not swept; the sweeps cover "
+                         f"{', '.join(f'{length:g}' for length in sweep.LENGTHS_UM)} um")
+    data = sweep.load(kind, corner, length_um, folder)
+    width = data.width_um
+    table = {}
+    for vds in sweep.VDS_OF_VGS_SWEEPS:
+        columns = {name: np.array(values) for name, values in data.vgs_sweep(vds).items()}
+        table[vds] = {
+            "vgs": columns["vgs"],
+            "cgg": (columns["cgg"] + columns["cgsol"] + columns["cgdol"]) / width,
+            "cgd": (columns["cgd"] + columns["cgdol"]) / width,
+            "cgg_intrinsic": columns["cgg"] / width,
+            "cgd_intrinsic": columns["cgd"] / width,
+        }
+    return table
+
+
+def capacitances(kind, corner, length_um, vgs, vds=sweep.FIT_VDS, folder=sweep.CASES):
+    """Capacitances per micron of width (F/um) at |VGS| and |VDS|: cgg and cgd whole, and the intrinsic
+    parts that the operating-point variables cgg and cgd give alone."""
+    table = _table(kind, corner, float(length_um), folder)
+    points = sorted(table)
+    if not points[0] - 1e-9 <= vds <= points[-1] + 1e-9:
+        raise ValueError(f"VDS = {vds:g} V is outside the swept {points[0]:g} to {points[-1]:g} V")
+    vgs_max = table[points[0]]["vgs"][-1]
+    if np.any(np.asarray(vgs) < 0) or np.any(np.asarray(vgs) > vgs_max + 1e-9):
+        raise ValueError(f"VGS outside the swept 0 to {vgs_max:g} V")
+    upper = next(index for index, point in enumerate(points) if point >= vds - 1e-9)
+    lower = max(upper - 1, 0)
+    low, high = points[lower], points[upper]
+    weight = 0.0 if high == low else (vds - low) / (high - low)
+    result = {}
+    for name in ("cgg", "cgd", "cgg_intrinsic", "cgd_intrinsic"):
+        at_low = np.interp(vgs, table[low]["vgs"], table[low][name])
+        at_high = np.interp(vgs, table[high]["vgs"], table[high][name])
+        result[name] = (1.0 - weight) * at_low + weight * at_high
+    return result
+
+
+def cgg_per_w(kind, corner, length_um, vgs, vds=sweep.FIT_VDS, folder=sweep.CASES):
+    """Whole gate capacitance per micron of width, F/um."""
+    return capacitances(kind, corner, length_um, vgs, vds, folder)["cgg"]
+
+
+def cgd_per_w(kind, corner, length_um, vgs, vds=sweep.FIT_VDS, folder=sweep.CASES):
+    """Whole gate-drain capacitance per micron of width, F/um."""
+    return capacitances(kind, corner, length_um, vgs, vds, folder)["cgd"]

@@ -1,0 +1,143 @@
+"""Cgg and Cgd of the capacitance tables against the imaginary gate current of an ngspice AC run.
+
+One bias point of each type (tt, W = 10 um, L = 0.3 um, |VGS| = |VDS| = 0.6 V, a point of the committed
+sweeps) is run twice at 1 MHz: with the AC source on the gate, Cgg = -Im(I_G)/omega, and with it on the
+drain, Cgd = Im(I_G)/omega. `python -m sg13analog.sizing.cgg_check` prints both beside the tables' values
+and exits 1 when either differs by more than 5% or the run fails.
+"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from sg13analog.sizing import caps, sweep
+
+LIMIT = 0.05
+CORNER = "tt"
+BIAS_VGS = 0.6
+BIAS_VDS = 0.6
+FREQUENCY = 1e6
+RUNS = sweep.ROOT / "build" / "cgg_check"
+FIGURE = re.compile(r"(?m)^(cgg_ac|cgd_ac)\s*=\s*(\S+)\s*$")
+
+
+class CheckError(Exception):
+    pass
+
+
+def deck(kind):
+    model = sweep.TYPES[kind]
+    process, temp = sweep.CORNERS[CORNER]
+    sign = -1 if kind == "pmos" else 1
+    return "\n".join([
+        f"gate current of {model} w={sweep.WIDTH_UM:g}u l={sweep.REF_LENGTH_UM:g}u at {CORNER}",
+        f".lib cornerMOSlv.lib mos_{process}",
+        f".temp {temp:g}",
+        f"vg g 0 dc {sign * BIAS_VGS:g} ac 1",
+        f"vd d 0 dc {sign * BIAS_VDS:g} ac 0",
+        f"xm d g 0 0 {model} w={sweep.WIDTH_UM:g}u l={sweep.REF_LENGTH_UM:g}u ng={sweep.FINGERS}",
+        ".control",
+        "set num_threads=1",
+        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+        "let cgg_ac = -imag(i(vg))/(2*pi*real(frequency))",
+        "print cgg_ac",
+        "alter vg ac=0",
+        "alter vd ac=1",
+        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+        "let cgd_ac = imag(i(vg))/(2*pi*real(frequency))",
+        "print cgd_ac",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run_ac(kind, runs=RUNS, pdk_root=None):
+    """The AC figures of one type in farads: {'cgg_ac': ..., 'cgd_ac': ...}."""
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CheckError("PDK_ROOT is not set, so the kit's models cannot be found")
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise CheckError("ngspice is not on PATH")
+    folder = Path(runs) / kind
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    try:
+        start = sweep._spiceinit(pdk_root)
+    except sweep.SweepError as error:
+        raise CheckError(str(error)) from None
+    (folder / ".spiceinit").write_text(start)
+    (folder / "ac.sp").write_text(deck(kind))
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1",
+                       SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run([ngspice, "-b", "ac.sp"], cwd=folder, env=environment, capture_output=True,
+                          text=True, timeout=120)
+    (folder / "ngspice.out").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise CheckError(f"ngspice failed on the {kind} AC run (exit {done.returncode}); see {folder}/ngspice.out")
+    return parse(done.stdout, f"{folder}/ngspice.out")
+
+
+def parse(text, where):
+    figures = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise CheckError(f"{where}: {name} = {value!r} is not a number") from None
+    missing = {"cgg_ac", "cgd_ac"} - set(figures)
+    if missing:
+        raise CheckError(f"{where}: ngspice printed no {', '.join(sorted(missing))}")
+    return figures
+
+
+def compare(kind, figures, folder=sweep.CASES):
+    """Rows (name, table value, AC value, relative difference) for one type, in farads."""
+    table = caps.capacitances(kind, CORNER, sweep.REF_LENGTH_UM, BIAS_VGS, BIAS_VDS, folder)
+    width = sweep.WIDTH_UM
+    rows = []
+    for name in ("cgg", "cgd"):
+        ac = figures[f"{name}_ac"]
+        value = float(table[name]) * width
+        if not ac > 0:
+            raise CheckError(f"{kind}: the AC {name} is {ac:g} F, not positive")
+        rows.append((name, value, ac, value / ac - 1.0))
+    intrinsic = float(table["cgg_intrinsic"]) * width
+    rows.append(("cgg_intrinsic", intrinsic, figures["cgg_ac"], intrinsic / figures["cgg_ac"] - 1.0))
+    return rows
+
+
+def failures(rows, limit=LIMIT):
+    """Judged rows (cgg, cgd) whose difference is above the limit; the intrinsic row is information."""
+    return [row for row in rows if row[0] != "cgg_intrinsic" and not abs(row[3]) <= limit]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Cgg and Cgd of the tables against an AC run")
+    parser.add_argument("--sweeps", type=Path, default=sweep.CASES)
+    arguments = parser.parse_args(argv)
+    failed = False
+    for kind in sweep.TYPES:
+        try:
+            rows = compare(kind, run_ac(kind), arguments.sweeps)
+        except (CheckError, sweep.SweepError, subprocess.TimeoutExpired) as error:
+            print(f"{kind}: FAILED: {error}")
+            failed = True
+            continue
+        for name, value, ac, difference in rows:
+            note = " (operating-point cgg alone, not judged)" if name == "cgg_intrinsic" else ""
+            print(f"{kind} {CORNER} |VGS| = {BIAS_VGS:g} V |VDS| = {BIAS_VDS:g} V: {name} table "
+                  f"{value * 1e15:.3f} fF, AC {ac * 1e15:.3f} fF, difference {100 * difference:+.2f}%{note}")
+        if failures(rows):
+            failed = True
+    print(f"cgg_check: {'FAIL' if failed else 'PASS'} (limit {100 * LIMIT:g}%)")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

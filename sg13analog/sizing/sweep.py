@@ -1,0 +1,351 @@
+"""Device sweeps of the kit's low-voltage MOSFETs, the data that the EKV fit and the capacitance tables read.
+
+`make sweeps` (python -m sg13analog.sizing.sweep) runs ngspice on one device of each type and length at each
+corner: I_D, gm, gds and the gate capacitances from the PSP operating-point variables, against VGS at three
+VDS values and against VDS at three VGS values. Each run has its own folder under build/sweeps and one
+thread; the runs go side by side. The results are written to tests/cases/sweeps as small CSV files, which
+the fit, the capacitance tables and the tests read without ngspice.
+
+Voltages are magnitudes: a pmos is driven with its gate and drain below its source and bulk, which sit at
+0 V, and its columns hold |VGS|, |VDS| and the magnitude of its drain current.
+"""
+
+import argparse
+import math
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases" / "sweeps"
+RUNS = ROOT / "build" / "sweeps"
+
+TYPES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+# name: (the kit's process corner, temperature in C)
+CORNERS = {
+    "tt": ("tt", 27.0),
+    "ss_hot": ("ss", 125.0),
+    "ff_cold": ("ff", -40.0),
+    "ss_cold": ("ss", -40.0),
+}
+
+WIDTH_UM = 10.0
+FINGERS = 1
+REF_LENGTH_UM = 0.3
+LENGTHS_UM = (0.13, 0.3, 0.5, 1.0)
+
+VGS_MAX = 1.32
+VGS_STEP = 0.01
+VDS_STEP = 0.02
+# VDS of the three VGS sweeps and VGS of the three VDS sweeps; the fit reads the sweep at FIT_VDS
+VDS_OF_VGS_SWEEPS = (0.3, 0.6, 1.2)
+VGS_OF_VDS_SWEEPS = (0.4, 0.6, 0.8)
+FIT_VDS = 0.6
+
+FIRST_LINE = "# written by make sweeps (python -m sg13analog.sizing.sweep); do not edit"
+# the operating-point variables that are kept; cgg and cgd are intrinsic, cgsol and cgdol the overlap
+# and fringe parts, which the kit's PSP model reports apart
+OPVARS = ("ids", "gm", "gds", "cgg", "cgd", "cgsol", "cgdol")
+COLUMNS = ("sweep", "vgs", "vds", "id", "gm", "gds", "cgg", "cgd", "cgsol", "cgdol")
+NGSPICE_TIMEOUT = 300
+
+
+class SweepError(Exception):
+    """A sweep file that cannot be used: missing, truncated or garbled."""
+
+
+@dataclass(frozen=True)
+class Device:
+    kind: str
+    corner: str
+    length_um: float
+
+    @property
+    def name(self):
+        return f"{self.kind}_{self.corner}_l{self.length_um:.2f}"
+
+    @property
+    def model(self):
+        return TYPES[self.kind]
+
+    @property
+    def process(self):
+        return CORNERS[self.corner][0]
+
+    @property
+    def temp(self):
+        return CORNERS[self.corner][1]
+
+
+def devices(kinds=TYPES, corners=CORNERS, lengths=LENGTHS_UM):
+    return [Device(kind, corner, length) for kind in kinds for corner in corners for length in lengths]
+
+
+def csv_path(device, folder=CASES):
+    return Path(folder) / f"{device.name}.csv"
+
+
+def _steps(stop, step):
+    count = int(round(stop / step))
+    return [round(index * step, 6) for index in range(count + 1)]
+
+
+def sweep_plan():
+    """The sweeps of one device in order: (name, swept quantity, fixed value, points)."""
+    plan = []
+    for vds in VDS_OF_VGS_SWEEPS:
+        plan.append((f"vgs@vds={vds:g}", "vgs", vds, _steps(VGS_MAX, VGS_STEP)))
+    for vgs in VGS_OF_VDS_SWEEPS:
+        plan.append((f"vds@vgs={vgs:g}", "vds", vgs, _steps(VGS_MAX, VDS_STEP)))
+    return plan
+
+
+def deck(device):
+    """The ngspice deck of one device: every sweep of sweep_plan, each written to its own data file."""
+    sign = -1 if device.kind == "pmos" else 1
+    vector = f"@n.xm.n{device.model}"
+    saved = " ".join(f"{vector}[{name}]" for name in OPVARS)
+    lines = [
+        f"sweeps of {device.model} w={WIDTH_UM:g}u l={device.length_um:g}u at {device.corner}",
+        f".lib cornerMOSlv.lib mos_{device.process}",
+        f".temp {device.temp:g}",
+        "vg g 0 0",
+        "vd d 0 0",
+        f"xm d g 0 0 {device.model} w={WIDTH_UM:g}u l={device.length_um:g}u ng={FINGERS}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "option numdgt=7",
+        f"save {saved}",
+    ]
+    for index, (_, swept, fixed, points) in enumerate(sweep_plan()):
+        stop = sign * points[-1]
+        step = sign * (points[1] - points[0])
+        if swept == "vgs":
+            lines += [f"alter vd dc={sign * fixed:g}", f"dc vg 0 {stop:g} {step:g}"]
+        else:
+            lines += [f"alter vg dc={sign * fixed:g}", f"dc vd 0 {stop:g} {step:g}"]
+        lines.append(f"wrdata sweep{index}.txt {saved}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _spiceinit(pdk_root):
+    kit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not kit.is_file():
+        raise SweepError(f"the kit's ngspice start file {kit} is missing")
+    return kit.read_text() + "\nset num_threads=1\n"
+
+
+def _read_data(path, points):
+    """Rows of one wrdata file: the swept value, then one column per saved variable."""
+    if not path.is_file():
+        raise SweepError(f"ngspice wrote no {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise SweepError(f"{path}:{number}: cannot read {line!r}") from None
+        if len(values) != 1 + len(OPVARS) or not all(math.isfinite(value) for value in values):
+            raise SweepError(f"{path}:{number}: expected {1 + len(OPVARS)} finite numbers, got {line!r}")
+        rows.append(values)
+    if len(rows) != len(points):
+        raise SweepError(f"{path}: {len(rows)} points, expected {len(points)}")
+    return rows
+
+
+def run_device(device, runs=RUNS, pdk_root=None):
+    """Runs the sweeps of one device in its own folder; returns the CSV rows."""
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SweepError("PDK_ROOT is not set, so the kit's models cannot be found")
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise SweepError("ngspice is not on PATH")
+    folder = Path(runs) / device.name
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(_spiceinit(pdk_root))
+    (folder / "sweep.sp").write_text(deck(device))
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1",
+                       SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run([ngspice, "-b", "sweep.sp"], cwd=folder, env=environment, capture_output=True,
+                          text=True, timeout=NGSPICE_TIMEOUT)
+    (folder / "ngspice.out").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise SweepError(f"ngspice failed on {device.name} (exit {done.returncode}); see {folder}/ngspice.out")
+    rows = []
+    for index, (name, swept, fixed, points) in enumerate(sweep_plan()):
+        for values in _read_data(folder / f"sweep{index}.txt", points):
+            swept_value = abs(values[0])
+            vgs, vds = (swept_value, fixed) if swept == "vgs" else (fixed, swept_value)
+            rows.append([name, vgs, vds] + values[1:])
+    return rows
+
+
+def write_csv(device, rows, path):
+    lines = [
+        FIRST_LINE,
+        f"# device={device.model} type={device.kind} corner={device.corner} process={device.process} "
+        f"temp={device.temp:g} w_um={WIDTH_UM:g} l_um={device.length_um:g} ng={FINGERS}",
+        ",".join(COLUMNS),
+    ]
+    for row in rows:
+        lines.append(",".join([row[0]] + [f"{row[1]:.4g}", f"{row[2]:.4g}"] + [f"{value:.6g}" for value in row[3:]]))
+    lines.append(f"# end rows={len(rows)}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs side by side, one thread each")
+    parser.add_argument("--out", type=Path, default=CASES, help="folder of the CSV files")
+    parser.add_argument("--only", nargs="*", default=None, help="device names such as nmos_tt_l0.30")
+    arguments = parser.parse_args(argv)
+    chosen = devices()
+    if arguments.only is not None:
+        chosen = [device for device in chosen if device.name in arguments.only]
+        if not chosen:
+            parser.error("no device matches --only")
+    arguments.out.mkdir(parents=True, exist_ok=True)
+
+    def one(device):
+        rows = run_device(device)
+        write_csv(device, rows, csv_path(device, arguments.out))
+        return device.name, len(rows)
+
+    failed = 0
+    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        futures = [pool.submit(one, device) for device in chosen]
+        for device, future in zip(chosen, futures):
+            try:
+                name, count = future.result()
+                print(f"{name}: {count} points")
+            except (SweepError, subprocess.TimeoutExpired) as error:
+                failed += 1
+                print(f"{device.name}: FAILED: {error}", file=sys.stderr)
+    print(f"{len(chosen) - failed} of {len(chosen)} sweeps written to {arguments.out}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
+
+
+# reading the committed sweeps
+
+@dataclass
+class SweepData:
+    """One device's sweeps as read from its CSV file: metadata and one row list per sweep name."""
+    path: Path
+    meta: dict
+    sweeps: dict
+
+    @property
+    def kind(self):
+        return self.meta["type"]
+
+    @property
+    def corner(self):
+        return self.meta["corner"]
+
+    @property
+    def temp(self):
+        return float(self.meta["temp"])
+
+    @property
+    def width_um(self):
+        return float(self.meta["w_um"])
+
+    @property
+    def length_um(self):
+        return float(self.meta["l_um"])
+
+    def vgs_sweep(self, vds=FIT_VDS):
+        """The VGS sweep at one of the recorded VDS values, as a dict of column lists."""
+        return self._columns(f"vgs@vds={vds:g}")
+
+    def vds_sweep(self, vgs):
+        return self._columns(f"vds@vgs={vgs:g}")
+
+    def _columns(self, name):
+        if name not in self.sweeps:
+            raise SweepError(f"{self.path}: no sweep {name}; it holds {', '.join(self.sweeps)}")
+        rows = self.sweeps[name]
+        return {column: [row[index] for row in rows] for index, column in enumerate(COLUMNS[1:])}
+
+
+META_KEYS = ("device", "type", "corner", "process", "temp", "w_um", "l_um", "ng")
+
+
+def read_csv(path):
+    """Reads one sweep file and refuses a missing, truncated or garbled one with a message naming it."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"{path}: the sweep file is missing; make sweeps writes it")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0] != FIRST_LINE:
+        raise SweepError(f"{path}: the first line is not the one make sweeps writes")
+    if len(lines) < 4 or not lines[1].startswith("# "):
+        raise SweepError(f"{path}: truncated before its device line")
+    meta = dict(field.split("=", 1) for field in lines[1][2:].split() if "=" in field)
+    missing = [key for key in META_KEYS if key not in meta]
+    if missing:
+        raise SweepError(f"{path}: the device line lacks {', '.join(missing)}")
+    if meta["type"] not in TYPES or TYPES[meta["type"]] != meta["device"]:
+        raise SweepError(f"{path}: unknown device {meta['device']} of type {meta['type']}")
+    try:
+        for key in ("temp", "w_um", "l_um", "ng"):
+            float(meta[key])
+    except ValueError:
+        raise SweepError(f"{path}: the device line holds a value that is not a number") from None
+    if lines[2] != ",".join(COLUMNS):
+        raise SweepError(f"{path}: the column line is not {','.join(COLUMNS)}")
+    end = lines[-1]
+    if not end.startswith("# end rows="):
+        raise SweepError(f"{path}: truncated, the end line is missing")
+    body = lines[3:-1]
+    try:
+        count = int(end.split("=", 1)[1])
+    except ValueError:
+        raise SweepError(f"{path}: the end line {end!r} is garbled") from None
+    if count != len(body):
+        raise SweepError(f"{path}: truncated, {len(body)} rows where the end line says {count}")
+    expected = {name: len(points) for name, _, _, points in sweep_plan()}
+    sweeps = {}
+    for number, line in enumerate(body, 4):
+        fields = line.split(",")
+        if len(fields) != len(COLUMNS):
+            raise SweepError(f"{path}:{number}: {len(fields)} fields where {len(COLUMNS)} are expected")
+        if fields[0] not in expected:
+            raise SweepError(f"{path}:{number}: unknown sweep {fields[0]!r}")
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise SweepError(f"{path}:{number}: a field is not a number: {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise SweepError(f"{path}:{number}: a field is not finite: {line!r}")
+        sweeps.setdefault(fields[0], []).append(values)
+    for name, points in expected.items():
+        if len(sweeps.get(name, ())) != points:
+            raise SweepError(f"{path}: sweep {name} has {len(sweeps.get(name, ()))} points, expected {points}")
+    return SweepData(path, meta, sweeps)
+
+
+def load(kind, corner, length_um, folder=CASES):
+    """The committed sweep of one device, checked against the name it was asked by."""
+    device = Device(kind, corner, length_um)
+    data = read_csv(csv_path(device, folder))
+    if data.kind != kind or data.corner != corner or abs(data.length_um - length_um) > 1e-9:
+        raise SweepError(f"{data.path}: holds {data.kind} {data.corner} L={data.length_um:g} um, "
+                         f"not {kind} {corner} L={length_um:g} um")
+    return data

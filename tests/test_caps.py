@@ -1,0 +1,79 @@
+import numpy as np
+import pytest
+
+from sg13analog.sizing import caps, cgg_check, sweep
+
+
+def test_cgg_is_the_sum_of_the_intrinsic_and_overlap_parts_at_a_sweep_point():
+    data = sweep.load("nmos", "ss_hot", 0.5)
+    columns = data.vgs_sweep(1.2)
+    index = columns["vgs"].index(0.45)
+    whole = (columns["cgg"][index] + columns["cgsol"][index] + columns["cgdol"][index]) / data.width_um
+    assert caps.cgg_per_w("nmos", "ss_hot", 0.5, 0.45, 1.2) == pytest.approx(whole, rel=1e-9)
+    miller = (columns["cgd"][index] + columns["cgdol"][index]) / data.width_um
+    assert caps.cgd_per_w("nmos", "ss_hot", 0.5, 0.45, 1.2) == pytest.approx(miller, rel=1e-9)
+
+
+def test_values_between_two_vds_sweeps_lie_between_them():
+    low = caps.capacitances("pmos", "tt", 1.0, 0.5, 0.3)
+    high = caps.capacitances("pmos", "tt", 1.0, 0.5, 0.6)
+    middle = caps.capacitances("pmos", "tt", 1.0, 0.5, 0.45)
+    for name in ("cgg", "cgd"):
+        assert middle[name] == pytest.approx((low[name] + high[name]) / 2, rel=1e-9)
+
+
+def test_gate_capacitance_grows_from_weak_to_strong_inversion_and_with_length():
+    for kind in sweep.TYPES:
+        values = caps.cgg_per_w(kind, "tt", 0.3, np.array([0.1, 0.4, 0.9]))
+        assert values[0] < values[1] < values[2]
+        assert caps.cgg_per_w(kind, "tt", 1.0, 0.9) > 2 * caps.cgg_per_w(kind, "tt", 0.13, 0.9)
+
+
+def test_saturated_cgd_is_mostly_overlap():
+    for kind in sweep.TYPES:
+        values = caps.capacitances(kind, "tt", 0.3, 0.7, 1.2)
+        assert abs(values["cgd_intrinsic"]) < 0.2 * values["cgd"]
+
+
+def test_refusals():
+    with pytest.raises(ValueError, match="L = 0.2 um is not swept"):
+        caps.cgg_per_w("nmos", "tt", 0.2, 0.5)
+    with pytest.raises(ValueError, match="VDS = 0.1 V is outside the swept 0.3 to 1.2 V"):
+        caps.cgg_per_w("nmos", "tt", 0.3, 0.5, 0.1)
+    with pytest.raises(ValueError, match="VGS outside the swept 0 to 1.32 V"):
+        caps.cgg_per_w("nmos", "tt", 0.3, 1.4)
+
+
+def test_ac_gate_current_agrees_with_the_tables(tmp_path):
+    for kind in sweep.TYPES:
+        rows = cgg_check.compare(kind, cgg_check.run_ac(kind, runs=tmp_path))
+        assert cgg_check.failures(rows) == []
+        by_name = {row[0]: row for row in rows}
+        assert abs(by_name["cgg"][3]) <= cgg_check.LIMIT
+        assert abs(by_name["cgd"][3]) <= cgg_check.LIMIT
+        # the operating-point cgg alone leaves out the overlap, which the AC run sees
+        assert by_name["cgg_intrinsic"][3] < -0.2
+
+
+@pytest.mark.parametrize("difference, failing", [(0.049, 0), (-0.049, 0), (0.051, 1), (-0.051, 1)])
+def test_cross_check_limit_in_both_senses(difference, failing):
+    rows = [("cgg", 1.0 + difference, 1.0, difference), ("cgd", 1.0, 1.0, 0.0), ("cgg_intrinsic", 0.6, 1.0, -0.4)]
+    assert len(cgg_check.failures(rows)) == failing
+
+
+def test_garbled_or_missing_ac_figure_fails():
+    with pytest.raises(cgg_check.CheckError, match="ngspice printed no cgd_ac"):
+        cgg_check.parse("cgg_ac = 3.0e-14\n", "run")
+    with pytest.raises(cgg_check.CheckError, match="not a number"):
+        cgg_check.parse("cgg_ac = 3.0e-1x4\ncgd_ac = 1e-15\n", "run")
+
+
+def test_negative_ac_capacitance_fails():
+    with pytest.raises(cgg_check.CheckError, match="not positive"):
+        cgg_check.compare("nmos", {"cgg_ac": -3e-14, "cgd_ac": 6e-15})
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(cgg_check.CheckError, match="PDK_ROOT is not set"):
+        cgg_check.run_ac("nmos", runs=tmp_path)

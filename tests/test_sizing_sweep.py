@@ -1,0 +1,127 @@
+import shutil
+
+import pytest
+
+from sg13analog.sizing import sweep
+
+REFERENCE = sweep.Device("nmos", "tt", sweep.REF_LENGTH_UM)
+
+
+def copy_reference(folder):
+    target = sweep.csv_path(REFERENCE, folder)
+    shutil.copy(sweep.csv_path(REFERENCE), target)
+    return target
+
+
+def test_every_device_has_its_committed_sweep():
+    for device in sweep.devices():
+        data = sweep.load(device.kind, device.corner, device.length_um)
+        assert data.path.read_text().splitlines()[0] == sweep.FIRST_LINE
+        assert data.meta["device"] == device.model
+        assert data.temp == device.temp
+        assert data.width_um == sweep.WIDTH_UM
+        for vds in sweep.VDS_OF_VGS_SWEEPS:
+            columns = data.vgs_sweep(vds)
+            assert columns["vgs"][0] == 0 and columns["vgs"][-1] == pytest.approx(sweep.VGS_MAX)
+            assert set(columns["vds"]) == {vds}
+        for vgs in sweep.VGS_OF_VDS_SWEEPS:
+            assert set(data.vds_sweep(vgs)["vgs"]) == {vgs}
+
+
+def test_drain_current_rises_with_vgs_for_both_types():
+    for kind in sweep.TYPES:
+        columns = sweep.load(kind, "tt", sweep.REF_LENGTH_UM).vgs_sweep()
+        current = columns["id"]
+        assert current[-1] > 1e4 * current[10]
+        assert all(later > earlier for earlier, later in zip(current[10:], current[11:]))
+
+
+def test_pmos_deck_drives_gate_and_drain_below_the_source():
+    text = sweep.deck(sweep.Device("pmos", "ss_hot", 0.5))
+    assert ".lib cornerMOSlv.lib mos_ss" in text and ".temp 125" in text
+    assert "alter vd dc=-0.6" in text and "dc vg 0 -1.32 -0.01" in text
+    assert "alter vg dc=-0.4" in text and "dc vd 0 -1.32 -0.02" in text
+    assert "sg13_lv_pmos w=10u l=0.5u ng=1" in text
+
+
+def test_nmos_deck_sweeps_upwards():
+    text = sweep.deck(REFERENCE)
+    assert "alter vd dc=0.3" in text and "dc vg 0 1.32 0.01" in text
+    assert "@n.xm.nsg13_lv_nmos[cgdol]" in text and "set num_threads=1" in text
+
+
+def test_missing_file_is_named(tmp_path):
+    with pytest.raises(sweep.SweepError, match="nmos_tt_l0.30.csv: the sweep file is missing"):
+        sweep.load("nmos", "tt", sweep.REF_LENGTH_UM, tmp_path)
+
+
+def test_truncated_file_is_named(tmp_path):
+    path = copy_reference(tmp_path)
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:250]))
+    with pytest.raises(sweep.SweepError, match=r"nmos_tt_l0.30.csv: truncated, the end line is missing"):
+        sweep.load("nmos", "tt", sweep.REF_LENGTH_UM, tmp_path)
+
+
+def test_file_cut_inside_a_line_is_refused(tmp_path):
+    path = copy_reference(tmp_path)
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2])
+    with pytest.raises(sweep.SweepError, match="nmos_tt_l0.30.csv"):
+        sweep.load("nmos", "tt", sweep.REF_LENGTH_UM, tmp_path)
+
+
+def test_rows_missing_before_the_end_line_are_refused(tmp_path):
+    path = copy_reference(tmp_path)
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:100] + lines[-1:]))
+    with pytest.raises(sweep.SweepError, match=r"nmos_tt_l0.30.csv: truncated, 97 rows where the end line says 600"):
+        sweep.load("nmos", "tt", sweep.REF_LENGTH_UM, tmp_path)
+
+
+def test_garbled_number_is_named_with_its_line(tmp_path):
+    path = copy_reference(tmp_path)
+    lines = path.read_text().splitlines(keepends=True)
+    fields = lines[50].split(",")
+    fields[4] = "0.00x3"
+    lines[50] = ",".join(fields)
+    path.write_text("".join(lines))
+    with pytest.raises(sweep.SweepError, match=r"nmos_tt_l0.30.csv:51: a field is not a number"):
+        sweep.load("nmos", "tt", sweep.REF_LENGTH_UM, tmp_path)
+
+
+def test_missing_column_is_refused(tmp_path):
+    path = copy_reference(tmp_path)
+    lines = path.read_text().splitlines(keepends=True)
+    lines[60] = lines[60].rsplit(",", 1)[0] + "\n"
+    path.write_text("".join(lines))
+    with pytest.raises(sweep.SweepError, match=r"nmos_tt_l0.30.csv:61: 9 fields where 10 are expected"):
+        sweep.load("nmos", "tt", sweep.REF_LENGTH_UM, tmp_path)
+
+
+def test_file_without_the_first_line_is_refused(tmp_path):
+    path = copy_reference(tmp_path)
+    path.write_text(path.read_text().split("\n", 1)[1])
+    with pytest.raises(sweep.SweepError, match="first line is not the one make sweeps writes"):
+        sweep.load("nmos", "tt", sweep.REF_LENGTH_UM, tmp_path)
+
+
+def test_file_of_another_device_is_refused(tmp_path):
+    source = sweep.csv_path(sweep.Device("pmos", "tt", sweep.REF_LENGTH_UM))
+    shutil.copy(source, sweep.csv_path(REFERENCE, tmp_path))
+    with pytest.raises(sweep.SweepError, match="holds pmos tt"):
+        sweep.load("nmos", "tt", sweep.REF_LENGTH_UM, tmp_path)
+
+
+def test_wrong_kit_device_is_refused(tmp_path):
+    path = copy_reference(tmp_path)
+    path.write_text(path.read_text().replace("device=sg13_lv_nmos", "device=nokit_nmos"))
+    with pytest.raises(sweep.SweepError, match="unknown device nokit_nmos"):
+        sweep.load("nmos", "tt", sweep.REF_LENGTH_UM, tmp_path)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(sweep.SweepError, match="ngspice is not on PATH"):
+        sweep.run_device(REFERENCE, runs=tmp_path)
