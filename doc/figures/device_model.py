@@ -1,4 +1,4 @@
-"""Writes the EKV fit figures of doc/sizing.md, ekv_nmos_tt.png and ekv_pmos_tt.png, beside this script."""
+"""Writes the figures of doc/sizing.md beside this script: ekv_nmos_tt.png, ekv_pmos_tt.png and cgg_tt.png."""
 
 import os
 import subprocess
@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from sg13analog.sizing import ekv, sweep
+from sg13analog.sizing import caps, ekv, sweep
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -86,10 +86,33 @@ def draw(kind, footnote):
     return path
 
 
+def draw_capacitances(footnote):
+    grid = np.linspace(0.0, sweep.VGS_MAX, 133)
+    figure, axes = plt.subplots(1, 2, figsize=(10, 4))
+    for axis, kind in zip(axes, ("nmos", "pmos")):
+        for length in sweep.LENGTHS_UM:
+            values = caps.capacitances(kind, CORNER, length, grid, sweep.FIT_VDS)
+            line, = axis.plot(grid, values["cgg"] * 1e15, label=f"Cgg/W, L = {length:g} um")
+            axis.plot(grid, values["cgd"] * 1e15, "--", color=line.get_color(), label=f"Cgd/W, L = {length:g} um")
+        axis.set_title(f"{kind} {CORNER}, |VDS| = {sweep.FIT_VDS:g} V, overlap included", fontsize=10)
+        axis.set_xlabel("|VGS| (V)")
+        axis.set_ylabel("capacitance per width (fF/um)")
+        axis.set_xlim(0, sweep.VGS_MAX)
+        axis.set_ylim(bottom=0)
+        axis.grid(True, color="0.8", linewidth=0.5)
+    axes[0].legend(fontsize=7, loc="upper left", ncol=2)
+    figure.text(0.995, 0.01, footnote, ha="right", va="bottom", fontsize=7, color="0.35")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    path = HERE / f"cgg_{CORNER}.png"
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    return path
+
+
 def main():
     footnote = provenance()
-    for kind in ("nmos", "pmos"):
-        path = draw(kind, footnote)
+    paths = [draw(kind, footnote) for kind in ("nmos", "pmos")] + [draw_capacitances(footnote)]
+    for path in paths:
         size = os.path.getsize(path)
         if size >= SIZE_LIMIT:
             print(f"device_model: {path} is {size} bytes, the limit is {SIZE_LIMIT}", file=sys.stderr)
