@@ -50,9 +50,9 @@ The form of this table (the six columns, a severity of high, medium or low, no e
    * - R6
      - With one length for every device of a type, M5 must be short for p2 while M3 must be long for gain and offset. The DC gain budget fell to about 47 dB.
      - high
-     - The EKV fit stays on one reference device of each type. Sweeps at further lengths give each length's Early voltage and Cgg, and synthesis chooses a length per role, with cascoded first-stage loads as the fallback.
-     - Steps 5 and 7: the model's length-scaling error against those sweeps is printed, and the predicted DC gain at ss_hot is compared with simulation.
-     - not built
+     - The EKV fit stays on one reference device of each type. Sweeps at 0.13, 0.5 and 1.0 um give each length's Early voltage and Cgg, and synthesis chooses a length per role, with cascoded first-stage loads as the fallback. The reference fit scaled by W/L misses the other lengths (up to 890%), so each swept length also has its own fit of the same form, which sizing reads.
+     - Step 5: ``python -m sg13analog.sizing.ekv`` prints the length-scaling errors, three ways, and each length's own fit and Early voltage; ``tests/test_ekv.py`` fails when an own fit passes 5%. Step 7: the predicted DC gain at ss_hot is compared with simulation.
+     - partly built
    * - R7
      - With a fixed IBIAS the pair's gm/ID falls from about 12 at 27 C to 9.3 at 125 C. A 70 uA tail then gives gm1 = 0.33 mS and a noise of 13.9 to 15.3 nV/rtHz against a limit of 15.
      - high

@@ -181,3 +181,10 @@ def test_no_design_region_is_an_error():
 def test_largest_of_nothing_is_an_error():
     with pytest.raises(ValueError, match="no errors"):
         ekv.largest([])
+
+
+def test_figures_of_the_document_are_small():
+    for name in ("ekv_nmos_tt.png", "ekv_pmos_tt.png", "cgg_tt.png"):
+        path = ROOT / "doc" / "figures" / name
+        assert path.is_file(), path
+        assert path.stat().st_size < 100_000, path

@@ -22,6 +22,8 @@ The primitives gallery comes first, and the other blocks are built on it.
 | IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` |
 | `signoff` | sign-off of every block |
 | Python 3.11 with `venv` (Debian `python3`, `python3-venv`), `make` | build |
+| NumPy and SciPy (installed by pip) | the EKV fit and the capacitance tables |
+| Matplotlib (`pip install -e '.[plot]'`, not installed by CI) | the figures of `doc/sizing.md` |
 
 ## Sign-off
 
@@ -65,6 +67,7 @@ The CI job, `bash .ci/run`, is run as root. It installs `make` and `python3-venv
 | `make test` | pytest |
 | `make rules` | the gallery, then the project's own layout checks (`rules/latchup.py`, `rules/guard_ring.py`) on every GDS under `build/gds/`; it fails on a violation, an unreadable file or an empty folder |
 | `make pending-check` | holds the `primitive:` and `fault:` rows of `signoff/pending` against the library's primitives and the configured faults, and is run by `make check` after the pending list |
+| `make sweeps` | ngspice sweeps of both low-voltage transistor types at four lengths and four corners, written to `tests/cases/sweeps/`; not part of CI, `SWEEP_JOBS` sets the runs side by side (4) |
 | `make check` | the test command: pytest, the gallery, the signoff runs and `make rules`, the pending list, then `make pending-check` |
 | `make clean` | removes `build/` |
 
@@ -76,11 +79,12 @@ Each configuration is its own target, so `make -j` runs them in parallel, and `.
 |---|---|
 | `sg13analog/layout/` | layout primitives, routing helpers, ports and kit access |
 | `blocks/primitives/` | the gallery of primitives (`layout.py`) |
+| `sg13analog/sizing/` | sizing code: device sweeps (`sweep`), the EKV fit (`ekv`), gate capacitance tables (`caps`) and their AC cross-check (`cgg_check`), described in `doc/sizing.md` |
 | `rules/` | the project's own layout checks in KLayout Python, described in `doc/rules.md` |
 | `benches/` | testbenches and their measurement includes |
 | `signoff/` | configurations `NAME.toml`, locked `NAME.limits.toml`, the pending list |
-| `tests/` | pytest suites, `tests/cases/` for inputs the project writes, `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted-fault patches |
-| `doc/` | every document: the gallery datasheet (`primitives.md`), the own layout checks (`rules.md`) and the design review table (`design_review.rst`) |
+| `tests/` | pytest suites, `tests/cases/` for inputs the project writes (the device sweeps in `tests/cases/sweeps/`), `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted-fault patches |
+| `doc/` | every document: the gallery datasheet (`primitives.md`), the own layout checks (`rules.md`), the device model (`sizing.md`, with its figures and their script in `figures/`) and the design review table (`design_review.rst`) |
 | `scripts/` | `run_signoff.sh`, `verdict.py`, `review_table.py` (the check of the design review table) and `pending_rows.py` (the check of the project's own pending rows) |
 | `.ci/run` | the CI job |
 | `Makefile`, `pyproject.toml` | build and Python package |
