@@ -32,6 +32,15 @@ def provenance():
     return f"{COMMAND}, commit {commit}"
 
 
+def save(figure, footnote, name):
+    figure.text(0.995, 0.01, footnote, ha="right", va="bottom", fontsize=7, color="0.35")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    path = HERE / name
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    return path
+
+
 def draw(kind, footnote):
     curve = ekv.curve_from_sweep(sweep.load(kind, CORNER, sweep.REF_LENGTH_UM))
     p = ekv.fit(curve, kind, CORNER)
@@ -77,13 +86,7 @@ def draw(kind, footnote):
 
     figure.suptitle(f"{kind} {CORNER}, L = {sweep.REF_LENGTH_UM:g} um, |VDS| = {sweep.FIT_VDS:g} V, "
                     f"design region gm/ID {ekv.REGION[0]:g} to {ekv.REGION[1]:g} 1/V", fontsize=11)
-    figure.text(0.995, 0.01, footnote, ha="right", va="bottom", fontsize=7, color="0.35")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-
-    path = HERE / f"ekv_{kind}_{CORNER}.png"
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
-    return path
+    return save(figure, footnote, f"ekv_{kind}_{CORNER}.png")
 
 
 def draw_capacitances(footnote):
@@ -101,12 +104,7 @@ def draw_capacitances(footnote):
         axis.set_ylim(bottom=0)
         axis.grid(True, color="0.8", linewidth=0.5)
     axes[0].legend(fontsize=7, loc="upper left", ncol=2)
-    figure.text(0.995, 0.01, footnote, ha="right", va="bottom", fontsize=7, color="0.35")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    path = HERE / f"cgg_{CORNER}.png"
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
-    return path
+    return save(figure, footnote, f"cgg_{CORNER}.png")
 
 
 def main():

@@ -7,9 +7,7 @@ and exits 1 when either differs by more than 5% or the run fails.
 """
 
 import argparse
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -58,29 +56,12 @@ def deck(kind):
 
 def run_ac(kind, runs=RUNS, pdk_root=None):
     """The AC figures of one type in farads: {'cgg_ac': ..., 'cgd_ac': ...}."""
-    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CheckError("PDK_ROOT is not set, so the kit's models cannot be found")
-    ngspice = shutil.which("ngspice")
-    if not ngspice:
-        raise CheckError("ngspice is not on PATH")
     folder = Path(runs) / kind
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
     try:
-        start = sweep._spiceinit(pdk_root)
+        output = sweep.run_ngspice(folder, "ac.sp", deck(kind), pdk_root)
     except sweep.SweepError as error:
         raise CheckError(str(error)) from None
-    (folder / ".spiceinit").write_text(start)
-    (folder / "ac.sp").write_text(deck(kind))
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1",
-                       SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run([ngspice, "-b", "ac.sp"], cwd=folder, env=environment, capture_output=True,
-                          text=True, timeout=120)
-    (folder / "ngspice.out").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise CheckError(f"ngspice failed on the {kind} AC run (exit {done.returncode}); see {folder}/ngspice.out")
-    return parse(done.stdout, f"{folder}/ngspice.out")
+    return parse(output, f"{folder}/ngspice.out")
 
 
 def parse(text, where):

@@ -163,26 +163,34 @@ def _read_data(path, points):
     return rows
 
 
-def run_device(device, runs=RUNS, pdk_root=None):
-    """Runs the sweeps of one device in its own folder; returns the CSV rows."""
+def run_ngspice(folder, name, text, pdk_root=None):
+    """Runs one deck in batch mode in a fresh folder of its own, with the kit's start file and one
+    thread; returns ngspice's output, or raises SweepError when it cannot run or fails."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SweepError("PDK_ROOT is not set, so the kit's models cannot be found")
     ngspice = shutil.which("ngspice")
     if not ngspice:
         raise SweepError("ngspice is not on PATH")
-    folder = Path(runs) / device.name
+    folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(_spiceinit(pdk_root))
-    (folder / "sweep.sp").write_text(deck(device))
+    (folder / name).write_text(text)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1",
                        SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run([ngspice, "-b", "sweep.sp"], cwd=folder, env=environment, capture_output=True,
+    done = subprocess.run([ngspice, "-b", name], cwd=folder, env=environment, capture_output=True,
                           text=True, timeout=NGSPICE_TIMEOUT)
     (folder / "ngspice.out").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise SweepError(f"ngspice failed on {device.name} (exit {done.returncode}); see {folder}/ngspice.out")
+        raise SweepError(f"ngspice failed on {folder / name} (exit {done.returncode}); see {folder}/ngspice.out")
+    return done.stdout
+
+
+def run_device(device, runs=RUNS, pdk_root=None):
+    """Runs the sweeps of one device in its own folder; returns the CSV rows."""
+    folder = Path(runs) / device.name
+    run_ngspice(folder, "sweep.sp", deck(device), pdk_root)
     rows = []
     for index, (name, swept, fixed, points) in enumerate(sweep_plan()):
         for values in _read_data(folder / f"sweep{index}.txt", points):
