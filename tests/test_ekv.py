@@ -188,3 +188,16 @@ def test_figures_of_the_document_are_small():
         path = ROOT / "doc" / "figures" / name
         assert path.is_file(), path
         assert path.stat().st_size < 100_000, path
+
+
+def test_early_voltage_refuses_a_gm_id_that_does_not_fall_steadily(tmp_path):
+    source = sweep.csv_path(sweep.Device("nmos", "tt", sweep.REF_LENGTH_UM))
+    lines = source.read_text().splitlines(keepends=True)
+    for number, line in enumerate(lines):
+        fields = line.split(",")
+        if fields[0] == "vgs@vds=0.6" and fields[1] == "0.8":
+            fields[4] = f"{float(fields[4]) * 1.3:.6g}"
+            lines[number] = ",".join(fields)
+    (tmp_path / source.name).write_text("".join(lines))
+    with pytest.raises(ValueError, match="does not fall steadily"):
+        ekv.early_voltage(sweep.load("nmos", "tt", sweep.REF_LENGTH_UM, tmp_path), 10.0)

@@ -22,13 +22,10 @@ be at most 5% at the reference length.
 
 At the other swept lengths the reference fit scaled by W/L is held against each length's own sweep and
 its error is printed, and so are the errors when VTH and I_s, and then n as well, are fitted again with
-the reference's alpha, beta and theta. None of them stays within 5% at L = 0.13 um, where VTH and the
-slope factor rise, so each other length also gets its own fit of the same form, which is judged like
-the reference and is what sizing reads (`model`). The
-Early voltage of each length is taken from its own sweep.
-
-`python -m sg13analog.sizing.ekv` prints the parameters and errors per type and corner and ends with the
-largest error at the reference length; it exits 1 when that error or an own fit's is above the limit.
+the reference's alpha, beta and theta. Scaling alone misses every length, and the nmos at L = 0.13 um
+stays above 5% even with VTH, I_s and n fitted again, so each other length also gets its own fit of the
+same form. That fit is judged like the reference and is what sizing reads (`model`). The Early voltage
+of each length is taken from its own sweep.
 """
 
 import argparse
@@ -275,7 +272,9 @@ def early_voltage(data, target_gm_id, vds=sweep.FIT_VDS):
         raise ValueError(f"{data.path}: gm/ID = {target_gm_id:g} 1/V is outside its sweep "
                          f"({ratio.min():.3g} to {ratio.max():.3g})")
     va = curve.id[above] / gds[above]
-    # gm/ID falls along VGS above the peak, so the arrays are reversed for np.interp
+    if not np.all(np.diff(ratio) < 0):
+        raise ValueError(f"{data.path}: gm/ID does not fall steadily above its peak, so V_A cannot be read at "
+                         f"one gm/ID")
     return float(np.interp(target_gm_id, ratio[::-1], va[::-1]))
 
 

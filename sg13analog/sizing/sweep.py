@@ -1,10 +1,4 @@
-"""Device sweeps of the kit's low-voltage MOSFETs, the data that the EKV fit and the capacitance tables read.
-
-`make sweeps` (python -m sg13analog.sizing.sweep) runs ngspice on one device of each type and length at each
-corner: I_D, gm, gds and the gate capacitances from the PSP operating-point variables, against VGS at three
-VDS values and against VDS at three VGS values. Each run has its own folder under build/sweeps and one
-thread; the runs go side by side. The results are written to tests/cases/sweeps as small CSV files, which
-the fit, the capacitance tables and the tests read without ngspice.
+"""Device sweeps of the kit's low-voltage MOSFETs, which the EKV fit and the capacitance tables read.
 
 Voltages are magnitudes: a pmos is driven with its gate and drain below its source and bulk, which sit at
 0 V, and its columns hold |VGS|, |VDS| and the magnitude of its drain current.
