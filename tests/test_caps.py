@@ -42,6 +42,10 @@ def test_refusals():
         caps.cgg_per_w("nmos", "tt", 0.3, 0.5, 0.1)
     with pytest.raises(ValueError, match="VGS outside the swept 0 to 1.32 V"):
         caps.cgg_per_w("nmos", "tt", 0.3, 1.4)
+    with pytest.raises(ValueError, match="VGS outside"):
+        caps.cgg_per_w("nmos", "tt", 0.3, float("nan"))
+    with pytest.raises(ValueError, match="VDS = nan V is outside"):
+        caps.cgg_per_w("nmos", "tt", 0.3, 0.5, float("nan"))
 
 
 def test_ac_gate_current_agrees_with_the_tables(tmp_path):

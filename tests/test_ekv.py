@@ -100,6 +100,8 @@ def test_vgs_at_gm_id_inverts_the_model():
     assert ekv.gm_id(SYNTHETIC, vgs) == pytest.approx(12.0, rel=1e-6)
     with pytest.raises(ValueError, match="outside"):
         ekv.vgs_at_gm_id(SYNTHETIC, 1.01 / (SYNTHETIC.n * SYNTHETIC.ut))
+    with pytest.raises(ValueError, match="outside the model's"):
+        ekv.vgs_at_gm_id(SYNTHETIC, 1.0)
 
 
 def test_reference_fit_is_within_the_limit_at_every_corner(results):
@@ -137,7 +139,7 @@ def test_early_voltage_matches_the_slope_of_the_vds_sweep():
     data = sweep.load("pmos", "tt", 1.0)
     vgs_columns = data.vgs_sweep(0.6)
     index = vgs_columns["vgs"].index(0.6)
-    va = vgs_columns["id"][index] / vgs_columns["gds"][index]
+    va = ekv.early_voltage(data, vgs_columns["gm"][index] / vgs_columns["id"][index])
     vds_columns = data.vds_sweep(0.6)
     low = vds_columns["vds"].index(0.5)
     high = vds_columns["vds"].index(0.7)

@@ -90,6 +90,44 @@ def test_garbled_number_is_named_with_its_line(tmp_path):
         sweep.load("nmos", "tt", sweep.REF_LENGTH_UM, tmp_path)
 
 
+def edit_rows(path, change):
+    lines = path.read_text().splitlines(keepends=True)
+    change(lines)
+    path.write_text("".join(lines))
+
+
+def test_repeated_row_is_refused(tmp_path):
+    path = copy_reference(tmp_path)
+    edit_rows(path, lambda lines: lines.__setitem__(44, lines[43]))
+    with pytest.raises(sweep.SweepError, match=r"nmos_tt_l0.30.csv:45: the row is not at point 42 of sweep vgs@vds=0.3"):
+        sweep.load("nmos", "tt", sweep.REF_LENGTH_UM, tmp_path)
+
+
+def test_swapped_rows_are_refused(tmp_path):
+    path = copy_reference(tmp_path)
+
+    def swap(lines):
+        lines[200], lines[201] = lines[201], lines[200]
+
+    edit_rows(path, swap)
+    with pytest.raises(sweep.SweepError, match=r"nmos_tt_l0.30.csv:201: the row is not at point"):
+        sweep.load("nmos", "tt", sweep.REF_LENGTH_UM, tmp_path)
+
+
+def test_row_at_another_drain_voltage_is_refused(tmp_path):
+    path = copy_reference(tmp_path)
+
+    def move(lines):
+        fields = lines[180].split(",")
+        assert fields[0] == "vgs@vds=0.6"
+        fields[2] = "1.2"
+        lines[180] = ",".join(fields)
+
+    edit_rows(path, move)
+    with pytest.raises(sweep.SweepError, match=r"nmos_tt_l0.30.csv:181: the row is not at point"):
+        sweep.load("nmos", "tt", sweep.REF_LENGTH_UM, tmp_path)
+
+
 def test_missing_column_is_refused(tmp_path):
     path = copy_reference(tmp_path)
     lines = path.read_text().splitlines(keepends=True)

@@ -39,10 +39,11 @@ def capacitances(kind, corner, length_um, vgs, vds=sweep.FIT_VDS, folder=sweep.C
     parts that the operating-point variables cgg and cgd give alone."""
     table = _table(kind, corner, float(length_um), folder)
     points = sorted(table)
-    if not points[0] - 1e-9 <= vds <= points[-1] + 1e-9:
+    if not points[0] - 1e-9 <= vds <= points[-1] + 1e-9:  # also refuses NaN
         raise ValueError(f"VDS = {vds:g} V is outside the swept {points[0]:g} to {points[-1]:g} V")
     vgs_max = table[points[0]]["vgs"][-1]
-    if np.any(np.asarray(vgs) < 0) or np.any(np.asarray(vgs) > vgs_max + 1e-9):
+    asked = np.asarray(vgs, dtype=float)
+    if not np.all(np.isfinite(asked)) or np.any(asked < 0) or np.any(asked > vgs_max + 1e-9):
         raise ValueError(f"VGS outside the swept 0 to {vgs_max:g} V")
     upper = next(index for index, point in enumerate(points) if point >= vds - 1e-9)
     lower = max(upper - 1, 0)

@@ -108,11 +108,13 @@ def gm_id(p, vgs):
     return _evaluate(p, vgs)[2]
 
 
-def vgs_at_gm_id(p, target, low=-0.5, high=1.5):
-    """The VGS at which the model's gm/ID equals target (above threshold side), by bisection."""
-    if not 0 < target < 1.0 / (p.n * p.ut):
-        raise ValueError(f"gm/ID = {target} 1/V is outside (0, 1/(n U_T)) of {p.kind} at {p.corner}")
-    for _ in range(80):
+def vgs_at_gm_id(p, target):
+    """The VGS at which the model's gm/ID equals target, by bisection between 0 and the swept 1.32 V."""
+    low, high = 0.0, sweep.VGS_MAX
+    if not gm_id(p, high) <= target <= gm_id(p, low):
+        raise ValueError(f"gm/ID = {target:g} 1/V is outside the model's {gm_id(p, high):.3g} to "
+                         f"{gm_id(p, low):.3g} 1/V for VGS from 0 to {high:g} V ({p.kind} at {p.corner})")
+    for _ in range(60):
         middle = 0.5 * (low + high)
         if gm_id(p, middle) > target:
             low = middle
@@ -194,8 +196,9 @@ def fit(curve, kind, corner):
     above = curve.above_peak()
     half = int(np.argmin(np.where(above, np.abs(curve.gm_id - 0.5 * peak), np.inf)))
     n0 = min(max(1.0 / (ut * peak), 1.0), 3.0)
+    # above alpha = 3 the model's gm/ID overshoots 1/(n U_T) below threshold
     lower = [1.0, -0.5, 1e-3, 1.0, 0.1, -40.0]
-    upper = [3.0, 1.5, 20.0, 4.0, 8.0, 0.0]
+    upper = [3.0, 1.5, 20.0, 3.0, 8.0, 0.0]
     best = None
     for theta, alpha, beta in itertools.product((0.3, 1.0, 3.0), (1.5, 2.0), (0.5, 1.0, 2.0)):
         start = [n0, curve.vgs[half], theta, alpha, beta, math.log(curve.id[half])]

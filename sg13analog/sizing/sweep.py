@@ -322,13 +322,14 @@ def read_csv(path):
         raise SweepError(f"{path}: the end line {end!r} is garbled") from None
     if count != len(body):
         raise SweepError(f"{path}: truncated, {len(body)} rows where the end line says {count}")
-    expected = {name: len(points) for name, _, _, points in sweep_plan()}
+    plan = {name: (swept, fixed, points) for name, swept, fixed, points in sweep_plan()}
+    expected = {name: len(points) for name, (_, _, points) in plan.items()}
     sweeps = {}
     for number, line in enumerate(body, 4):
         fields = line.split(",")
         if len(fields) != len(COLUMNS):
             raise SweepError(f"{path}:{number}: {len(fields)} fields where {len(COLUMNS)} are expected")
-        if fields[0] not in expected:
+        if fields[0] not in plan:
             raise SweepError(f"{path}:{number}: unknown sweep {fields[0]!r}")
         try:
             values = [float(field) for field in fields[1:]]
@@ -336,7 +337,16 @@ def read_csv(path):
             raise SweepError(f"{path}:{number}: a field is not a number: {line!r}") from None
         if not all(math.isfinite(value) for value in values):
             raise SweepError(f"{path}:{number}: a field is not finite: {line!r}")
-        sweeps.setdefault(fields[0], []).append(values)
+
+        # each row must stand at its own point of the plan, so a repeated, lost or moved row is refused
+        swept, fixed, points = plan[fields[0]]
+        rows = sweeps.setdefault(fields[0], [])
+        vgs, vds = values[0], values[1]
+        wanted = points[len(rows)] if len(rows) < len(points) else None
+        at = (vgs, vds) if swept == "vgs" else (vds, vgs)
+        if wanted is None or abs(at[0] - wanted) > 1e-6 or abs(at[1] - fixed) > 1e-6:
+            raise SweepError(f"{path}:{number}: the row is not at point {len(rows) + 1} of sweep {fields[0]}")
+        rows.append(values)
     for name, points in expected.items():
         if len(sweeps.get(name, ())) != points:
             raise SweepError(f"{path}: sweep {name} has {len(sweeps.get(name, ()))} points, expected {points}")
