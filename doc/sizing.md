@@ -2,7 +2,7 @@
 
 The OTA is sized by code from a device model that is fitted to ngspice sweeps of the kit's low-voltage transistors. This document gives the model, its fitted parameters and errors, the gate capacitance tables and the cross-checks of both. The method follows the EKV-gm/ID procedure of the paper MATLAB-Assisted EKV-gm/ID Design Procedure for Two-Stage Miller-Compensated CMOS OTAs Starting from Closed-Loop Specifications (Journal of Low Power Electronics and Applications), section on the EKV-based compact model and the gm/ID extraction.
 
-Every figure below was printed by `python -m sg13analog.sizing.ekv` or `python -m sg13analog.sizing.cgg_check` at commit 4bab05e on the committed sweeps, and the plots were written by `python doc/figures/device_model.py` at the same commit.
+Every figure below was printed by `python -m sg13analog.sizing.ekv` or `python -m sg13analog.sizing.cgg_check` at commit d2a6e04 on the committed sweeps. The plots were written by `python doc/figures/device_model.py` at commit 4bab05e, whose fit at tt is the same to the printed digits.
 
 ## Device model
 
@@ -22,7 +22,7 @@ Source and bulk sit at 0 V. A pmos is driven with its gate and drain below them,
 
 ### Model
 
-The model is charge-based EKV per micron of width at the reference length, in saturation at \|VDS\| = 0.6 V:
+The model is charge-based EKV per micron of width at the reference length and \|VDS\| = 0.6 V:
 
 | symbol | expression |
 |---|---|
@@ -48,8 +48,8 @@ Reference length L = 0.3 um. I_s is per micron of width.
 | nmos | ss_cold | 1.2137 | 0.3755 | 1.6341 | 2.0588 | 3.3095 | 1.4629 | 41.01 | 40.28 |
 | pmos | tt | 1.2604 | 0.3986 | 1.3593 | 1.8815 | 4.5430 | 0.8192 | 30.68 | 30.02 |
 | pmos | ss_hot | 1.2595 | 0.3879 | 1.2887 | 1.9075 | 3.9882 | 1.0256 | 23.14 | 22.71 |
-| pmos | ff_cold | 1.2873 | 0.3818 | 1.4295 | 1.8549 | 5.4711 | 0.6980 | 38.66 | 37.68 |
-| pmos | ss_cold | 1.2221 | 0.4705 | 1.3957 | 1.8477 | 5.3771 | 0.6046 | 40.73 | 39.58 |
+| pmos | ff_cold | 1.2873 | 0.3818 | 1.4295 | 1.8549 | 5.4713 | 0.6980 | 38.66 | 37.68 |
+| pmos | ss_cold | 1.2221 | 0.4705 | 1.3957 | 1.8477 | 5.3773 | 0.6046 | 40.73 | 39.58 |
 
 The highest gm/ID of each sweep lies 1.8 to 2.8% below 1/(n U_T), because the device's slope factor is not constant in weak inversion and leakage sets in below the peak. The fitted nmos VTH at ss_hot is below the one at tt, so below about 0.38 V the nmos at ss_hot carries more current than at tt for the same VGS, and above it less (0.73 times at 0.6 V).
 
@@ -74,7 +74,7 @@ The largest error at the reference length is 1.63% (nmos ss_hot, gm/W), against 
 
 ![pmos at tt: sweep and model](figures/ekv_pmos_tt.png)
 
-Outside the fit range the model parts from the sweep. Near VGS = 0 it levels at 1/(n U_T) while the sweep's gm/ID falls with leakage, and above about 1.0 V the pmos gm/W of the model falls up to 10% below the sweep. Neither lies in the design region.
+Outside the fit range the model parts from the sweep. Near VGS = 0 it levels at 1/(n U_T) while the sweep's gm/ID falls with leakage. Above 1.0 V the model's gm/W differs from the sweep by up to 11.5% for the pmos at tt and 20.5% at ff_cold (at 1.32 V), and by up to 8.4% for the nmos (ss_hot). Neither lies in the design region, and the fit must not be used there.
 
 ### Other lengths
 
@@ -104,7 +104,7 @@ The Early voltage of each length is taken from its own sweep as V_A = I_D/gds at
 | pmos | ff_cold | 1.60 V | 4.93 V | 7.50 V | 12.31 V |
 | pmos | ss_cold | 1.55 V | 4.86 V | 7.47 V | 12.36 V |
 
-The nmos Early voltage grows slowly with length (3.3 V at 1 um against 13.7 V for the pmos), so an nmos load gains little gain from a longer channel. A test holds the tabulated V_A against the slope of the VDS sweep of the same device (pmos tt, 1 um, \|VGS\| = 0.6 V, between 0.5 and 0.7 V) within 10%.
+The nmos Early voltage grows slowly with length (3.3 V at 1 um against 13.7 V for the pmos), so an nmos load gains little gain from a longer channel. A test holds `ekv.early_voltage` against the slope of the VDS sweep of the same device (pmos tt, 1 um, \|VGS\| = 0.6 V, where gm/ID is 7.5 1/V, between \|VDS\| = 0.5 and 0.7 V) within 10%.
 
 ### Gate capacitance
 
@@ -119,8 +119,8 @@ Between \|VGS\| = 1.32 V and 0 V, Cgg/W falls by a factor of about 1.5 at 0.13 u
 | figure | first method | second method | result |
 |---|---|---|---|
 | I_D/W, gm/W, gm/ID | fitted model | held-out sweep points | largest held-out error 1.63% (nmos ss_hot, gm/W), limit 5% |
-| Cgg | tables (cgg + cgsol + cgdol) | -Im(I_G)/ω of an AC run | nmos +0.00%, pmos -0.02%, limit 5% |
-| Cgd | tables (cgd + cgdol) | Im(I_G)/ω with the AC source on the drain | nmos 0.00%, pmos 0.00%, limit 5% |
+| Cgg | tables (cgg + cgsol + cgdol) | -Im(I_G)/ω of an AC run | nmos below 0.01%, pmos -0.02%, limit 5% |
+| Cgd | tables (cgd + cgdol) | Im(I_G)/ω with the AC source on the drain | nmos and pmos below 0.01%, limit 5% |
 | V_A | I_D/gds of the VGS sweep | slope of the VDS sweep | within 10% (pytest) |
 
 The AC run (`sg13analog.sizing.cgg_check`, run by pytest in CI) biases W = 10 um, L = 0.3 um at tt with \|VGS\| = \|VDS\| = 0.6 V, a point of the sweeps, and runs one frequency of 1 MHz.
