@@ -93,12 +93,12 @@ Built files go under `build/` and are never committed.
 
 ## Run time
 
-Measured with ngspice 45 on this machine (8 cores), on a clean clone of commit fc1e2ec, with the gallery of two pair cells, two mirror cells, the capacitor array and the resistor ladder, and the pair's 40 mismatch samples. The three commands were run one after the other in the same clone, with `HOME=build/home` and `PDK=ihp-sg13g2`.
+Measured with ngspice 45 on this machine (8 cores), with `HOME=build/home` and `PDK=ihp-sg13g2`. The first two rows were run one after the other on a clean clone of commit fc1e2ec, with the gallery of two pair cells, two mirror cells, the capacitor array and the resistor ladder, and the pair's 40 mismatch samples. The last row is the CI job on a clean clone of commit 4b5978d, after the sizing code and its tests were added.
 
 | command | wall time |
 |---|---|
-| `time bash .ci/run` (apt-get, a fresh `build/venv`, pytest, gallery, signoff, pending-row check) | 28 s |
-| `time scripts/run_signoff.sh signoff/primitives.toml` (the signoff part) | 6 s |
-| `time make -j8 check` (`build/venv` already made: pytest, gallery, signoff, pending-row check) | 16 s |
+| `time scripts/run_signoff.sh signoff/primitives.toml` (the signoff part, fc1e2ec) | 6 s |
+| `time make -j8 check` (`build/venv` already made: pytest, gallery, signoff, pending-row check; fc1e2ec) | 16 s |
+| `bash .ci/run` (apt-get, a fresh `build/venv` with NumPy and SciPy, pytest, gallery, signoff, pending-row check; 4b5978d), as printed by the job | 52 s |
 
-pytest takes about 10 s of it.
+pytest took 31 s of the last run, most of it in the EKV fits of `tests/test_ekv.py`. `make sweeps` is not part of CI; its 32 ngspice runs take about a second with four side by side.
