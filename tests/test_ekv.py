@@ -18,7 +18,7 @@ def results():
 
 
 def synthetic_curve(bump=0.0, at=None):
-    """A model-made curve; the drain current at one held-out point is divided by 1 + bump."""
+    """A model-made curve; the drain current at one point that is not fitted is divided by 1 + bump."""
     vgs = np.round(np.arange(0.0, 1.32 + 1e-9, 0.01), 6)
     current, gm, _ = ekv._evaluate(SYNTHETIC, vgs)
     current = current.copy()
@@ -27,15 +27,15 @@ def synthetic_curve(bump=0.0, at=None):
     return ekv.Curve(vgs, current, gm, SYNTHETIC.temp, SYNTHETIC.length_um, "synthetic")
 
 
-def held_out_index_in_region(curve):
-    candidates = np.flatnonzero(curve.region() & ekv.held_out_points(curve))
+def unfitted_index_in_region(curve):
+    candidates = np.flatnonzero(curve.region() & ekv.unfitted_points(curve))
     return int(candidates[len(candidates) // 2])
 
 
 @pytest.mark.parametrize("bump, failing", [(0.049, []), (0.051, ["id"])])
 def test_fit_error_just_inside_and_just_past_the_limit(bump, failing):
     clean = synthetic_curve()
-    index = held_out_index_in_region(clean)
+    index = unfitted_index_in_region(clean)
     curve = synthetic_curve(bump, index)
     fitted = ekv.fit(curve, "nmos", "tt")
     errors = ekv.region_errors(fitted, curve)
@@ -108,7 +108,7 @@ def test_reference_fit_is_within_the_limit_at_every_corner(results):
     assert {(entry["kind"], entry["corner"]) for entry in results} == {
         (kind, corner) for kind in sweep.TYPES for corner in sweep.CORNERS}
     for entry in results:
-        for key in ("errors", "held_out"):
+        for key in ("errors", "unfitted"):
             for quantity, error in entry[key].items():
                 assert error.value <= ekv.ERROR_LIMIT, (entry["kind"], entry["corner"], key, quantity)
 

@@ -49,8 +49,8 @@ def draw(kind, footnote):
 
     # the fit range is above the gm/ID peak down to gm/ID = 3; points outside it are neither fitted nor judged
     fitted = ekv.fit_points(curve)
-    held_out = ekv.held_out_points(curve)
-    outside = ~(fitted | held_out)
+    unfitted = ekv.unfitted_points(curve)
+    outside = ~(fitted | unfitted)
     region = curve.vgs[curve.region()]
 
     panels = [
@@ -63,8 +63,8 @@ def draw(kind, footnote):
         axis.axvspan(region.min(), region.max(), color="0.9", label="design region")
         axis.plot(grid, modelled, color="tab:red", linewidth=1.2, label="EKV model")
         axis.plot(curve.vgs[fitted], swept[fitted], "o", color="tab:blue", markersize=3.5, label="fit points")
-        axis.plot(curve.vgs[held_out], swept[held_out], "o", markerfacecolor="none", color="tab:blue",
-                  markersize=3.5, label="held-out points")
+        axis.plot(curve.vgs[unfitted], swept[unfitted], "o", markerfacecolor="none", color="tab:blue",
+                  markersize=3.5, label="points not fitted")
         axis.plot(curve.vgs[outside], swept[outside], ".", color="0.55", markersize=3, label="outside the fit")
 
         # the model falls without bound below threshold; the axis follows the sweep instead

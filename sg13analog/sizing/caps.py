@@ -16,9 +16,6 @@ from sg13analog.sizing import sweep
 
 @lru_cache(maxsize=None)
 def _table(kind, corner, length_um, folder):
-    if not any(abs(length_um - length) < 1e-9 for length in sweep.LENGTHS_UM):
-        raise ValueError(f"L = {length_um:g} um is not swept; the sweeps cover "
-                         f"{', '.join(f'{length:g}' for length in sweep.LENGTHS_UM)} um")
     data = sweep.load(kind, corner, length_um, folder)
     width = data.width_um
     table = {}

@@ -16,7 +16,7 @@ follow from the same expressions in closed form, so all three quantities are con
 
 The fit is a SciPy least-squares fit of the relative (log) errors of I_D/W, gm/W and gm/ID on every
 second point of the VGS sweep at VDS = 0.6 V, from the point of highest gm/ID (where leakage stops
-dominating) up to gm/ID = 3 per volt. The other points are held out and checked apart. The errors are
+dominating) up to gm/ID = 3 per volt. The points between are not fitted and are checked apart. The errors are
 judged over the design region, gm/ID from 5 to 20 per volt on the same side of the peak, where each must
 be at most 5% at the reference length.
 
@@ -169,14 +169,21 @@ def _fit_range(curve):
 
 
 def fit_points(curve):
-    """Every second point above the gm/ID peak down to FIT_FLOOR; the points between are held out."""
+    """Every second point above the gm/ID peak down to FIT_FLOOR; the points between are not fitted."""
     chosen = _fit_range(curve)
     chosen[1::2] = False
     return chosen
 
 
-def held_out_points(curve):
+def unfitted_points(curve):
     return _fit_range(curve) & ~fit_points(curve)
+
+
+def _log_errors(p, curve, chosen):
+    """The residuals of every fit: log(model/sweep) of I_D/W, gm/W and gm/ID on the chosen points."""
+    model = _evaluate(p, curve.vgs[chosen])
+    swept = (curve.id[chosen], curve.gm[chosen], curve.gm_id[chosen])
+    return np.concatenate([np.log(modelled / measured) for modelled, measured in zip(model, swept)])
 
 
 def fit(curve, kind, corner):
@@ -184,13 +191,11 @@ def fit(curve, kind, corner):
     chosen = fit_points(curve)
     if chosen.sum() < 12:
         raise ValueError(f"{curve.label}: only {chosen.sum()} points to fit")
-    vgs, current, gm, ratio = curve.vgs[chosen], curve.id[chosen], curve.gm[chosen], curve.gm_id[chosen]
     ut = thermal_voltage(curve.temp)
 
     def residuals(x):
         p = Params(kind, corner, curve.temp, x[0], x[1], x[2], x[3], x[4], math.exp(x[5]), curve.length_um)
-        model_id, model_gm, model_ratio = _evaluate(p, vgs)
-        return np.concatenate([np.log(model_id / current), np.log(model_gm / gm), np.log(model_ratio / ratio)])
+        return _log_errors(p, curve, chosen)
 
     peak = float(np.max(curve.gm_id))
     above = curve.above_peak()
@@ -252,11 +257,7 @@ def largest(records):
     records = list(records)
     if not records:
         raise ValueError("no errors to judge")
-    best = records[0]
-    for record in records[1:]:
-        if record[1].value > best[1].value:
-            best = record
-    return best
+    return max(records, key=lambda record: record[1].value)
 
 
 def judge(errors, limit=ERROR_LIMIT):
@@ -292,42 +293,34 @@ def refit(p, curve, slope=False):
     def trial(x):
         return replace(scaled, vth=x[0], i_spec=math.exp(x[1]), n=x[2] if slope else scaled.n)
 
-    def residuals(x):
-        model = _evaluate(trial(x), curve.vgs[chosen])
-        return np.concatenate([np.log(model[0] / curve.id[chosen]), np.log(model[1] / curve.gm[chosen]),
-                               np.log(model[2] / curve.gm_id[chosen])])
-
     start = [scaled.vth, math.log(scaled.i_spec)] + ([scaled.n] if slope else [])
-    return trial(least_squares(residuals, start, x_scale="jac").x)
+    result = least_squares(lambda x: _log_errors(trial(x), curve, chosen), start, x_scale="jac")
+    return trial(result.x)
 
 
 @lru_cache(maxsize=None)
 def model(kind, corner, length_um=sweep.REF_LENGTH_UM, folder=sweep.CASES):
     """The fitted parameters that sizing reads: the reference fit at L = 0.3 um, and at another swept
     length that length's own fit, because the reference fit scaled by W/L misses those sweeps."""
-    if not any(abs(length_um - length) < 1e-9 for length in sweep.LENGTHS_UM):
-        raise ValueError(f"L = {length_um:g} um is not swept; the sweeps cover "
-                         f"{', '.join(f'{length:g}' for length in sweep.LENGTHS_UM)} um")
-    data = sweep.load(kind, corner, length_um, folder)
-    return fit(curve_from_sweep(data), kind, corner)
+    return fit(curve_from_sweep(sweep.load(kind, corner, length_um, folder)), kind, corner)
 
 
 # the whole study
 
 def study(folder=sweep.CASES, kinds=sweep.TYPES, corners=sweep.CORNERS, lengths=sweep.LENGTHS_UM):
     """Fits and errors: per (kind, corner) the parameters, the errors at the reference length on all
-    points and on the held-out points, and per other length the errors of the model scaled by W/L, of
+    points and on the points not fitted, and per other length the errors of the model scaled by W/L, of
     the same with VTH and I_s (and then n) fitted again, and of that length's own fit."""
     results = []
     for kind in kinds:
         for corner in corners:
             data = sweep.load(kind, corner, sweep.REF_LENGTH_UM, folder)
             curve = curve_from_sweep(data)
-            p = fit(curve, kind, corner)
+            p = model(kind, corner, sweep.REF_LENGTH_UM, folder)
             entry = {
                 "kind": kind, "corner": corner, "params": p,
                 "errors": region_errors(p, curve),
-                "held_out": region_errors(p, curve, held_out_points(curve)),
+                "unfitted": region_errors(p, curve, unfitted_points(curve)),
                 "peak_gm_id": float(np.max(curve.gm_id)),
                 "early_v": early_voltage(data, 10.0),
                 "lengths": {},
@@ -337,7 +330,7 @@ def study(folder=sweep.CASES, kinds=sweep.TYPES, corners=sweep.CORNERS, lengths=
                     continue
                 other = sweep.load(kind, corner, length, folder)
                 other_curve = curve_from_sweep(other)
-                own = fit(other_curve, kind, corner)
+                own = model(kind, corner, length, folder)
                 entry["lengths"][length] = {
                     "scaled": region_errors(p, other_curve),
                     "threshold": region_errors(refit(p, other_curve), other_curve),
@@ -370,7 +363,7 @@ def report(results, limit=ERROR_LIMIT):
         lines.append(f"{label} ({p.temp:g} C), L = {p.length_um:g} um: {_parameters(p)}")
         lines.append(f"  1/(n U_T) = {1 / (p.n * p.ut):.2f} 1/V, highest gm/ID of the sweep = "
                      f"{entry['peak_gm_id']:.2f} 1/V, V_A at gm/ID = 10: {entry['early_v']:.2f} V")
-        for key, title in (("errors", "all points"), ("held_out", "held-out points")):
+        for key, title in (("errors", "all points"), ("unfitted", "points not fitted")):
             parts = []
             for quantity in QUANTITIES:
                 error = entry[key][quantity]

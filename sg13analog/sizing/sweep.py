@@ -207,42 +207,6 @@ def write_csv(device, rows, path):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs side by side, one thread each")
-    parser.add_argument("--out", type=Path, default=CASES, help="folder of the CSV files")
-    parser.add_argument("--only", nargs="*", default=None, help="device names such as nmos_tt_l0.30")
-    arguments = parser.parse_args(argv)
-    chosen = devices()
-    if arguments.only is not None:
-        chosen = [device for device in chosen if device.name in arguments.only]
-        if not chosen:
-            parser.error("no device matches --only")
-    arguments.out.mkdir(parents=True, exist_ok=True)
-
-    def one(device):
-        rows = run_device(device)
-        write_csv(device, rows, csv_path(device, arguments.out))
-        return device.name, len(rows)
-
-    failed = 0
-    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-        futures = [pool.submit(one, device) for device in chosen]
-        for device, future in zip(chosen, futures):
-            try:
-                name, count = future.result()
-                print(f"{name}: {count} points")
-            except (SweepError, subprocess.TimeoutExpired) as error:
-                failed += 1
-                print(f"{device.name}: FAILED: {error}", file=sys.stderr)
-    print(f"{len(chosen) - failed} of {len(chosen)} sweeps written to {arguments.out}")
-    return 1 if failed else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
-
-
 # reading the committed sweeps
 
 @dataclass
@@ -355,9 +319,48 @@ def read_csv(path):
 
 def load(kind, corner, length_um, folder=CASES):
     """The committed sweep of one device, checked against the name it was asked by."""
+    if not any(abs(length_um - length) < 1e-9 for length in LENGTHS_UM):
+        raise ValueError(f"L = {length_um:g} um is not swept; the sweeps cover "
+                         f"{', '.join(f'{length:g}' for length in LENGTHS_UM)} um")
     device = Device(kind, corner, length_um)
     data = read_csv(csv_path(device, folder))
     if data.kind != kind or data.corner != corner or abs(data.length_um - length_um) > 1e-9:
         raise SweepError(f"{data.path}: holds {data.kind} {data.corner} L={data.length_um:g} um, "
                          f"not {kind} {corner} L={length_um:g} um")
     return data
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs side by side, one thread each")
+    parser.add_argument("--out", type=Path, default=CASES, help="folder of the CSV files")
+    parser.add_argument("--only", nargs="*", default=None, help="device names such as nmos_tt_l0.30")
+    arguments = parser.parse_args(argv)
+    chosen = devices()
+    if arguments.only is not None:
+        chosen = [device for device in chosen if device.name in arguments.only]
+        if not chosen:
+            parser.error("no device matches --only")
+    arguments.out.mkdir(parents=True, exist_ok=True)
+
+    def one(device):
+        rows = run_device(device)
+        write_csv(device, rows, csv_path(device, arguments.out))
+        return device.name, len(rows)
+
+    failed = 0
+    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        futures = [pool.submit(one, device) for device in chosen]
+        for device, future in zip(chosen, futures):
+            try:
+                name, count = future.result()
+                print(f"{name}: {count} points")
+            except (SweepError, subprocess.TimeoutExpired) as error:
+                failed += 1
+                print(f"{device.name}: FAILED: {error}", file=sys.stderr)
+    print(f"{len(chosen) - failed} of {len(chosen)} sweeps written to {arguments.out}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -34,7 +34,7 @@ The model is charge-based EKV per micron of width at the reference length and \|
 
 With α = 2 and θ = 0 the current is the EKV form I_s(q² + q). The exponent α sets how the current grows with the inversion level, θ is the mobility degradation in 1/V (2 n U_T q is VGS - VTH in strong inversion), and β sets how sharply the current is compressed at high overdrive. In weak inversion q tends to e^v, so gm/ID tends to 1/(n U_T) whatever α, β and θ are. The paper's summary names these parameters but does not print its equations, so the expressions above are this project's own.
 
-The six parameters are fitted with SciPy's `least_squares` to the logarithmic errors of I_D/W, gm/W and gm/ID together, on every second point of the VGS sweep at \|VDS\| = 0.6 V. The fit range starts just above the highest gm/ID of the sweep, below which gate and junction leakage set the current, and ends at gm/ID = 3 1/V. The points between the fitted ones are held out. The fit is started from 18 points and the lowest cost is kept. The errors are judged over the design region, gm/ID from 5 to 20 1/V on the same side of the peak, where each of the three quantities must stay within 5%.
+The six parameters are fitted with SciPy's `least_squares` to the logarithmic errors of I_D/W, gm/W and gm/ID together, on every second point of the VGS sweep at \|VDS\| = 0.6 V. The fit range starts just above the highest gm/ID of the sweep, below which gate and junction leakage set the current, and ends at gm/ID = 3 1/V. The points between the fitted ones are not used by the fit. They were not kept apart from the whole study, though, because the model's form and the fit range were chosen while the errors on all points were in view. The fit is started from 18 points and the lowest cost is kept. The errors are judged over the design region, gm/ID from 5 to 20 1/V on the same side of the peak, where each of the three quantities must stay within 5%.
 
 ### Fitted parameters
 
@@ -57,7 +57,7 @@ The highest gm/ID of each sweep lies 1.8 to 2.8% below 1/(n U_T), because the de
 
 Largest relative error over the design region, in percent.
 
-| type | corner | I_D/W | gm/W | gm/ID | I_D/W, held out | gm/W, held out | gm/ID, held out |
+| type | corner | I_D/W | gm/W | gm/ID | I_D/W, not fitted | gm/W, not fitted | gm/ID, not fitted |
 |---|---|---|---|---|---|---|---|
 | nmos | tt | 0.99 | 1.13 | 1.22 | 0.99 | 1.13 | 1.22 |
 | nmos | ss_hot | 1.00 | 1.63 | 1.25 | 1.00 | 1.63 | 1.25 |
@@ -68,7 +68,7 @@ Largest relative error over the design region, in percent.
 | pmos | ff_cold | 0.76 | 1.07 | 1.14 | 0.76 | 1.07 | 1.14 |
 | pmos | ss_cold | 0.83 | 1.15 | 1.22 | 0.62 | 1.15 | 1.20 |
 
-The largest error at the reference length is 1.63% (nmos ss_hot, gm/W), against the 5% limit. pytest runs the same fit on the committed sweeps and fails when any of these errors, or an own fit's error at another length, passes 5%.
+The last three columns cover only the points that the fit did not use. The largest error at the reference length is 1.63% (nmos ss_hot, gm/W), against the 5% limit. pytest runs the same fit on the committed sweeps and fails when any of these errors, or an own fit's error at another length, passes 5%.
 
 ![nmos at tt: sweep and model](figures/ekv_nmos_tt.png)
 
@@ -118,7 +118,7 @@ Between \|VGS\| = 1.32 V and 0 V, Cgg/W falls by a factor of about 1.5 at 0.13 u
 
 | figure | first method | second method | result |
 |---|---|---|---|
-| I_D/W, gm/W, gm/ID | fitted model | held-out sweep points | largest held-out error 1.63% (nmos ss_hot, gm/W), limit 5% |
+| I_D/W, gm/W, gm/ID | fitted model | sweep points the fit did not use | largest error on them 1.63% (nmos ss_hot, gm/W), limit 5% |
 | Cgg | tables (cgg + cgsol + cgdol) | -Im(I_G)/ω of an AC run | nmos below 0.01%, pmos -0.02%, limit 5% |
 | Cgd | tables (cgd + cgdol) | Im(I_G)/ω with the AC source on the drain | nmos and pmos below 0.01%, limit 5% |
 | V_A | I_D/gds of the VGS sweep | slope of the VDS sweep | within 10% (pytest) |
@@ -136,5 +136,5 @@ The operating-point variable cgg alone is 35 to 40% short of the gate's whole ca
 
 - The sweeps use one finger of 10 um. The OTA's devices are drawn in narrower fingers, and narrow-width effects on VTH and on the current per micron were not swept.
 - The model holds at \|VDS\| = 0.6 V. The drain voltage enters only through each length's Early voltage.
-- The held-out points lie between fitted points on the same curve, so they check the interpolation and not a different bias.
+- The points that the fit did not use lie between fitted points on the same curve, so they check the interpolation and not a different bias.
 - A corner that is not swept has no model. sf and fs at 27 C are not swept yet.
