@@ -26,6 +26,8 @@ CORNERS = {
     "ss_hot": ("ss", 125.0),
     "ff_cold": ("ff", -40.0),
     "ss_cold": ("ss", -40.0),
+    "sf": ("sf", 27.0),
+    "fs": ("fs", 27.0),
 }
 
 WIDTH_UM = 10.0
@@ -253,18 +255,20 @@ class SweepData:
 META_KEYS = ("device", "type", "corner", "process", "temp", "w_um", "l_um", "ng")
 
 
-def read_csv(path):
-    """Reads one sweep file and refuses a missing, truncated or garbled one with a message naming it."""
+def read_table(path, first_line, columns, plan, meta_keys=META_KEYS):
+    """Reads one file of per-device sweeps and refuses a missing, truncated or garbled one with a message
+    naming it; plan holds (name, swept quantity, fixed value, points) of every sweep in the file. Returns the
+    device line as a dict and the rows of each sweep by name."""
     path = Path(path)
     if not path.is_file():
         raise SweepError(f"{path}: the sweep file is missing; make sweeps writes it")
     lines = path.read_text().splitlines()
-    if not lines or lines[0] != FIRST_LINE:
+    if not lines or lines[0] != first_line:
         raise SweepError(f"{path}: the first line is not the one make sweeps writes")
     if len(lines) < 4 or not lines[1].startswith("# "):
         raise SweepError(f"{path}: truncated before its device line")
     meta = dict(field.split("=", 1) for field in lines[1][2:].split() if "=" in field)
-    missing = [key for key in META_KEYS if key not in meta]
+    missing = [key for key in meta_keys if key not in meta]
     if missing:
         raise SweepError(f"{path}: the device line lacks {', '.join(missing)}")
     if meta["type"] not in TYPES or TYPES[meta["type"]] != meta["device"]:
@@ -274,8 +278,8 @@ def read_csv(path):
             float(meta[key])
     except ValueError:
         raise SweepError(f"{path}: the device line holds a value that is not a number") from None
-    if lines[2] != ",".join(COLUMNS):
-        raise SweepError(f"{path}: the column line is not {','.join(COLUMNS)}")
+    if lines[2] != ",".join(columns):
+        raise SweepError(f"{path}: the column line is not {','.join(columns)}")
     end = lines[-1]
     if not end.startswith("# end rows="):
         raise SweepError(f"{path}: truncated, the end line is missing")
@@ -286,13 +290,12 @@ def read_csv(path):
         raise SweepError(f"{path}: the end line {end!r} is garbled") from None
     if count != len(body):
         raise SweepError(f"{path}: truncated, {len(body)} rows where the end line says {count}")
-    plan = {name: (swept, fixed, points) for name, swept, fixed, points in sweep_plan()}
-    expected = {name: len(points) for name, (_, _, points) in plan.items()}
+    plan = {name: (swept, fixed, points) for name, swept, fixed, points in plan}
     sweeps = {}
     for number, line in enumerate(body, 4):
         fields = line.split(",")
-        if len(fields) != len(COLUMNS):
-            raise SweepError(f"{path}:{number}: {len(fields)} fields where {len(COLUMNS)} are expected")
+        if len(fields) != len(columns):
+            raise SweepError(f"{path}:{number}: {len(fields)} fields where {len(columns)} are expected")
         if fields[0] not in plan:
             raise SweepError(f"{path}:{number}: unknown sweep {fields[0]!r}")
         try:
@@ -311,29 +314,44 @@ def read_csv(path):
         if wanted is None or abs(at[0] - wanted) > 1e-6 or abs(at[1] - fixed) > 1e-6:
             raise SweepError(f"{path}:{number}: the row is not at point {len(rows) + 1} of sweep {fields[0]}")
         rows.append(values)
-    for name, points in expected.items():
-        if len(sweeps.get(name, ())) != points:
-            raise SweepError(f"{path}: sweep {name} has {len(sweeps.get(name, ()))} points, expected {points}")
-    return SweepData(path, meta, sweeps)
+    for name, (_, _, points) in plan.items():
+        if len(sweeps.get(name, ())) != len(points):
+            raise SweepError(f"{path}: sweep {name} has {len(sweeps.get(name, ()))} points, expected {len(points)}")
+    return meta, sweeps
+
+
+def read_csv(path):
+    """Reads one sweep file of the plan of sweep_plan."""
+    meta, sweeps = read_table(path, FIRST_LINE, COLUMNS, sweep_plan())
+    return SweepData(Path(path), meta, sweeps)
+
+
+def check_device(path, meta, kind, corner, length_um):
+    if meta["type"] != kind or meta["corner"] != corner or abs(float(meta["l_um"]) - length_um) > 1e-9:
+        raise SweepError(f"{path}: holds {meta['type']} {meta['corner']} L={float(meta['l_um']):g} um, "
+                         f"not {kind} {corner} L={length_um:g} um")
+
+
+def check_length(length_um):
+    if not any(abs(length_um - length) < 1e-9 for length in LENGTHS_UM):
+        raise ValueError(f"L = {length_um:g} um is not swept; the sweeps cover "
+                         f"{', '.join(f'{length:g}' for length in LENGTHS_UM)} um")
 
 
 def load(kind, corner, length_um, folder=CASES):
     """The committed sweep of one device, checked against the name it was asked by."""
-    if not any(abs(length_um - length) < 1e-9 for length in LENGTHS_UM):
-        raise ValueError(f"L = {length_um:g} um is not swept; the sweeps cover "
-                         f"{', '.join(f'{length:g}' for length in LENGTHS_UM)} um")
-    device = Device(kind, corner, length_um)
-    data = read_csv(csv_path(device, folder))
-    if data.kind != kind or data.corner != corner or abs(data.length_um - length_um) > 1e-9:
-        raise SweepError(f"{data.path}: holds {data.kind} {data.corner} L={data.length_um:g} um, "
-                         f"not {kind} {corner} L={length_um:g} um")
+    check_length(length_um)
+    data = read_csv(csv_path(Device(kind, corner, length_um), folder))
+    check_device(data.path, data.meta, kind, corner, length_um)
     return data
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+def run_command(argv, description, default_out, write_device, what):
+    """The command line of a set of device runs: write_device(device, folder) runs one device, writes its
+    file and returns its row count. Every device is tried, and the exit status is 1 when one failed."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs side by side, one thread each")
-    parser.add_argument("--out", type=Path, default=CASES, help="folder of the CSV files")
+    parser.add_argument("--out", type=Path, default=default_out, help="folder of the CSV files")
     parser.add_argument("--only", nargs="*", default=None, help="device names such as nmos_tt_l0.30")
     arguments = parser.parse_args(argv)
     chosen = devices()
@@ -343,23 +361,27 @@ def main(argv=None):
             parser.error("no device matches --only")
     arguments.out.mkdir(parents=True, exist_ok=True)
 
-    def one(device):
-        rows = run_device(device)
-        write_csv(device, rows, csv_path(device, arguments.out))
-        return device.name, len(rows)
-
     failed = 0
     with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-        futures = [pool.submit(one, device) for device in chosen]
+        futures = [pool.submit(write_device, device, arguments.out) for device in chosen]
         for device, future in zip(chosen, futures):
             try:
-                name, count = future.result()
-                print(f"{name}: {count} points")
+                print(f"{device.name}: {future.result()} points")
             except (SweepError, subprocess.TimeoutExpired) as error:
                 failed += 1
                 print(f"{device.name}: FAILED: {error}", file=sys.stderr)
-    print(f"{len(chosen) - failed} of {len(chosen)} sweeps written to {arguments.out}")
+    print(f"{len(chosen) - failed} of {len(chosen)} {what} written to {arguments.out}")
     return 1 if failed else 0
+
+
+def write_device(device, folder):
+    rows = run_device(device)
+    write_csv(device, rows, csv_path(device, folder))
+    return len(rows)
+
+
+def main(argv=None):
+    return run_command(argv, __doc__.split("\n\n")[0], CASES, write_device, "sweeps")
 
 
 if __name__ == "__main__":
