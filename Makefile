@@ -54,12 +54,14 @@ $(SIGNOFF_RUNS): signoff-%:
 
 signoff-primitives: gallery
 
-# the device sweeps that the EKV fit and the capacitance tables read, written to tests/cases/sweeps; a slow
-# study outside CI, one ngspice thread per run
+# the device sweeps that the EKV fit and the capacitance tables read, written to tests/cases/sweeps, and the
+# drain noise at 10 MHz that noise sizing reads, written to tests/cases/noise; a study outside CI, one
+# ngspice thread per run
 SWEEP_JOBS ?= 4
 
 sweeps: $(PYTHON_READY)
 	$(PYTHON) -m sg13analog.sizing.sweep --jobs $(SWEEP_JOBS)
+	$(PYTHON) -m sg13analog.sizing.drain_noise --jobs $(SWEEP_JOBS)
 
 test: $(PYTHON_READY)
 	$(PYTHON) -m pytest -q tests
