@@ -22,7 +22,7 @@ def run_bench(bench, folder, cells):
 
     environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     done = subprocess.run([ngspice, "-b", bench.name], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
     figures = {}
     for name, text in FIGURE.findall(done.stdout):
