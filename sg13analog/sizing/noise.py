@@ -336,6 +336,12 @@ def report(design, gm_pair, limit_nv, corners, noise_folder=drain_noise.CASES):
             f"{corner.name:<11} {corner.model:<8} {clean.pair.gm * 1e3:6.4f}  {clean.pair.gm_id:6.2f}  "
             f"{clean.pair.vgs:6.3f}  {clean.pair.gamma['total']:6.3f}  {clean.load.gm_id:6.2f}  {clean.load.vgs:6.3f}  "
             f"{clean.load.gamma['total']:6.3f}  {clean.load.gm / clean.pair.gm:7.4f}  {strong:7.4f}")
+    sizing = next((result for result in full if result.corner.name == SIZING_CORNER), full[0])
+    for label, device in (("pair", sizing.pair), ("loads", sizing.load)):
+        gamma = device.gamma
+        lines.append(f"gamma of the {label} at {sizing.corner.name}: {gamma['total']:.3f} = thermal {gamma['thermal']:.3f} "
+                     f"+ induced gate {gamma['gate']:.3f} + flicker and rest "
+                     f"{gamma['total'] - gamma['thermal'] - gamma['gate']:.3f}")
     lines += ["", "corner      noise nV/rtHz  loads  thermal alone  second stage  half width  limit"]
     for clean, fault in zip(full, half):
         second = second_stage_density(clean.pair.gm, clean.corner.temp) * 1e9
