@@ -1,3 +1,4 @@
+import math
 import subprocess
 import sys
 
@@ -70,3 +71,22 @@ def test_command_prints_the_paper_comparison():
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert "against its 440.0 MHz, ratio 0.9" in done.stdout
+
+
+def test_loop_margin_of_a_single_pole_ota_by_hand():
+    ota = Ota.from_figures(60, 200e6)
+    crossover, margin = closedloop.loop_margin(Stage(10), ota)
+    expected = ota.p1_hz * math.sqrt((ota.dc_gain / 11) ** 2 - 1)
+    assert crossover == pytest.approx(expected, rel=1e-9)
+    assert margin == pytest.approx(180 - math.degrees(math.atan(expected / ota.p1_hz)), abs=1e-9)
+
+
+def test_peaking_shows_only_with_a_low_margin():
+    assert closedloop.peaking_db(Stage(10), Ota.from_figures(60, 200e6)) == pytest.approx(0, abs=1e-9)
+    # p2 a little above f_u / 11 leaves the gain-of-10 loop near 45 degrees
+    assert closedloop.peaking_db(Stage(10), Ota.from_figures(60, 200e6, p2_hz=25e6)) > 1.0
+
+
+def test_loop_that_never_reaches_one_is_refused():
+    with pytest.raises(ValueError, match="does not cross 1"):
+        closedloop.loop_margin(Stage(10), Ota.from_figures(20, 1e6))

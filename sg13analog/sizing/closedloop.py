@@ -197,8 +197,7 @@ class Stage:
 def f3db(stage, ota):
     """The lowest frequency where |H| falls to |H(0)|/sqrt(2)."""
     level = abs(stage.response(ota, 0.0)) / math.sqrt(2)
-    low, high = SCAN_DECADES
-    grid = np.logspace(low, high, int((high - low) * SCAN_POINTS_PER_DECADE) + 1)
+    grid = _grid()
     below = np.nonzero(np.abs(stage.response(ota, grid)) <= level)[0]
     if not below.size or below[0] == 0:
         raise ValueError(f"|H| does not fall by 3 dB between {grid[0]:g} and {grid[-1]:g} Hz")
@@ -208,6 +207,34 @@ def f3db(stage, ota):
         return abs(stage.response(ota, 10 ** log_frequency)) - level
 
     return 10 ** brentq(excess, math.log10(grid[index - 1]), math.log10(grid[index]), xtol=1e-13)
+
+
+def _grid():
+    low, high = SCAN_DECADES
+    return np.logspace(low, high, int((high - low) * SCAN_POINTS_PER_DECADE) + 1)
+
+
+def loop_margin(stage, ota):
+    """The loop's crossover, where |A beta| = 1, and its phase margin there."""
+    grid = _grid()
+    below = np.nonzero(np.abs(ota.gain(grid) * stage.feedback(grid)) <= 1)[0]
+    if not below.size or below[0] == 0:
+        raise ValueError(f"|A beta| does not cross 1 between {grid[0]:g} and {grid[-1]:g} Hz")
+    index = below[0]
+
+    def excess(log_frequency):
+        frequency = 10 ** log_frequency
+        return abs(ota.gain(frequency) * stage.feedback(frequency)) - 1
+
+    crossover = 10 ** brentq(excess, math.log10(grid[index - 1]), math.log10(grid[index]), xtol=1e-13)
+    loop = ota.gain(crossover) * stage.feedback(crossover)
+    return crossover, 180 + math.degrees(np.angle(loop))
+
+
+def peaking_db(stage, ota):
+    """The highest |H| over |H(0)| on the scan grid, in dB; 0 where the response never rises."""
+    response = np.abs(stage.response(ota, _grid()))
+    return decibels(max(response.max(), abs(stage.response(ota, 0.0))) / abs(stage.response(ota, 0.0)))
 
 
 def dc_gain_error(stage, ota):
@@ -355,8 +382,13 @@ def _mhz(value):
     return "not met" if value is None else f"{value / 1e6:.1f} MHz"
 
 
+def _loop(stage, ota):
+    crossover, margin = loop_margin(stage, ota)
+    return f"{crossover / 1e6:.1f} MHz {margin:.1f} deg"
+
+
 def _row(label, *cells):
-    return f"{label:<40}" + "".join(f"{cell:<18}" for cell in cells).rstrip()
+    return f"{label:<40}" + "".join(f"{cell:<20}" for cell in cells).rstrip()
 
 
 def main(argv=None):
@@ -364,6 +396,8 @@ def main(argv=None):
     parser.add_argument("--cin-ff", type=float, default=None,
                         help="the OTA's input capacitance on each summing node, fF; by default the Cgg of the "
                              "input pair that noise sizing gives at ss_hot")
+    parser.add_argument("--cross-check", action="store_true",
+                        help="also run the two ngspice decks and print them beside the formulas")
     arguments = parser.parse_args(argv)
     if arguments.cin_ff is None:
         _, _, sizing, design, _ = noise.sized_first_stage()
@@ -386,6 +420,8 @@ def main(argv=None):
         "dc_gain": f"{paper_ota.dc_gain_db:.1f} dB",
         "ugbw": _mhz(paper_ota.ugbw_hz),
         "bandwidth": f"{paper_bandwidth / 1e6:.2f} MHz",
+        "loop": _loop(paper, paper_ota),
+        "peaking": f"{peaking_db(paper, paper_ota):.2f} dB",
         "sensitivity": f"{paper_sensitivity:.3f}",
         "least": _mhz(paper_least.numeric_hz),
         "least_first": _mhz(paper_least.first_order_hz),
@@ -407,6 +443,8 @@ def main(argv=None):
             "dc_gain": f"{ota.dc_gain_db:.1f} dB",
             "ugbw": _mhz(ota.ugbw_hz),
             "bandwidth": f"{f3db(stage, ota) / 1e6:.2f} MHz",
+            "loop": _loop(stage, ota),
+            "peaking": f"{peaking_db(stage, ota):.2f} dB",
             "sensitivity": f"{ours_sensitivity[-1]:.3f}",
             "least": _mhz(least.numeric_hz),
             "least_first": _mhz(least.first_order_hz),
@@ -423,6 +461,8 @@ def main(argv=None):
         "dc_gain": "OTA DC gain",
         "ugbw": "OTA f_u",
         "bandwidth": "stage -3 dB bandwidth at that f_u",
+        "loop": "loop crossover and phase margin",
+        "peaking": "peaking of the stage's response",
         "sensitivity": "S = d ln f_3dB / d ln f_u there",
         "least": f"least f_u for S <= {bound}, numeric",
         "least_first": f"least f_u for S <= {bound}, first order",
@@ -461,6 +501,18 @@ def main(argv=None):
     print(f"ours: the {target} row needs less than {target} / beta0 = {first_order}, "
           f"as |A| = 1 at f_u with p2 near it puts A0 p1 at {ota.dc_gain * ota.p1_hz / ota.ugbw_hz:.2f} f_u")
     print("  and Cin's pole in the loop takes phase margin, which lifts the response near the band edge")
+    if arguments.cross_check:
+        print(_row("ngspice against the formulas", "ngspice", "formula", "ngspice/formula"))
+        for name, (stage, case_ota) in cross_check_cases().items():
+            try:
+                figures = cross_check(name, stage, case_ota)
+            except (CrossCheckError, sweep.SweepError) as error:
+                print(f"closedloop: {error}", file=sys.stderr)
+                return 1
+            for key, (spice, formula) in figures.items():
+                scale, unit = (1e-6, "MHz") if key == "bandwidth" else (100, "%")
+                print(_row(f"  {name}, {key.replace('_', ' ')}", f"{spice * scale:.6f} {unit}",
+                           f"{formula * scale:.6f} {unit}", f"{spice / formula:.7f}"))
     return 0
 
 

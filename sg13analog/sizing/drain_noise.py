@@ -187,15 +187,17 @@ def excess_noise(kind, corner, length_um, current_per_um, vds, folder=CASES):
     if not current_per_um > 0:
         raise ValueError(f"a current of {current_per_um:g} A/um has no noise factor")
     asked = math.log(current_per_um)
+    upper = next(index for index, point in enumerate(VDS_OF_SWEEPS) if point >= vds - 1e-9)
+    high = VDS_OF_SWEEPS[upper]
+    low = high if abs(high - vds) < 1e-9 else VDS_OF_SWEEPS[upper - 1]
     values = {}
-    for vds_point, columns in table.items():
+    for vds_point in {low, high}:
+        columns = table[vds_point]
         if not columns["density"][0] <= asked <= columns["density"][-1]:
             raise ValueError(f"I_D/W = {current_per_um:.3g} A/um is outside the noise sweep of {kind} {corner} "
                              f"L={length_um:g} um at VDS = {vds_point:g} V")
         values[vds_point] = {name: float(np.interp(asked, columns["density"], columns[name]))
                              for name in ("total", "thermal", "gate")}
-    upper = next(index for index, point in enumerate(VDS_OF_SWEEPS) if point >= vds - 1e-9)
-    low, high = VDS_OF_SWEEPS[max(upper - 1, 0)], VDS_OF_SWEEPS[upper]
     weight = 0.0 if high == low else (vds - low) / (high - low)
     return {name: (1 - weight) * values[low][name] + weight * values[high][name] for name in values[low]}
 

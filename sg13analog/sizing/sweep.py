@@ -48,7 +48,6 @@ FIRST_LINE = "# written by make sweeps (python -m sg13analog.sizing.sweep); do n
 # and fringe parts, which the kit's PSP model reports apart
 OPVARS = ("ids", "gm", "gds", "cgg", "cgd", "cgsol", "cgdol")
 COLUMNS = ("sweep", "vgs", "vds", "id", "gm", "gds", "cgg", "cgd", "cgsol", "cgdol")
-NGSPICE_TIMEOUT = 300
 
 
 class SweepError(Exception):
@@ -175,8 +174,7 @@ def run_ngspice(folder, name, text, pdk_root=None):
     (folder / name).write_text(text)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1",
                        SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run([ngspice, "-b", name], cwd=folder, env=environment, capture_output=True,
-                          text=True, timeout=NGSPICE_TIMEOUT)
+    done = subprocess.run([ngspice, "-b", name], cwd=folder, env=environment, capture_output=True, text=True)
     (folder / "ngspice.out").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise SweepError(f"ngspice failed on {folder / name} (exit {done.returncode}); see {folder}/ngspice.out")
@@ -367,7 +365,7 @@ def run_command(argv, description, default_out, write_device, what):
         for device, future in zip(chosen, futures):
             try:
                 print(f"{device.name}: {future.result()} points")
-            except (SweepError, subprocess.TimeoutExpired) as error:
+            except SweepError as error:
                 failed += 1
                 print(f"{device.name}: FAILED: {error}", file=sys.stderr)
     print(f"{len(chosen) - failed} of {len(chosen)} {what} written to {arguments.out}")
