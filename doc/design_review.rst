@@ -56,15 +56,15 @@ The form of this table (the six columns, a severity of high, medium or low, no e
    * - R7
      - With a fixed IBIAS the pair's gm/ID falls from about 12 at 27 C to 9.3 at 125 C. A 70 uA tail then gives gm1 = 0.33 mS and a noise of 13.9 to 15.3 nV/rtHz against a limit of 15.
      - high
-     - The tail and gm1 are sized at ss_hot (about 80 uA), and Cc keeps the unity-gain bandwidth at 220 MHz or more there.
-     - Step 7: predicted against simulated noise at ss_hot in the sizing report.
-     - not built
+     - The tail and gm1 are sized at ss_hot (about 80 uA), and Cc keeps the unity-gain bandwidth at 220 MHz or more there. ``python -m sg13analog.sizing.noise`` sizes the pair at ss_hot for 13.5 nV/rtHz with each device's excess-noise factor at 10 MHz from the kit's noise model. It gives an 80.62 uA tail and a pair of 48 um at L = 0.5 um, with 13.50 nV/rtHz at ss_hot and ss_hot_rc and 8.75 to 10.73 nV/rtHz at the other corners (commit 4234550).
+     - ``tests/test_noise.py``: the sized first stage meets its budget at ss_hot, and the formula is held against ngspice ``.noise`` on the first stage alone at tt and ss_hot (1.006 and 1.004 of the simulated figure). Steps 7 and 8: predicted against simulated noise of the whole OTA at ss_hot in the sizing report.
+     - partly built
    * - R8
      - Halving the pair's width at a fixed current lowered gm by 24% in a probe, so the noise rises only about 1.15 times. The fault is caught only where the clean noise at ss_hot is above about 13.1 nV/rtHz, and not at tt.
      - medium
-     - The sizing report predicts the noise with the pair at half width at every corner before layout. The design is not changed to help the catch, and a miss is listed as a pending row with its figure.
-     - Steps 7 and 12: the prediction, then the fault run, with both noise figures side by side in this table.
-     - not built
+     - The sizing report predicts the noise with the pair at half width at every corner before layout. The design is not changed to help the catch, and a miss is listed as a pending row with its figure. The prediction of the first stage (commit 4234550) is 16.29 nV/rtHz at ss_hot and ss_hot_rc, above the 15 nV/rtHz row, and 10.82 to 13.13 nV/rtHz at the other five corners, so the fault is expected to be caught at ss_hot and ss_hot_rc only. The first stage's ``.noise`` gives 15.91 nV/rtHz at ss_hot.
+     - ``python -m sg13analog.sizing.noise --bench`` and ``tests/test_noise.py`` (the half-width pair is noisier at every corner). Step 12: the fault run on the OTA, with its noise beside the predicted figure in this table. Pending as ``fault:pair_half_width`` until then.
+     - partly built
    * - R9
      - ``dc_gain`` is met, a later change gives 49 dB at ss_hot, and the wildcard ``ota:*`` lets the row be listed as pending again, so CI stays green.
      - high
@@ -147,8 +147,8 @@ The form of this table (the six columns, a severity of high, medium or low, no e
      - The sweeps cover tt, ss_hot, ff_cold and ss at -40 C only, so nothing predicts sf or fs, and synthesis has no resistor or capacitor corner factors. Cc sized at ss_hot misses ss_hot_rc, which is the worst corner for bandwidth, and ff_cold_rc, the worst for phase margin.
      - high
      - Sweeps and the EKV fit also at sf and fs (27 C). Synthesis runs at all seven corners with the kit's passive corner factors and temperature coefficients, sizes Cc at ss_hot_rc and checks p2/fu at ff_cold_rc, sf and fs. The simulated column comes from signoff's own benches on the schematic in step 8.
-     - Steps 6 to 8: the sizing report beside ``signoff sim`` on the schematic at seven corners. Pending under ``study:*`` until then.
-     - not built
+     - Step 6: ``make sweeps`` sweeps sf and fs at 27 C, and ``tests/test_ekv.py`` holds their fits within 5% (largest 1.29%, nmos sf, gm/ID). Noise sizing judges all seven corners, with ss_hot_rc and ff_cold_rc on their process corner's model. Steps 7 and 8: the sizing report beside ``signoff sim`` on the schematic at seven corners. Pending as ``study:sizing_report`` until then.
+     - partly built
    * - Q3
      - The datasheet's 5 process x 3 passive x 3 supply x 3 temperature conditions move res and cap together, so ss_hot_rc and ff_cold_rc, which gate the OTA, are never characterised, and the least bandwidth and margin come from milder corners.
      - medium

@@ -22,7 +22,7 @@ The primitives gallery comes first, and the other blocks are built on it.
 | IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` |
 | `signoff` | sign-off of every block |
 | Python 3.11 with `venv` (Debian `python3`, `python3-venv`), `make` | build |
-| NumPy and SciPy (installed by pip) | the EKV fit and the capacitance tables |
+| NumPy and SciPy (installed by pip) | the EKV fit, the capacitance tables, the closed-loop mapping and the noise sizing |
 | Matplotlib (`pip install -e '.[plot]'`, not installed by CI) | the figures of `doc/sizing.md` |
 
 ## Sign-off
@@ -67,7 +67,7 @@ The CI job, `bash .ci/run`, is run as root. It installs `make` and `python3-venv
 | `make test` | pytest |
 | `make rules` | the gallery, then the project's own layout checks (`rules/latchup.py`, `rules/guard_ring.py`) on every GDS under `build/gds/`; it fails on a violation, an unreadable file or an empty folder |
 | `make pending-check` | holds the `primitive:` and `fault:` rows of `signoff/pending` against the library's primitives and the configured faults, and is run by `make check` after the pending list |
-| `make sweeps` | ngspice sweeps of both low-voltage transistor types at four lengths and four corners, written to `tests/cases/sweeps/`; not part of CI, `SWEEP_JOBS` sets the runs side by side (4) |
+| `make sweeps` | ngspice sweeps of both low-voltage transistor types at four lengths and six corners, written to `tests/cases/sweeps/`, and their drain noise at 10 MHz, written to `tests/cases/noise/`; not part of CI, `SWEEP_JOBS` sets the runs side by side (4) |
 | `make check` | the test command: pytest, the gallery, the signoff runs and `make rules`, the pending list, then `make pending-check` |
 | `make clean` | removes `build/` |
 
@@ -79,11 +79,11 @@ Each configuration is its own target, so `make -j` runs them in parallel, and `.
 |---|---|
 | `sg13analog/layout/` | layout primitives, routing helpers, ports and kit access |
 | `blocks/primitives/` | the gallery of primitives (`layout.py`) |
-| `sg13analog/sizing/` | sizing code: device sweeps (`sweep`), the EKV fit (`ekv`), gate capacitance tables (`caps`) and their AC cross-check (`cgg_check`), described in `doc/sizing.md` |
+| `sg13analog/sizing/` | sizing code: device sweeps (`sweep`), the EKV fit (`ekv`), gate capacitance tables (`caps`) and their AC cross-check (`cgg_check`), drain noise at 10 MHz (`drain_noise`), the closed-loop mapping (`closedloop`) and the noise sizing of the input pair (`noise`), described in `doc/sizing.md` |
 | `rules/` | the project's own layout checks in KLayout Python, described in `doc/rules.md` |
 | `benches/` | testbenches and their measurement includes |
 | `signoff/` | configurations `NAME.toml`, locked `NAME.limits.toml`, the pending list |
-| `tests/` | pytest suites, `tests/cases/` for inputs the project writes (the device sweeps in `tests/cases/sweeps/`), `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted-fault patches |
+| `tests/` | pytest suites, `tests/cases/` for inputs the project writes (the device sweeps in `tests/cases/sweeps/` and their drain noise in `tests/cases/noise/`), `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted-fault patches |
 | `doc/` | every document: the gallery datasheet (`primitives.md`), the own layout checks (`rules.md`), the device model (`sizing.md`, with its figures and their script in `figures/`) and the design review table (`design_review.rst`) |
 | `scripts/` | `run_signoff.sh`, `verdict.py`, `review_table.py` (the check of the design review table) and `pending_rows.py` (the check of the project's own pending rows) |
 | `.ci/run` | the CI job |
@@ -101,4 +101,4 @@ Measured with ngspice 45 on this machine (8 cores), with `HOME=build/home` and `
 | `time make -j8 check` (`build/venv` already made: pytest, gallery, signoff, pending-row check; fc1e2ec) | 16 s |
 | `bash .ci/run` (apt-get, a fresh `build/venv` with NumPy and SciPy, pytest, gallery, signoff, pending-row check; 4b5978d), as printed by the job | 52 s |
 
-pytest took 31 s of the last run, most of it in the EKV fits of `tests/test_ekv.py`. `make sweeps` is not part of CI; its 32 ngspice runs take about a second with four side by side.
+pytest took 31 s of the last run, most of it in the EKV fits of `tests/test_ekv.py`. `make sweeps` is not part of CI; its 96 ngspice runs took 7 s with four side by side at commit 9c6f5e3.

@@ -1,19 +1,19 @@
 # Sizing
 
-The OTA is sized by code from a device model that is fitted to ngspice sweeps of the kit's low-voltage transistors. This document gives the model, its fitted parameters and errors, the gate capacitance tables and the cross-checks of both. The method follows the EKV-gm/ID procedure of the paper MATLAB-Assisted EKV-gm/ID Design Procedure for Two-Stage Miller-Compensated CMOS OTAs Starting from Closed-Loop Specifications (Journal of Low Power Electronics and Applications), section on the EKV-based compact model and the gm/ID extraction.
+The OTA is sized by code from a device model that is fitted to ngspice sweeps of the kit's low-voltage transistors. This document gives the model, its fitted parameters and errors, the gate capacitance tables, the devices' noise at 10 MHz, the closed-loop mapping of the OTA's figures and the noise-driven sizing of its input pair, each with its cross-checks. The method follows the EKV-gm/ID procedure of the paper MATLAB-Assisted EKV-gm/ID Design Procedure for Two-Stage Miller-Compensated CMOS OTAs Starting from Closed-Loop Specifications (Journal of Low Power Electronics and Applications), section on the EKV-based compact model and the gm/ID extraction.
 
-Every figure below was printed by `python -m sg13analog.sizing.ekv` or `python -m sg13analog.sizing.cgg_check` at commit d2a6e04 on the committed sweeps, and again at bdae070 with the same figures. The plots were written by `python doc/figures/device_model.py` at commit bdae070.
+The figures of the device model were printed by `python -m sg13analog.sizing.ekv` or `python -m sg13analog.sizing.cgg_check` at commit d2a6e04 on the committed sweeps, and again at bdae070 with the same figures. The rows of sf and fs were added at commit c5663a2, where the other rows printed the same figures. The plots were written by `python doc/figures/device_model.py` at commit bdae070. The sections Closed loop and Noise name their own commands.
 
 ## Device model
 
 ### Sweeps
 
-`make sweeps` runs `python -m sg13analog.sizing.sweep`, which sweeps one `sg13_lv_nmos` and one `sg13_lv_pmos` of W = 10 um in one finger at each length and corner below. Each device has its own run folder under `build/sweeps/` and one ngspice thread, and four runs go side by side (`make sweeps SWEEP_JOBS=N` changes that). The CSV files are written to `tests/cases/sweeps/`, one per type, corner and length, and are committed. `make sweeps` is not part of CI. A second run wrote the same 32 files byte for byte.
+`make sweeps` runs `python -m sg13analog.sizing.sweep`, which sweeps one `sg13_lv_nmos` and one `sg13_lv_pmos` of W = 10 um in one finger at each length and corner below. Each device has its own run folder under `build/sweeps/` and one ngspice thread, and four runs go side by side (`make sweeps SWEEP_JOBS=N` changes that). The CSV files are written to `tests/cases/sweeps/`, one per type, corner and length, and are committed. `make sweeps` is not part of CI. A second run on the code of commit 7a53b8b wrote the same 48 files byte for byte, 3.1 MB in all.
 
 | quantity | values |
 |---|---|
 | lengths | 0.13, 0.3 (reference), 0.5 and 1.0 um |
-| corners | tt at 27 C, ss at 125 C (`ss_hot`), ff at -40 C (`ff_cold`), ss at -40 C (`ss_cold`) |
+| corners | tt at 27 C, ss at 125 C (`ss_hot`), ff at -40 C (`ff_cold`), ss at -40 C (`ss_cold`), sf and fs at 27 C |
 | VGS sweeps | \|VGS\| from 0 to 1.32 V in 10 mV steps at \|VDS\| = 0.3, 0.6 and 1.2 V |
 | VDS sweeps | \|VDS\| from 0 to 1.32 V in 20 mV steps at \|VGS\| = 0.4, 0.6 and 0.8 V |
 | recorded | I_D and the PSP operating-point variables gm, gds, cgg, cgd, cgsol and cgdol |
@@ -46,10 +46,14 @@ Reference length L = 0.3 um. I_s is per micron of width.
 | nmos | ss_hot | 1.1936 | 0.2605 | 1.3897 | 2.0780 | 3.8420 | 1.9767 | 24.42 | 23.83 |
 | nmos | ff_cold | 1.2842 | 0.2805 | 1.5723 | 2.0962 | 3.7660 | 1.6567 | 38.76 | 38.05 |
 | nmos | ss_cold | 1.2137 | 0.3755 | 1.6341 | 2.0588 | 3.3095 | 1.4629 | 41.01 | 40.28 |
+| nmos | sf | 1.2198 | 0.3100 | 1.5090 | 2.0862 | 3.4082 | 1.8382 | 31.70 | 31.10 |
+| nmos | fs | 1.2470 | 0.2623 | 1.5031 | 2.0960 | 3.6006 | 1.9610 | 31.00 | 30.38 |
 | pmos | tt | 1.2604 | 0.3986 | 1.3593 | 1.8815 | 4.5430 | 0.8192 | 30.68 | 30.02 |
 | pmos | ss_hot | 1.2595 | 0.3879 | 1.2887 | 1.9075 | 3.9882 | 1.0256 | 23.14 | 22.71 |
 | pmos | ff_cold | 1.2873 | 0.3818 | 1.4295 | 1.8549 | 5.4713 | 0.6980 | 38.66 | 37.68 |
 | pmos | ss_cold | 1.2221 | 0.4705 | 1.3957 | 1.8477 | 5.3773 | 0.6046 | 40.73 | 39.58 |
+| pmos | sf | 1.2749 | 0.3764 | 1.3661 | 1.8809 | 4.6071 | 0.8596 | 30.33 | 29.74 |
+| pmos | fs | 1.2470 | 0.4207 | 1.3349 | 1.8827 | 4.5172 | 0.7880 | 31.00 | 30.35 |
 
 The highest gm/ID of each sweep lies 1.8 to 2.8% below 1/(n U_T), because the device's slope factor is not constant in weak inversion and leakage sets in below the peak. The fitted nmos VTH at ss_hot is below the one at tt, so below about 0.38 V the nmos at ss_hot carries more current than at tt for the same VGS, and above it less (0.73 times at 0.6 V).
 
@@ -63,10 +67,14 @@ Largest relative error over the design region, in percent.
 | nmos | ss_hot | 1.00 | 1.63 | 1.25 | 1.00 | 1.63 | 1.25 |
 | nmos | ff_cold | 0.58 | 1.22 | 1.30 | 0.58 | 1.22 | 1.30 |
 | nmos | ss_cold | 0.65 | 1.37 | 1.44 | 0.65 | 1.33 | 1.43 |
+| nmos | sf | 0.95 | 1.19 | 1.29 | 0.78 | 1.18 | 1.29 |
+| nmos | fs | 0.89 | 1.06 | 1.14 | 0.89 | 1.06 | 1.14 |
 | pmos | tt | 0.58 | 0.58 | 0.61 | 0.58 | 0.57 | 0.61 |
 | pmos | ss_hot | 0.32 | 0.52 | 0.38 | 0.32 | 0.51 | 0.35 |
 | pmos | ff_cold | 0.76 | 1.07 | 1.14 | 0.76 | 1.07 | 1.14 |
 | pmos | ss_cold | 0.83 | 1.15 | 1.22 | 0.62 | 1.15 | 1.20 |
+| pmos | sf | 0.62 | 0.62 | 0.66 | 0.62 | 0.62 | 0.65 |
+| pmos | fs | 0.59 | 0.62 | 0.65 | 0.54 | 0.61 | 0.65 |
 
 The last three columns cover only the points that the fit did not use. The largest error at the reference length is 1.63% (nmos ss_hot, gm/W), against the 5% limit. pytest runs the same fit on the committed sweeps and fails when any of these errors, or an own fit's error at another length, passes 5%.
 
@@ -78,7 +86,7 @@ Outside the fit range the model parts from the sweep. Near VGS = 0 it levels at 
 
 ### Other lengths
 
-The method fits one reference device per type, so the model was held against the sweeps at the other lengths in three ways, and then each length was given its own fit. The table gives the largest error over the four corners and the three quantities.
+The method fits one reference device per type, so the model was held against the sweeps at the other lengths in three ways, and then each length was given its own fit. The table gives the largest error over the six corners and the three quantities. sf and fs set none of these largest figures.
 
 | type | L (um) | reference scaled by W/L | VTH and I_s fitted again | VTH, I_s and n fitted again | own fit |
 |---|---|---|---|---|---|
@@ -99,10 +107,14 @@ The Early voltage of each length is taken from its own sweep as V_A = I_D/gds at
 | nmos | ss_hot | 1.64 V | 2.00 V | 2.35 V | 2.93 V |
 | nmos | ff_cold | 2.21 V | 2.57 V | 2.90 V | 3.49 V |
 | nmos | ss_cold | 2.35 V | 2.55 V | 2.86 V | 3.44 V |
+| nmos | sf | 1.99 V | 2.33 V | 2.68 V | 3.27 V |
+| nmos | fs | 1.93 V | 2.35 V | 2.71 V | 3.31 V |
 | pmos | tt | 1.65 V | 5.37 V | 8.30 V | 13.71 V |
 | pmos | ss_hot | 1.73 V | 6.13 V | 9.74 V | 16.26 V |
 | pmos | ff_cold | 1.60 V | 4.93 V | 7.50 V | 12.31 V |
 | pmos | ss_cold | 1.55 V | 4.86 V | 7.47 V | 12.36 V |
+| pmos | sf | 1.66 V | 5.39 V | 8.31 V | 13.70 V |
+| pmos | fs | 1.64 V | 5.35 V | 8.29 V | 13.72 V |
 
 The nmos Early voltage grows slowly with length (3.3 V at 1 um against 13.7 V for the pmos), so an nmos load gains little gain from a longer channel. A test holds `ekv.early_voltage` against the slope of the VDS sweep of the same device (pmos tt, 1 um, \|VGS\| = 0.6 V, where gm/ID is 7.5 1/V, between \|VDS\| = 0.5 and 0.7 V) within 10%.
 
@@ -113,6 +125,14 @@ The nmos Early voltage grows slowly with length (3.3 V at 1 um against 13.7 V fo
 ![Cgg/W and Cgd/W against VGS at tt](figures/cgg_tt.png)
 
 Between \|VGS\| = 1.32 V and 0 V, Cgg/W falls by a factor of about 1.5 at 0.13 um, 2.5 at 0.3 um and 4.7 at 1.0 um (nmos, tt). This is the drop in gate capacitance at moderate and weak inversion that the paper's section on parasitic capacitances asks the pole estimates to carry. In saturation Cgd is almost all overlap. For a 10 um nmos at 0.3 um and |VGS| = |VDS| = 0.6 V the intrinsic part is 0.22 fF of 6.27 fF.
+
+### Drain noise at 10 MHz
+
+`make sweeps` also runs `python -m sg13analog.sizing.drain_noise`, which runs an operating point and a noise analysis at 10 MHz, the frequency of the noise row, on the same 48 devices. \|VGS\| runs from 0 to 1.32 V in 20 mV steps at \|VDS\| = 0.2, 0.3 and 0.6 V. The drain is held by a voltage source whose current a unit transresistance turns into the output, so the output noise is the drain's noise current with the gate held by an ideal source. Each file in `tests/cases/noise/` holds I_D, gm, the whole density S_id and, apart from it, the channel's thermal part (the PSP source idid) and the induced gate noise (igig). Flicker noise and a small rest make up the difference. A second run on the code of commit 259402e wrote the same 48 files byte for byte, 772 kB in all.
+
+The excess-noise factor γ = S_id/(4kT gm) is read at a device's current per micron and \|VDS\| (`drain_noise.excess_noise`). It is interpolated in the logarithm of the current along each sweep, from the highest gm/ID on, and linearly between the drain voltages. A \|VDS\| outside 0.2 to 0.6 V or a current outside the sweep is refused. At a fixed current per micron and length the factor does not depend on the width, because gm/W is then fixed and both the channel noise and the flicker noise per unit of gm scale with it.
+
+At 10 MHz the paper's thermal factor alone is not enough in this kit. At the design point below, at ss_hot, the pair's γ of 1.454 is made of 1.054 of channel noise, 0.320 of induced gate noise and 0.081 of flicker noise and rest, and the loads' γ of 0.822 of 0.606, 0.175 and 0.041 (`python -m sg13analog.sizing.noise` at commit 4234550). Counting the thermal part alone would put the first stage's noise 15% low.
 
 ### Cross-checks
 
@@ -137,4 +157,139 @@ The operating-point variable cgg alone is 35 to 40% short of the gate's whole ca
 - The sweeps use one finger of 10 um. The OTA's devices are drawn in narrower fingers, and narrow-width effects on VTH and on the current per micron were not swept.
 - The model holds at \|VDS\| = 0.6 V. The drain voltage enters only through each length's Early voltage.
 - The points that the fit did not use lie between fitted points on the same curve, so they check the interpolation and not a different bias.
-- A corner that is not swept has no model. sf and fs at 27 C are not swept yet.
+- A corner that is not swept has no model. The seven corners of the OTA's limits use five swept corners, because ss_hot_rc and ff_cold_rc differ from ss_hot and ff_cold only in their passives.
+
+## Closed loop
+
+`sg13analog.sizing.closedloop` maps the closed-loop specification onto least figures of the OTA, after the paper's section on system-level closed-loop specifications and sensitivity analysis. The stage is the fully differential inverting amplifier of gain G = R2/R1 = 10. Its half circuit has R1 from the input to the summing node, R2 in parallel with C2 from the output back to it, and the OTA's input capacitance Cin from the summing node to ground. The network's corner f_c = 1/(2π R2 C2) is the bandwidth of the stage around an ideal OTA, and a stage of resistors alone has no C2.
+
+| quantity | expression |
+|---|---|
+| feedback factor | β(s) = Y2/(Y1 + Y2 + sCin), with Y1 = 1/R1 and Y2 = 1/R2 + sC2, and β0 = 1/(1 + G) = 1/11 at DC |
+| stage | H(s) = −(Y1/Y2) · Aβ/(1 + Aβ) |
+| OTA | A(s) = A0/((1 + s/p1)(1 + s/p2)), with p1 set so that \|A\| = 1 at f_u, and p2 set by the phase margin at f_u or left out |
+| DC gain error | 1 − \|H(0)\|/G = 1/(1 + A0β0) |
+| sensitivity | S = ∂ ln f_−3dB / ∂ ln f_u |
+
+The sensitivity is the normalised sensitivity of the stage's −3 dB bandwidth to the OTA's unity-gain frequency. It is taken as a central difference of 0.1% with the OTA's whole frequency axis scaled, p1 and p2 together, as a change of gm/C moves it. The −3 dB bandwidth is found numerically from H. For a single-pole OTA and Cin = 0 the sensitivity is 1/(1 + β0 f_u/f_c) to first order, so a bound S_max asks for f_u ≥ (1/S_max − 1) f_c/β0. The same definition applied to the DC gain gives ∂ ln \|H(0)\| / ∂ ln A0 = 1/(1 + A0β0), which is also the static gain error, and a least DC gain of (1/S_max − 1)/β0.
+
+The figures below were printed by `python -m sg13analog.sizing.closedloop --cross-check` at commit 9c6f5e3. The paper's case is a stage of f_c = 10 MHz with a 20% bound around a single-pole OTA of 60 dB. Ours is the stage of the specification's closed-loop row, R1 = 10 kohm and R2 = 100 kohm without C2, around an OTA at the binding rows (50 dB, 200 MHz and 60 degrees). Its Cin of 179 fF is the Cgg of the input pair that noise sizing gives, at ss_hot.
+
+| figure | paper | ours, Cin = 0 | ours, Cin = 179 fF |
+|---|---|---|---|
+| OTA f_u | 416.0 MHz | 200.0 MHz | 200.0 MHz |
+| stage's −3 dB bandwidth at that f_u | 8.11 MHz | 23.18 MHz | 29.48 MHz |
+| loop's crossover and phase margin | 401.3 MHz, 104.0 degrees | 21.0 MHz, 88.5 degrees | 20.5 MHz, 76.8 degrees |
+| peaking of the stage's response | 0.00 dB | 0.00 dB | 0.00 dB |
+| S at that f_u | 0.200 | 1.000 | 1.192 |
+| least f_u for S ≤ 20%, numerically | 416.0 MHz | none | none |
+| least f_u for S ≤ 20%, first order | 440.0 MHz | none | none |
+| least f_u for S ≤ 20% with C2 for a 20 MHz corner | | 697.0 MHz | 606.0 MHz |
+| the same, first order | | 880.0 MHz | 880.0 MHz |
+| least f_u for a 20 MHz bandwidth | | 172.6 MHz | 144.1 MHz |
+| DC gain error at the OTA's DC gain | 1.09% | 3.36% | 3.36% |
+| least DC gain for a 20% bound | 32.9 dB | 32.9 dB | 32.9 dB |
+
+### The paper's case
+
+The paper gives a least unity-gain bandwidth of 440 MHz. The first-order form gives 440.0 MHz exactly, and the numerical sensitivity gives 416.0 MHz, 0.945 times the paper's figure, which is within 10%. The numerical figure is lower because the first-order form leaves out the s² term that C2 and the OTA's integration add to the stage's denominator. The summary gives no resistors and no input capacitance, so Cin = 0 was assumed, and with Cin = 0 the value of R1 does not matter. It also does not say whether its 10 MHz is the network's corner or the bandwidth of the stage with the OTA in it. The first reading reproduces 440 MHz. The second would ask for (1/0.2) · 10 MHz · 11 = 550 MHz to first order, because the stage's bandwidth at the least f_u is 8.11 MHz, not 10 MHz.
+
+The paper says that a 45 to 50% change of the OTA's bandwidth moves the closed-loop bandwidth by only 9 to 10%. That is the linear estimate S times the change. The exact moves are larger for a slower OTA than for a faster one.
+
+| change of f_u | exact change of f_−3dB | S times the change |
+|---|---|---|
+| −50% | −16.8% | −10.0% |
+| −45% | −14.2% | −9.0% |
+| +45% | +6.6% | +9.0% |
+| +50% | +7.1% | +10.0% |
+
+The paper also names 40 dB as the least DC gain. The 20% bound asks only 32.9 dB, and 40 dB leaves a static gain error of 9.9%. The summary does not say how the 40 dB was set, and that figure is not reproduced here.
+
+### Our stage
+
+The bandwidth of a stage of resistors alone is set by the OTA, so its sensitivity at the binding row is 1.00 without Cin and 1.19 with it, and no f_u up to 100 GHz meets a 20% bound in it. An RC network with its corner at the stretch row's 20 MHz would ask for 606 to 880 MHz, three to four times the binding row. The OTA is therefore held to its binding rows and to the stretch row, and the 20% bound is not applied to the stage of the closed-loop bench.
+
+With the OTA at 200 MHz, the worst corner's figure, the stage's bandwidth is 23.18 MHz without Cin and 29.48 MHz with the pair's 179 fF, so the 20 MHz stretch row is met on this model. The row needs at least 172.6 MHz without Cin and 144.1 MHz with it, both below 20 MHz/β0 = 220 MHz. With p2 set by a 60 degree margin, A0 p1 lies 1.16 times above f_u. Cin adds a pole to the loop, whose phase margin at its crossover near 21 MHz falls from 88.5 to 76.8 degrees, and the stage's response then stays above −3 dB beyond the crossover without peaking. At 50 dB the static gain error is 3.36%, and the 20% bound would ask for 32.9 dB.
+
+### Cross-check
+
+An ngspice AC run of the fully differential stage around a behavioural two-pole OTA (ideal elements only) is held against the formulas for the −3 dB bandwidth and the DC gain error, within 2%, by `tests/test_closedloop.py` in CI. The two cases differ in stage and OTA, and the figures below were printed by the same command.
+
+| case | −3 dB bandwidth, ngspice | formula | DC gain error, ngspice | formula |
+|---|---|---|---|---|
+| resistive stage, Cin = 100 fF, OTA of 50 dB at 200 MHz with 60 degrees | 26.67658 MHz | 26.67647 MHz | 3.36157% | 3.36157% |
+| f_c = 10 MHz, Cin = 100 fF, R1 = 10 kohm, OTA of 40 dB at 440 MHz with p2 = 2.2 f_u | 9.155163 MHz | 9.155092 MHz | 9.90991% | 9.90991% |
+
+## Noise
+
+`sg13analog.sizing.noise` sizes the PMOS input pair and its NMOS loads for the noise row, after the paper's section on the noise-driven sizing of the input pair. The differential input-referred noise density of the first stage at 10 MHz is
+
+    v_n² = 2 · 4kT (γ1 gm1 + γ3 gm3) / gm1²
+
+for the pair (1) and the loads (3). gm comes from the EKV model of each device at its own current and size, and γ is the excess-noise factor of the drain-noise sweeps at that current, length, corner and \|VDS\|. The loads' W/L is N times the pair's. In strong inversion gm3/gm1 would be sqrt(N μn/μp), with the mobility ratio μn/μp taken from the fitted models as the ratio of I_D/(n W) of the two types at the same gm/ID of 10 1/V and the reference length. The model gives gm3/gm1 at the real inversion level instead, and the strong-inversion figure is printed beside it.
+
+The pair is sized at ss_hot, where gm/ID is lowest and kT highest. For a chosen gm/ID of the pair there, the ratio gm3/gm1 depends only on the two current densities, so gm1, the current and the width follow from the budget in closed form. The pair's width is then rounded up to whole groups of eight fingers, which its common-centroid pattern needs, and the loads' to the nearest group. The current that meets the budget with the rounded widths is found by bisection. Every corner of the OTA's limits is then judged with the same currents, which come from a fixed reference. ss_hot_rc and ff_cold_rc take the models of ss_hot and ff_cold.
+
+| design choice | value | reason |
+|---|---|---|
+| noise budget of the first stage at ss_hot | 13.5 nV/rtHz | the plan's target, 1.5 nV/rtHz below the 15 nV/rtHz row for wiring and the other stages |
+| pair | pmos, L = 0.5 um, gm/ID = 12 1/V at ss_hot, fingers of 2 um | moderate inversion, and the half-width fault's 1 um fingers are a swept finger width of the next model |
+| loads | nmos, L = 1 um, N = 0.2 before rounding, fingers of 1 um | long for matching, and gm/ID of the loads at or above 10 1/V at ss_hot, so their saturation voltage, about 2/(gm/ID), stays near 0.2 V, below the 0.4 V of the first stage's outputs |
+| input common mode, first stage's outputs | 0.3 V, 0.4 V | the plan's estimates until synthesis sets them; the pair's \|VDS\| follows as 0.3 V + \|VGS1\| − 0.4 V |
+| the pair's wells | on their source | the sweeps and the model have no body effect |
+
+Every figure below was printed by `python -m sg13analog.sizing.noise --bench` at commit 4234550, and again at 9c6f5e3 with the same figures. The sizing gives a pair of 24 fingers of 2 um (W = 48 um) at 40.31 uA each, a tail of 80.62 uA, and loads of 16 fingers of 1 um (W = 16 um), so N = 0.1667 after rounding. The budget asked for gm1 = 0.5232 mS at ss_hot before rounding.
+
+| corner | model | gm1 (mS) | gm/ID1 (1/V) | \|VGS1\| (V) | γ1 | gm/ID3 (1/V) | \|VGS3\| (V) | γ3 | gm3/gm1 | sqrt(N μn/μp) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | tt | 0.6238 | 15.48 | 0.444 | 1.448 | 13.49 | 0.323 | 0.806 | 0.8715 | 0.7998 |
+| ss_hot | ss_hot | 0.5084 | 12.61 | 0.433 | 1.454 | 10.01 | 0.324 | 0.822 | 0.7936 | 0.7335 |
+| ff_cold | ff_cold | 0.7374 | 18.29 | 0.423 | 1.457 | 16.94 | 0.308 | 0.796 | 0.9258 | 0.8342 |
+| sf | sf | 0.6270 | 15.56 | 0.419 | 1.444 | 13.41 | 0.345 | 0.809 | 0.8619 | 0.7977 |
+| fs | fs | 0.6215 | 15.42 | 0.467 | 1.452 | 13.59 | 0.302 | 0.803 | 0.8813 | 0.8053 |
+| ss_hot_rc | ss_hot | as ss_hot | | | | | | | | |
+| ff_cold_rc | ff_cold | as ff_cold | | | | | | | | |
+
+The strong-inversion form sqrt(N μn/μp) reads gm3/gm1 7 to 10% low, because the loads run in moderate inversion. The loads' share of the noise power is about a third at every corner, so the pair sets the noise.
+
+| corner | noise (nV/rtHz) | loads' share | thermal part alone (nV/rtHz) | second stage (nV/rtHz) | pair at half width (nV/rtHz) | limit (nV/rtHz) |
+|---|---|---|---|---|---|---|
+| tt | 10.69 | 32.7% | 9.11 | 0.248 | 13.07 | 15 |
+| ss_hot | 13.50 | 31.0% | 11.52 | 0.350 | 16.29 | 15 |
+| ff_cold | 8.75 | 33.6% | 7.46 | 0.185 | 10.82 | 15 |
+| sf | 10.64 | 32.6% | 9.07 | 0.246 | 12.99 | 15 |
+| fs | 10.73 | 32.8% | 9.14 | 0.249 | 13.13 | 15 |
+| ss_hot_rc | 13.50 | 31.0% | 11.52 | 0.350 | 16.29 | 15 |
+| ff_cold_rc | 8.75 | 33.6% | 7.46 | 0.185 | 10.82 | 15 |
+
+The highest noise is 13.50 nV/rtHz at ss_hot and ss_hot_rc, within the 15 nV/rtHz row. The second stage's column is an estimate from the plan's figures (gm5 = 2.5 mS, gm7 = 1.25 mS, γ = 1.9 for both, Cc = 0.25 pF, C1 = 0.15 pF) until synthesis sizes it. Below p2 the Miller loop holds the output's impedance near (1 + C1/Cc)/gm5 and the first stage's gain near gm1/(ωCc), so each side's drain noise is referred to the input by ω(Cc + C1)/(gm5 gm1). At 0.35 nV/rtHz it adds less than 0.1% to the noise power. The tail, the common-mode loop and the bias mirrors move both sides together, and a differential output rejects their noise apart from mismatch.
+
+### The half-width fault
+
+The fault halves the pair's finger width and keeps its fingers and current. The prediction puts the half-width pair at 16.29 nV/rtHz at ss_hot and ss_hot_rc, above the 15 nV/rtHz row, and within it at the other five corners (13.07 nV/rtHz at tt). The fault is therefore expected to be caught at ss_hot and ss_hot_rc only, by 1.29 nV/rtHz in the prediction and by 0.91 nV/rtHz in the first-stage bench below. The noise rises 1.21 times at ss_hot, more than the 1.15 times of the plan's probe, because the loads' share grows as the pair's gm falls. The whole OTA, its wiring and the model at the drawn finger widths will move both figures, and `fault:pair_half_width` stays pending until the fault is run on the OTA.
+
+### Cross-check
+
+The formula is held against ngspice `.noise` on the first stage alone (`noise.bench_deck`). The bench has the sized pair and loads in their drawn fingers, an ideal tail of twice the current, the pair's wells on their source, an ideal common-mode loop on the loads' gates that holds the outputs at 0.4 V, and 0.4 pF on each output in place of the second stage. That load does not change the input-referred figure, because the noise and the signal see the same impedance at the outputs. pytest runs the bench at tt and ss_hot in CI and holds the formula within 10%. The loads' share of the simulation is the power of M3 and M4 in the output noise.
+
+| corner | formula (nV/rtHz) | `.noise` (nV/rtHz) | formula/`.noise` | loads' share, formula | loads' share, `.noise` |
+|---|---|---|---|---|---|
+| tt | 10.692 | 10.629 | 1.0059 | 32.7% | 32.2% |
+| tt, half width | 13.073 | 12.735 | 1.0266 | 36.9% | 35.8% |
+| ss_hot | 13.500 | 13.441 | 1.0044 | 31.0% | 30.8% |
+| ss_hot, half width | 16.290 | 15.909 | 1.0240 | 34.8% | 34.1% |
+| ff_cold | 8.752 | 8.711 | 1.0048 | 33.6% | 32.9% |
+| ff_cold, half width | 10.823 | 10.538 | 1.0270 | 38.2% | 36.8% |
+| sf | 10.641 | 10.600 | 1.0039 | 32.6% | 32.2% |
+| sf, half width | 12.995 | 12.680 | 1.0248 | 36.8% | 35.8% |
+| fs | 10.732 | 10.653 | 1.0074 | 32.8% | 32.3% |
+| fs, half width | 13.134 | 12.780 | 1.0277 | 37.0% | 35.9% |
+
+The crossing corners print the figures of their process corners. At full width the formula is within 0.8% of `.noise`. At half width it reads 2.4 to 2.8% high, because the model and the noise factors come from a finger of 10 um while the half-width pair is drawn in 1 um fingers. The model at the drawn finger widths is the next step of the plan, and it is pending as `study:ekv_fit:finger_width`.
+
+### Limits of the noise sizing
+
+- The input common mode and the first stage's output voltage are the plan's estimates, 0.3 V and 0.4 V, until synthesis sets them.
+- The currents are held equal at every corner, as from an ideal mirror of a fixed reference. The mirrors' errors at their drain voltages are left to synthesis.
+- The second stage's share is an estimate from the plan's figures.
+- The model and the noise factors come from one finger of 10 um.
