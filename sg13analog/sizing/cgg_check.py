@@ -7,8 +7,6 @@ and exits 1 when either differs by more than 5% or the run fails.
 """
 
 import argparse
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -20,7 +18,6 @@ BIAS_VGS = 0.6
 BIAS_VDS = 0.6
 FREQUENCY = 1e6
 RUNS = sweep.ROOT / "build" / "cgg_check"
-FIGURE = re.compile(r"(?m)^(cgg_ac|cgd_ac)\s*=\s*(\S+)\s*$")
 
 
 class CheckError(Exception):
@@ -65,16 +62,7 @@ def run_ac(kind, runs=RUNS, pdk_root=None):
 
 
 def parse(text, where):
-    figures = {}
-    for name, value in FIGURE.findall(text):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise CheckError(f"{where}: {name} = {value!r} is not a number") from None
-    missing = {"cgg_ac", "cgd_ac"} - set(figures)
-    if missing:
-        raise CheckError(f"{where}: ngspice printed no {', '.join(sorted(missing))}")
-    return figures
+    return sweep.printed_figures(text, {"cgg_ac", "cgd_ac"}, where, CheckError)
 
 
 def compare(kind, figures, folder=sweep.CASES):
@@ -106,7 +94,7 @@ def main(argv=None):
     for kind in sweep.TYPES:
         try:
             rows = compare(kind, run_ac(kind), arguments.sweeps)
-        except (CheckError, sweep.SweepError, subprocess.TimeoutExpired) as error:
+        except (CheckError, sweep.SweepError) as error:
             print(f"{kind}: FAILED: {error}")
             failed = True
             continue

@@ -8,7 +8,6 @@ CMOS OTAs Starting from Closed-Loop Specifications" (Journal of Low Power Electr
 
 import argparse
 import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -51,7 +50,6 @@ AC_POINTS_PER_DECADE = 200
 AC_RANGE_HZ = (1e3, 10e9)
 LOW_FREQUENCY_HZ = 1e3
 CROSS_CHECK_LIMIT = 0.02
-FIGURE = re.compile(r"(?m)^\s*(g0|f3db)\s*=\s*(\S+)")
 
 
 class CrossCheckError(Exception):
@@ -363,15 +361,7 @@ def cross_check(name, stage, ota, runs=RUNS, pdk_root=None):
     """ngspice against the formulas: {'bandwidth': (spice, formula), 'gain_error': (spice, formula)}."""
     folder = Path(runs) / name
     output = sweep.run_ngspice(folder, "closedloop.sp", deck(stage, ota, name), pdk_root)
-    figures = {}
-    for key, value in FIGURE.findall(output):
-        try:
-            figures[key] = float(value)
-        except ValueError:
-            raise CrossCheckError(f"{folder}/ngspice.out: {key} = {value!r} is not a number") from None
-    missing = {"g0", "f3db"} - set(figures)
-    if missing:
-        raise CrossCheckError(f"{folder}/ngspice.out: ngspice printed no {', '.join(sorted(missing))}")
+    figures = sweep.printed_figures(output, {"g0", "f3db"}, f"{folder}/ngspice.out", CrossCheckError)
     return {
         "bandwidth": (figures["f3db"], f3db(stage, ota)),
         "gain_error": (1 - figures["g0"] / stage.gain, float(dc_gain_error(stage, ota))),

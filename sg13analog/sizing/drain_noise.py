@@ -10,7 +10,6 @@ The whole density is kept, and apart from it the channel's thermal part (idid) a
 
 import math
 import sys
-from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
@@ -117,21 +116,6 @@ def write_csv(device, rows, path):
 
 # reading
 
-@dataclass
-class NoiseData:
-    path: Path
-    meta: dict
-    sweeps: dict
-
-    @property
-    def temp(self):
-        return float(self.meta["temp"])
-
-    @property
-    def width_um(self):
-        return float(self.meta["w_um"])
-
-
 def read_csv(path):
     meta, sweeps = sweep.read_table(path, FIRST_LINE, COLUMNS, sweep_plan(), sweep.META_KEYS + ("freq_hz",))
     try:
@@ -140,7 +124,7 @@ def read_csv(path):
         raise sweep.SweepError(f"{path}: the device line holds a frequency that is not a number") from None
     if abs(frequency - FREQUENCY_HZ) > 1e-6 * FREQUENCY_HZ:
         raise sweep.SweepError(f"{path}: noise at {frequency:g} Hz, not at {FREQUENCY_HZ:g} Hz")
-    return NoiseData(Path(path), meta, sweeps)
+    return sweep.SweepData(Path(path), meta, sweeps)
 
 
 def load(kind, corner, length_um, folder=CASES):

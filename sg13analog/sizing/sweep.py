@@ -7,6 +7,7 @@ Voltages are magnitudes: a pmos is driven with its gate and drain below its sour
 import argparse
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -179,6 +180,21 @@ def run_ngspice(folder, name, text, pdk_root=None):
     if done.returncode != 0:
         raise SweepError(f"ngspice failed on {folder / name} (exit {done.returncode}); see {folder}/ngspice.out")
     return done.stdout
+
+
+def printed_figures(text, names, where, error=SweepError):
+    """The figures that a run prints as `name = value`, by name; every name must be printed as a number."""
+    pattern = re.compile(rf"(?m)^\s*({'|'.join(map(re.escape, sorted(names)))})\s*=\s*(\S+)")
+    figures = {}
+    for name, value in pattern.findall(text):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise error(f"{where}: {name} = {value!r} is not a number") from None
+    missing = set(names) - set(figures)
+    if missing:
+        raise error(f"{where}: ngspice printed no {', '.join(sorted(missing))}")
+    return figures
 
 
 def run_device(device, runs=RUNS, pdk_root=None):
