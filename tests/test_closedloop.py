@@ -82,9 +82,22 @@ def test_loop_margin_of_a_single_pole_ota_by_hand():
 
 
 def test_peaking_shows_only_with_a_low_margin():
-    assert closedloop.peaking_db(Stage(10), Ota.from_figures(60, 200e6)) == pytest.approx(0, abs=1e-9)
-    # p2 a little above f_u / 11 leaves the gain-of-10 loop near 45 degrees
-    assert closedloop.peaking_db(Stage(10), Ota.from_figures(60, 200e6, p2_hz=25e6)) > 1.0
+    high = Ota.from_figures(50, 200e6, phase_margin_deg=60)
+    assert closedloop.loop_margin(Stage(10, cin_f=179e-15), high)[1] > 70
+    assert closedloop.peaking_db(Stage(10, cin_f=179e-15), high) == pytest.approx(0, abs=1e-9)
+    # p2 at 25 MHz, near the gain-of-10 loop's crossover, leaves about 25 degrees
+    low = Ota.from_figures(60, 200e6, p2_hz=25e6)
+    assert closedloop.loop_margin(Stage(10), low)[1] < 30
+    assert closedloop.peaking_db(Stage(10), low) > 6
+
+
+def test_loop_past_minus_180_degrees_is_refused():
+    unstable = Ota.from_figures(50, 200e6, p2_hz=20e6)
+    stage = Stage(10, cin_f=1e-12)
+    assert closedloop.loop_margin(stage, unstable)[1] < 0
+    for measure in (closedloop.f3db, closedloop.peaking_db):
+        with pytest.raises(ValueError, match="unstable"):
+            measure(stage, unstable)
 
 
 def test_loop_that_never_reaches_one_is_refused():

@@ -4,9 +4,10 @@ import subprocess
 import sys
 from dataclasses import replace
 
+import numpy as np
 import pytest
 
-from sg13analog.sizing import drain_noise, noise, sweep
+from sg13analog.sizing import drain_noise, ekv, noise, sweep
 
 ROOT = sweep.ROOT
 BOLTZMANN = 1.380649e-23
@@ -135,6 +136,42 @@ def test_density_by_hand():
     assert share == pytest.approx(0.82 * 0.4 / (1.45 * 0.5 + 0.82 * 0.4), rel=1e-12)
 
 
+def test_thermal_part_alone_by_hand():
+    four_kt = 4 * BOLTZMANN * (27 + 273.15)
+    expected = math.sqrt(2 * four_kt * (1.07 * 0.5e-3 + 0.70 * 0.4e-3)) / 0.5e-3 * 1e9
+    assert noise.thermal_only_nv(stage(TT, 10.0)) == pytest.approx(expected, rel=1e-12)
+
+
+def test_second_stage_estimate_against_the_miller_stage_solved_in_full():
+    values = dict(gm5=2e-3, gm7=1e-3, gamma=1.5, cc=0.3e-12, c1=0.1e-12)
+    gm_pair, load, r1, r2 = 0.5e-3, 0.5e-12, 100e3, 10e3
+    s = 2j * math.pi * drain_noise.FREQUENCY_HZ
+
+    # nodal equations of the first-stage output and the output, for a current into each
+    admittance = [[1 / r1 + s * (values["c1"] + values["cc"]), -s * values["cc"]],
+                  [values["gm5"] - s * values["cc"], 1 / r2 + s * (load + values["cc"])]]
+    signal = np.linalg.solve(admittance, [gm_pair, 0])[1]
+    drain = np.linalg.solve(admittance, [0, 1])[1]
+    four_kt = 4 * BOLTZMANN * (27 + 273.15)
+    full = math.sqrt(2 * four_kt * values["gamma"] * (values["gm5"] + values["gm7"])) * abs(drain / signal)
+    assert noise.second_stage_density(gm_pair, 27.0, **values) == pytest.approx(full, rel=0.1)
+
+
+def test_mobility_ratio_is_the_ratio_of_specific_currents_at_equal_inversion(monkeypatch):
+    shape = dict(temp=27.0, n=1.25, vth=0.3, theta=1.4, alpha=2.0, beta=3.5)
+    fitted = {"nmos": ekv.Params("nmos", "tt", i_spec=2.4e-6, **shape),
+              "pmos": ekv.Params("pmos", "tt", i_spec=0.8e-6, **dict(shape, vth=0.4))}
+    monkeypatch.setattr(noise.ekv, "model", lambda kind, corner, length_um: fitted[kind])
+    assert noise.mobility_ratio("tt") == pytest.approx(3.0, rel=1e-6)
+
+
+def test_bisection_refuses_widths_that_meet_the_budget_at_half_the_current(monkeypatch):
+    quiet = replace(stage(SS_HOT, 1.0), density_v=1e-9)
+    monkeypatch.setattr(noise, "stage_noise", lambda design, corner, folder=None: quiet)
+    with pytest.raises(ValueError, match="already with half the current"):
+        noise.size(noise.BUDGET_NV, SS_HOT)
+
+
 # sizing
 
 def test_sized_stage_meets_the_budget_at_ss_hot(sized):
@@ -194,7 +231,6 @@ def test_formula_agrees_with_the_bench(sized, tmp_path, name):
     corners, _, _, design, _ = sized
     formula = noise.stage_noise(design, corners[name])
     simulated, share = noise.simulate(design, corners[name], tmp_path / name)
-    assert formula.nv / simulated == pytest.approx(1.0, abs=0.1)
     assert formula.nv / simulated == pytest.approx(1.0, abs=0.03)
     assert share == pytest.approx(formula.load_share, abs=0.03)
 

@@ -20,7 +20,7 @@ from sg13analog.sizing import noise, sweep
 
 RUNS = sweep.ROOT / "build" / "closedloop"
 
-# closedloop bench of the OTA specification and the binding rows of ota.limits.toml
+# the closed-loop bench's stage and the binding rows of ota.limits.toml
 R1_OHM = 10e3
 R2_OHM = 100e3
 OTA_DC_GAIN_DB = 50.0
@@ -193,7 +193,8 @@ class Stage:
 
 
 def f3db(stage, ota):
-    """The lowest frequency where |H| falls to |H(0)|/sqrt(2)."""
+    """The lowest frequency where |H| falls to |H(0)|/sqrt(2); an unstable stage is refused."""
+    check_stable(stage, ota)
     level = abs(stage.response(ota, 0.0)) / math.sqrt(2)
     grid = _grid()
     below = np.nonzero(np.abs(stage.response(ota, grid)) <= level)[0]
@@ -225,12 +226,24 @@ def loop_margin(stage, ota):
         return abs(ota.gain(frequency) * stage.feedback(frequency)) - 1
 
     crossover = 10 ** brentq(excess, math.log10(grid[index - 1]), math.log10(grid[index]), xtol=1e-13)
-    loop = ota.gain(crossover) * stage.feedback(crossover)
-    return crossover, 180 + math.degrees(np.angle(loop))
+
+    # the phase is followed from DC, so a loop past -180 degrees reads a negative margin
+    unwrapped = np.unwrap(np.angle(ota.gain(grid[:index + 1]) * stage.feedback(grid[:index + 1])))
+    phase = np.angle(ota.gain(crossover) * stage.feedback(crossover))
+    phase += 2 * math.pi * round((unwrapped[-1] - phase) / (2 * math.pi))
+    return crossover, 180 + math.degrees(phase)
+
+
+def check_stable(stage, ota):
+    crossover, margin = loop_margin(stage, ota)
+    if not margin > 0:
+        raise ValueError(f"the loop has {margin:.1f} degrees of phase margin at {crossover:g} Hz, so the stage is "
+                         f"unstable")
 
 
 def peaking_db(stage, ota):
     """The highest |H| over |H(0)| on the scan grid, in dB; 0 where the response never rises."""
+    check_stable(stage, ota)
     response = np.abs(stage.response(ota, _grid()))
     return decibels(max(response.max(), abs(stage.response(ota, 0.0))) / abs(stage.response(ota, 0.0)))
 

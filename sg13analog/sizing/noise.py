@@ -1,19 +1,10 @@
-"""Noise-driven sizing of the OTA's PMOS input pair and its NMOS loads.
-
-The differential input-referred noise density of the first stage at the noise row's frequency is
+"""Noise-driven sizing of the OTA's PMOS input pair and its NMOS loads, from the first stage's
+differential input-referred density at 10 MHz,
 
     v_n^2 = 2 * 4 k T (gamma_1 gm_1 + gamma_3 gm_3) / gm_1^2
 
-for the pair (1) and the loads (3). gm comes from the fitted EKV model of each device at its own current
-and size. gamma is the excess-noise factor S_id / (4 k T gm) of the drain-noise sweeps at 10 MHz, so it
-holds the channel's thermal noise, the induced gate noise and the flicker noise that is left at that
-frequency. The loads' W/L is N times the pair's. In strong inversion gm_3/gm_1 would be
-sqrt(N mu_n/mu_p); the model gives it at the real inversion level instead, and the mobility ratio it
-implies is printed beside it.
-
-The pair is sized at ss_hot, where gm/ID is lowest and kT highest, for a chosen gm/ID of the pair there.
-Its current and width follow in closed form, because gm_3/gm_1 depends only on the two current densities.
-The same currents, from a fixed reference, are then judged at every corner of the OTA's limits.
+with gm from the EKV model and gamma, the excess-noise factor S_id / (4 k T gm), from the drain-noise
+sweeps. The loads' W/L is N times the pair's.
 """
 
 import argparse
@@ -40,8 +31,7 @@ LOAD_SCALE = 0.2
 LOAD_FINGER_UM = 1.0
 FINGER_GROUP = 8
 
-# the plan's estimates until synthesis sets them: the input common mode and the first stage's output,
-# which sits at the gate of M5
+# input common mode and first-stage output (the gate of M5), estimates until synthesis sets them
 VICM = 0.3
 V_FIRST = 0.4
 
@@ -191,17 +181,18 @@ def stage_noise(design, corner, noise_folder=drain_noise.CASES):
     return StageNoise(corner, pair, load, value, share)
 
 
-MOBILITY_GM_ID = 10.0
+# n U_T gm/ID of the mobility ratio, in moderate inversion
+MOBILITY_INVERSION = 0.4
 
 
-def mobility_ratio(corner, length_um=sweep.REF_LENGTH_UM, gm_id=MOBILITY_GM_ID):
-    """mu_n / mu_p from the fitted models at one length: the ratio of I_D / (n W) at the same gm/ID, where
-    both types stand at about the same inversion level. The fitted I_s alone cannot serve, because each
-    type's alpha reshapes it."""
+def mobility_ratio(corner, length_um=sweep.REF_LENGTH_UM, inversion=MOBILITY_INVERSION):
+    """mu_n / mu_p from the fitted models at one length: the ratio of I_D / (n W) of the two types at the
+    same n U_T gm/ID, where both stand at the same inversion level. The fitted I_s alone cannot serve,
+    because each type's alpha reshapes it."""
     ratios = []
     for kind in ("nmos", "pmos"):
         p = ekv.model(kind, corner, length_um)
-        ratios.append(float(ekv.id_per_w(p, ekv.vgs_at_gm_id(p, gm_id))) / p.n)
+        ratios.append(float(ekv.id_per_w(p, ekv.vgs_at_gm_id(p, inversion / (p.n * p.ut)))) / p.n)
     return ratios[0] / ratios[1]
 
 
@@ -245,6 +236,9 @@ def size(budget_nv, corner, pair_length_um=PAIR_LENGTH_UM, pair_gm_id=PAIR_GM_ID
     if not stage_noise(replace(design, current=high), corner, noise_folder).nv < budget_nv:
         raise ValueError(f"the rounded first stage cannot meet {budget_nv:g} nV/rtHz at {corner.name} with up to "
                          f"twice the current of the unrounded one")
+    if not stage_noise(replace(design, current=low), corner, noise_folder).nv > budget_nv:
+        raise ValueError(f"the rounded first stage meets {budget_nv:g} nV/rtHz at {corner.name} already with half "
+                         f"the current of the unrounded one, so the bisection would not find the least current")
     for _ in range(40):
         middle = 0.5 * (low + high)
         if stage_noise(replace(design, current=middle), corner, noise_folder).nv > budget_nv:
@@ -276,7 +270,7 @@ def sized_first_stage(limits=LIMITS, budget_nv=BUDGET_NV, noise_folder=drain_noi
 
 # second stage
 
-# the plan's estimates of the second stage until synthesis sizes it
+# second stage, estimates until synthesis sizes it
 SECOND_STAGE = dict(gm5=2.5e-3, gm7=1.25e-3, gamma=1.9, cc=0.25e-12, c1=0.15e-12)
 
 
@@ -342,6 +336,10 @@ def report(design, gm_pair, limit_nv, corners, noise_folder=drain_noise.CASES):
         lines.append(f"gamma of the {label} at {sizing.corner.name}: {gamma['total']:.3f} = thermal {gamma['thermal']:.3f} "
                      f"+ induced gate {gamma['gate']:.3f} + flicker and rest "
                      f"{gamma['total'] - gamma['thermal'] - gamma['gate']:.3f}")
+    halved = next((result for result in half if result.corner.name == SIZING_CORNER), half[0])
+    lines.append(f"half-width pair at {halved.corner.name}: gm1 {halved.pair.gm * 1e3:.4f} mS "
+                 f"({100 * (halved.pair.gm / sizing.pair.gm - 1):+.1f}%), gm/ID1 {halved.pair.gm_id:.2f}, "
+                 f"gamma1 {halved.pair.gamma['total']:.3f}, loads' share {100 * halved.load_share:.1f}%")
     lines += ["", "corner      noise nV/rtHz  loads  thermal alone  second stage  half width  limit"]
     for clean, fault in zip(full, half):
         second = second_stage_density(clean.pair.gm, clean.corner.temp) * 1e9
