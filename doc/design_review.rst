@@ -147,7 +147,7 @@ The form of this table (the six columns, a severity of high, medium or low, no e
      - The sweeps cover tt, ss_hot, ff_cold and ss at -40 C only, so nothing predicts sf or fs, and synthesis has no resistor or capacitor corner factors. Cc sized at ss_hot misses ss_hot_rc, which is the worst corner for bandwidth, and ff_cold_rc, the worst for phase margin.
      - high
      - Sweeps and the EKV fit also at sf and fs (27 C). Synthesis runs at all seven corners with the kit's passive corner factors and temperature coefficients, sizes Cc at ss_hot_rc and checks p2/fu at ff_cold_rc, sf and fs. The simulated column comes from signoff's own benches on the schematic in step 8.
-     - Step 6: ``make sweeps`` sweeps sf and fs at 27 C, and ``tests/test_ekv.py`` holds their fits within 5% (largest 1.29%, nmos sf, gm/ID). Noise sizing judges all seven corners, with ss_hot_rc and ff_cold_rc on their process corner's model. Steps 7 and 8: the sizing report beside ``signoff sim`` on the schematic at seven corners. Pending as ``study:sizing_report`` until then.
+     - Step 6: ``make sweeps`` sweeps sf and fs at 27 C, and ``tests/test_ekv.py`` holds their fits within 5% (largest 1.29% at the reference length, nmos sf, gm/ID, and 2.18% at the other lengths, nmos sf, L = 0.13 um, gm/ID). Noise sizing judges all seven corners, with ss_hot_rc and ff_cold_rc on their process corner's model. Steps 7 and 8: the sizing report beside ``signoff sim`` on the schematic at seven corners. Pending as ``study:sizing_report`` until then.
      - partly built
    * - Q3
      - The datasheet's 5 process x 3 passive x 3 supply x 3 temperature conditions move res and cap together, so ss_hot_rc and ff_cold_rc, which gate the OTA, are never characterised, and the least bandwidth and margin come from milder corners.

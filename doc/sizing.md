@@ -2,13 +2,13 @@
 
 The OTA is sized by code from a device model that is fitted to ngspice sweeps of the kit's low-voltage transistors. This document gives the model, its fitted parameters and errors, the gate capacitance tables, the devices' noise at 10 MHz, the closed-loop mapping of the OTA's figures and the noise-driven sizing of its input pair, each with its cross-checks. The method follows the EKV-gm/ID procedure of the paper MATLAB-Assisted EKV-gm/ID Design Procedure for Two-Stage Miller-Compensated CMOS OTAs Starting from Closed-Loop Specifications (Journal of Low Power Electronics and Applications), section on the EKV-based compact model and the gm/ID extraction.
 
-The figures of the device model were printed by `python -m sg13analog.sizing.ekv` or `python -m sg13analog.sizing.cgg_check` at commit d2a6e04 on the committed sweeps, and again at bdae070 with the same figures. The rows of sf and fs were added at commit c5663a2, where the other rows printed the same figures. The plots were written by `python doc/figures/device_model.py` at commit bdae070. The sections Closed loop and Noise name their own commands.
+The figures of the device model were printed by `python -m sg13analog.sizing.ekv` or `python -m sg13analog.sizing.cgg_check` at commit d2a6e04 on the committed sweeps, and again at bdae070 with the same figures. The rows of sf and fs were printed at commit c5663a2, where the other rows printed the same figures. The plots were written by `python doc/figures/device_model.py` at commit bdae070. The sections Closed loop and Noise name their own commands.
 
 ## Device model
 
 ### Sweeps
 
-`make sweeps` runs `python -m sg13analog.sizing.sweep`, which sweeps one `sg13_lv_nmos` and one `sg13_lv_pmos` of W = 10 um in one finger at each length and corner below. Each device has its own run folder under `build/sweeps/` and one ngspice thread, and four runs go side by side (`make sweeps SWEEP_JOBS=N` changes that). The CSV files are written to `tests/cases/sweeps/`, one per type, corner and length, and are committed. `make sweeps` is not part of CI. A second run on the code of commit 7a53b8b wrote the same 48 files byte for byte, 3.1 MB in all.
+`make sweeps` runs `python -m sg13analog.sizing.sweep`, which sweeps one `sg13_lv_nmos` and one `sg13_lv_pmos` of W = 10 um in one finger at each length and corner below. Each device has its own run folder under `build/sweeps/` and one ngspice thread, and four runs go side by side (`make sweeps SWEEP_JOBS=N` changes that). The CSV files are written to `tests/cases/sweeps/`, one per type, corner and length, and are committed. `make sweeps` is not part of CI. A second run on the code of commit 7a53b8b wrote the same 48 files byte for byte, 2.99 MB in all.
 
 | quantity | values |
 |---|---|
@@ -128,11 +128,11 @@ Between \|VGS\| = 1.32 V and 0 V, Cgg/W falls by a factor of about 1.5 at 0.13 u
 
 ### Drain noise at 10 MHz
 
-`make sweeps` also runs `python -m sg13analog.sizing.drain_noise`, which runs an operating point and a noise analysis at 10 MHz, the frequency of the noise row, on the same 48 devices. \|VGS\| runs from 0 to 1.32 V in 20 mV steps at \|VDS\| = 0.2, 0.3 and 0.6 V. The drain is held by a voltage source whose current a unit transresistance turns into the output, so the output noise is the drain's noise current with the gate held by an ideal source. Each file in `tests/cases/noise/` holds I_D, gm, the whole density S_id and, apart from it, the channel's thermal part (the PSP source idid) and the induced gate noise (igig). Flicker noise and a small rest make up the difference. A second run on the code of commit 259402e wrote the same 48 files byte for byte, 772 kB in all.
+`make sweeps` also runs `python -m sg13analog.sizing.drain_noise`, which runs an operating point and a noise analysis at 10 MHz, the frequency of the noise row, on the same 48 devices. \|VGS\| runs from 0 to 1.32 V in 20 mV steps at \|VDS\| = 0.2, 0.3 and 0.6 V. The drain is held by a voltage source whose current a unit transresistance turns into the output, so the output noise is the drain's noise current with the gate held by an ideal source. Each file in `tests/cases/noise/` holds I_D, gm, the whole density S_id and, apart from it, the channel's thermal part (the PSP source idid) and the induced gate noise (igig). Flicker noise and a small rest make up the difference. A second run on the code of commit 259402e wrote the same 48 files byte for byte, 0.78 MB in all.
 
-The excess-noise factor γ = S_id/(4kT gm) is read at a device's current per micron and \|VDS\| (`drain_noise.excess_noise`). It is interpolated in the logarithm of the current along each sweep, from the highest gm/ID on, and linearly between the drain voltages. A \|VDS\| outside 0.2 to 0.6 V or a current outside the sweep is refused. At a fixed current per micron and length the factor does not depend on the width, because gm/W is then fixed and both the channel noise and the flicker noise per unit of gm scale with it.
+The excess-noise factor γ = S_id/(4kT gm) is read at a device's current per micron and \|VDS\| (`drain_noise.excess_noise`). It is interpolated in the logarithm of the current along each sweep, from the highest gm/ID on, and linearly between the drain voltages. A \|VDS\| outside 0.2 to 0.6 V or a current outside the sweep is refused. The factor is read from devices of one 10 um finger. The first-stage bench of the Noise section, drawn in 2 um fingers, agrees with it within 0.8%, and in 1 um fingers within 2.8%.
 
-At 10 MHz the paper's thermal factor alone is not enough in this kit. At the design point below, at ss_hot, the pair's γ of 1.454 is made of 1.054 of channel noise, 0.320 of induced gate noise and 0.081 of flicker noise and rest, and the loads' γ of 0.822 of 0.606, 0.175 and 0.041 (`python -m sg13analog.sizing.noise` at commit 4234550). Counting the thermal part alone would put the first stage's noise 15% low.
+At 10 MHz the paper's thermal factor alone is not enough in this kit. At the design point below, at ss_hot, the pair's γ of 1.454 is made of 1.054 of channel noise, 0.320 of induced gate noise and 0.081 of flicker noise and rest, and the loads' γ of 0.822 of 0.606, 0.175 and 0.041 (`python -m sg13analog.sizing.noise` at commit 4234550, and again at 959b10f). Counting the thermal part alone would put the first stage's noise 15% low.
 
 ### Cross-checks
 
@@ -173,7 +173,7 @@ The operating-point variable cgg alone is 35 to 40% short of the gate's whole ca
 
 The sensitivity is the normalised sensitivity of the stage's −3 dB bandwidth to the OTA's unity-gain frequency. It is taken as a central difference of 0.1% with the OTA's whole frequency axis scaled, p1 and p2 together, as a change of gm/C moves it. The −3 dB bandwidth is found numerically from H. For a single-pole OTA and Cin = 0 the sensitivity is 1/(1 + β0 f_u/f_c) to first order, so a bound S_max asks for f_u ≥ (1/S_max − 1) f_c/β0. The same definition applied to the DC gain gives ∂ ln \|H(0)\| / ∂ ln A0 = 1/(1 + A0β0), which is also the static gain error, and a least DC gain of (1/S_max − 1)/β0.
 
-The figures below were printed by `python -m sg13analog.sizing.closedloop --cross-check` at commit 9c6f5e3. The paper's case is a stage of f_c = 10 MHz with a 20% bound around a single-pole OTA of 60 dB. Ours is the stage of the specification's closed-loop row, R1 = 10 kohm and R2 = 100 kohm without C2, around an OTA at the binding rows (50 dB, 200 MHz and 60 degrees). Its Cin of 179 fF is the Cgg of the input pair that noise sizing gives, at ss_hot.
+The figures below were printed by `python -m sg13analog.sizing.closedloop --cross-check` at commit 9c6f5e3, and again at 959b10f with the same figures. The paper's case is a stage of f_c = 10 MHz with a 20% bound around a single-pole OTA of 60 dB. Ours is the stage of the specification's closed-loop row, R1 = 10 kohm and R2 = 100 kohm without C2, around an OTA at the binding rows (50 dB, 200 MHz and 60 degrees). Its Cin of 179 fF is the Cgg of the input pair that noise sizing gives, at ss_hot.
 
 | figure | paper | ours, Cin = 0 | ours, Cin = 179 fF |
 |---|---|---|---|
@@ -207,9 +207,9 @@ The paper also names 40 dB as the least DC gain. The 20% bound asks only 32.9 dB
 
 ### Our stage
 
-The bandwidth of a stage of resistors alone is set by the OTA, so its sensitivity at the binding row is 1.00 without Cin and 1.19 with it, and no f_u up to 100 GHz meets a 20% bound in it. An RC network with its corner at the stretch row's 20 MHz would ask for 606 to 880 MHz, three to four times the binding row. The OTA is therefore held to its binding rows and to the stretch row, and the 20% bound is not applied to the stage of the closed-loop bench.
+The bandwidth of a stage of resistors alone is set by the OTA, so its sensitivity at the binding row is 1.00 without Cin and 1.19 with it, and no f_u up to 100 GHz meets a 20% bound in it. An RC network with its corner at the stretch row's 20 MHz would ask for 606 to 880 MHz, three to four and a half times the binding row. The OTA is therefore held to its binding rows and to the stretch row, and the 20% bound is not applied to the stage of the closed-loop bench.
 
-With the OTA at 200 MHz, the worst corner's figure, the stage's bandwidth is 23.18 MHz without Cin and 29.48 MHz with the pair's 179 fF, so the 20 MHz stretch row is met on this model. The row needs at least 172.6 MHz without Cin and 144.1 MHz with it, both below 20 MHz/β0 = 220 MHz. With p2 set by a 60 degree margin, A0 p1 lies 1.16 times above f_u. Cin adds a pole to the loop, whose phase margin at its crossover near 21 MHz falls from 88.5 to 76.8 degrees, and the stage's response then stays above −3 dB beyond the crossover without peaking. At 50 dB the static gain error is 3.36%, and the 20% bound would ask for 32.9 dB.
+With the OTA at 200 MHz, the row's limit, which the worst corner must still meet, the stage's bandwidth is 23.18 MHz without Cin and 29.48 MHz with the pair's 179 fF, so the 20 MHz stretch row is met on this model. The row needs at least 172.6 MHz without Cin and 144.1 MHz with it, both below 20 MHz/β0 = 220 MHz. With p2 set by a 60 degree margin, A0 p1 lies 1.16 times above f_u. Cin adds a pole to the loop, whose phase margin at its crossover near 21 MHz falls from 88.5 to 76.8 degrees, and the stage's response then stays above −3 dB beyond the crossover without peaking. At 50 dB the static gain error is 3.36%, and the 20% bound would ask for 32.9 dB.
 
 ### Cross-check
 
@@ -226,31 +226,31 @@ An ngspice AC run of the fully differential stage around a behavioural two-pole 
 
     v_n² = 2 · 4kT (γ1 gm1 + γ3 gm3) / gm1²
 
-for the pair (1) and the loads (3). gm comes from the EKV model of each device at its own current and size, and γ is the excess-noise factor of the drain-noise sweeps at that current, length, corner and \|VDS\|. The loads' W/L is N times the pair's. In strong inversion gm3/gm1 would be sqrt(N μn/μp), with the mobility ratio μn/μp taken from the fitted models as the ratio of I_D/(n W) of the two types at the same gm/ID of 10 1/V and the reference length. The model gives gm3/gm1 at the real inversion level instead, and the strong-inversion figure is printed beside it.
+for the pair (1) and the loads (3). gm comes from the EKV model of each device at its own current and size, and γ is the excess-noise factor of the drain-noise sweeps at that current, length, corner and \|VDS\|. The loads' W/L is N times the pair's. In strong inversion gm3/gm1 would be sqrt(N μn/μp), with the mobility ratio μn/μp taken from the fitted models as the ratio of I_D/(n W) of the two types at the same inversion level, n U_T gm/ID = 0.4, and the reference length. The model gives gm3/gm1 at the real inversion level instead, and the strong-inversion figure is printed beside it.
 
 The pair is sized at ss_hot, where gm/ID is lowest and kT highest. For a chosen gm/ID of the pair there, the ratio gm3/gm1 depends only on the two current densities, so gm1, the current and the width follow from the budget in closed form. The pair's width is then rounded up to whole groups of eight fingers, which its common-centroid pattern needs, and the loads' to the nearest group. The current that meets the budget with the rounded widths is found by bisection. Every corner of the OTA's limits is then judged with the same currents, which come from a fixed reference. ss_hot_rc and ff_cold_rc take the models of ss_hot and ff_cold.
 
 | design choice | value | reason |
 |---|---|---|
-| noise budget of the first stage at ss_hot | 13.5 nV/rtHz | the plan's target, 1.5 nV/rtHz below the 15 nV/rtHz row for wiring and the other stages |
+| noise budget of the first stage at ss_hot | 13.5 nV/rtHz | the noise row's design target (Architecture, section OTA), 1.5 nV/rtHz below the 15 nV/rtHz row for wiring and the other stages |
 | pair | pmos, L = 0.5 um, gm/ID = 12 1/V at ss_hot, fingers of 2 um | moderate inversion, and the half-width fault's 1 um fingers are a swept finger width of the next model |
 | loads | nmos, L = 1 um, N = 0.2 before rounding, fingers of 1 um | long for matching, and gm/ID of the loads at or above 10 1/V at ss_hot, so their saturation voltage, about 2/(gm/ID), stays near 0.2 V, below the 0.4 V of the first stage's outputs |
-| input common mode, first stage's outputs | 0.3 V, 0.4 V | the plan's estimates until synthesis sets them; the pair's \|VDS\| follows as 0.3 V + \|VGS1\| − 0.4 V |
+| input common mode, first stage's outputs | 0.3 V, 0.4 V | estimates (Architecture, sections Sizing and OTA) until synthesis sets them; the pair's \|VDS\| follows as 0.3 V + \|VGS1\| − 0.4 V |
 | the pair's wells | on their source | the sweeps and the model have no body effect |
 
-Every figure below was printed by `python -m sg13analog.sizing.noise --bench` at commit 4234550, and again at 9c6f5e3 with the same figures. The sizing gives a pair of 24 fingers of 2 um (W = 48 um) at 40.31 uA each, a tail of 80.62 uA, and loads of 16 fingers of 1 um (W = 16 um), so N = 0.1667 after rounding. The budget asked for gm1 = 0.5232 mS at ss_hot before rounding.
+Every figure below was printed by `python -m sg13analog.sizing.noise --bench` at commit 959b10f. The sizing gives a pair of 24 fingers of 2 um (W = 48 um) at 40.31 uA each, a tail of 80.62 uA, and loads of 16 fingers of 1 um (W = 16 um), so N = 0.1667 after rounding. The budget asked for gm1 = 0.5232 mS at ss_hot before rounding.
 
 | corner | model | gm1 (mS) | gm/ID1 (1/V) | \|VGS1\| (V) | γ1 | gm/ID3 (1/V) | \|VGS3\| (V) | γ3 | gm3/gm1 | sqrt(N μn/μp) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 0.6238 | 15.48 | 0.444 | 1.448 | 13.49 | 0.323 | 0.806 | 0.8715 | 0.7998 |
-| ss_hot | ss_hot | 0.5084 | 12.61 | 0.433 | 1.454 | 10.01 | 0.324 | 0.822 | 0.7936 | 0.7335 |
-| ff_cold | ff_cold | 0.7374 | 18.29 | 0.423 | 1.457 | 16.94 | 0.308 | 0.796 | 0.9258 | 0.8342 |
-| sf | sf | 0.6270 | 15.56 | 0.419 | 1.444 | 13.41 | 0.345 | 0.809 | 0.8619 | 0.7977 |
-| fs | fs | 0.6215 | 15.42 | 0.467 | 1.452 | 13.59 | 0.302 | 0.803 | 0.8813 | 0.8053 |
+| tt | tt | 0.6238 | 15.48 | 0.444 | 1.448 | 13.49 | 0.323 | 0.806 | 0.8715 | 0.7680 |
+| ss_hot | ss_hot | 0.5084 | 12.61 | 0.433 | 1.454 | 10.01 | 0.324 | 0.822 | 0.7936 | 0.6848 |
+| ff_cold | ff_cold | 0.7374 | 18.29 | 0.423 | 1.457 | 16.94 | 0.308 | 0.796 | 0.9258 | 0.7919 |
+| sf | sf | 0.6270 | 15.56 | 0.419 | 1.444 | 13.41 | 0.345 | 0.809 | 0.8619 | 0.7412 |
+| fs | fs | 0.6215 | 15.42 | 0.467 | 1.452 | 13.59 | 0.302 | 0.803 | 0.8813 | 0.7886 |
 | ss_hot_rc | ss_hot | as ss_hot | | | | | | | | |
 | ff_cold_rc | ff_cold | as ff_cold | | | | | | | | |
 
-The strong-inversion form sqrt(N μn/μp) reads gm3/gm1 7 to 10% low, because the loads run in moderate inversion. The loads' share of the noise power is about a third at every corner, so the pair sets the noise.
+The strong-inversion form sqrt(N μn/μp) reads gm3/gm1 11 to 15% low, because neither device is in strong inversion. The loads' share of the noise power is about a third at every corner, so the pair sets the noise.
 
 | corner | noise (nV/rtHz) | loads' share | thermal part alone (nV/rtHz) | second stage (nV/rtHz) | pair at half width (nV/rtHz) | limit (nV/rtHz) |
 |---|---|---|---|---|---|---|
@@ -262,15 +262,15 @@ The strong-inversion form sqrt(N μn/μp) reads gm3/gm1 7 to 10% low, because th
 | ss_hot_rc | 13.50 | 31.0% | 11.52 | 0.350 | 16.29 | 15 |
 | ff_cold_rc | 8.75 | 33.6% | 7.46 | 0.185 | 10.82 | 15 |
 
-The highest noise is 13.50 nV/rtHz at ss_hot and ss_hot_rc, within the 15 nV/rtHz row. The second stage's column is an estimate from the plan's figures (gm5 = 2.5 mS, gm7 = 1.25 mS, γ = 1.9 for both, Cc = 0.25 pF, C1 = 0.15 pF) until synthesis sizes it. Below p2 the Miller loop holds the output's impedance near (1 + C1/Cc)/gm5 and the first stage's gain near gm1/(ωCc), so each side's drain noise is referred to the input by ω(Cc + C1)/(gm5 gm1). At 0.35 nV/rtHz it adds less than 0.1% to the noise power. The tail, the common-mode loop and the bias mirrors move both sides together, and a differential output rejects their noise apart from mismatch.
+The highest noise is 13.50 nV/rtHz at ss_hot and ss_hot_rc, within the 15 nV/rtHz row. The second stage's column is an estimate until synthesis sizes that stage, with gm5 = 2.5 mS and C1 = 0.15 pF as in Design review, R5, gm7 = 1.25 mS, γ = 1.9 for both and Cc = 0.25 pF. Below p2 the Miller loop holds the output's impedance near (1 + C1/Cc)/gm5 and the first stage's gain near gm1/(ωCc), so each side's drain noise is referred to the input by ω(Cc + C1)/(gm5 gm1). At 0.35 nV/rtHz it adds less than 0.1% to the noise power. A full solution of the two nodes with a 0.5 pF load, in `tests/test_noise.py`, gives a figure 7.6% above this estimate, which does not change that conclusion. The tail, the common-mode loop and the bias mirrors move both sides together, and a differential output rejects their noise apart from mismatch.
 
 ### The half-width fault
 
-The fault halves the pair's finger width and keeps its fingers and current. The prediction puts the half-width pair at 16.29 nV/rtHz at ss_hot and ss_hot_rc, above the 15 nV/rtHz row, and within it at the other five corners (13.07 nV/rtHz at tt). The fault is therefore expected to be caught at ss_hot and ss_hot_rc only, by 1.29 nV/rtHz in the prediction and by 0.91 nV/rtHz in the first-stage bench below. The noise rises 1.21 times at ss_hot, more than the 1.15 times of the plan's probe, because the loads' share grows as the pair's gm falls. The whole OTA, its wiring and the model at the drawn finger widths will move both figures, and `fault:pair_half_width` stays pending until the fault is run on the OTA.
+The fault halves the pair's finger width and keeps its fingers and current. The prediction puts the half-width pair at 16.29 nV/rtHz at ss_hot and ss_hot_rc, above the 15 nV/rtHz row, and within it at the other five corners (13.07 nV/rtHz at tt). The fault is therefore expected to be caught at ss_hot and ss_hot_rc only, by 1.29 nV/rtHz in the prediction and by 0.91 nV/rtHz in the first-stage bench below. The noise rises 1.21 times at ss_hot, more than the 1.15 times of the probe in Design review, R8. At half width gm1 falls by 21.8% to 0.3976 mS, its gm/ID from 12.61 to 9.86 1/V, the pair's γ rises from 1.454 to 1.565 and the loads' share from 31.0% to 34.8%. The pair's gm alone would give 1/sqrt(0.782) = 1.13 times, and the rise of its γ and of the loads' share make up the rest. The whole OTA, its wiring and the model at the drawn finger widths will move both figures, and `fault:pair_half_width` stays pending until the fault is run on the OTA.
 
 ### Cross-check
 
-The formula is held against ngspice `.noise` on the first stage alone (`noise.bench_deck`). The bench has the sized pair and loads in their drawn fingers, an ideal tail of twice the current, the pair's wells on their source, an ideal common-mode loop on the loads' gates that holds the outputs at 0.4 V, and 0.4 pF on each output in place of the second stage. That load does not change the input-referred figure, because the noise and the signal see the same impedance at the outputs. pytest runs the bench at tt and ss_hot in CI and holds the formula within 10%. The loads' share of the simulation is the power of M3 and M4 in the output noise.
+The formula is held against ngspice `.noise` on the first stage alone (`noise.bench_deck`). The bench has the sized pair and loads in their drawn fingers, an ideal tail of twice the current, the pair's wells on their source, an ideal common-mode loop on the loads' gates that holds the outputs at 0.4 V, and 0.4 pF on each output in place of the second stage. That load does not change the input-referred figure, because the noise and the signal see the same impedance at the outputs. pytest runs the bench at tt and ss_hot in CI and holds the formula within 3% of it, tighter than the 10% that the noise sizing must meet. The loads' share of the simulation is the power of M3 and M4 in the output noise.
 
 | corner | formula (nV/rtHz) | `.noise` (nV/rtHz) | formula/`.noise` | loads' share, formula | loads' share, `.noise` |
 |---|---|---|---|---|---|
@@ -285,11 +285,11 @@ The formula is held against ngspice `.noise` on the first stage alone (`noise.be
 | fs | 10.732 | 10.653 | 1.0074 | 32.8% | 32.3% |
 | fs, half width | 13.134 | 12.780 | 1.0277 | 37.0% | 35.9% |
 
-The crossing corners print the figures of their process corners. At full width the formula is within 0.8% of `.noise`. At half width it reads 2.4 to 2.8% high, because the model and the noise factors come from a finger of 10 um while the half-width pair is drawn in 1 um fingers. The model at the drawn finger widths is the next step of the plan, and it is pending as `study:ekv_fit:finger_width`.
+The crossing corners print the figures of their process corners. At full width the formula is within 0.8% of `.noise`. At half width it reads 2.4 to 2.8% high. The half-width pair is drawn in 1 um fingers, while the model and the noise factors come from a finger of 10 um. The model at the drawn finger widths, the next step of sizing and pending as `study:ekv_fit:finger_width`, will show how much of the difference that accounts for.
 
 ### Limits of the noise sizing
 
-- The input common mode and the first stage's output voltage are the plan's estimates, 0.3 V and 0.4 V, until synthesis sets them.
+- The input common mode and the first stage's output voltage are estimates, 0.3 V and 0.4 V, until synthesis sets them.
 - The currents are held equal at every corner, as from an ideal mirror of a fixed reference. The mirrors' errors at their drain voltages are left to synthesis.
-- The second stage's share is an estimate from the plan's figures.
+- The second stage's share is an estimate from figures that synthesis has not set yet.
 - The model and the noise factors come from one finger of 10 um.
