@@ -203,3 +203,10 @@ def test_early_voltage_refuses_a_gm_id_that_does_not_fall_steadily(tmp_path):
     (tmp_path / source.name).write_text("".join(lines))
     with pytest.raises(ValueError, match="does not fall steadily"):
         ekv.early_voltage(sweep.load("nmos", "tt", sweep.REF_LENGTH_UM, tmp_path), 10.0)
+
+
+def test_vgs_at_id_per_w_inverts_the_model():
+    target = float(ekv.id_per_w(SYNTHETIC, 0.45))
+    assert ekv.vgs_at_id_per_w(SYNTHETIC, target) == pytest.approx(0.45, abs=1e-9)
+    with pytest.raises(ValueError, match="outside the model's range"):
+        ekv.vgs_at_id_per_w(SYNTHETIC, 2 * float(ekv.id_per_w(SYNTHETIC, 1.32)))

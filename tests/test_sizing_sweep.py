@@ -163,3 +163,9 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(sweep.SweepError, match="ngspice is not on PATH"):
         sweep.run_device(REFERENCE, runs=tmp_path)
+
+
+@pytest.mark.parametrize("value, expected", [
+    (0.2, (0.2, 0.2, 0.0)), (0.45, (0.3, 0.6, 0.5)), (0.6, (0.6, 0.6, 0.0)), (0.3 + 1e-12, (0.3, 0.3, 0.0))])
+def test_bracket_gives_the_swept_values_around_a_value(value, expected):
+    assert sweep.bracket((0.2, 0.3, 0.6), value) == pytest.approx(expected)

@@ -42,10 +42,7 @@ def capacitances(kind, corner, length_um, vgs, vds=sweep.FIT_VDS, folder=sweep.C
     asked = np.asarray(vgs, dtype=float)
     if not np.all(np.isfinite(asked)) or np.any(asked < 0) or np.any(asked > vgs_max + 1e-9):
         raise ValueError(f"VGS outside the swept 0 to {vgs_max:g} V")
-    upper = next(index for index, point in enumerate(points) if point >= vds - 1e-9)
-    lower = max(upper - 1, 0)
-    low, high = points[lower], points[upper]
-    weight = 0.0 if high == low else (vds - low) / (high - low)
+    low, high, weight = sweep.bracket(points, vds)
     result = {}
     for name in ("cgg", "cgd", "cgg_intrinsic", "cgd_intrinsic"):
         at_low = np.interp(vgs, table[low]["vgs"], table[low][name])

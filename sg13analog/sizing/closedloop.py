@@ -105,10 +105,6 @@ class Ota:
     def dc_gain_db(self):
         return decibels(self.dc_gain)
 
-    @property
-    def phase_margin_deg(self):
-        return 180 + math.degrees(np.angle(self.gain(self.ugbw_hz)))
-
     def gain(self, frequency):
         s = 1j * np.asarray(frequency, dtype=float)
         value = self.dc_gain / (1 + s / self.p1_hz)
@@ -196,16 +192,7 @@ def f3db(stage, ota):
     """The lowest frequency where |H| falls to |H(0)|/sqrt(2); an unstable stage is refused."""
     check_stable(stage, ota)
     level = abs(stage.response(ota, 0.0)) / math.sqrt(2)
-    grid = _grid()
-    below = np.nonzero(np.abs(stage.response(ota, grid)) <= level)[0]
-    if not below.size or below[0] == 0:
-        raise ValueError(f"|H| does not fall by 3 dB between {grid[0]:g} and {grid[-1]:g} Hz")
-    index = below[0]
-
-    def excess(log_frequency):
-        return abs(stage.response(ota, 10 ** log_frequency)) - level
-
-    return 10 ** brentq(excess, math.log10(grid[index - 1]), math.log10(grid[index]), xtol=1e-13)
+    return _first_fall(lambda frequency: np.abs(stage.response(ota, frequency)), level, "|H| does not fall by 3 dB")[0]
 
 
 def _grid():
@@ -213,23 +200,32 @@ def _grid():
     return np.logspace(low, high, int((high - low) * SCAN_POINTS_PER_DECADE) + 1)
 
 
-def loop_margin(stage, ota):
-    """The loop's crossover, where |A beta| = 1, and its phase margin there."""
+def _first_fall(magnitude, level, failure):
+    """The lowest frequency where magnitude falls to level, from a scan of the grid and a root between the
+    two grid points around it; also the grid up to that point."""
     grid = _grid()
-    below = np.nonzero(np.abs(ota.gain(grid) * stage.feedback(grid)) <= 1)[0]
+    below = np.nonzero(magnitude(grid) <= level)[0]
     if not below.size or below[0] == 0:
-        raise ValueError(f"|A beta| does not cross 1 between {grid[0]:g} and {grid[-1]:g} Hz")
+        raise ValueError(f"{failure} between {grid[0]:g} and {grid[-1]:g} Hz")
     index = below[0]
 
     def excess(log_frequency):
-        frequency = 10 ** log_frequency
-        return abs(ota.gain(frequency) * stage.feedback(frequency)) - 1
+        return magnitude(10 ** log_frequency) - level
 
-    crossover = 10 ** brentq(excess, math.log10(grid[index - 1]), math.log10(grid[index]), xtol=1e-13)
+    frequency = 10 ** brentq(excess, math.log10(grid[index - 1]), math.log10(grid[index]), xtol=1e-13)
+    return frequency, grid[:index + 1]
+
+
+def loop_margin(stage, ota):
+    """The loop's crossover, where |A beta| = 1, and its phase margin there."""
+    def loop(frequency):
+        return ota.gain(frequency) * stage.feedback(frequency)
+
+    crossover, scanned = _first_fall(lambda frequency: np.abs(loop(frequency)), 1.0, "|A beta| does not cross 1")
 
     # the phase is followed from DC, so a loop past -180 degrees reads a negative margin
-    unwrapped = np.unwrap(np.angle(ota.gain(grid[:index + 1]) * stage.feedback(grid[:index + 1])))
-    phase = np.angle(ota.gain(crossover) * stage.feedback(crossover))
+    unwrapped = np.unwrap(np.angle(loop(scanned)))
+    phase = np.angle(loop(crossover))
     phase += 2 * math.pi * round((unwrapped[-1] - phase) / (2 * math.pi))
     return crossover, 180 + math.degrees(phase)
 
@@ -264,12 +260,6 @@ def sensitivity(stage, ota, step=SENSITIVITY_STEP):
     return math.log(up / down) / (2 * math.log(step))
 
 
-def first_order_sensitivity(stage, ugbw_hz):
-    if stage.corner_hz is None:
-        return 1.0
-    return 1 / (1 + stage.beta0 * ugbw_hz / stage.corner_hz)
-
-
 class Least(NamedTuple):
     numeric_hz: float | None
     first_order_hz: float | None
@@ -283,15 +273,9 @@ def least_ugbw(stage, bound, ota):
     if stage.corner_hz is not None:
         first_order = (1 / bound - 1) * stage.corner_hz / stage.beta0
 
-    def excess(log_ugbw):
-        return sensitivity(stage, ota.at_ugbw(math.exp(log_ugbw))) - bound
-
-    low, high = (math.log(value) for value in UGBW_RANGE_HZ)
-    if not excess(low) > 0:
-        raise ValueError(f"S is within {bound} already at {UGBW_RANGE_HZ[0]:g} Hz")
-    if excess(high) > 0:
-        return Least(None, first_order)
-    return Least(math.exp(bisect(excess, low, high, xtol=1e-10)), first_order)
+    numeric = _least_on_range(lambda ugbw: sensitivity(stage, ota.at_ugbw(ugbw)) - bound,
+                              f"S is within {bound} already")
+    return Least(numeric, first_order)
 
 
 def least_ugbw_for_bandwidth(stage, target_hz, ota):
@@ -299,13 +283,21 @@ def least_ugbw_for_bandwidth(stage, target_hz, ota):
     f_u in UGBW_RANGE_HZ reaches it."""
     _positive("target bandwidth", target_hz)
 
-    def excess(log_ugbw):
-        return math.log(f3db(stage, ota.at_ugbw(math.exp(log_ugbw))) / target_hz)
+    return _least_on_range(lambda ugbw: math.log(target_hz / f3db(stage, ota.at_ugbw(ugbw))),
+                           f"the bandwidth is above {target_hz:g} Hz already")
 
+
+def _least_on_range(shortfall, already):
+    """The least f_u in UGBW_RANGE_HZ at which shortfall(f_u), falling with f_u, reaches 0, by bisection in
+    log f_u; None when it is still above 0 at the top of the range."""
     low, high = (math.log(value) for value in UGBW_RANGE_HZ)
-    if not excess(low) < 0:
-        raise ValueError(f"the bandwidth is above {target_hz:g} Hz already at {UGBW_RANGE_HZ[0]:g} Hz")
-    if excess(high) < 0:
+
+    def excess(log_ugbw):
+        return shortfall(math.exp(log_ugbw))
+
+    if not excess(low) > 0:
+        raise ValueError(f"{already} at {UGBW_RANGE_HZ[0]:g} Hz")
+    if excess(high) > 0:
         return None
     return math.exp(bisect(excess, low, high, xtol=1e-10))
 

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sg13analog.sizing import sweep
+from sg13analog.sizing import ekv, sweep
 
 CASES = sweep.ROOT / "tests" / "cases" / "noise"
 RUNS = sweep.ROOT / "build" / "noise_sweeps"
@@ -26,11 +26,10 @@ VDS_OF_SWEEPS = (0.2, 0.3, 0.6)
 
 FIRST_LINE = "# written by make sweeps (python -m sg13analog.sizing.drain_noise); do not edit"
 COLUMNS = ("sweep", "vgs", "vds", "id", "gm", "sid", "sid_thermal", "sid_gate")
-BOLTZMANN = 1.380649e-23
 
 
 def sweep_plan():
-    return [(f"vgs@vds={vds:g}", "vgs", vds, sweep._steps(sweep.VGS_MAX, VGS_STEP)) for vds in VDS_OF_SWEEPS]
+    return [(f"vgs@vds={vds:g}", "vgs", vds, sweep.steps(sweep.VGS_MAX, VGS_STEP)) for vds in VDS_OF_SWEEPS]
 
 
 def csv_path(device, folder=CASES):
@@ -101,17 +100,7 @@ def run_device(device, runs=RUNS, pdk_root=None):
 
 
 def write_csv(device, rows, path):
-    lines = [
-        FIRST_LINE,
-        f"# device={device.model} type={device.kind} corner={device.corner} process={device.process} "
-        f"temp={device.temp:g} w_um={sweep.WIDTH_UM:g} l_um={device.length_um:g} ng={sweep.FINGERS} "
-        f"freq_hz={FREQUENCY_HZ:g}",
-        ",".join(COLUMNS),
-    ]
-    for row in rows:
-        lines.append(",".join([row[0], f"{row[1]:.4g}", f"{row[2]:.4g}"] + [f"{value:.6g}" for value in row[3:]]))
-    lines.append(f"# end rows={len(rows)}")
-    Path(path).write_text("\n".join(lines) + "\n")
+    sweep.write_table(path, FIRST_LINE, COLUMNS, device, rows, f" freq_hz={FREQUENCY_HZ:g}")
 
 
 # reading
@@ -138,7 +127,7 @@ def load(kind, corner, length_um, folder=CASES):
 def _factors(kind, corner, length_um, folder):
     """Per VDS sweep, from the point of highest gm/ID on: log of I_D/W and the three noise factors."""
     data = load(kind, corner, length_um, folder)
-    four_kt = 4 * BOLTZMANN * (data.temp + 273.15)
+    four_kt = 4 * ekv.BOLTZMANN * (data.temp + 273.15)
     table = {}
     for vds in VDS_OF_SWEEPS:
         rows = np.array(data.sweeps[f"vgs@vds={vds:g}"])
@@ -171,9 +160,7 @@ def excess_noise(kind, corner, length_um, current_per_um, vds, folder=CASES):
     if not current_per_um > 0:
         raise ValueError(f"a current of {current_per_um:g} A/um has no noise factor")
     asked = math.log(current_per_um)
-    upper = next(index for index, point in enumerate(VDS_OF_SWEEPS) if point >= vds - 1e-9)
-    high = VDS_OF_SWEEPS[upper]
-    low = high if abs(high - vds) < 1e-9 else VDS_OF_SWEEPS[upper - 1]
+    low, high, weight = sweep.bracket(VDS_OF_SWEEPS, vds)
     values = {}
     for vds_point in {low, high}:
         columns = table[vds_point]
@@ -182,7 +169,6 @@ def excess_noise(kind, corner, length_um, current_per_um, vds, folder=CASES):
                              f"L={length_um:g} um at VDS = {vds_point:g} V")
         values[vds_point] = {name: float(np.interp(asked, columns["density"], columns[name]))
                              for name in ("total", "thermal", "gate")}
-    weight = 0.0 if high == low else (vds - low) / (high - low)
     return {name: (1 - weight) * values[low][name] + weight * values[high][name] for name in values[low]}
 
 

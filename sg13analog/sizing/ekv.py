@@ -108,19 +108,33 @@ def gm_id(p, vgs):
     return _evaluate(p, vgs)[2]
 
 
-def vgs_at_gm_id(p, target):
-    """The VGS at which the model's gm/ID equals target, by bisection between 0 and the swept 1.32 V."""
-    low, high = 0.0, sweep.VGS_MAX
-    if not gm_id(p, high) <= target <= gm_id(p, low):
-        raise ValueError(f"gm/ID = {target:g} 1/V is outside the model's {gm_id(p, high):.3g} to "
-                         f"{gm_id(p, low):.3g} 1/V for VGS from 0 to {high:g} V ({p.kind} at {p.corner})")
+def _bisect_vgs(below, low=0.0, high=sweep.VGS_MAX):
+    """The VGS where below(vgs) turns false, by bisection; below must hold at low and fail at high."""
     for _ in range(60):
         middle = 0.5 * (low + high)
-        if gm_id(p, middle) > target:
+        if below(middle):
             low = middle
         else:
             high = middle
     return 0.5 * (low + high)
+
+
+def vgs_at_gm_id(p, target):
+    """The VGS at which the model's gm/ID equals target, by bisection between 0 and the swept 1.32 V."""
+    high = sweep.VGS_MAX
+    if not gm_id(p, high) <= target <= gm_id(p, 0.0):
+        raise ValueError(f"gm/ID = {target:g} 1/V is outside the model's {gm_id(p, high):.3g} to "
+                         f"{gm_id(p, 0.0):.3g} 1/V for VGS from 0 to {high:g} V ({p.kind} at {p.corner})")
+    return _bisect_vgs(lambda vgs: gm_id(p, vgs) > target)
+
+
+def vgs_at_id_per_w(p, target):
+    """The VGS at which the model carries a current per micron of width, by bisection over the swept range."""
+    high = sweep.VGS_MAX
+    if not id_per_w(p, 0.0) < target < id_per_w(p, high):
+        raise ValueError(f"I_D/W = {target:.3g} A/um is outside the model's range for VGS from 0 to {high:g} V "
+                         f"({p.kind} at {p.corner}, L = {p.length_um:g} um)")
+    return _bisect_vgs(lambda vgs: id_per_w(p, vgs) < target)
 
 
 # the sweep data as arrays

@@ -95,25 +95,10 @@ class Operating:
     gamma: dict
 
 
-def vgs_at_density(p, density):
-    """The VGS at which the model carries a current per micron of width, by bisection over the swept range."""
-    low, high = 0.0, sweep.VGS_MAX
-    if not ekv.id_per_w(p, low) < density < ekv.id_per_w(p, high):
-        raise ValueError(f"I_D/W = {density:.3g} A/um is outside the model's range for VGS from 0 to {high:g} V "
-                         f"({p.kind} at {p.corner}, L = {p.length_um:g} um)")
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if ekv.id_per_w(p, middle) < density:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
-
-
 def operating(kind, corner, length_um, width_um, current, vds_of_vgs, noise_folder=drain_noise.CASES):
     p = ekv.model(kind, corner, length_um)
     density = current / width_um
-    vgs = vgs_at_density(p, density)
+    vgs = ekv.vgs_at_id_per_w(p, density)
     gm_id = float(ekv.gm_id(p, vgs))
     vds = vds_of_vgs(vgs)
     gamma = drain_noise.excess_noise(kind, corner, length_um, density, vds, noise_folder)
@@ -215,7 +200,7 @@ def size(budget_nv, corner, pair_length_um=PAIR_LENGTH_UM, pair_gm_id=PAIR_GM_ID
     vgs_pair = ekv.vgs_at_gm_id(p_pair, pair_gm_id)
     pair_density = float(ekv.id_per_w(p_pair, vgs_pair))
     load_density = pair_density * pair_length_um / (load_scale * load_length_um)
-    load_gm_id = float(ekv.gm_id(p_load, vgs_at_density(p_load, load_density)))
+    load_gm_id = float(ekv.gm_id(p_load, ekv.vgs_at_id_per_w(p_load, load_density)))
     gamma_pair = drain_noise.excess_noise("pmos", corner.model, pair_length_um, pair_density,
                                           vicm + vgs_pair - v_first, noise_folder)["total"]
     gamma_load = drain_noise.excess_noise("nmos", corner.model, load_length_um, load_density, v_first,

@@ -86,7 +86,7 @@ def csv_path(device, folder=CASES):
     return Path(folder) / f"{device.name}.csv"
 
 
-def _steps(stop, step):
+def steps(stop, step):
     count = int(round(stop / step))
     return [round(index * step, 6) for index in range(count + 1)]
 
@@ -95,9 +95,9 @@ def sweep_plan():
     """The sweeps of one device in order: (name, swept quantity, fixed value, points)."""
     plan = []
     for vds in VDS_OF_VGS_SWEEPS:
-        plan.append((f"vgs@vds={vds:g}", "vgs", vds, _steps(VGS_MAX, VGS_STEP)))
+        plan.append((f"vgs@vds={vds:g}", "vgs", vds, steps(VGS_MAX, VGS_STEP)))
     for vgs in VGS_OF_VDS_SWEEPS:
-        plan.append((f"vds@vgs={vgs:g}", "vds", vgs, _steps(VGS_MAX, VDS_STEP)))
+        plan.append((f"vds@vgs={vgs:g}", "vds", vgs, steps(VGS_MAX, VDS_STEP)))
     return plan
 
 
@@ -210,17 +210,34 @@ def run_device(device, runs=RUNS, pdk_root=None):
     return rows
 
 
-def write_csv(device, rows, path):
+def write_table(path, first_line, columns, device, rows, extra=""):
+    """One device's file: the first line, the device line (with extra fields), the columns, the rows and
+    the end line that read_table checks."""
     lines = [
-        FIRST_LINE,
+        first_line,
         f"# device={device.model} type={device.kind} corner={device.corner} process={device.process} "
-        f"temp={device.temp:g} w_um={WIDTH_UM:g} l_um={device.length_um:g} ng={FINGERS}",
-        ",".join(COLUMNS),
+        f"temp={device.temp:g} w_um={WIDTH_UM:g} l_um={device.length_um:g} ng={FINGERS}{extra}",
+        ",".join(columns),
     ]
     for row in rows:
         lines.append(",".join([row[0]] + [f"{row[1]:.4g}", f"{row[2]:.4g}"] + [f"{value:.6g}" for value in row[3:]]))
     lines.append(f"# end rows={len(rows)}")
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_csv(device, rows, path):
+    write_table(path, FIRST_LINE, COLUMNS, device, rows)
+
+
+def bracket(points, value):
+    """The two swept values around value and the weight of the upper one; a value on a swept point
+    gives that point twice. The caller refuses a value outside the points."""
+    upper = next(index for index, point in enumerate(points) if point >= value - 1e-9)
+    high = points[upper]
+    if abs(high - value) < 1e-9 or upper == 0:
+        return high, high, 0.0
+    low = points[upper - 1]
+    return low, high, (value - low) / (high - low)
 
 
 # reading the committed sweeps
