@@ -6,7 +6,7 @@ import pytest
 
 from sg13analog.sizing import drain_noise, sweep
 
-REFERENCE = sweep.Device("pmos", "ss_hot", 0.5)
+REFERENCE = sweep.Device("pmos", "ss_hot", 0.5, sweep.REF_FINGER_UM)
 FOUR_KT_HOT = 4 * 1.380649e-23 * (125 + 273.15)
 
 
@@ -56,13 +56,14 @@ def reference_row(kind, length_um, vds, vgs=0.6):
 # committed files
 
 def test_every_device_has_its_committed_noise_file():
-    for device in sweep.devices():
+    assert {device.finger_um for device in drain_noise.devices()} == {sweep.REF_FINGER_UM}
+    for device in drain_noise.devices():
         data = drain_noise.load(device.kind, device.corner, device.length_um)
         assert data.path == drain_noise.csv_path(device)
         assert data.path.read_text().splitlines()[0] == drain_noise.FIRST_LINE
         assert float(data.meta["freq_hz"]) == 10e6
         assert data.meta["device"] == device.model
-        assert data.temp == device.temp and data.width_um == sweep.WIDTH_UM
+        assert data.temp == device.temp and data.width_um == device.width_um == sweep.REF_FINGER_UM
         assert set(data.sweeps) == {f"vgs@vds={vds:g}" for vds in drain_noise.VDS_OF_SWEEPS}
 
 
@@ -78,7 +79,7 @@ def test_pmos_deck_drives_gate_and_drain_below_the_source():
 
 
 def test_nmos_deck_drives_gate_and_drain_upwards():
-    text = drain_noise.deck(sweep.Device("nmos", "tt", 0.5))
+    text = drain_noise.deck(sweep.Device("nmos", "tt", 0.5, sweep.REF_FINGER_UM))
     for source in ("vd", "vg"):
         values = alter_values(text, source)
         assert values and all(value >= 0 for value in values) and max(values) > 0
@@ -87,7 +88,7 @@ def test_nmos_deck_drives_gate_and_drain_upwards():
 
 def test_deck_holds_one_noise_analysis_per_point():
     points = sum(len(points) for _, _, _, points in drain_noise.sweep_plan())
-    for device in (REFERENCE, sweep.Device("nmos", "tt", 0.5)):
+    for device in (REFERENCE, sweep.Device("nmos", "tt", 0.5, sweep.REF_FINGER_UM)):
         lines = drain_noise.deck(device).splitlines()
         assert sum(line.startswith("noise v(out) vg lin 1 1e+07 1e+07") for line in lines) == points
         assert lines.count("op") == points
@@ -133,14 +134,14 @@ def test_wrong_tag_order_is_refused():
 # reading the committed files
 
 def test_missing_file_is_named(tmp_path):
-    with pytest.raises(sweep.SweepError, match="pmos_ss_hot_l0.50.csv: the sweep file is missing"):
+    with pytest.raises(sweep.SweepError, match="pmos_ss_hot_l0.50_f10um.csv: the sweep file is missing"):
         load_reference(tmp_path)
 
 
 def test_file_cut_before_its_end_line_is_named(tmp_path):
     path = copy_reference(tmp_path)
     path.write_text("".join(path.read_text().splitlines(keepends=True)[:150]))
-    with pytest.raises(sweep.SweepError, match="pmos_ss_hot_l0.50.csv: truncated, the end line is missing"):
+    with pytest.raises(sweep.SweepError, match="pmos_ss_hot_l0.50_f10um.csv: truncated, the end line is missing"):
         load_reference(tmp_path)
 
 
@@ -151,20 +152,20 @@ def test_garbled_number_is_named_with_its_line(tmp_path):
     fields[5] = "2.1e-2y6"
     lines[40] = ",".join(fields)
     path.write_text("".join(lines))
-    with pytest.raises(sweep.SweepError, match="pmos_ss_hot_l0.50.csv:41: a field is not a number"):
+    with pytest.raises(sweep.SweepError, match="pmos_ss_hot_l0.50_f10um.csv:41: a field is not a number"):
         load_reference(tmp_path)
 
 
 def test_file_at_another_frequency_is_refused(tmp_path):
     path = copy_reference(tmp_path)
     path.write_text(path.read_text().replace("freq_hz=1e+07", "freq_hz=1e+06"))
-    with pytest.raises(sweep.SweepError, match=r"pmos_ss_hot_l0.50.csv: noise at 1e\+06 Hz, not at 1e\+07 Hz"):
+    with pytest.raises(sweep.SweepError, match=r"pmos_ss_hot_l0.50_f10um.csv: noise at 1e\+06 Hz, not at 1e\+07 Hz"):
         load_reference(tmp_path)
 
 
 def test_file_of_another_device_is_refused(tmp_path):
-    copy_reference(tmp_path, sweep.Device("nmos", "ss_hot", 0.5))
-    with pytest.raises(sweep.SweepError, match="pmos_ss_hot_l0.50.csv: holds nmos ss_hot L=0.5 um"):
+    copy_reference(tmp_path, sweep.Device("nmos", "ss_hot", 0.5, sweep.REF_FINGER_UM))
+    with pytest.raises(sweep.SweepError, match="pmos_ss_hot_l0.50_f10um.csv: holds nmos ss_hot L=0.5 um"):
         load_reference(tmp_path)
 
 
@@ -184,7 +185,7 @@ def test_total_factor_holds_thermal_and_gate_parts(kind, length_um, current_per_
 @pytest.mark.parametrize("kind, length_um", [("pmos", 0.5), ("nmos", 1.0)])
 def test_factor_at_a_swept_vds_is_that_sweeps_own(kind, length_um, vds):
     _, _, current, gm, sid, thermal, gate = reference_row(kind, length_um, vds)
-    factor = drain_noise.excess_noise(kind, "ss_hot", length_um, current / sweep.WIDTH_UM, vds)
+    factor = drain_noise.excess_noise(kind, "ss_hot", length_um, current / sweep.REF_FINGER_UM, vds)
     assert factor["total"] == pytest.approx(sid / (FOUR_KT_HOT * gm), rel=1e-9)
     assert factor["thermal"] == pytest.approx(thermal / (FOUR_KT_HOT * gm), rel=1e-9)
     assert factor["gate"] == pytest.approx(gate / (FOUR_KT_HOT * gm), rel=1e-9)
@@ -213,14 +214,14 @@ def test_factor_at_the_top_vds_needs_only_the_top_sweep():
     lowest_reach = drain_noise.load("pmos", "ss_hot", 0.5).sweeps["vgs@vds=0.2"][-1][2]
     _, _, current, gm, sid, _, _ = top
     assert current > lowest_reach
-    factor = drain_noise.excess_noise("pmos", "ss_hot", 0.5, current / sweep.WIDTH_UM, 0.6)
+    factor = drain_noise.excess_noise("pmos", "ss_hot", 0.5, current / sweep.REF_FINGER_UM, 0.6)
     assert factor["total"] == pytest.approx(sid / (FOUR_KT_HOT * gm), rel=1e-9)
 
 
 # live run
 
 def test_live_run_reproduces_the_committed_file(tmp_path):
-    device = sweep.Device("nmos", "tt", 0.5)
+    device = sweep.Device("nmos", "tt", 0.5, sweep.REF_FINGER_UM)
     rows = drain_noise.run_device(device, runs=tmp_path)
     written = tmp_path / "written.csv"
     drain_noise.write_csv(device, rows, written)

@@ -9,6 +9,7 @@ import pytest
 from sg13analog.sizing import ekv, sweep
 
 ROOT = sweep.ROOT
+REF = sweep.REF_FINGER_UM
 SYNTHETIC = ekv.Params("nmos", "tt", 27.0, n=1.25, vth=0.30, theta=1.5, alpha=2.1, beta=3.5, i_spec=1.9e-6)
 
 
@@ -63,20 +64,20 @@ def test_report_names_the_worse_corner_in_either_order(results, order):
     values = {"tt": 0.02, "ss_hot": 0.04}
     chosen = []
     for corner in order:
-        entry = dict(by_corner[corner], lengths={})
+        entry = dict(by_corner[corner], lengths={}, fingers={})
         entry["errors"] = {quantity: ekv.Error(quantity, values[corner] if quantity == "gm" else 0.001, 0.4, 10.0)
                            for quantity in ekv.QUANTITIES}
         chosen.append(entry)
-    lines, worst, worst_own, worst_scaled = ekv.report(chosen)
+    lines, worst, worst_own, worst_scaled, worst_narrow = ekv.report(chosen)
     assert worst[0] == "nmos ss_hot gm/W" and worst[1].value == 0.04
-    assert worst_own is None and worst_scaled is None
+    assert worst_own is None and worst_scaled is None and worst_narrow is None
     assert lines[-1].startswith("largest error in the design region") and "4.00% (nmos ss_hot gm/W)" in lines[-1]
 
 
 def test_report_says_above_when_the_limit_is_passed(results):
-    entry = dict(results[0], lengths={})
+    entry = dict(results[0], lengths={}, fingers={})
     entry["errors"] = {quantity: ekv.Error(quantity, 0.0501, 0.4, 10.0) for quantity in ekv.QUANTITIES}
-    lines, worst, _, _ = ekv.report([entry])
+    lines, worst, _, _, _ = ekv.report([entry])
     assert "ABOVE the 5% limit" in lines[-1]
 
 
@@ -121,25 +122,25 @@ def test_own_fit_of_every_other_length_is_within_the_limit(results):
 
 
 def test_reference_fit_scaled_by_w_over_l_is_printed_with_its_large_error(results):
-    lines, _, _, worst_scaled = ekv.report(results)
+    lines, _, _, worst_scaled, _ = ekv.report(results)
     assert worst_scaled[1].value > ekv.ERROR_LIMIT
     assert any(line.startswith("largest error of the reference fit scaled by W/L") for line in lines)
 
 
 def test_early_voltage_is_longer_for_a_longer_device():
     for kind in sweep.TYPES:
-        short = ekv.early_voltage(sweep.load(kind, "tt", 0.13), 10.0)
-        long = ekv.early_voltage(sweep.load(kind, "tt", 1.0), 10.0)
+        short = ekv.early_voltage(kind, "tt", 0.13, 10.0, 0.6, finger_um=REF)
+        long = ekv.early_voltage(kind, "tt", 1.0, 10.0, 0.6, finger_um=REF)
         assert long > 1.5 * short
     with pytest.raises(ValueError, match="outside its sweep"):
-        ekv.early_voltage(sweep.load("nmos", "ss_hot", 0.3), 60.0)
+        ekv.early_voltage("nmos", "ss_hot", 0.3, 60.0, 0.6, finger_um=REF)
 
 
 def test_early_voltage_matches_the_slope_of_the_vds_sweep():
-    data = sweep.load("pmos", "tt", 1.0)
+    data = sweep.load("pmos", "tt", 1.0, finger_um=REF)
     vgs_columns = data.vgs_sweep(0.6)
     index = vgs_columns["vgs"].index(0.6)
-    va = ekv.early_voltage(data, vgs_columns["gm"][index] / vgs_columns["id"][index])
+    va = ekv.early_voltage("pmos", "tt", 1.0, vgs_columns["gm"][index] / vgs_columns["id"][index], 0.6, finger_um=REF)
     vds_columns = data.vds_sweep(0.6)
     low = vds_columns["vds"].index(0.5)
     high = vds_columns["vds"].index(0.7)
@@ -147,16 +148,121 @@ def test_early_voltage_matches_the_slope_of_the_vds_sweep():
     assert vgs_columns["id"][index] / slope == pytest.approx(va, rel=0.1)
 
 
+def test_early_voltage_at_a_low_drain_voltage_matches_the_vds_sweep_in_narrow_fingers():
+    data = sweep.load("nmos", "tt", 0.5, finger_um=1.0)
+    vgs_columns = data.vgs_sweep(0.3)
+    index = vgs_columns["vgs"].index(0.6)
+    target = vgs_columns["gm"][index] / vgs_columns["id"][index]
+    va = ekv.early_voltage("nmos", "tt", 0.5, target, 0.3, finger_um=1.0)
+    vds_columns = data.vds_sweep(0.6)
+    low = vds_columns["vds"].index(0.26)
+    high = vds_columns["vds"].index(0.34)
+    slope = (vds_columns["id"][high] - vds_columns["id"][low]) / 0.08
+    assert vgs_columns["id"][index] / slope == pytest.approx(va, rel=0.1)
+
+
+def test_early_voltage_is_interpolated_between_the_drain_voltages():
+    def conductance(vds):
+        return 1 / ekv.early_voltage("nmos", "tt", 0.5, 12.0, vds, finger_um=2.0)
+
+    assert conductance(0.45) == pytest.approx((conductance(0.3) + conductance(0.6)) / 2, rel=1e-9)
+    assert conductance(0.9) == pytest.approx((conductance(0.6) + conductance(1.2)) / 2, rel=1e-9)
+    # at L = 0.5 um an nmos has some 30% less Early voltage at 0.3 V than at 0.6 V, a pmos less than half
+    assert 1 / conductance(0.3) < 0.8 / conductance(0.6)
+    pmos = {vds: ekv.early_voltage("pmos", "tt", 0.5, 12.0, vds, finger_um=2.0) for vds in (0.3, 0.6)}
+    assert pmos[0.3] < 0.5 * pmos[0.6]
+
+
+@pytest.mark.parametrize("vds", [0.29, 1.21, float("nan")])
+def test_early_voltage_refuses_a_drain_voltage_outside_the_sweeps(vds):
+    with pytest.raises(ValueError, match="outside the swept 0.3 to 1.2 V"):
+        ekv.early_voltage("nmos", "tt", 0.5, 12.0, vds, finger_um=REF)
+
+
+def test_early_voltage_needs_a_finger_width():
+    with pytest.raises(TypeError):
+        ekv.early_voltage("nmos", "tt", 0.5, 12.0, 0.6)
+    with pytest.raises(ValueError, match="finger width of 3 um is not swept"):
+        ekv.early_voltage("nmos", "tt", 0.5, 12.0, 0.6, finger_um=3.0)
+
+
 def test_model_refuses_a_length_that_is_not_swept():
     with pytest.raises(ValueError, match="L = 0.2 um is not swept"):
-        ekv.model("nmos", "tt", 0.2)
-    assert ekv.model("pmos", "ss_hot", 1.0).length_um == 1.0
+        ekv.model("nmos", "tt", 0.2, finger_um=REF)
+    assert ekv.model("pmos", "ss_hot", 1.0, finger_um=REF).length_um == 1.0
+
+
+def test_model_answers_at_every_swept_finger_width_and_refuses_others():
+    for finger in sweep.FINGERS_UM:
+        p = ekv.model("nmos", "sf", 0.5, finger_um=finger)
+        assert (p.length_um, p.finger_um) == (0.5, finger)
+    with pytest.raises(ValueError, match="finger width of 3 um is not swept; the sweeps cover 1, 2, 4, 10 um"):
+        ekv.model("nmos", "tt", 0.5, finger_um=3.0)
+    with pytest.raises(TypeError):
+        ekv.model("nmos", "tt", 0.5)
+
+
+def test_narrow_fingers_move_the_two_types_apart():
+    # at gm/ID = 12 an nmos in 1 um fingers needs more VGS and carries less current per micron than in 10 um
+    # fingers; a pmos keeps its VGS and carries more
+    moved = {}
+    for kind in sweep.TYPES:
+        points = []
+        for finger in (REF, 1.0):
+            p = ekv.model(kind, "tt", 0.5, finger_um=finger)
+            vgs = ekv.vgs_at_gm_id(p, 12.0)
+            points.append((vgs, float(ekv.id_per_w(p, vgs))))
+        moved[kind] = (points[1][0] - points[0][0], points[1][1] / points[0][1] - 1)
+    assert moved["nmos"][0] > 0.02 and moved["nmos"][1] < -0.05
+    assert abs(moved["pmos"][0]) < 0.005 and moved["pmos"][1] > 0.05
+
+
+@pytest.mark.parametrize("kind, length_um, finger_um, known", [
+    ("nmos", 0.5, 2.0, True), ("pmos", 1.0, 10.0, True), ("pmos", 0.13, 1.0, True),
+    ("nmos", 0.5, 3.0, False), ("nmos", 0.5, 1.25, False), ("pmos", 0.2, 2.0, False), ("nokit", 0.5, 2.0, False)])
+def test_covers_says_whether_a_device_is_swept(kind, length_um, finger_um, known):
+    assert ekv.covers(kind, length_um, finger_um) is known
+
+
+def test_fit_in_every_narrow_finger_width_is_within_the_limit(results):
+    for entry in results:
+        assert set(entry["fingers"]) == {(length, finger) for length in sweep.LENGTHS_UM
+                                         for finger in sweep.NARROW_FINGERS_UM}
+        for (length, finger), fitted in entry["fingers"].items():
+            for key in ("errors", "unfitted"):
+                assert not ekv.judge(fitted[key]), (entry["kind"], entry["corner"], length, finger, key)
+
+
+@pytest.mark.parametrize("order", [(1.0, 4.0), (4.0, 1.0)])
+def test_report_names_the_worse_finger_width_in_either_order(results, order):
+    values = {1.0: 0.021, 4.0: 0.047}
+    entry = dict(results[0], lengths={}, fingers={})
+    for finger in order:
+        errors = {quantity: ekv.Error(quantity, values[finger] if quantity == "id" else 0.001, 0.4, 10.0)
+                  for quantity in ekv.QUANTITIES}
+        entry["fingers"][0.5, finger] = dict(results[0]["fingers"][0.5, finger], errors=errors)
+    lines, _, _, _, worst_narrow = ekv.report([entry])
+    assert worst_narrow[0].endswith("L=0.5 in 4 um fingers I_D/W") and worst_narrow[1].value == 0.047
+    assert any(line.startswith("largest error of the fits in narrow fingers: 4.70%") and "within" in line
+               for line in lines)
+
+
+def test_report_says_above_when_a_narrow_fit_passes_the_limit(results):
+    entry = dict(results[0], lengths={})
+    entry["fingers"] = {(1.0, 2.0): dict(results[0]["fingers"][1.0, 2.0], errors={
+        quantity: ekv.Error(quantity, 0.0501, 0.4, 10.0) for quantity in ekv.QUANTITIES})}
+    lines, _, _, _, worst_narrow = ekv.report([entry])
+    assert worst_narrow[1].value == 0.0501
+    assert any(line.startswith("largest error of the fits in narrow fingers") and "ABOVE the 5% limit" in line
+               for line in lines)
 
 
 def test_command_prints_the_largest_error_last():
     done = subprocess.run([sys.executable, "-m", "sg13analog.sizing.ekv"], cwd=ROOT, capture_output=True,
                           text=True)
     assert done.returncode == 0, done.stderr
+    assert done.stdout.startswith("run time of the fits: ")
+    assert "largest error of the fits in narrow fingers" in done.stdout
     last = done.stdout.splitlines()[-1]
     assert last.startswith("largest error in the design region (gm/ID 5 to 20 1/V) at the reference length")
     assert "within the 5% limit" in last
@@ -165,12 +271,12 @@ def test_command_prints_the_largest_error_last():
 def test_command_fails_on_a_truncated_sweep_and_names_it(tmp_path):
     for path in sweep.CASES.glob("*.csv"):
         shutil.copy(path, tmp_path / path.name)
-    target = tmp_path / "pmos_ff_cold_l0.50.csv"
+    target = tmp_path / "nmos_tt_l0.13_f2um.csv"
     target.write_text("".join(target.read_text().splitlines(keepends=True)[:300]))
     done = subprocess.run([sys.executable, "-m", "sg13analog.sizing.ekv", "--sweeps", str(tmp_path)], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 1
-    assert "pmos_ff_cold_l0.50.csv: truncated" in done.stderr
+    assert "nmos_tt_l0.13_f2um.csv: truncated" in done.stderr
 
 
 def test_no_design_region_is_an_error():
@@ -193,7 +299,7 @@ def test_figures_of_the_document_are_small():
 
 
 def test_early_voltage_refuses_a_gm_id_that_does_not_fall_steadily(tmp_path):
-    source = sweep.csv_path(sweep.Device("nmos", "tt", sweep.REF_LENGTH_UM))
+    source = sweep.csv_path(sweep.Device("nmos", "tt", sweep.REF_LENGTH_UM, REF))
     lines = source.read_text().splitlines(keepends=True)
     for number, line in enumerate(lines):
         fields = line.split(",")
@@ -202,7 +308,7 @@ def test_early_voltage_refuses_a_gm_id_that_does_not_fall_steadily(tmp_path):
             lines[number] = ",".join(fields)
     (tmp_path / source.name).write_text("".join(lines))
     with pytest.raises(ValueError, match="does not fall steadily"):
-        ekv.early_voltage(sweep.load("nmos", "tt", sweep.REF_LENGTH_UM, tmp_path), 10.0)
+        ekv.early_voltage("nmos", "tt", sweep.REF_LENGTH_UM, 10.0, 0.6, finger_um=REF, folder=tmp_path)
 
 
 def test_vgs_at_id_per_w_inverts_the_model():

@@ -39,7 +39,7 @@ def stage(corner, nv):
 
 def garbled_noise_folder(folder):
     shutil.copytree(drain_noise.CASES, folder)
-    path = folder / "pmos_ss_hot_l0.50.csv"
+    path = folder / "pmos_ss_hot_l0.50_f10um.csv"
     lines = path.read_text().splitlines(keepends=True)
     fields = lines[120].split(",")
     fields[5] = "4.2e-2z5"
@@ -161,8 +161,15 @@ def test_mobility_ratio_is_the_ratio_of_specific_currents_at_equal_inversion(mon
     shape = dict(temp=27.0, n=1.25, vth=0.3, theta=1.4, alpha=2.0, beta=3.5)
     fitted = {"nmos": ekv.Params("nmos", "tt", i_spec=2.4e-6, **shape),
               "pmos": ekv.Params("pmos", "tt", i_spec=0.8e-6, **dict(shape, vth=0.4))}
-    monkeypatch.setattr(noise.ekv, "model", lambda kind, corner, length_um: fitted[kind])
-    assert noise.mobility_ratio("tt") == pytest.approx(3.0, rel=1e-6)
+    asked = []
+
+    def model(kind, corner, length_um, *, finger_um):
+        asked.append((kind, finger_um))
+        return fitted[kind]
+
+    monkeypatch.setattr(noise.ekv, "model", model)
+    assert noise.mobility_ratio("tt", nmos_finger_um=1.0, pmos_finger_um=2.0) == pytest.approx(3.0, rel=1e-6)
+    assert asked == [("nmos", 1.0), ("pmos", 2.0)]
 
 
 def test_bisection_refuses_widths_that_meet_the_budget_at_half_the_current(monkeypatch):
@@ -209,18 +216,18 @@ def test_half_width_pair_is_noisier_at_every_corner(sized):
 
 def test_empty_noise_folder_fails(sized, tmp_path):
     _, _, sizing, design, _ = sized
-    with pytest.raises(sweep.SweepError, match="pmos_ss_hot_l0.50.csv: the sweep file is missing"):
+    with pytest.raises(sweep.SweepError, match="pmos_ss_hot_l0.50_f10um.csv: the sweep file is missing"):
         noise.stage_noise(design, sizing, tmp_path)
-    with pytest.raises(sweep.SweepError, match="pmos_ss_hot_l0.50.csv: the sweep file is missing"):
+    with pytest.raises(sweep.SweepError, match="pmos_ss_hot_l0.50_f10um.csv: the sweep file is missing"):
         noise.size(noise.BUDGET_NV, sizing, noise_folder=tmp_path)
 
 
 def test_garbled_noise_file_fails(sized, tmp_path):
     _, _, sizing, design, _ = sized
     folder = garbled_noise_folder(tmp_path / "noise")
-    with pytest.raises(sweep.SweepError, match="pmos_ss_hot_l0.50.csv:121: a field is not a number"):
+    with pytest.raises(sweep.SweepError, match="pmos_ss_hot_l0.50_f10um.csv:121: a field is not a number"):
         noise.stage_noise(design, sizing, folder)
-    with pytest.raises(sweep.SweepError, match="pmos_ss_hot_l0.50.csv:121: a field is not a number"):
+    with pytest.raises(sweep.SweepError, match="pmos_ss_hot_l0.50_f10um.csv:121: a field is not a number"):
         noise.size(noise.BUDGET_NV, sizing, noise_folder=folder)
 
 

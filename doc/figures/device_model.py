@@ -42,7 +42,7 @@ def save(figure, footnote, name):
 
 
 def draw(kind, footnote):
-    curve = ekv.curve_from_sweep(sweep.load(kind, CORNER, sweep.REF_LENGTH_UM))
+    curve = ekv.curve_from_sweep(sweep.load(kind, CORNER, sweep.REF_LENGTH_UM, finger_um=sweep.REF_FINGER_UM))
     p = ekv.fit(curve, kind, CORNER)
     errors = ekv.region_errors(p, curve)
     grid = np.linspace(0.0, sweep.VGS_MAX, 661)
@@ -94,7 +94,7 @@ def draw_capacitances(footnote):
     figure, axes = plt.subplots(1, 2, figsize=(10, 4))
     for axis, kind in zip(axes, ("nmos", "pmos")):
         for length in sweep.LENGTHS_UM:
-            values = caps.capacitances(kind, CORNER, length, grid, sweep.FIT_VDS)
+            values = caps.capacitances(kind, CORNER, length, grid, sweep.FIT_VDS, finger_um=sweep.REF_FINGER_UM)
             line, = axis.plot(grid, values["cgg"] * 1e15, label=f"Cgg/W, L = {length:g} um")
             axis.plot(grid, values["cgd"] * 1e15, "--", color=line.get_color(), label=f"Cgd/W, L = {length:g} um")
         axis.set_title(f"{kind} {CORNER}, |VDS| = {sweep.FIT_VDS:g} V, overlap included", fontsize=10)

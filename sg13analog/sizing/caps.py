@@ -15,8 +15,8 @@ from sg13analog.sizing import sweep
 
 
 @lru_cache(maxsize=None)
-def _table(kind, corner, length_um, folder):
-    data = sweep.load(kind, corner, length_um, folder)
+def _table(kind, corner, length_um, finger_um, folder):
+    data = sweep.load(kind, corner, length_um, finger_um=finger_um, folder=folder)
     width = data.width_um
     table = {}
     for vds in sweep.VDS_OF_VGS_SWEEPS:
@@ -31,10 +31,10 @@ def _table(kind, corner, length_um, folder):
     return table
 
 
-def capacitances(kind, corner, length_um, vgs, vds=sweep.FIT_VDS, folder=sweep.CASES):
-    """Capacitances per micron of width (F/um) at |VGS| and |VDS|: cgg and cgd whole, and the intrinsic
-    parts that the operating-point variables cgg and cgd give alone."""
-    table = _table(kind, corner, float(length_um), folder)
+def capacitances(kind, corner, length_um, vgs, vds=sweep.FIT_VDS, *, finger_um, folder=sweep.CASES):
+    """Capacitances per micron of width (F/um) at |VGS| and |VDS| of a device in fingers of finger_um: cgg
+    and cgd whole, and the intrinsic parts that the operating-point variables cgg and cgd give alone."""
+    table = _table(kind, corner, float(length_um), float(finger_um), folder)
     points = sorted(table)
     if not points[0] - 1e-9 <= vds <= points[-1] + 1e-9:  # also refuses NaN
         raise ValueError(f"VDS = {vds:g} V is outside the swept {points[0]:g} to {points[-1]:g} V")
@@ -51,11 +51,11 @@ def capacitances(kind, corner, length_um, vgs, vds=sweep.FIT_VDS, folder=sweep.C
     return result
 
 
-def cgg_per_w(kind, corner, length_um, vgs, vds=sweep.FIT_VDS, folder=sweep.CASES):
+def cgg_per_w(kind, corner, length_um, vgs, vds=sweep.FIT_VDS, *, finger_um, folder=sweep.CASES):
     """Whole gate capacitance per micron of width, F/um."""
-    return capacitances(kind, corner, length_um, vgs, vds, folder)["cgg"]
+    return capacitances(kind, corner, length_um, vgs, vds, finger_um=finger_um, folder=folder)["cgg"]
 
 
-def cgd_per_w(kind, corner, length_um, vgs, vds=sweep.FIT_VDS, folder=sweep.CASES):
+def cgd_per_w(kind, corner, length_um, vgs, vds=sweep.FIT_VDS, *, finger_um, folder=sweep.CASES):
     """Whole gate-drain capacitance per micron of width, F/um."""
-    return capacitances(kind, corner, length_um, vgs, vds, folder)["cgd"]
+    return capacitances(kind, corner, length_um, vgs, vds, finger_um=finger_um, folder=folder)["cgd"]

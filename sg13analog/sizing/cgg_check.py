@@ -1,7 +1,7 @@
 """Cgg and Cgd of the capacitance tables against the imaginary gate current of an ngspice AC run.
 
-One bias point of each type (tt, W = 10 um, L = 0.3 um, |VGS| = |VDS| = 0.6 V, a point of the committed
-sweeps) is run twice at 1 MHz: with the AC source on the gate, Cgg = -Im(I_G)/omega, and with it on the
+One bias point of each type (tt, L = 0.3 um, |VGS| = |VDS| = 0.6 V, a point of the committed sweeps) is run
+in one finger of 10 um and in four fingers of 1 um, each twice at 1 MHz: with the AC source on the gate, Cgg = -Im(I_G)/omega, and with it on the
 drain, Cgd = Im(I_G)/omega. `python -m sg13analog.sizing.cgg_check` prints both beside the tables' values
 and exits 1 when either differs by more than 5% or the run fails.
 """
@@ -17,6 +17,7 @@ CORNER = "tt"
 BIAS_VGS = 0.6
 BIAS_VDS = 0.6
 FREQUENCY = 1e6
+FINGERS_UM = (sweep.REF_FINGER_UM, 1.0)
 RUNS = sweep.ROOT / "build" / "cgg_check"
 
 
@@ -24,17 +25,22 @@ class CheckError(Exception):
     pass
 
 
-def deck(kind):
+def device(kind, finger_um):
+    return sweep.Device(kind, CORNER, sweep.REF_LENGTH_UM, finger_um)
+
+
+def deck(kind, finger_um):
     model = sweep.TYPES[kind]
     process, temp = sweep.CORNERS[CORNER]
     sign = -1 if kind == "pmos" else 1
+    size = sweep.instance_size(device(kind, finger_um))
     return "\n".join([
-        f"gate current of {model} w={sweep.WIDTH_UM:g}u l={sweep.REF_LENGTH_UM:g}u at {CORNER}",
+        f"gate current of {model} {size} at {CORNER}",
         f".lib cornerMOSlv.lib mos_{process}",
         f".temp {temp:g}",
         f"vg g 0 dc {sign * BIAS_VGS:g} ac 1",
         f"vd d 0 dc {sign * BIAS_VDS:g} ac 0",
-        f"xm d g 0 0 {model} w={sweep.WIDTH_UM:g}u l={sweep.REF_LENGTH_UM:g}u ng={sweep.FINGERS}",
+        f"xm d g 0 0 {model} {size}",
         ".control",
         "set num_threads=1",
         f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
@@ -51,11 +57,11 @@ def deck(kind):
     ])
 
 
-def run_ac(kind, runs=RUNS, pdk_root=None):
-    """The AC figures of one type in farads: {'cgg_ac': ..., 'cgd_ac': ...}."""
-    folder = Path(runs) / kind
+def run_ac(kind, finger_um, runs=RUNS, pdk_root=None):
+    """The AC figures of one device in farads: {'cgg_ac': ..., 'cgd_ac': ...}."""
+    folder = Path(runs) / device(kind, finger_um).name
     try:
-        output = sweep.run_ngspice(folder, "ac.sp", deck(kind), pdk_root)
+        output = sweep.run_ngspice(folder, "ac.sp", deck(kind, finger_um), pdk_root)
     except sweep.SweepError as error:
         raise CheckError(str(error)) from None
     return parse(output, f"{folder}/ngspice.out")
@@ -65,10 +71,11 @@ def parse(text, where):
     return sweep.printed_figures(text, {"cgg_ac", "cgd_ac"}, where, CheckError)
 
 
-def compare(kind, figures, folder=sweep.CASES):
-    """Rows (name, table value, AC value, relative difference) for one type, in farads."""
-    table = caps.capacitances(kind, CORNER, sweep.REF_LENGTH_UM, BIAS_VGS, BIAS_VDS, folder)
-    width = sweep.WIDTH_UM
+def compare(kind, finger_um, figures, folder=sweep.CASES):
+    """Rows (name, table value, AC value, relative difference) for one device, in farads."""
+    table = caps.capacitances(kind, CORNER, sweep.REF_LENGTH_UM, BIAS_VGS, BIAS_VDS, finger_um=finger_um,
+                              folder=folder)
+    width = device(kind, finger_um).width_um
     rows = []
     for name in ("cgg", "cgd"):
         ac = figures[f"{name}_ac"]
@@ -91,16 +98,17 @@ def main(argv=None):
     parser.add_argument("--sweeps", type=Path, default=sweep.CASES)
     arguments = parser.parse_args(argv)
     failed = False
-    for kind in sweep.TYPES:
+    for kind, finger_um in [(kind, finger_um) for kind in sweep.TYPES for finger_um in FINGERS_UM]:
+        label = f"{kind} in {finger_um:g} um fingers"
         try:
-            rows = compare(kind, run_ac(kind), arguments.sweeps)
+            rows = compare(kind, finger_um, run_ac(kind, finger_um), arguments.sweeps)
         except (CheckError, sweep.SweepError) as error:
-            print(f"{kind}: FAILED: {error}")
+            print(f"{label}: FAILED: {error}")
             failed = True
             continue
         for name, value, ac, difference in rows:
             note = " (operating-point cgg alone, not judged)" if name == "cgg_intrinsic" else ""
-            print(f"{kind} {CORNER} |VGS| = {BIAS_VGS:g} V |VDS| = {BIAS_VDS:g} V: {name} table "
+            print(f"{label} {CORNER} |VGS| = {BIAS_VGS:g} V |VDS| = {BIAS_VDS:g} V: {name} table "
                   f"{value * 1e15:.3f} fF, AC {ac * 1e15:.3f} fF, difference {100 * difference:+.2f}%{note}")
         if failures(rows):
             failed = True

@@ -42,12 +42,12 @@ def deck(device):
     vector = f"@n.xm.n{device.model}"
     source = f"onoise_n.xm.n{device.model}"
     lines = [
-        f"drain noise of {device.model} w={sweep.WIDTH_UM:g}u l={device.length_um:g}u at {device.corner}",
+        f"drain noise of {device.model} {sweep.instance_size(device)} at {device.corner}",
         f".lib cornerMOSlv.lib mos_{device.process}",
         f".temp {device.temp:g}",
         "vg g 0 dc 0 ac 1",
         "vd d 0 dc 0",
-        f"xm d g 0 0 {device.model} w={sweep.WIDTH_UM:g}u l={device.length_um:g}u ng={sweep.FINGERS}",
+        f"xm d g 0 0 {device.model} {sweep.instance_size(device)}",
         "hsense out 0 vd 1",
         ".control",
         "set num_threads=1",
@@ -116,10 +116,16 @@ def read_csv(path):
     return sweep.SweepData(Path(path), meta, sweeps)
 
 
+def devices():
+    """The reference devices of the DC sweeps; the narrower fingers have no noise sweeps."""
+    return sweep.devices(fingers=(sweep.REF_FINGER_UM,))
+
+
 def load(kind, corner, length_um, folder=CASES):
     sweep.check_length(length_um)
-    data = read_csv(csv_path(sweep.Device(kind, corner, length_um), folder))
-    sweep.check_device(data.path, data.meta, kind, corner, length_um)
+    device = sweep.Device(kind, corner, length_um, sweep.REF_FINGER_UM)
+    data = read_csv(csv_path(device, folder))
+    sweep.check_device(data.path, data.meta, device)
     return data
 
 
@@ -179,7 +185,7 @@ def write_device(device, folder):
 
 
 def main(argv=None):
-    return sweep.run_command(argv, __doc__.split("\n\n")[0], CASES, write_device, "noise sweeps")
+    return sweep.run_command(argv, __doc__.split("\n\n")[0], CASES, write_device, "noise sweeps", devices())
 
 
 if __name__ == "__main__":

@@ -24,14 +24,19 @@ At the other swept lengths the reference fit scaled by W/L is held against each 
 its error is printed, and so are the errors when VTH and I_s, and then n as well, are fitted again with
 the reference's alpha, beta and theta. Scaling alone misses every length, and the nmos at L = 0.13 um
 stays above 5% even with VTH, I_s and n fitted again, so each other length also gets its own fit of the
-same form. That fit is judged like the reference and is what sizing reads (`model`). The Early voltage
-of each length is taken from its own sweep.
+same form. That fit is judged like the reference and is what sizing reads (`model`).
+
+The layout draws narrower fingers than the reference, and the kit's narrow-width effects move VTH and the
+current per micron, so every length is also fitted in fingers of 1, 2 and 4 um. Each of those fits has the
+same form, points and design region, and is started once from the same length's fit in 10 um fingers. The
+Early voltage and the capacitances are read from each device's own sweep.
 """
 
 import argparse
 import itertools
 import math
 import sys
+import time
 from dataclasses import dataclass, replace
 from functools import lru_cache
 from pathlib import Path
@@ -68,6 +73,7 @@ class Params:
     beta: float
     i_spec: float        # A per um of width at the reference length
     length_um: float = sweep.REF_LENGTH_UM
+    finger_um: float = sweep.REF_FINGER_UM
 
     @property
     def ut(self):
@@ -148,6 +154,7 @@ class Curve:
     temp: float
     length_um: float
     label: str
+    finger_um: float = sweep.REF_FINGER_UM
 
     @property
     def gm_id(self):
@@ -163,13 +170,19 @@ class Curve:
         return self.above_peak() & (ratio >= bounds[0]) & (ratio <= bounds[1])
 
 
+def label(kind, corner, length_um, finger_um):
+    text = f"{kind} {corner} L={length_um:g}"
+    return text if abs(finger_um - sweep.REF_FINGER_UM) < 1e-9 else f"{text} in {finger_um:g} um fingers"
+
+
 def curve_from_sweep(data, vds=sweep.FIT_VDS):
     columns = data.vgs_sweep(vds)
     width = data.width_um
     vgs = np.array(columns["vgs"])
     current = np.array(columns["id"]) / width
     gm = np.array(columns["gm"]) / width
-    curve = Curve(vgs, current, gm, data.temp, data.length_um, f"{data.kind} {data.corner} L={data.length_um:g}")
+    curve = Curve(vgs, current, gm, data.temp, data.length_um, label(data.kind, data.corner, data.length_um,
+                                                                   data.finger_um), data.finger_um)
     # near VGS = 0 leakage can make gm negative; above the gm/ID peak both must be positive
     if np.any(current <= 0) or np.any(gm[curve.above_peak()] <= 0):
         raise sweep.SweepError(f"{data.path}: a drain current or gm at VDS = {vds:g} V is not positive")
@@ -200,16 +213,20 @@ def _log_errors(p, curve, chosen):
     return np.concatenate([np.log(modelled / measured) for modelled, measured in zip(model, swept)])
 
 
-def fit(curve, kind, corner):
-    """Least-squares fit of the six parameters, started from several points; the lowest cost wins."""
+def fit(curve, kind, corner, start=None):
+    """Least-squares fit of the six parameters. Without a start it is started from several points and the
+    lowest cost wins; with one (a fit of the same length in 10 um fingers) it is started there once."""
     chosen = fit_points(curve)
     if chosen.sum() < 12:
         raise ValueError(f"{curve.label}: only {chosen.sum()} points to fit")
     ut = thermal_voltage(curve.temp)
 
+    def params(x):
+        return Params(kind, corner, curve.temp, x[0], x[1], x[2], x[3], x[4], math.exp(x[5]), curve.length_um,
+                      curve.finger_um)
+
     def residuals(x):
-        p = Params(kind, corner, curve.temp, x[0], x[1], x[2], x[3], x[4], math.exp(x[5]), curve.length_um)
-        return _log_errors(p, curve, chosen)
+        return _log_errors(params(x), curve, chosen)
 
     peak = float(np.max(curve.gm_id))
     above = curve.above_peak()
@@ -218,19 +235,23 @@ def fit(curve, kind, corner):
     # above alpha = 3 the model's gm/ID overshoots 1/(n U_T) below threshold
     lower = [1.0, -0.5, 1e-3, 1.0, 0.1, -40.0]
     upper = [3.0, 1.5, 20.0, 3.0, 8.0, 0.0]
+    if start is None:
+        starts = [[n0, curve.vgs[half], theta, alpha, beta, math.log(curve.id[half])]
+                  for theta, alpha, beta in itertools.product((0.3, 1.0, 3.0), (1.5, 2.0), (0.5, 1.0, 2.0))]
+    else:
+        starts = [list(np.clip([start.n, start.vth, start.theta, start.alpha, start.beta, math.log(start.i_spec)],
+                               lower, upper))]
     best = None
-    for theta, alpha, beta in itertools.product((0.3, 1.0, 3.0), (1.5, 2.0), (0.5, 1.0, 2.0)):
-        start = [n0, curve.vgs[half], theta, alpha, beta, math.log(curve.id[half])]
+    for x0 in starts:
         try:
-            result = least_squares(residuals, start, bounds=(lower, upper), x_scale="jac")
+            result = least_squares(residuals, x0, bounds=(lower, upper), x_scale="jac")
         except ValueError:
             continue
         if np.all(np.isfinite(result.fun)) and (best is None or result.cost < best.cost):
             best = result
     if best is None:
         raise ValueError(f"{curve.label}: no start point gave a finite fit")
-    x = best.x
-    return Params(kind, corner, curve.temp, x[0], x[1], x[2], x[3], x[4], math.exp(x[5]), curve.length_um)
+    return params(best.x)
 
 
 # errors
@@ -279,21 +300,33 @@ def judge(errors, limit=ERROR_LIMIT):
     return [quantity for quantity, error in errors.items() if not error.value <= limit]
 
 
-def early_voltage(data, target_gm_id, vds=sweep.FIT_VDS):
-    """V_A = I_D / gds of one length's own sweep at the given gm/ID, interpolated along VGS."""
+def _output_conductance(data, target_gm_id, vds):
+    """gds / I_D of one VGS sweep at the given gm/ID, interpolated along VGS above the gm/ID peak."""
     curve = curve_from_sweep(data, vds)
-    columns = data.vgs_sweep(vds)
-    gds = np.array(columns["gds"]) / data.width_um
+    gds = np.array(data.vgs_sweep(vds)["gds"]) / data.width_um
     above = curve.above_peak()
     ratio = curve.gm_id[above]
     if not ratio.min() <= target_gm_id <= ratio.max():
-        raise ValueError(f"{data.path}: gm/ID = {target_gm_id:g} 1/V is outside its sweep "
+        raise ValueError(f"{data.path}: gm/ID = {target_gm_id:g} 1/V is outside its sweep at |VDS| = {vds:g} V "
                          f"({ratio.min():.3g} to {ratio.max():.3g})")
-    va = curve.id[above] / gds[above]
     if not np.all(np.diff(ratio) < 0):
-        raise ValueError(f"{data.path}: gm/ID does not fall steadily above its peak, so V_A cannot be read at "
-                         f"one gm/ID")
-    return float(np.interp(target_gm_id, ratio[::-1], va[::-1]))
+        raise ValueError(f"{data.path}: gm/ID at |VDS| = {vds:g} V does not fall steadily above its peak, so "
+                         f"V_A cannot be read at one gm/ID")
+    return float(np.interp(target_gm_id, ratio[::-1], (gds[above] / curve.id[above])[::-1]))
+
+
+def early_voltage(kind, corner, length_um, target_gm_id, vds, *, finger_um, folder=sweep.CASES):
+    """V_A = I_D / gds of a device at a gm/ID and its own |VDS|, from its VGS sweeps at 0.3, 0.6 and 1.2 V:
+    gds / I_D is read at the gm/ID in the two sweeps around vds and interpolated linearly between them. A
+    drain voltage outside the sweeps is refused."""
+    points = sweep.VDS_OF_VGS_SWEEPS
+    if not points[0] - 1e-9 <= vds <= points[-1] + 1e-9:  # also refuses NaN
+        raise ValueError(f"|VDS| = {vds:g} V is outside the swept {points[0]:g} to {points[-1]:g} V")
+    data = sweep.load(kind, corner, length_um, finger_um=finger_um, folder=folder)
+    low, high, weight = sweep.bracket(points, vds)
+    conductance = ((1.0 - weight) * _output_conductance(data, target_gm_id, low)
+                   + weight * _output_conductance(data, target_gm_id, high))
+    return 1.0 / conductance
 
 
 # lengths other than the reference
@@ -313,46 +346,74 @@ def refit(p, curve, slope=False):
 
 
 @lru_cache(maxsize=None)
-def model(kind, corner, length_um=sweep.REF_LENGTH_UM, folder=sweep.CASES):
-    """The fitted parameters that sizing reads: the reference fit at L = 0.3 um, and at another swept
-    length that length's own fit, because the reference fit scaled by W/L misses those sweeps."""
-    return fit(curve_from_sweep(sweep.load(kind, corner, length_um, folder)), kind, corner)
+def model(kind, corner, length_um=sweep.REF_LENGTH_UM, *, finger_um, folder=sweep.CASES):
+    """The fitted parameters that sizing reads for a device of one length drawn in fingers of finger_um:
+    that device's own fit, because neither the reference scaled by W/L nor the 10 um finger serves the
+    others. A length or finger width that is not swept is refused."""
+    sweep.check_length(length_um)
+    sweep.check_finger(finger_um)
+    curve = curve_from_sweep(sweep.load(kind, corner, length_um, finger_um=finger_um, folder=folder))
+    if abs(finger_um - sweep.REF_FINGER_UM) < 1e-9:
+        return fit(curve, kind, corner)
+    start = model(kind, corner, length_um, finger_um=sweep.REF_FINGER_UM, folder=folder)
+    return fit(curve, kind, corner, start)
+
+
+def covers(kind, length_um, finger_um):
+    """Whether the model knows a device: its type, length and finger width are swept, at every corner."""
+    return (kind in sweep.TYPES and any(abs(length_um - length) < 1e-9 for length in sweep.LENGTHS_UM)
+            and any(abs(finger_um - finger) < 1e-9 for finger in sweep.FINGERS_UM))
 
 
 # the whole study
 
-def study(folder=sweep.CASES, kinds=sweep.TYPES, corners=sweep.CORNERS, lengths=sweep.LENGTHS_UM):
+def study(folder=sweep.CASES, kinds=sweep.TYPES, corners=sweep.CORNERS, lengths=sweep.LENGTHS_UM,
+          fingers=sweep.NARROW_FINGERS_UM):
     """Fits and errors: per (kind, corner) the parameters, the errors at the reference length on all
-    points and on the points not fitted, and per other length the errors of the model scaled by W/L, of
-    the same with VTH and I_s (and then n) fitted again, and of that length's own fit."""
+    points and on the points not fitted, per other length the errors of the model scaled by W/L, of the
+    same with VTH and I_s (and then n) fitted again, and of that length's own fit, and per length and
+    narrow finger width the errors of that device's own fit."""
+    reference_finger = sweep.REF_FINGER_UM
     results = []
     for kind in kinds:
         for corner in corners:
-            data = sweep.load(kind, corner, sweep.REF_LENGTH_UM, folder)
+            data = sweep.load(kind, corner, sweep.REF_LENGTH_UM, finger_um=reference_finger, folder=folder)
             curve = curve_from_sweep(data)
-            p = model(kind, corner, sweep.REF_LENGTH_UM, folder)
+            p = model(kind, corner, sweep.REF_LENGTH_UM, finger_um=reference_finger, folder=folder)
             entry = {
                 "kind": kind, "corner": corner, "params": p,
                 "errors": region_errors(p, curve),
                 "unfitted": region_errors(p, curve, unfitted_points(curve)),
                 "peak_gm_id": float(np.max(curve.gm_id)),
-                "early_v": early_voltage(data, 10.0),
+                "early_v": early_voltage(kind, corner, sweep.REF_LENGTH_UM, 10.0, sweep.FIT_VDS,
+                                         finger_um=reference_finger, folder=folder),
                 "lengths": {},
+                "fingers": {},
             }
             for length in lengths:
                 if abs(length - sweep.REF_LENGTH_UM) < 1e-9:
                     continue
-                other = sweep.load(kind, corner, length, folder)
+                other = sweep.load(kind, corner, length, finger_um=reference_finger, folder=folder)
                 other_curve = curve_from_sweep(other)
-                own = model(kind, corner, length, folder)
+                own = model(kind, corner, length, finger_um=reference_finger, folder=folder)
                 entry["lengths"][length] = {
                     "scaled": region_errors(p, other_curve),
                     "threshold": region_errors(refit(p, other_curve), other_curve),
                     "slope": region_errors(refit(p, other_curve, slope=True), other_curve),
                     "own_params": own,
                     "own": region_errors(own, other_curve),
-                    "early_v": early_voltage(other, 10.0),
+                    "early_v": early_voltage(kind, corner, length, 10.0, sweep.FIT_VDS, finger_um=reference_finger,
+                                             folder=folder),
                 }
+            for length in lengths:
+                for finger in fingers:
+                    narrow = curve_from_sweep(sweep.load(kind, corner, length, finger_um=finger, folder=folder))
+                    own = model(kind, corner, length, finger_um=finger, folder=folder)
+                    entry["fingers"][length, finger] = {
+                        "params": own,
+                        "errors": region_errors(own, narrow),
+                        "unfitted": region_errors(own, narrow, unfitted_points(narrow)),
+                    }
             results.append(entry)
     return results
 
@@ -368,9 +429,9 @@ def _percentages(errors, digits):
 
 def report(results, limit=ERROR_LIMIT):
     """The printed study; returns (lines, largest at the reference length, largest of the own fits at the
-    other lengths, largest of the W/L-scaled model)."""
+    other lengths, largest of the W/L-scaled model, largest of the fits in narrow fingers)."""
     lines = []
-    reference, own, scaled, refitted = [], [], [], []
+    reference, own, scaled, refitted, narrow = [], [], [], [], []
     for entry in results:
         p = entry["params"]
         label = f"{entry['kind']} {entry['corner']}"
@@ -395,6 +456,12 @@ def report(results, limit=ERROR_LIMIT):
             lines.append(f"    scaled, VTH and I_s fitted again: {_percentages(other['threshold'], 1)}")
             lines.append(f"    scaled, VTH, I_s and n fitted again: {_percentages(other['slope'], 1)}")
             lines.append(f"    own fit: {_percentages(other['own'], 2)}; {_parameters(other['own_params'])}")
+        for (length, finger), other in entry.get("fingers", {}).items():
+            for quantity in QUANTITIES:
+                narrow.append((f"{label} L={length:g} in {finger:g} um fingers {LABELS[quantity]}",
+                               other["errors"][quantity]))
+            lines.append(f"  L = {length:g} um in {finger:g} um fingers, own fit: {_percentages(other['errors'], 2)}; "
+                         f"{_parameters(other['params'])}")
     worst_reference = largest(reference)
     worst_own = largest(own) if own else None
     worst_scaled = largest(scaled) if scaled else None
@@ -405,6 +472,11 @@ def report(results, limit=ERROR_LIMIT):
         worst_refitted = largest(refitted)
         lines.append(f"largest error with VTH, I_s and n fitted again at the other lengths: "
                      f"{100 * worst_refitted[1].value:.1f}% ({worst_refitted[0]}), printed, not judged")
+    worst_narrow = largest(narrow) if narrow else None
+    if worst_narrow:
+        verdict = "within" if worst_narrow[1].value <= limit else "ABOVE"
+        lines.append(f"largest error of the fits in narrow fingers: {100 * worst_narrow[1].value:.2f}% "
+                     f"({worst_narrow[0]}), {verdict} the {100 * limit:g}% limit")
     if worst_own:
         verdict = "within" if worst_own[1].value <= limit else "ABOVE"
         lines.append(f"largest error of the own fits at the other lengths: {100 * worst_own[1].value:.2f}% "
@@ -413,21 +485,23 @@ def report(results, limit=ERROR_LIMIT):
     lines.append(f"largest error in the design region (gm/ID {REGION[0]:g} to {REGION[1]:g} 1/V) at the reference "
                  f"length: {100 * worst_reference[1].value:.2f}% ({worst_reference[0]}), {verdict} "
                  f"the {100 * limit:g}% limit")
-    return lines, worst_reference, worst_own, worst_scaled
+    return lines, worst_reference, worst_own, worst_scaled, worst_narrow
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="EKV fit to the committed device sweeps")
     parser.add_argument("--sweeps", type=Path, default=sweep.CASES, help="folder of the sweep CSV files")
     arguments = parser.parse_args(argv)
+    started = time.perf_counter()
     try:
         results = study(arguments.sweeps)
     except (sweep.SweepError, ValueError) as error:
         print(f"ekv: {error}", file=sys.stderr)
         return 1
-    lines, worst, worst_own, _ = report(results)
+    lines, worst, worst_own, _, worst_narrow = report(results)
+    print(f"run time of the fits: {time.perf_counter() - started:.1f} s")
     print("\n".join(lines))
-    judged = [worst] + ([worst_own] if worst_own else [])
+    judged = [worst] + [record for record in (worst_own, worst_narrow) if record]
     return 0 if all(record[1].value <= ERROR_LIMIT for record in judged) else 1
 
 

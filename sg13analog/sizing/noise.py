@@ -95,8 +95,8 @@ class Operating:
     gamma: dict
 
 
-def operating(kind, corner, length_um, width_um, current, vds_of_vgs, noise_folder=drain_noise.CASES):
-    p = ekv.model(kind, corner, length_um)
+def operating(kind, corner, length_um, finger_um, width_um, current, vds_of_vgs, noise_folder=drain_noise.CASES):
+    p = ekv.model(kind, corner, length_um, finger_um=finger_um)
     density = current / width_um
     vgs = ekv.vgs_at_id_per_w(p, density)
     gm_id = float(ekv.gm_id(p, vgs))
@@ -158,10 +158,10 @@ def density(pair, load, temp):
 
 
 def stage_noise(design, corner, noise_folder=drain_noise.CASES):
-    pair = operating("pmos", corner.model, design.pair_length_um, design.pair_width_um, design.current,
-                     lambda vgs: design.vicm + vgs - design.v_first, noise_folder)
-    load = operating("nmos", corner.model, design.load_length_um, design.load_width_um, design.current,
-                     lambda vgs: design.v_first, noise_folder)
+    pair = operating("pmos", corner.model, design.pair_length_um, design.pair_finger_um, design.pair_width_um,
+                     design.current, lambda vgs: design.vicm + vgs - design.v_first, noise_folder)
+    load = operating("nmos", corner.model, design.load_length_um, design.load_finger_um, design.load_width_um,
+                     design.current, lambda vgs: design.v_first, noise_folder)
     value, share = density(pair, load, corner.temp)
     return StageNoise(corner, pair, load, value, share)
 
@@ -170,13 +170,14 @@ def stage_noise(design, corner, noise_folder=drain_noise.CASES):
 MOBILITY_INVERSION = 0.4
 
 
-def mobility_ratio(corner, length_um=sweep.REF_LENGTH_UM, inversion=MOBILITY_INVERSION):
-    """mu_n / mu_p from the fitted models at one length: the ratio of I_D / (n W) of the two types at the
-    same n U_T gm/ID, where both stand at the same inversion level. The fitted I_s alone cannot serve,
-    because each type's alpha reshapes it."""
+def mobility_ratio(corner, length_um=sweep.REF_LENGTH_UM, inversion=MOBILITY_INVERSION, *, nmos_finger_um,
+                   pmos_finger_um):
+    """mu_n / mu_p from the fitted models at one length, each type in its own finger width: the ratio of
+    I_D / (n W) of the two types at the same n U_T gm/ID, where both stand at the same inversion level. The
+    fitted I_s alone cannot serve, because each type's alpha reshapes it."""
     ratios = []
-    for kind in ("nmos", "pmos"):
-        p = ekv.model(kind, corner, length_um)
+    for kind, finger_um in (("nmos", nmos_finger_um), ("pmos", pmos_finger_um)):
+        p = ekv.model(kind, corner, length_um, finger_um=finger_um)
         ratios.append(float(ekv.id_per_w(p, ekv.vgs_at_gm_id(p, inversion / (p.n * p.ut)))) / p.n)
     return ratios[0] / ratios[1]
 
@@ -195,8 +196,8 @@ def size(budget_nv, corner, pair_length_um=PAIR_LENGTH_UM, pair_gm_id=PAIR_GM_ID
     if not budget_nv > 0 or not load_scale > 0:
         raise ValueError("the noise budget and the load scale must be positive")
     four_kt = 4 * ekv.BOLTZMANN * (corner.temp + 273.15)
-    p_pair = ekv.model("pmos", corner.model, pair_length_um)
-    p_load = ekv.model("nmos", corner.model, load_length_um)
+    p_pair = ekv.model("pmos", corner.model, pair_length_um, finger_um=pair_finger_um)
+    p_load = ekv.model("nmos", corner.model, load_length_um, finger_um=load_finger_um)
     vgs_pair = ekv.vgs_at_gm_id(p_pair, pair_gm_id)
     pair_density = float(ekv.id_per_w(p_pair, vgs_pair))
     load_density = pair_density * pair_length_um / (load_scale * load_length_um)
@@ -237,7 +238,8 @@ def input_capacitance(design, corner):
     """Each input's capacitance, the pair's whole Cgg: its source and well sit at the differential virtual
     ground, and its drain moves little because the Miller loop holds the first stage's output."""
     result = stage_noise(design, corner)
-    per_um = caps.cgg_per_w("pmos", corner.model, design.pair_length_um, result.pair.vgs, result.pair.vds)
+    per_um = caps.cgg_per_w("pmos", corner.model, design.pair_length_um, result.pair.vgs, result.pair.vds,
+                            finger_um=design.pair_finger_um)
     return float(per_um) * design.pair_width_um
 
 
@@ -310,7 +312,8 @@ def report(design, gm_pair, limit_nv, corners, noise_folder=drain_noise.CASES):
     ]
     for clean in full:
         corner = clean.corner
-        strong = math.sqrt(design.load_scale * mobility_ratio(corner.model))
+        strong = math.sqrt(design.load_scale * mobility_ratio(corner.model, nmos_finger_um=design.load_finger_um,
+                                                              pmos_finger_um=design.pair_finger_um))
         lines.append(
             f"{corner.name:<11} {corner.model:<8} {clean.pair.gm * 1e3:6.4f}  {clean.pair.gm_id:6.2f}  "
             f"{clean.pair.vgs:6.3f}  {clean.pair.gamma['total']:6.3f}  {clean.load.gm_id:6.2f}  {clean.load.vgs:6.3f}  "

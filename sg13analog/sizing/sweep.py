@@ -31,8 +31,12 @@ CORNERS = {
     "fs": ("fs", 27.0),
 }
 
-WIDTH_UM = 10.0
-FINGERS = 1
+# the reference device is one finger of 10 um; the narrower fingers that the layout draws are swept as
+# four fingers each, because the kit's DC current per micron depends on the finger width alone
+REF_FINGER_UM = 10.0
+NARROW_FINGERS_UM = (1.0, 2.0, 4.0)
+NARROW_FINGER_COUNT = 4
+FINGERS_UM = NARROW_FINGERS_UM + (REF_FINGER_UM,)
 REF_LENGTH_UM = 0.3
 LENGTHS_UM = (0.13, 0.3, 0.5, 1.0)
 
@@ -60,10 +64,19 @@ class Device:
     kind: str
     corner: str
     length_um: float
+    finger_um: float
 
     @property
     def name(self):
-        return f"{self.kind}_{self.corner}_l{self.length_um:.2f}"
+        return f"{self.kind}_{self.corner}_l{self.length_um:.2f}_f{self.finger_um:g}um"
+
+    @property
+    def fingers(self):
+        return 1 if abs(self.finger_um - REF_FINGER_UM) < 1e-9 else NARROW_FINGER_COUNT
+
+    @property
+    def width_um(self):
+        return self.finger_um * self.fingers
 
     @property
     def model(self):
@@ -78,8 +91,9 @@ class Device:
         return CORNERS[self.corner][1]
 
 
-def devices(kinds=TYPES, corners=CORNERS, lengths=LENGTHS_UM):
-    return [Device(kind, corner, length) for kind in kinds for corner in corners for length in lengths]
+def devices(kinds=TYPES, corners=CORNERS, lengths=LENGTHS_UM, fingers=FINGERS_UM):
+    return [Device(kind, corner, length, finger)
+            for kind in kinds for corner in corners for length in lengths for finger in fingers]
 
 
 def csv_path(device, folder=CASES):
@@ -101,18 +115,22 @@ def sweep_plan():
     return plan
 
 
+def instance_size(device):
+    return f"w={device.width_um:g}u l={device.length_um:g}u ng={device.fingers}"
+
+
 def deck(device):
     """The ngspice deck of one device: every sweep of sweep_plan, each written to its own data file."""
     sign = -1 if device.kind == "pmos" else 1
     vector = f"@n.xm.n{device.model}"
     saved = " ".join(f"{vector}[{name}]" for name in OPVARS)
     lines = [
-        f"sweeps of {device.model} w={WIDTH_UM:g}u l={device.length_um:g}u at {device.corner}",
+        f"sweeps of {device.model} {instance_size(device)} at {device.corner}",
         f".lib cornerMOSlv.lib mos_{device.process}",
         f".temp {device.temp:g}",
         "vg g 0 0",
         "vd d 0 0",
-        f"xm d g 0 0 {device.model} w={WIDTH_UM:g}u l={device.length_um:g}u ng={FINGERS}",
+        f"xm d g 0 0 {device.model} {instance_size(device)}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -216,7 +234,8 @@ def write_table(path, first_line, columns, device, rows, extra=""):
     lines = [
         first_line,
         f"# device={device.model} type={device.kind} corner={device.corner} process={device.process} "
-        f"temp={device.temp:g} w_um={WIDTH_UM:g} l_um={device.length_um:g} ng={FINGERS}{extra}",
+        f"temp={device.temp:g} w_um={device.width_um:g} l_um={device.length_um:g} ng={device.fingers} "
+        f"finger_um={device.finger_um:g}{extra}",
         ",".join(columns),
     ]
     for row in rows:
@@ -269,6 +288,10 @@ class SweepData:
     def length_um(self):
         return float(self.meta["l_um"])
 
+    @property
+    def finger_um(self):
+        return float(self.meta["finger_um"])
+
     def vgs_sweep(self, vds=FIT_VDS):
         """The VGS sweep at one of the recorded VDS values, as a dict of column lists."""
         return self._columns(f"vgs@vds={vds:g}")
@@ -283,7 +306,7 @@ class SweepData:
         return {column: [row[index] for row in rows] for index, column in enumerate(COLUMNS[1:])}
 
 
-META_KEYS = ("device", "type", "corner", "process", "temp", "w_um", "l_um", "ng")
+META_KEYS = ("device", "type", "corner", "process", "temp", "w_um", "l_um", "ng", "finger_um")
 
 
 def read_table(path, first_line, columns, plan, meta_keys=META_KEYS):
@@ -305,10 +328,12 @@ def read_table(path, first_line, columns, plan, meta_keys=META_KEYS):
     if meta["type"] not in TYPES or TYPES[meta["type"]] != meta["device"]:
         raise SweepError(f"{path}: unknown device {meta['device']} of type {meta['type']}")
     try:
-        for key in ("temp", "w_um", "l_um", "ng"):
+        for key in ("temp", "w_um", "l_um", "ng", "finger_um"):
             float(meta[key])
     except ValueError:
         raise SweepError(f"{path}: the device line holds a value that is not a number") from None
+    if abs(float(meta["w_um"]) - float(meta["ng"]) * float(meta["finger_um"])) > 1e-6:
+        raise SweepError(f"{path}: w_um={meta['w_um']} is not ng={meta['ng']} fingers of {meta['finger_um']} um")
     if lines[2] != ",".join(columns):
         raise SweepError(f"{path}: the column line is not {','.join(columns)}")
     end = lines[-1]
@@ -357,27 +382,41 @@ def read_csv(path):
     return SweepData(Path(path), meta, sweeps)
 
 
-def check_device(path, meta, kind, corner, length_um):
-    if meta["type"] != kind or meta["corner"] != corner or abs(float(meta["l_um"]) - length_um) > 1e-9:
-        raise SweepError(f"{path}: holds {meta['type']} {meta['corner']} L={float(meta['l_um']):g} um, "
-                         f"not {kind} {corner} L={length_um:g} um")
+def check_device(path, meta, device):
+    held = (meta["type"], meta["corner"], float(meta["l_um"]), float(meta["finger_um"]))
+    if held[:2] != (device.kind, device.corner) or abs(held[2] - device.length_um) > 1e-9 \
+            or abs(held[3] - device.finger_um) > 1e-9:
+        raise SweepError(f"{path}: holds {held[0]} {held[1]} L={held[2]:g} um in {held[3]:g} um fingers, not "
+                         f"{device.kind} {device.corner} L={device.length_um:g} um in {device.finger_um:g} um fingers")
+
+
+def _swept(value, values):
+    return any(abs(value - swept) < 1e-9 for swept in values)
 
 
 def check_length(length_um):
-    if not any(abs(length_um - length) < 1e-9 for length in LENGTHS_UM):
+    if not _swept(length_um, LENGTHS_UM):
         raise ValueError(f"L = {length_um:g} um is not swept; the sweeps cover "
                          f"{', '.join(f'{length:g}' for length in LENGTHS_UM)} um")
 
 
-def load(kind, corner, length_um, folder=CASES):
+def check_finger(finger_um):
+    if not _swept(finger_um, FINGERS_UM):
+        raise ValueError(f"a finger width of {finger_um:g} um is not swept; the sweeps cover "
+                         f"{', '.join(f'{finger:g}' for finger in FINGERS_UM)} um")
+
+
+def load(kind, corner, length_um, *, finger_um, folder=CASES):
     """The committed sweep of one device, checked against the name it was asked by."""
     check_length(length_um)
-    data = read_csv(csv_path(Device(kind, corner, length_um), folder))
-    check_device(data.path, data.meta, kind, corner, length_um)
+    check_finger(finger_um)
+    device = Device(kind, corner, length_um, finger_um)
+    data = read_csv(csv_path(device, folder))
+    check_device(data.path, data.meta, device)
     return data
 
 
-def run_command(argv, description, default_out, write_device, what):
+def run_command(argv, description, default_out, write_device, what, swept=None):
     """The command line of a set of device runs: write_device(device, folder) runs one device, writes its
     file and returns its row count. Every device is tried, and the exit status is 1 when one failed."""
     parser = argparse.ArgumentParser(description=description)
@@ -385,7 +424,7 @@ def run_command(argv, description, default_out, write_device, what):
     parser.add_argument("--out", type=Path, default=default_out, help="folder of the CSV files")
     parser.add_argument("--only", nargs="*", default=None, help="device names such as nmos_tt_l0.30")
     arguments = parser.parse_args(argv)
-    chosen = devices()
+    chosen = devices() if swept is None else list(swept)
     if arguments.only is not None:
         chosen = [device for device in chosen if device.name in arguments.only]
         if not chosen:
