@@ -8,7 +8,7 @@ export PDK = ihp-sg13g2
 
 SIGNOFF_RUNS = $(addprefix signoff-,$(CONFIGS))
 
-.PHONY: all venv gallery rules signoff $(SIGNOFF_RUNS) test pending-check check sweeps clean
+.PHONY: all venv gallery rules signoff $(SIGNOFF_RUNS) test ekv-study pending-check check sweeps clean
 
 all: gallery signoff
 
@@ -63,8 +63,15 @@ sweeps: $(PYTHON_READY)
 	$(PYTHON) -m sg13analog.sizing.sweep --jobs $(SWEEP_JOBS)
 	$(PYTHON) -m sg13analog.sizing.drain_noise --jobs $(SWEEP_JOBS)
 
-test: $(PYTHON_READY)
+# the mirror case extracts the gallery's mirror_nmos, so the gallery is built first
+test: $(PYTHON_READY) gallery
 	$(PYTHON) -m pytest -q tests
+
+# the EKV study as a command, for its run time and verdict in the log
+ekv-study: $(PYTHON_READY)
+	@mkdir -p build
+	@status=0; $(PYTHON) -m sg13analog.sizing.ekv > build/ekv_study.txt || status=$$?; \
+	head -n 1 build/ekv_study.txt; tail -n 3 build/ekv_study.txt; exit $$status
 
 # the project's own pending rows, which signoff does not judge; the library is imported for primitive:
 # rows, so the project's python runs the check
@@ -72,7 +79,7 @@ pending-check: $(PYTHON_READY)
 	$(PYTHON) scripts/pending_rows.py --pending signoff/pending --configs 'signoff/*.toml'
 
 # the pending list is printed even after a failed run and then checked, and the first failing status is kept
-check: test
+check: test ekv-study
 	@status=0; $(MAKE) --no-print-directory -k signoff rules || status=$$?; \
 	echo; echo "pending rows:"; cat signoff/pending || status=1; \
 	if [ $$status -ne 0 ]; then echo "check failed before the pending list" >&2; fi; \

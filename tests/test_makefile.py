@@ -62,7 +62,7 @@ def test_another_python_leaves_the_venv_alone(tmp_path):
     result = subprocess.run([str(bin_dir / "make"), "-n", "test", "PYTHON=/some/python"], cwd=tmp_path, env=env,
                             capture_output=True, text=True)
     assert result.returncode == 0
-    assert result.stdout.splitlines() == ["/some/python -m pytest -q tests"]
+    assert result.stdout.splitlines() == ["/some/python blocks/primitives/layout.py", "/some/python -m pytest -q tests"]
 
 
 def rules_run(tmp_path, cells):
