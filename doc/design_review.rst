@@ -1,11 +1,11 @@
 Design review
 =============
 
-The findings come from the plan's design review (Design review, R1 to R15), from the two cases filed later from a second reading of the plan and the specification (Design review, S1 and S2; nothing was simulated for them), from the third review of the primitives that the OTA will use (Design review, Third review, P1 to P5) and from the fourth review of the plan's changes after the third (Design review, Fourth review, Q1 to Q3). The table holds each of them with the failing case, its severity, the fix now in the plan and the test or run that covers it. Where the part is not built yet, the step of the plan that builds it is named, and the item stays on ``signoff/pending`` until then. P3 and P4 (the sense-network resistors and the split-plate Miller pair) enter the table with the primitives that mend them.
+The findings come from the plan's design review (Design review, R1 to R15), from the two cases filed later from a second reading of the plan and the specification (Design review, S1 and S2; nothing was simulated for them), from the third review of the primitives that the OTA will use (Design review, Third review, P1 to P5) from the fourth review of the plan's changes after the third (Design review, Fourth review, Q1 to Q3) and from the fifth review of the device model and the own layout checks as built (Design review, Fifth review, F1 to F6). The table holds each of them with the failing case, its severity, the fix now in the plan and the test or run that covers it. Where the part is not built yet, the step of the plan that builds it is named, and the item stays on ``signoff/pending`` until then. P3 and P4 (the sense-network resistors and the split-plate Miller pair) enter the table with the primitives that mend them.
 
 High marks a case in which the planned design would miss a binding row, a missed row could pass CI, a row could never be judged, or CI could not finish within 60 minutes. Medium marks a case in which a check, a fault run or a study gives a wrong answer, or CI fails without a fault in the design. Low marks a case that touches only the plan of work.
 
-The form of this table (the six columns, a severity of high, medium or low, no empty cell, every id from R1 to R15, S1, S2, P1, P2, P5 and Q1 to Q3, and no docutils warning) is checked by ``tests/test_design_review.py`` with ``scripts/review_table.py``.
+The form of this table (the six columns, a severity of high, medium or low, no empty cell, every id from R1 to R15, S1, S2, P1, P2, P5, Q1 to Q3 and F1 to F6, and no docutils warning) is checked by ``tests/test_design_review.py`` with ``scripts/review_table.py``.
 
 .. list-table::
    :header-rows: 1
@@ -56,13 +56,13 @@ The form of this table (the six columns, a severity of high, medium or low, no e
    * - R7
      - With a fixed IBIAS the pair's gm/ID falls from about 12 at 27 C to 9.3 at 125 C. A 70 uA tail then gives gm1 = 0.33 mS and a noise of 13.9 to 15.3 nV/rtHz against a limit of 15.
      - high
-     - The tail and gm1 are sized at ss_hot (about 80 uA), and Cc keeps the unity-gain bandwidth at 220 MHz or more there. ``python -m sg13analog.sizing.noise`` sizes the pair at ss_hot for 13.5 nV/rtHz with each device's excess-noise factor at 10 MHz from the kit's noise model. It gives an 80.62 uA tail and a pair of 48 um at L = 0.5 um, with 13.50 nV/rtHz at ss_hot and ss_hot_rc and 8.75 to 10.73 nV/rtHz at the other corners (commit 4234550).
-     - ``tests/test_noise.py``: the sized first stage meets its budget at ss_hot, and the formula is held against ngspice ``.noise`` on the first stage alone at tt and ss_hot (1.006 and 1.004 of the simulated figure). Steps 7 and 8: predicted against simulated noise of the whole OTA at ss_hot in the sizing report.
+     - The tail and gm1 are sized at ss_hot (about 80 uA), and Cc keeps the unity-gain bandwidth at 220 MHz or more there. ``python -m sg13analog.sizing.noise`` sizes the pair at ss_hot for 13.5 nV/rtHz with each device's excess-noise factor at 10 MHz from the kit's noise model. With the model at the drawn finger widths (the pair in 2 um fingers, the loads in 1 um) it gives a 76.93 uA tail and a pair of 48 um at L = 0.5 um, with 13.50 nV/rtHz at ss_hot and ss_hot_rc and 8.69 to 10.69 nV/rtHz at the other corners (commit ab4af41).
+     - ``tests/test_noise.py``: the sized first stage meets its budget at ss_hot, and the formula is held against ngspice ``.noise`` on the first stage alone at tt and ss_hot (0.989 and 0.990 of the simulated figure at commit ab4af41). Steps 7 and 8: predicted against simulated noise of the whole OTA at ss_hot in the sizing report.
      - partly built
    * - R8
      - Halving the pair's width at a fixed current lowered gm by 24% in a probe, so the noise rises only about 1.15 times. The fault is caught only where the clean noise at ss_hot is above about 13.1 nV/rtHz, and not at tt.
      - medium
-     - The sizing report predicts the noise with the pair at half width at every corner before layout. The design is not changed to help the catch, and a miss is listed as a pending row with its figure. The prediction of the first stage (commit 4234550) is 16.29 nV/rtHz at ss_hot and ss_hot_rc, above the 15 nV/rtHz row, and 10.82 to 13.13 nV/rtHz at the other five corners, so the fault is expected to be caught at ss_hot and ss_hot_rc only. The first stage's ``.noise`` gives 15.91 nV/rtHz at ss_hot.
+     - The sizing report predicts the noise with the pair at half width at every corner before layout. The design is not changed to help the catch, and a miss is listed as a pending row with its figure. The prediction of the first stage (commit ab4af41, with the pair at half width read from the model in 1 um fingers) is 16.02 nV/rtHz at ss_hot and ss_hot_rc, above the 15 nV/rtHz row, and 10.54 to 12.85 nV/rtHz at the other five corners, so the fault is expected to be caught at ss_hot and ss_hot_rc only. The first stage's ``.noise`` gives 16.11 nV/rtHz at ss_hot.
      - ``python -m sg13analog.sizing.noise --bench`` and ``tests/test_noise.py`` (the half-width pair is noisier at every corner). Step 12: the fault run on the OTA, with its noise beside the predicted figure in this table. Pending as ``fault:pair_half_width`` until then.
      - partly built
    * - R9
@@ -155,3 +155,39 @@ The form of this table (the six columns, a severity of high, medium or low, no e
      - The two crossing corners are added at their own supply and temperature, 137 conditions in all.
      - The CACE datasheet of the OTA. Pending as ``cace:ota`` until then.
      - not built
+   * - F1
+     - The device model knew one finger of 10 um, while the gallery draws pairs in 2.5 um fingers and mirrors in 1, 2 and 4 um fingers. At tt, L = 0.5 um and \|VDS\| = 0.6 V an nmos in 2 um fingers carries 33.4% less current per micron than the 10 um finger at the VGS where the latter has gm/ID = 12 1/V. At equal gm/ID its VGS is 27 mV higher and its current per micron 5.7% lower, while a pmos keeps its VGS and carries 6.4% more.
+     - high
+     - ``make sweeps`` sweeps every type, length and corner also in fingers of 1, 2 and 4 um, each as four fingers. Each width has its own fit, and the model refuses a width that was not swept. Sizing reads the fit of the drawn finger width.
+     - ``tests/test_ekv.py`` judges all 144 fits in narrow fingers against 5% (largest 2.75%, nmos ss_cold, L = 0.13 um, 2 um fingers, gm/ID). ``tests/test_mirror_check.py`` runs the extracted ``mirror_nmos`` at tt, whose OUT2 of 16 fingers of 1 um no sweep holds. Its current is within 0.55% of the model in 1 um fingers, where the 10 um finger's model is 29.9% off (``python -m sg13analog.sizing.mirror_check`` at commit e5cc4f0).
+     - built
+   * - F2
+     - Signoff's drc already runs the kit's wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), so an own script would judge the same rule twice.
+     - low
+     - No own wide-metal script. The own checks are the latch-up distance, which stands in beside the ``tool:`` row ``rules:latchup``, and the guard ring.
+     - Signoff's drc, which the project does not repeat. ``make rules`` runs the two own checks on every GDS.
+     - in force
+   * - F3
+     - Fingers of 1, 2 and 5 um, each swept as W = 10 um, leave out the 4 um cascodes of the gallery, and a pair in 5 um fingers would have its half-width fault at 2.5 um, which the model would refuse.
+     - medium
+     - Fingers of 1, 2 and 4 um, each swept as four fingers. The pair's finger width is chosen only where its half is swept (2 or 4 um). ``ekv.covers`` says whether the model knows a device.
+     - ``tests/test_noise.py`` asks the model for every device of the sized first stage and for the pair at half its finger width. Step 7: synthesis refuses a design point with a device, or a pair's half width, that ``ekv.covers`` does not know.
+     - partly built
+   * - F4
+     - A fit per finger width started from 18 points would take the device-model study from about 13 s to about 51 s, run twice by pytest, and a test that timed the command against 60 s would then fail.
+     - medium
+     - Each fit in narrow fingers is started once from the same length's fit in 10 um fingers, and no test has a limit in seconds. ``make check`` runs the study as a command and prints its run time in the CI log.
+     - The line ``run time of the fits`` in the CI log (25.7 s on this machine at commit ab4af41, with the 144 fits in narrow fingers).
+     - built
+   * - F5
+     - With a default finger width of 10 um, noise sizing and every other caller would keep the one-finger model without a failing test, and sweeps at one drain voltage could not give the Early voltage at a device's own drain voltage.
+     - high
+     - The finger width is a keyword argument without a default in ``ekv.model``, ``ekv.early_voltage`` and the capacitance tables. ``ekv.early_voltage`` reads gds/I_D at the device's own \|VDS\| between the sweeps at 0.3, 0.6 and 1.2 V and refuses a drain voltage outside them.
+     - ``tests/test_ekv.py``, ``tests/test_caps.py`` and ``tests/test_sizing_sweep.py`` call each without a finger width and with 3 um and expect a refusal. ``tests/test_ekv.py`` holds the interpolation and the Early voltage at 0.3 V against the slope of a VDS sweep. Noise sizing now reads the pair in 2 um fingers and the loads in 1 um fingers.
+     - built
+   * - F6
+     - No pending row held the finger-width work, so a release could have been cut with the one-finger model in use.
+     - medium
+     - ``study:ekv_fit:finger_width`` stood in the locked pending list until the model answered at the drawn finger widths, and has left ``signoff/pending`` with this work.
+     - Signoff's lock check.
+     - built

@@ -264,3 +264,12 @@ def test_command_fails_on_missing_limits(tmp_path):
     assert done.returncode == 1
     assert "missing.toml: the OTA's limits are missing" in done.stderr
     assert done.stdout == ""
+
+
+def test_model_knows_every_device_of_the_first_stage_and_the_half_width_pair(sized):
+    _, _, _, design, _ = sized
+    half = design.half_width()
+    devices = [("pmos", design.pair_length_um, design.pair_finger_um), ("pmos", half.pair_length_um, half.pair_finger_um),
+               ("nmos", design.load_length_um, design.load_finger_um)]
+    assert [finger for _, _, finger in devices] == [2.0, 1.0, 1.0]
+    assert all(ekv.covers(*device) for device in devices)

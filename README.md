@@ -17,7 +17,7 @@ The primitives gallery comes first, and the other blocks are built on it.
 |---|---|
 | KLayout Python module (`klayout` 0.30 or later, installed by pip) | drawing layouts and loading the kit's PCells |
 | ngspice 45 | simulation of the testbenches |
-| Magic and Netgen | extraction and LVS, run by `signoff` |
+| Magic and Netgen | extraction and LVS, run by `signoff`; `signoff extract` also gives the mirror case of pytest its netlist |
 | xschem | schematics and testbenches |
 | IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` |
 | `signoff` | sign-off of every block |
@@ -64,11 +64,12 @@ The CI job, `bash .ci/run`, is run as root. It installs `make` and `python3-venv
 | `make gallery` | writes `build/gds/*.gds` and `build/schematics/*.spice` |
 | `make signoff` | `signoff run` on every configuration in `CONFIGS` |
 | `make signoff-NAME` | `signoff run signoff/NAME.toml` alone |
-| `make test` | pytest |
+| `make test` | the gallery, then pytest (the mirror case extracts the gallery's `mirror_nmos`); pytest's temporary folders go to `build/pytest/` |
+| `make ekv-study` | runs the EKV study as a command and prints its run time and last lines, for the CI log |
 | `make rules` | the gallery, then the project's own layout checks (`rules/latchup.py`, `rules/guard_ring.py`) on every GDS under `build/gds/`; it fails on a violation, an unreadable file or an empty folder |
 | `make pending-check` | holds the `primitive:` and `fault:` rows of `signoff/pending` against the library's primitives and the configured faults, and is run by `make check` after the pending list |
-| `make sweeps` | ngspice sweeps of both low-voltage transistor types at four lengths and six corners, written to `tests/cases/sweeps/`, and their drain noise at 10 MHz, written to `tests/cases/noise/`; not part of CI, `SWEEP_JOBS` sets the runs side by side (4) |
-| `make check` | the test command: pytest, the gallery, the signoff runs and `make rules`, the pending list, then `make pending-check` |
+| `make sweeps` | ngspice sweeps of both low-voltage transistor types at four lengths, six corners and four finger widths (10 um in one finger, 1, 2 and 4 um in four), written to `tests/cases/sweeps/`, and their drain noise at 10 MHz, written to `tests/cases/noise/`; not part of CI, `SWEEP_JOBS` sets the runs side by side (4) |
+| `make check` | the test command: pytest and the EKV study's run time, the gallery, the signoff runs and `make rules`, the pending list, then `make pending-check` |
 | `make clean` | removes `build/` |
 
 Each configuration is its own target, so `make -j` runs them in parallel, and `.ci/run` uses `-j $(nproc)`. The output of each run is kept in `build/logs/signoff-NAME.out`, and signoff writes its report and the tools' logs to `build/signoff/NAME/`. A whole run takes minutes.
@@ -79,7 +80,7 @@ Each configuration is its own target, so `make -j` runs them in parallel, and `.
 |---|---|
 | `sg13analog/layout/` | layout primitives, routing helpers, ports and kit access |
 | `blocks/primitives/` | the gallery of primitives (`layout.py`) |
-| `sg13analog/sizing/` | sizing code: device sweeps (`sweep`), the EKV fit (`ekv`), gate capacitance tables (`caps`) and their AC cross-check (`cgg_check`), drain noise at 10 MHz (`drain_noise`), the closed-loop mapping (`closedloop`) and the noise sizing of the input pair (`noise`), described in `doc/sizing.md` |
+| `sg13analog/sizing/` | sizing code: device sweeps (`sweep`), the EKV fit (`ekv`), its tables against finger width (`finger_width`) and its cross-check on the extracted `mirror_nmos` (`mirror_check`), gate capacitance tables (`caps`) and their AC cross-check (`cgg_check`), drain noise at 10 MHz (`drain_noise`), the closed-loop mapping (`closedloop`) and the noise sizing of the input pair (`noise`), described in `doc/sizing.md` |
 | `rules/` | the project's own layout checks in KLayout Python, described in `doc/rules.md` |
 | `benches/` | testbenches and their measurement includes |
 | `signoff/` | configurations `NAME.toml`, locked `NAME.limits.toml`, the pending list |
@@ -101,4 +102,4 @@ Measured with ngspice 45 on this machine (8 cores), with `HOME=build/home` and `
 | `time make -j8 check` (`build/venv` already made: pytest, gallery, signoff, pending-row check; fc1e2ec) | 16 s |
 | `bash .ci/run` (apt-get, a fresh `build/venv` with NumPy and SciPy, pytest, gallery, signoff, pending-row check; 9584680), as printed by the job | 1 min 58 s |
 
-pytest took 89 s of the last run, most of it in the EKV fits of `tests/test_ekv.py` and the noise sizing of `tests/test_noise.py`. `make sweeps` is not part of CI; its 96 ngspice runs took 7 s with four side by side at commit 9c6f5e3.
+pytest took 89 s of the last run, most of it in the EKV fits of `tests/test_ekv.py` and the noise sizing of `tests/test_noise.py`. `make sweeps` is not part of CI; its 240 ngspice runs took 17 s and 34 s in two runs with four side by side at commit e5cc4f0.

@@ -1,28 +1,29 @@
 # Sizing
 
-The OTA is sized by code from a device model that is fitted to ngspice sweeps of the kit's low-voltage transistors. This document gives the model, its fitted parameters and errors, the gate capacitance tables, the devices' noise at 10 MHz, the closed-loop mapping of the OTA's figures and the noise-driven sizing of its input pair, each with its cross-checks. The method follows the EKV-gm/ID procedure of the paper MATLAB-Assisted EKV-gm/ID Design Procedure for Two-Stage Miller-Compensated CMOS OTAs Starting from Closed-Loop Specifications (Journal of Low Power Electronics and Applications), section on the EKV-based compact model and the gm/ID extraction.
+The OTA is sized by code from a device model that is fitted to ngspice sweeps of the kit's low-voltage transistors. This document gives the model, its fitted parameters and errors, the model at the finger widths that the layout draws, the gate capacitance tables, the devices' noise at 10 MHz, the closed-loop mapping of the OTA's figures and the noise-driven sizing of its input pair, each with its cross-checks. The method follows the EKV-gm/ID procedure of the paper MATLAB-Assisted EKV-gm/ID Design Procedure for Two-Stage Miller-Compensated CMOS OTAs Starting from Closed-Loop Specifications (Journal of Low Power Electronics and Applications), section on the EKV-based compact model and the gm/ID extraction.
 
-The figures of the device model were printed by `python -m sg13analog.sizing.ekv` or `python -m sg13analog.sizing.cgg_check` at commit d2a6e04 on the committed sweeps, and again at bdae070 with the same figures. The rows of sf and fs were printed at commit c5663a2, where the other rows printed the same figures. The plots were written by `python doc/figures/device_model.py` at commit bdae070. The sections Closed loop and Noise name their own commands.
+The figures of the device model were printed by `python -m sg13analog.sizing.ekv` or `python -m sg13analog.sizing.cgg_check` at commit d2a6e04 on the committed sweeps, and again at bdae070 with the same figures. The rows of sf and fs were printed at commit c5663a2, where the other rows printed the same figures. At commit ab4af41, with the sweeps in narrow fingers added, `ekv` printed the same figures again apart from two Early voltages that moved by 0.01 V (named in the table), and the section Finger width, the Early voltage at two drain voltages and the rows in 1 um fingers of the cross-checks were printed by `python -m sg13analog.sizing.finger_width` and `python -m sg13analog.sizing.cgg_check`. The plots were written by `python doc/figures/device_model.py` at commit bdae070. The sections Closed loop and Noise name their own commands.
 
 ## Device model
 
 ### Sweeps
 
-`make sweeps` runs `python -m sg13analog.sizing.sweep`, which sweeps one `sg13_lv_nmos` and one `sg13_lv_pmos` of W = 10 um in one finger at each length and corner below. Each device has its own run folder under `build/sweeps/` and one ngspice thread, and four runs go side by side (`make sweeps SWEEP_JOBS=N` changes that). The CSV files are written to `tests/cases/sweeps/`, one per type, corner and length, and are committed. `make sweeps` is not part of CI. A second run on the code of commit 7a53b8b wrote the same 48 files byte for byte, 2.99 MB in all.
+`make sweeps` runs `python -m sg13analog.sizing.sweep`, which sweeps one `sg13_lv_nmos` and one `sg13_lv_pmos` of W = 10 um in one finger at each length and corner below. The same devices are swept again in the narrower fingers that the layout draws, 1, 2 and 4 um, each as four fingers (W = 4, 8 and 16 um), because the kit's DC current per micron depends on the finger width alone. Each device has its own run folder under `build/sweeps/` and one ngspice thread, and four runs go side by side (`make sweeps SWEEP_JOBS=N` changes that). The CSV files are written to `tests/cases/sweeps/`, one per type, corner, length and finger width (`nmos_tt_l0.50_f2um.csv`), and are committed. `make sweeps` is not part of CI. A second run on the code of commit ab4af41 wrote the same 192 files byte for byte, 11.99 MB in all, of which the 48 files in 10 um fingers take 2.99 MB.
 
 | quantity | values |
 |---|---|
 | lengths | 0.13, 0.3 (reference), 0.5 and 1.0 um |
+| finger widths | 10 um in one finger (reference), and 1, 2 and 4 um in four fingers |
 | corners | tt at 27 C, ss at 125 C (`ss_hot`), ff at -40 C (`ff_cold`), ss at -40 C (`ss_cold`), sf and fs at 27 C |
 | VGS sweeps | \|VGS\| from 0 to 1.32 V in 10 mV steps at \|VDS\| = 0.3, 0.6 and 1.2 V |
 | VDS sweeps | \|VDS\| from 0 to 1.32 V in 20 mV steps at \|VGS\| = 0.4, 0.6 and 0.8 V |
 | recorded | I_D and the PSP operating-point variables gm, gds, cgg, cgd, cgsol and cgdol |
 
-Source and bulk sit at 0 V. A pmos is driven with its gate and drain below them, and its columns hold magnitudes. Each file starts with a line saying that `make sweeps` wrote it and a line naming the device, corner, temperature and size, and it ends with the number of rows, so a file cut short is refused by name.
+Source and bulk sit at 0 V. A pmos is driven with its gate and drain below them, and its columns hold magnitudes. Each file starts with a line saying that `make sweeps` wrote it and a line naming the device, corner, temperature, size, finger count and finger width, and it ends with the number of rows, so a file cut short is refused by name.
 
 ### Model
 
-The model is charge-based EKV per micron of width at the reference length and \|VDS\| = 0.6 V:
+The model is charge-based EKV per micron of width at \|VDS\| = 0.6 V, fitted at the reference length and, in the sections below, at each other length and finger width:
 
 | symbol | expression |
 |---|---|
@@ -97,30 +98,110 @@ The method fits one reference device per type, so the model was held against the
 | pmos | 0.5 | 28.1% (ff_cold, I_D/W) | 4.6% (ff_cold, I_D/W) | 1.3% (ss_cold, gm/W) | 0.94% (ss_cold, gm/ID) |
 | pmos | 1.0 | 45.8% (ff_cold, I_D/W) | 6.8% (ff_cold, I_D/W) | 1.7% (ss_cold, gm/W) | 0.63% (ss_cold, gm/ID) |
 
-Scaling by W/L alone fails at every length, because VTH changes with length. At 0.13 um the nmos VTH is about 0.1 V above the reference and the slope factor rises to 1.34 at tt, so the weak-inversion current is several times lower than the scaled model gives. With VTH, I_s and n fitted per length and α, β and θ kept from the reference, only the nmos at 0.13 um stays above 5%. Sizing therefore reads the own fit of each swept length (`ekv.model(kind, corner, length)`), which is within 2.41% everywhere, and a length that was not swept is refused. The length-scaling miss stays in `signoff/pending` as `study:ekv_fit:length_scaling` with its best figure.
+Scaling by W/L alone fails at every length, because VTH changes with length. At 0.13 um the nmos VTH is about 0.1 V above the reference and the slope factor rises to 1.34 at tt, so the weak-inversion current is several times lower than the scaled model gives. With VTH, I_s and n fitted per length and α, β and θ kept from the reference, only the nmos at 0.13 um stays above 5%. Sizing therefore reads the own fit of each swept length (`ekv.model(kind, corner, length, finger_um=...)`), which is within 2.41% everywhere in 10 um fingers, and a length that was not swept is refused. The length-scaling miss stays in `signoff/pending` as `study:ekv_fit:length_scaling` with its best figure.
 
-The Early voltage of each length is taken from its own sweep as V_A = I_D/gds at \|VDS\| = 0.6 V (`ekv.early_voltage`). At gm/ID = 10 1/V:
+The Early voltage V_A = I_D/gds is read from each device's own sweeps at its own drain voltage (`ekv.early_voltage(kind, corner, length, gm_id, vds, finger_um=...)`). gds/I_D is taken at the given gm/ID along the VGS sweeps at \|VDS\| = 0.3, 0.6 and 1.2 V and interpolated linearly between the two around the device's \|VDS\|, and a drain voltage outside 0.3 to 1.2 V is refused. At gm/ID = 10 1/V and \|VDS\| = 0.6 V in 10 um fingers:
 
 | type | corner | 0.13 um | 0.3 um | 0.5 um | 1.0 um |
 |---|---|---|---|---|---|
 | nmos | tt | 1.93 V | 2.33 V | 2.69 V | 3.29 V |
-| nmos | ss_hot | 1.64 V | 2.00 V | 2.35 V | 2.93 V |
+| nmos | ss_hot | 1.64 V | 2.00 V | 2.35 V | 2.92 V (2.93 V before commit ab4af41) |
 | nmos | ff_cold | 2.21 V | 2.57 V | 2.90 V | 3.49 V |
 | nmos | ss_cold | 2.35 V | 2.55 V | 2.86 V | 3.44 V |
 | nmos | sf | 1.99 V | 2.33 V | 2.68 V | 3.27 V |
 | nmos | fs | 1.93 V | 2.35 V | 2.71 V | 3.31 V |
 | pmos | tt | 1.65 V | 5.37 V | 8.30 V | 13.71 V |
 | pmos | ss_hot | 1.73 V | 6.13 V | 9.74 V | 16.26 V |
-| pmos | ff_cold | 1.60 V | 4.93 V | 7.50 V | 12.31 V |
+| pmos | ff_cold | 1.60 V | 4.92 V (4.93 V before commit ab4af41) | 7.50 V | 12.31 V |
 | pmos | ss_cold | 1.55 V | 4.86 V | 7.47 V | 12.36 V |
 | pmos | sf | 1.66 V | 5.39 V | 8.31 V | 13.70 V |
 | pmos | fs | 1.64 V | 5.35 V | 8.29 V | 13.72 V |
 
-The nmos Early voltage grows slowly with length (3.3 V at 1 um against 13.7 V for the pmos), so an nmos load gains little gain from a longer channel. A test holds `ekv.early_voltage` against the slope of the VDS sweep of the same device (pmos tt, 1 um, \|VGS\| = 0.6 V, where gm/ID is 7.5 1/V, between \|VDS\| = 0.5 and 0.7 V) within 10%.
+The nmos Early voltage grows slowly with length (3.3 V at 1 um against 13.7 V for the pmos), so an nmos load gains little gain from a longer channel. A test holds `ekv.early_voltage` against the slope of the VDS sweep of the same device (pmos tt, 1 um, \|VGS\| = 0.6 V, where gm/ID is 7.5 1/V, between \|VDS\| = 0.5 and 0.7 V) within 10%, and a second test does the same at \|VDS\| = 0.3 V for an nmos of L = 0.5 um in 1 um fingers (\|VGS\| = 0.6 V, slope between 0.26 and 0.34 V). The OTA's devices sit between 0.3 and 0.5 V, where the Early voltage is well below its figure at 0.6 V (section Finger width). The two values in the table that carry an older figure moved when the interpolation changed from V_A to gds/I_D.
+
+### Finger width
+
+The layout draws narrower fingers than the reference, and the kit's narrow-width effects are large. Every type, length and corner is therefore also fitted in fingers of 1, 2 and 4 um, with the same form, fit points and design region as in 10 um fingers. Each of these 144 fits is started once from the fit of the same length in 10 um fingers. The finger width is a keyword argument of `ekv.model`, `ekv.early_voltage` and the capacitance tables without a default, so no caller falls back to the 10 um finger, and a finger width or length that was not swept is refused with the swept ones named. `ekv.covers(kind, length, finger_um)` says whether the model knows a device. Every table of this section was printed by `python -m sg13analog.sizing.finger_width` at commit ab4af41.
+
+At equal gm/ID a narrow nmos needs a higher VGS and carries less current per micron, and a narrow pmos keeps its VGS and carries more. The table gives each shift from the 10 um finger at tt and \|VDS\| = 0.6 V, and the largest shift over the six corners and three finger widths.
+
+| type | L (um) | gm/ID (1/V) | dVGS 1 um (mV) | dI/W 1 um | dVGS 2 um (mV) | dI/W 2 um | dVGS 4 um (mV) | dI/W 4 um | largest dVGS, all corners | largest dI/W, all corners |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nmos | 0.13 | 8 | +35.2 | -14.8% | +26.5 | -10.3% | +16.4 | -5.9% | +41.3 mV (ss_hot in 1 um) | -16.0% (ff_cold in 1 um) |
+| nmos | 0.13 | 12 | +33.2 | -16.5% | +25.1 | -11.5% | +15.8 | -6.4% | +38.5 mV (ss_hot in 1 um) | -17.0% (ff_cold in 1 um) |
+| nmos | 0.13 | 16 | +32.1 | -17.7% | +24.6 | -12.0% | +15.7 | -6.5% | +37.5 mV (ss_cold in 1 um) | -17.8% (fs in 1 um) |
+| nmos | 0.3 | 8 | +33.6 | -8.8% | +27.9 | -6.4% | +18.4 | -3.8% | +40.0 mV (ss_hot in 1 um) | -11.4% (ss_cold in 1 um) |
+| nmos | 0.3 | 12 | +32.8 | -9.6% | +27.3 | -7.0% | +18.0 | -4.2% | +39.2 mV (ss_cold in 1 um) | -12.0% (ss_cold in 1 um) |
+| nmos | 0.3 | 16 | +32.2 | -10.4% | +26.9 | -7.4% | +17.7 | -4.6% | +38.8 mV (ss_cold in 1 um) | -12.6% (ss_cold in 1 um) |
+| nmos | 0.5 | 8 | +32.7 | -6.8% | +27.9 | -5.0% | +18.6 | -3.1% | +39.4 mV (ss_hot in 1 um) | -9.8% (ss_cold in 1 um) |
+| nmos | 0.5 | 12 | +32.0 | -7.4% | +27.2 | -5.7% | +18.1 | -3.5% | +38.7 mV (ss_hot in 1 um) | -10.3% (ss_cold in 1 um) |
+| nmos | 0.5 | 16 | +31.4 | -8.1% | +26.7 | -6.3% | +17.9 | -3.9% | +38.3 mV (ss_cold in 1 um) | -10.8% (ss_cold in 1 um) |
+| nmos | 1 | 8 | +31.8 | -5.3% | +27.7 | -4.1% | +18.6 | -2.6% | +38.9 mV (ss_hot in 1 um) | -8.4% (ss_cold in 1 um) |
+| nmos | 1 | 12 | +31.4 | -5.7% | +27.2 | -4.5% | +18.3 | -2.9% | +38.6 mV (ss_hot in 1 um) | -8.7% (ss_cold in 1 um) |
+| nmos | 1 | 16 | +30.9 | -6.3% | +26.8 | -5.0% | +18.0 | -3.3% | +38.0 mV (ss_hot in 1 um) | -9.1% (ss_cold in 1 um) |
+| pmos | 0.13 | 8 | +7.6 | +4.3% | +2.9 | +2.9% | +0.9 | +1.4% | +11.0 mV (ss_cold in 1 um) | +6.0% (ss_hot in 1 um) |
+| pmos | 0.13 | 12 | +4.7 | +1.4% | +1.6 | +1.6% | +0.4 | +1.0% | +8.8 mV (ss_cold in 1 um) | +3.0% (ss_cold in 1 um) |
+| pmos | 0.13 | 16 | +2.1 | -2.2% | +0.5 | -0.0% | +0.0 | +0.4% | +7.3 mV (ss_cold in 1 um) | -3.2% (sf in 1 um) |
+| pmos | 0.3 | 8 | +1.2 | +10.8% | -0.1 | +6.0% | -0.2 | +2.6% | +3.9 mV (ss_cold in 1 um) | +11.4% (ss_cold in 1 um) |
+| pmos | 0.3 | 12 | +0.3 | +9.9% | -0.4 | +5.7% | -0.4 | +2.5% | +3.0 mV (ss_cold in 1 um) | +10.4% (ss_cold in 1 um) |
+| pmos | 0.3 | 16 | -0.5 | +8.6% | -0.7 | +5.2% | -0.5 | +2.3% | -2.8 mV (ff_cold in 1 um) | +9.5% (ss_cold in 1 um) |
+| pmos | 0.5 | 8 | -0.6 | +12.4% | -0.8 | +6.7% | -0.5 | +2.9% | -3.2 mV (ff_cold in 1 um) | +12.9% (ff_cold in 1 um) |
+| pmos | 0.5 | 12 | -1.2 | +11.7% | -1.1 | +6.4% | -0.6 | +2.8% | -3.9 mV (ff_cold in 1 um) | +12.2% (ff_cold in 1 um) |
+| pmos | 0.5 | 16 | -1.7 | +11.0% | -1.3 | +6.1% | -0.7 | +2.7% | -4.3 mV (ff_cold in 1 um) | +11.5% (ss_cold in 1 um) |
+| pmos | 1 | 8 | -1.9 | +13.3% | -1.4 | +7.1% | -0.7 | +3.1% | -5.0 mV (ff_cold in 1 um) | +14.2% (ff_cold in 1 um) |
+| pmos | 1 | 12 | -2.2 | +13.0% | -1.5 | +7.0% | -0.8 | +3.0% | -5.5 mV (ff_cold in 1 um) | +13.6% (ff_cold in 1 um) |
+| pmos | 1 | 16 | -2.4 | +12.7% | -1.6 | +6.9% | -0.8 | +3.0% | -5.8 mV (ff_cold in 1 um) | +13.2% (ff_cold in 1 um) |
+
+The nmos shift in VGS is nearly the same at every length and gm/ID, about 32 mV in 1 um fingers, 27 mV in 2 um and 18 mV in 4 um at tt, and up to 41.3 mV at ss_hot. A threshold shift of that kind costs more current at short length, where the current per micron falls by up to 17.8% (L = 0.13 um, 1 um fingers). The pmos moves by a few millivolts only, apart from L = 0.13 um, and its current per micron rises by up to 14.2%. A design point sized on the 10 um finger would therefore carry a wrong current per micron into every width and a wrong VGS into the headroom budget of every nmos.
+
+Capacitance per micron in fF/um at \|VGS\| = \|VDS\| = 0.6 V and tt:
+
+| type | L (um) | Cgg/W 1 um | Cgd/W 1 um | Cgg/W 2 um | Cgd/W 2 um | Cgg/W 4 um | Cgd/W 4 um | Cgg/W 10 um | Cgd/W 10 um |
+|---|---|---|---|---|---|---|---|---|---|
+| nmos | 0.13 | 1.306 | 0.462 | 1.309 | 0.459 | 1.314 | 0.458 | 1.624 | 0.608 |
+| nmos | 0.3 | 2.746 | 0.483 | 2.739 | 0.478 | 2.744 | 0.476 | 3.061 | 0.627 |
+| nmos | 0.5 | 4.405 | 0.492 | 4.386 | 0.484 | 4.385 | 0.481 | 4.701 | 0.632 |
+| nmos | 1 | 8.548 | 0.505 | 8.501 | 0.493 | 8.488 | 0.488 | 8.798 | 0.639 |
+| pmos | 0.13 | 1.229 | 0.394 | 1.240 | 0.397 | 1.245 | 0.398 | 1.398 | 0.474 |
+| pmos | 0.3 | 2.711 | 0.407 | 2.733 | 0.410 | 2.744 | 0.412 | 2.900 | 0.488 |
+| pmos | 0.5 | 4.377 | 0.412 | 4.412 | 0.415 | 4.429 | 0.417 | 4.589 | 0.493 |
+| pmos | 1 | 8.493 | 0.415 | 8.562 | 0.419 | 8.595 | 0.421 | 8.765 | 0.497 |
+
+The difference lies in the overlap and fringe parts. For the nmos at L = 0.3 um the intrinsic part is 1.825 fF/um in one 10 um finger and 1.803 fF/um in four fingers of 1 um, and the overlap and fringe parts are 1.236 and 0.943 fF/um (`python -m sg13analog.sizing.cgg_check` at commit ab4af41, section Cross-checks). Cgg/W therefore falls by 0.3 fF/um and Cgd/W by 0.15 fF/um in narrow nmos fingers.
+
+Early voltage in V at gm/ID = 12 1/V and tt, at \|VDS\| = 0.3 and 0.6 V:
+
+| type | L (um) | V_A 1 um at 0.3 V | V_A 1 um at 0.6 V | V_A 2 um at 0.3 V | V_A 2 um at 0.6 V | V_A 4 um at 0.3 V | V_A 4 um at 0.6 V | V_A 10 um at 0.3 V | V_A 10 um at 0.6 V |
+|---|---|---|---|---|---|---|---|---|---|
+| nmos | 0.13 | 1.02 | 1.43 | 1.03 | 1.42 | 1.05 | 1.45 | 1.09 | 1.53 |
+| nmos | 0.3 | 1.33 | 1.90 | 1.31 | 1.86 | 1.31 | 1.87 | 1.35 | 1.94 |
+| nmos | 0.5 | 1.59 | 2.25 | 1.56 | 2.19 | 1.56 | 2.19 | 1.60 | 2.25 |
+| nmos | 1 | 1.99 | 2.81 | 1.94 | 2.72 | 1.93 | 2.71 | 1.97 | 2.77 |
+| pmos | 0.13 | 1.10 | 1.54 | 1.06 | 1.50 | 1.05 | 1.48 | 1.04 | 1.47 |
+| pmos | 0.3 | 2.72 | 5.49 | 2.61 | 5.26 | 2.56 | 5.15 | 2.53 | 5.08 |
+| pmos | 0.5 | 3.85 | 8.66 | 3.69 | 8.27 | 3.62 | 8.09 | 3.58 | 7.99 |
+| pmos | 1 | 5.98 | 14.33 | 5.74 | 13.71 | 5.64 | 13.42 | 5.58 | 13.26 |
+
+At 0.3 V the nmos keeps about 70% of its Early voltage at 0.6 V, and the pmos only 42 to 50% at L = 0.3 um and above. Finger width moves the Early voltage by up to 8%, far less than the drain voltage does.
+
+Largest design-region error of the fits of each finger width over the six corners and four lengths:
+
+| type | finger (um) | I_D/W | gm/W | gm/ID |
+|---|---|---|---|---|
+| nmos | 1 | 1.74% (tt L=0.13) | 2.20% (fs L=0.13) | 2.33% (ss_cold L=0.13) |
+| nmos | 2 | 1.99% (sf L=0.13) | 2.45% (ss_cold L=0.13) | 2.75% (ss_cold L=0.13) |
+| nmos | 4 | 2.01% (tt L=0.13) | 2.39% (ss_cold L=0.13) | 2.68% (ss_cold L=0.13) |
+| nmos | 10 | 1.81% (tt L=0.13) | 2.15% (ss_cold L=0.13) | 2.41% (ff_cold L=0.13) |
+| pmos | 1 | 1.03% (ss_cold L=0.13) | 1.20% (ss_cold L=0.13) | 1.25% (ss_cold L=0.13) |
+| pmos | 2 | 1.14% (ff_cold L=0.13) | 1.24% (ss_cold L=0.13) | 1.29% (ss_cold L=0.13) |
+| pmos | 4 | 0.99% (ff_cold L=0.13) | 1.27% (ss_cold L=0.13) | 1.32% (ss_cold L=0.13) |
+| pmos | 10 | 1.12% (ss_cold L=0.13) | 1.28% (ss_cold L=0.13) | 1.34% (ss_cold L=0.13) |
+
+The fits in narrow fingers are within 2.75% (nmos ss_cold, L = 0.13 um, 2 um fingers, gm/ID), against the 5% limit that pytest holds on every fit. The rows of 10 um fingers hold the fits of the sections above, whose largest error is again 2.41%.
 
 ### Gate capacitance
 
-`sg13analog.sizing.caps` gives Cgg/W and Cgd/W against \|VGS\| at each swept length, corner and \|VDS\| from 0.3 to 1.2 V, read from the same sweeps. The PSP operating-point variables cgg and cgd hold the intrinsic part alone, and the overlap and fringe parts are reported apart as cgsol and cgdol. The tables therefore give Cgg = cgg + cgsol + cgdol and Cgd = cgd + cgdol. Values are interpolated linearly in VGS and between the three VDS sweeps, and a VDS outside 0.3 to 1.2 V, a VGS outside 0 to 1.32 V or a length that was not swept is refused.
+`sg13analog.sizing.caps` gives Cgg/W and Cgd/W against \|VGS\| at each swept length, corner, finger width and \|VDS\| from 0.3 to 1.2 V, read from the same sweeps. The PSP operating-point variables cgg and cgd hold the intrinsic part alone, and the overlap and fringe parts are reported apart as cgsol and cgdol. The tables therefore give Cgg = cgg + cgsol + cgdol and Cgd = cgd + cgdol. Values are interpolated linearly in VGS and between the three VDS sweeps, and a VDS outside 0.3 to 1.2 V, a VGS outside 0 to 1.32 V or a length or finger width that was not swept is refused.
 
 ![Cgg/W and Cgd/W against VGS at tt](figures/cgg_tt.png)
 
@@ -128,11 +209,11 @@ Between \|VGS\| = 1.32 V and 0 V, Cgg/W falls by a factor of about 1.5 at 0.13 u
 
 ### Drain noise at 10 MHz
 
-`make sweeps` also runs `python -m sg13analog.sizing.drain_noise`, which runs an operating point and a noise analysis at 10 MHz, the frequency of the noise row, on the same 48 devices. \|VGS\| runs from 0 to 1.32 V in 20 mV steps at \|VDS\| = 0.2, 0.3 and 0.6 V. The drain is held by a voltage source whose current a unit transresistance turns into the output, so the output noise is the drain's noise current with the gate held by an ideal source. Each file in `tests/cases/noise/` holds I_D, gm, the whole density S_id and, apart from it, the channel's thermal part (the PSP source idid) and the induced gate noise (igig). Flicker noise and a small rest make up the difference. A second run on the code of commit 259402e wrote the same 48 files byte for byte, 0.78 MB in all.
+`make sweeps` also runs `python -m sg13analog.sizing.drain_noise`, which runs an operating point and a noise analysis at 10 MHz, the frequency of the noise row, on the 48 devices in 10 um fingers. \|VGS\| runs from 0 to 1.32 V in 20 mV steps at \|VDS\| = 0.2, 0.3 and 0.6 V. The drain is held by a voltage source whose current a unit transresistance turns into the output, so the output noise is the drain's noise current with the gate held by an ideal source. Each file in `tests/cases/noise/` holds I_D, gm, the whole density S_id and, apart from it, the channel's thermal part (the PSP source idid) and the induced gate noise (igig). Flicker noise and a small rest make up the difference. A second run on the code of commit 259402e wrote the same 48 files byte for byte, 0.78 MB in all.
 
-The excess-noise factor γ = S_id/(4kT gm) is read at a device's current per micron and \|VDS\| (`drain_noise.excess_noise`). It is interpolated in the logarithm of the current along each sweep, from the highest gm/ID on, and linearly between the drain voltages. A \|VDS\| outside 0.2 to 0.6 V or a current outside the sweep is refused. The factor is read from devices of one 10 um finger. The first-stage bench of the Noise section, drawn in 2 um fingers, agrees with it within 0.8%, and in 1 um fingers within 2.8%.
+The excess-noise factor γ = S_id/(4kT gm) is read at a device's current per micron and \|VDS\| (`drain_noise.excess_noise`). It is interpolated in the logarithm of the current along each sweep, from the highest gm/ID on, and linearly between the drain voltages. A \|VDS\| outside 0.2 to 0.6 V or a current outside the sweep is refused. The factor is read from devices of one 10 um finger at the narrow device's current per micron, because the narrow fingers have no noise sweeps. With gm from the model at the drawn finger widths, the first-stage bench of the Noise section reads 1.0 to 1.5% above the formula with the pair in 2 um fingers and 0.6 to 1.2% above it in 1 um fingers.
 
-At 10 MHz the paper's thermal factor alone is not enough in this kit. At the design point below, at ss_hot, the pair's γ of 1.454 is made of 1.054 of channel noise, 0.320 of induced gate noise and 0.081 of flicker noise and rest, and the loads' γ of 0.822 of 0.606, 0.175 and 0.041 (`python -m sg13analog.sizing.noise` at commit 4234550, and again at 959b10f). Counting the thermal part alone would put the first stage's noise 15% low.
+At 10 MHz the paper's thermal factor alone is not enough in this kit. At the design point below, at ss_hot, the pair's γ of 1.448 is made of 1.049 of channel noise, 0.321 of induced gate noise and 0.078 of flicker noise and rest, and the loads' γ of 0.820 of 0.604, 0.176 and 0.040 (`python -m sg13analog.sizing.noise` at commit ab4af41). Counting the thermal part alone would put the first stage's noise 15% low.
 
 ### Cross-checks
 
@@ -141,21 +222,29 @@ At 10 MHz the paper's thermal factor alone is not enough in this kit. At the des
 | I_D/W, gm/W, gm/ID | fitted model | sweep points the fit did not use | largest error on them 1.63% (nmos ss_hot, gm/W), limit 5% |
 | Cgg | tables (cgg + cgsol + cgdol) | -Im(I_G)/ω of an AC run | nmos below 0.01%, pmos -0.02%, limit 5% |
 | Cgd | tables (cgd + cgdol) | Im(I_G)/ω with the AC source on the drain | nmos and pmos below 0.01%, limit 5% |
-| V_A | I_D/gds of the VGS sweep | slope of the VDS sweep | within 10% (pytest) |
+| Cgg and Cgd in 1 um fingers | tables | the same AC runs | Cgg: nmos below 0.01%, pmos -0.23%; Cgd below 0.01%; limit 5% |
+| V_A at 0.6 and 0.3 V | I_D/gds of the VGS sweep | slope of the VDS sweep | within 10% (pytest) |
+| I_D in 1 um fingers | model in 1 um fingers | op of the extracted `mirror_nmos` | -0.55% at tt, limit 3% |
 
-The AC run (`sg13analog.sizing.cgg_check`, run by pytest in CI) biases W = 10 um, L = 0.3 um at tt with \|VGS\| = \|VDS\| = 0.6 V, a point of the sweeps, and runs one frequency of 1 MHz.
+The AC run (`sg13analog.sizing.cgg_check`, run by pytest in CI) biases L = 0.3 um at tt with \|VGS\| = \|VDS\| = 0.6 V, a point of the sweeps, in one finger of 10 um and in four fingers of 1 um, and runs one frequency of 1 MHz.
 
-| type | Cgg, tables | Cgg, AC | Cgd, tables | Cgd, AC | operating-point cgg alone |
-|---|---|---|---|---|---|
-| nmos | 30.611 fF | 30.611 fF | 6.270 fF | 6.270 fF | 18.249 fF (-40.4%) |
-| pmos | 29.002 fF | 29.008 fF | 4.881 fF | 4.881 fF | 18.967 fF (-34.6%) |
+| type | fingers | Cgg, tables | Cgg, AC | Cgd, tables | Cgd, AC | operating-point cgg alone |
+|---|---|---|---|---|---|---|
+| nmos | 1 x 10 um | 30.611 fF | 30.611 fF | 6.270 fF | 6.270 fF | 18.249 fF (-40.4%) |
+| nmos | 4 x 1 um | 10.984 fF | 10.984 fF | 1.933 fF | 1.933 fF | 7.212 fF (-34.3%) |
+| pmos | 1 x 10 um | 29.002 fF | 29.008 fF | 4.881 fF | 4.881 fF | 18.967 fF (-34.6%) |
+| pmos | 4 x 1 um | 10.844 fF | 10.869 fF | 1.628 fF | 1.628 fF | 7.472 fF (-31.3%) |
 
-The operating-point variable cgg alone is 35 to 40% short of the gate's whole capacitance, so a node capacitance built on it alone would be low by as much.
+The operating-point variable cgg alone is 31 to 40% short of the gate's whole capacitance, so a node capacitance built on it alone would be low by as much.
+
+The model in narrow fingers is held against a device that no sweep holds. `python -m sg13analog.sizing.mirror_check` (run by pytest in CI) extracts the gallery's `mirror_nmos` with wire resistance by `signoff extract` and runs it at tt with 20 uA into IN and both outputs held at 0.6 V. OUT2 has 16 fingers of 1 um at L = 1 um, a finger count and total width that no sweep holds. At commit e5cc4f0 V(IN) was 0.4245 V and OUT2 carried 84.866 uA. The model in 1 um fingers gives 16 um × I_D/W = 85.336 uA at that V(IN) (-0.55%), and the 10 um finger gives 121.104 uA (-29.9%). The limit is 3%.
 
 ### Limits of the model
 
-- The sweeps use one finger of 10 um. The OTA's devices are drawn in narrower fingers, and narrow-width effects on VTH and on the current per micron were not swept.
-- The model holds at \|VDS\| = 0.6 V. The drain voltage enters only through each length's Early voltage.
+- The sweeps cover fingers of 1, 2, 4 and 10 um. Another finger width has no model, so synthesis chooses from these, and the gallery's pairs in 2.5 um fingers are not covered.
+- The model's current and gm hold at \|VDS\| = 0.6 V. The drain voltage enters through the Early voltage, read at the device's own \|VDS\| between 0.3 and 1.2 V.
+- The drain-noise factors come from the 10 um finger alone.
+- Each fit in narrow fingers is started once, from the fit in 10 um fingers of its length, and is not retried from other points.
 - The points that the fit did not use lie between fitted points on the same curve, so they check the interpolation and not a different bias.
 - A corner that is not swept has no model. The seven corners of the OTA's limits use five swept corners, because ss_hot_rc and ff_cold_rc differ from ss_hot and ff_cold only in their passives.
 
@@ -226,47 +315,47 @@ An ngspice AC run of the fully differential stage around a behavioural two-pole 
 
     v_n² = 2 · 4kT (γ1 gm1 + γ3 gm3) / gm1²
 
-for the pair (1) and the loads (3). gm comes from the EKV model of each device at its own current and size, and γ is the excess-noise factor of the drain-noise sweeps at that current, length, corner and \|VDS\|. The loads' W/L is N times the pair's. In strong inversion gm3/gm1 would be sqrt(N μn/μp), with the mobility ratio μn/μp taken from the fitted models as the ratio of I_D/(n W) of the two types at the same inversion level, n U_T gm/ID = 0.4, and the reference length. The model gives gm3/gm1 at the real inversion level instead, and the strong-inversion figure is printed beside it.
+for the pair (1) and the loads (3). gm comes from the EKV model of each device at its own current, length and finger width, and γ is the excess-noise factor of the drain-noise sweeps at that current, length, corner and \|VDS\|. The loads' W/L is N times the pair's. In strong inversion gm3/gm1 would be sqrt(N μn/μp), with the mobility ratio μn/μp taken from the fitted models as the ratio of I_D/(n W) of the two types at the same inversion level, n U_T gm/ID = 0.4, at the reference length, with the nmos in the loads' finger width and the pmos in the pair's. The model gives gm3/gm1 at the real inversion level instead, and the strong-inversion figure is printed beside it.
 
 The pair is sized at ss_hot, where gm/ID is lowest and kT highest. For a chosen gm/ID of the pair there, the ratio gm3/gm1 depends only on the two current densities, so gm1, the current and the width follow from the budget in closed form. The pair's width is then rounded up to whole groups of eight fingers, which its common-centroid pattern needs, and the loads' to the nearest group. The current that meets the budget with the rounded widths is found by bisection. Every corner of the OTA's limits is then judged with the same currents, which come from a fixed reference. ss_hot_rc and ff_cold_rc take the models of ss_hot and ff_cold.
 
 | design choice | value | reason |
 |---|---|---|
 | noise budget of the first stage at ss_hot | 13.5 nV/rtHz | the noise row's design target (Architecture, section OTA), 1.5 nV/rtHz below the 15 nV/rtHz row for wiring and the other stages |
-| pair | pmos, L = 0.5 um, gm/ID = 12 1/V at ss_hot, fingers of 2 um | moderate inversion, and the half-width fault's 1 um fingers are a swept finger width of the next model |
+| pair | pmos, L = 0.5 um, gm/ID = 12 1/V at ss_hot, fingers of 2 um | moderate inversion, and the half-width fault's 1 um fingers are a swept finger width |
 | loads | nmos, L = 1 um, N = 0.2 before rounding, fingers of 1 um | long for matching, and gm/ID of the loads at or above 10 1/V at ss_hot, so their saturation voltage, about 2/(gm/ID), stays near 0.2 V, below the 0.4 V of the first stage's outputs |
 | input common mode, first stage's outputs | 0.3 V, 0.4 V | estimates (Architecture, sections Sizing and OTA) until synthesis sets them; the pair's \|VDS\| follows as 0.3 V + \|VGS1\| − 0.4 V |
 | the pair's wells | on their source | the sweeps and the model have no body effect |
 
-Every figure below was printed by `python -m sg13analog.sizing.noise --bench` at commit 959b10f. The sizing gives a pair of 24 fingers of 2 um (W = 48 um) at 40.31 uA each, a tail of 80.62 uA, and loads of 16 fingers of 1 um (W = 16 um), so N = 0.1667 after rounding. The budget asked for gm1 = 0.5232 mS at ss_hot before rounding.
+Every figure below was printed by `python -m sg13analog.sizing.noise --bench` at commit ab4af41, with each device read from the model at its drawn finger width. The sizing gives a pair of 24 fingers of 2 um (W = 48 um) at 38.46 uA each, a tail of 76.93 uA, and loads of 16 fingers of 1 um (W = 16 um), so N = 0.1667 after rounding. The budget asked for gm1 = 0.5205 mS at ss_hot before rounding. The model of the 10 um finger (commit 959b10f) asked 40.31 uA each for the same widths, 4.8% more.
 
 | corner | model | gm1 (mS) | gm/ID1 (1/V) | \|VGS1\| (V) | γ1 | gm/ID3 (1/V) | \|VGS3\| (V) | γ3 | gm3/gm1 | sqrt(N μn/μp) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 0.6238 | 15.48 | 0.444 | 1.448 | 13.49 | 0.323 | 0.806 | 0.8715 | 0.7680 |
-| ss_hot | ss_hot | 0.5084 | 12.61 | 0.433 | 1.454 | 10.01 | 0.324 | 0.822 | 0.7936 | 0.6848 |
-| ff_cold | ff_cold | 0.7374 | 18.29 | 0.423 | 1.457 | 16.94 | 0.308 | 0.796 | 0.9258 | 0.7919 |
-| sf | sf | 0.6270 | 15.56 | 0.419 | 1.444 | 13.41 | 0.345 | 0.809 | 0.8619 | 0.7412 |
-| fs | fs | 0.6215 | 15.42 | 0.467 | 1.452 | 13.59 | 0.302 | 0.803 | 0.8813 | 0.7886 |
+| tt | tt | 0.6176 | 16.06 | 0.436 | 1.442 | 13.42 | 0.355 | 0.803 | 0.8357 | 0.7073 |
+| ss_hot | ss_hot | 0.5019 | 13.05 | 0.424 | 1.448 | 10.06 | 0.362 | 0.820 | 0.7709 | 0.6443 |
+| ff_cold | ff_cold | 0.7314 | 19.02 | 0.415 | 1.450 | 16.66 | 0.334 | 0.793 | 0.8762 | 0.7215 |
+| sf | sf | 0.6205 | 16.13 | 0.411 | 1.438 | 13.33 | 0.381 | 0.806 | 0.8262 | 0.6840 |
+| fs | fs | 0.6155 | 16.00 | 0.460 | 1.445 | 13.52 | 0.330 | 0.800 | 0.8451 | 0.7315 |
 | ss_hot_rc | ss_hot | as ss_hot | | | | | | | | |
 | ff_cold_rc | ff_cold | as ff_cold | | | | | | | | |
 
-The strong-inversion form sqrt(N μn/μp) reads gm3/gm1 11 to 15% low, because neither device is in strong inversion. The loads' share of the noise power is about a third at every corner, so the pair sets the noise.
+The strong-inversion form sqrt(N μn/μp) reads gm3/gm1 13 to 18% low, because neither device is in strong inversion. The loads' \|VGS3\| is 0.33 to 0.38 V, 26 to 38 mV above the figures of the 10 um finger's model at commit 959b10f, which is about the nmos shift of the section Finger width. The loads' share of the noise power is about a third at every corner, so the pair sets the noise.
 
 | corner | noise (nV/rtHz) | loads' share | thermal part alone (nV/rtHz) | second stage (nV/rtHz) | pair at half width (nV/rtHz) | limit (nV/rtHz) |
 |---|---|---|---|---|---|---|
-| tt | 10.69 | 32.7% | 9.11 | 0.248 | 13.07 | 15 |
-| ss_hot | 13.50 | 31.0% | 11.52 | 0.350 | 16.29 | 15 |
-| ff_cold | 8.75 | 33.6% | 7.46 | 0.185 | 10.82 | 15 |
-| sf | 10.64 | 32.6% | 9.07 | 0.246 | 12.99 | 15 |
-| fs | 10.73 | 32.8% | 9.14 | 0.249 | 13.13 | 15 |
-| ss_hot_rc | 13.50 | 31.0% | 11.52 | 0.350 | 16.29 | 15 |
-| ff_cold_rc | 8.75 | 33.6% | 7.46 | 0.185 | 10.82 | 15 |
+| tt | 10.65 | 31.8% | 9.08 | 0.250 | 12.79 | 15 |
+| ss_hot | 13.50 | 30.4% | 11.52 | 0.355 | 16.02 | 15 |
+| ff_cold | 8.69 | 32.4% | 7.41 | 0.186 | 10.54 | 15 |
+| sf | 10.60 | 31.7% | 9.04 | 0.249 | 12.72 | 15 |
+| fs | 10.69 | 31.9% | 9.11 | 0.251 | 12.85 | 15 |
+| ss_hot_rc | 13.50 | 30.4% | 11.52 | 0.355 | 16.02 | 15 |
+| ff_cold_rc | 8.69 | 32.4% | 7.41 | 0.186 | 10.54 | 15 |
 
-The highest noise is 13.50 nV/rtHz at ss_hot and ss_hot_rc, within the 15 nV/rtHz row. The second stage's column is an estimate until synthesis sizes that stage, with gm5 = 2.5 mS and C1 = 0.15 pF as in Design review, R5, gm7 = 1.25 mS, γ = 1.9 for both and Cc = 0.25 pF. Below p2 the Miller loop holds the output's impedance near (1 + C1/Cc)/gm5 and the first stage's gain near gm1/(ωCc), so each side's drain noise is referred to the input by ω(Cc + C1)/(gm5 gm1). At 0.35 nV/rtHz it adds less than 0.1% to the noise power. A full solution of the two nodes with a 0.5 pF load, in `tests/test_noise.py`, gives a figure 7.6% above this estimate, which does not change that conclusion. The tail, the common-mode loop and the bias mirrors move both sides together, and a differential output rejects their noise apart from mismatch.
+The highest noise is 13.50 nV/rtHz at ss_hot and ss_hot_rc, within the 15 nV/rtHz row. The second stage's column is an estimate until synthesis sizes that stage, with gm5 = 2.5 mS and C1 = 0.15 pF as in Design review, R5, gm7 = 1.25 mS, γ = 1.9 for both and Cc = 0.25 pF. Below p2 the Miller loop holds the output's impedance near (1 + C1/Cc)/gm5 and the first stage's gain near gm1/(ωCc), so each side's drain noise is referred to the input by ω(Cc + C1)/(gm5 gm1). At 0.36 nV/rtHz it adds less than 0.1% to the noise power. A full solution of the two nodes with a 0.5 pF load, in `tests/test_noise.py`, gives a figure 7.6% above this estimate, which does not change that conclusion. The tail, the common-mode loop and the bias mirrors move both sides together, and a differential output rejects their noise apart from mismatch.
 
 ### The half-width fault
 
-The fault halves the pair's finger width and keeps its fingers and current. The prediction puts the half-width pair at 16.29 nV/rtHz at ss_hot and ss_hot_rc, above the 15 nV/rtHz row, and within it at the other five corners (13.07 nV/rtHz at tt). The fault is therefore expected to be caught at ss_hot and ss_hot_rc only, by 1.29 nV/rtHz in the prediction and by 0.91 nV/rtHz in the first-stage bench below. The noise rises 1.21 times at ss_hot, more than the 1.15 times of the probe in Design review, R8. At half width gm1 falls by 21.8% to 0.3976 mS, its gm/ID from 12.61 to 9.86 1/V, the pair's γ rises from 1.454 to 1.565 and the loads' share from 31.0% to 34.8%. The pair's gm alone would give 1/sqrt(0.782) = 1.13 times, and the rise of its γ and of the loads' share make up the rest. The whole OTA, its wiring and the model at the drawn finger widths will move both figures, and `fault:pair_half_width` stays pending until the fault is run on the OTA.
+The fault halves the pair's finger width and keeps its fingers and current. Its 1 um fingers are read from the model in 1 um fingers. The prediction puts the half-width pair at 16.02 nV/rtHz at ss_hot and ss_hot_rc, above the 15 nV/rtHz row, and within it at the other five corners (12.79 nV/rtHz at tt). The fault is therefore expected to be caught at ss_hot and ss_hot_rc only, by 1.02 nV/rtHz in the prediction and by 1.11 nV/rtHz in the first-stage bench below. The noise rises 1.19 times at ss_hot, more than the 1.15 times of the probe in Design review, R8. At half width gm1 falls by 19.9% to 0.4020 mS, its gm/ID from 13.05 to 10.45 1/V, the pair's γ rises from 1.448 to 1.558 and the loads' share from 30.4% to 33.6%. The pair's gm alone would give 1/sqrt(0.801) = 1.12 times, and the rise of its γ and of the loads' share make up the rest. The whole OTA and its wiring will move both figures, and `fault:pair_half_width` stays pending until the fault is run on the OTA.
 
 ### Cross-check
 
@@ -274,22 +363,22 @@ The formula is held against ngspice `.noise` on the first stage alone (`noise.be
 
 | corner | formula (nV/rtHz) | `.noise` (nV/rtHz) | formula/`.noise` | loads' share, formula | loads' share, `.noise` |
 |---|---|---|---|---|---|
-| tt | 10.692 | 10.629 | 1.0059 | 32.7% | 32.2% |
-| tt, half width | 13.073 | 12.735 | 1.0266 | 36.9% | 35.8% |
-| ss_hot | 13.500 | 13.441 | 1.0044 | 31.0% | 30.8% |
-| ss_hot, half width | 16.290 | 15.909 | 1.0240 | 34.8% | 34.1% |
-| ff_cold | 8.752 | 8.711 | 1.0048 | 33.6% | 32.9% |
-| ff_cold, half width | 10.823 | 10.538 | 1.0270 | 38.2% | 36.8% |
-| sf | 10.641 | 10.600 | 1.0039 | 32.6% | 32.2% |
-| sf, half width | 12.995 | 12.680 | 1.0248 | 36.8% | 35.8% |
-| fs | 10.732 | 10.653 | 1.0074 | 32.8% | 32.3% |
-| fs, half width | 13.134 | 12.780 | 1.0277 | 37.0% | 35.9% |
+| tt | 10.650 | 10.774 | 0.9885 | 31.8% | 32.3% |
+| tt, half width | 12.788 | 12.887 | 0.9923 | 35.4% | 35.9% |
+| ss_hot | 13.500 | 13.637 | 0.9900 | 30.4% | 30.9% |
+| ss_hot, half width | 16.023 | 16.111 | 0.9945 | 33.6% | 34.2% |
+| ff_cold | 8.690 | 8.823 | 0.9849 | 32.4% | 33.0% |
+| ff_cold, half width | 10.536 | 10.659 | 0.9884 | 36.3% | 36.8% |
+| sf | 10.602 | 10.746 | 0.9866 | 31.7% | 32.2% |
+| sf, half width | 12.717 | 12.834 | 0.9909 | 35.2% | 35.8% |
+| fs | 10.689 | 10.797 | 0.9899 | 31.9% | 32.4% |
+| fs, half width | 12.845 | 12.932 | 0.9933 | 35.5% | 35.9% |
 
-The crossing corners print the figures of their process corners. At full width the formula is within 0.8% of `.noise`. At half width it reads 2.4 to 2.8% high. The half-width pair is drawn in 1 um fingers, while the model and the noise factors come from a finger of 10 um. The model at the drawn finger widths, the next step of sizing and pending as `study:ekv_fit:finger_width`, will show how much of the difference that accounts for.
+The crossing corners print the figures of their process corners. At full width the formula reads 1.0 to 1.5% below `.noise`, and at half width 0.6 to 1.2% below it. On the model of the 10 um finger (commit 959b10f) it read 0.4 to 0.8% high at full width and 2.4 to 2.8% high at half width. The model at the drawn finger widths removes most of the half-width difference. The noise factors still come from the 10 um finger, read at the narrow device's current per micron, and how much of the remaining 0.6 to 1.5% they account for was not studied.
 
 ### Limits of the noise sizing
 
 - The input common mode and the first stage's output voltage are estimates, 0.3 V and 0.4 V, until synthesis sets them.
 - The currents are held equal at every corner, as from an ideal mirror of a fixed reference. The mirrors' errors at their drain voltages are left to synthesis.
 - The second stage's share is an estimate from figures that synthesis has not set yet.
-- The model and the noise factors come from one finger of 10 um.
+- The noise factors come from one finger of 10 um, read at the current per micron of the drawn fingers.
