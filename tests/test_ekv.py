@@ -136,28 +136,19 @@ def test_early_voltage_is_longer_for_a_longer_device():
         ekv.early_voltage("nmos", "ss_hot", 0.3, 60.0, 0.6, finger_um=REF)
 
 
-def test_early_voltage_matches_the_slope_of_the_vds_sweep():
-    data = sweep.load("pmos", "tt", 1.0, finger_um=REF)
-    vgs_columns = data.vgs_sweep(0.6)
-    index = vgs_columns["vgs"].index(0.6)
-    va = ekv.early_voltage("pmos", "tt", 1.0, vgs_columns["gm"][index] / vgs_columns["id"][index], 0.6, finger_um=REF)
-    vds_columns = data.vds_sweep(0.6)
-    low = vds_columns["vds"].index(0.5)
-    high = vds_columns["vds"].index(0.7)
-    slope = (vds_columns["id"][high] - vds_columns["id"][low]) / 0.2
-    assert vgs_columns["id"][index] / slope == pytest.approx(va, rel=0.1)
-
-
-def test_early_voltage_at_a_low_drain_voltage_matches_the_vds_sweep_in_narrow_fingers():
-    data = sweep.load("nmos", "tt", 0.5, finger_um=1.0)
-    vgs_columns = data.vgs_sweep(0.3)
+# the Early voltage of the VGS sweep at |VGS| = 0.6 V against the slope of the VDS sweep at the same VGS
+# over a window around the drain voltage
+@pytest.mark.parametrize("kind, length_um, finger_um, vds, window", [
+    ("pmos", 1.0, REF, 0.6, (0.5, 0.7)), ("nmos", 0.5, 1.0, 0.3, (0.26, 0.34))])
+def test_early_voltage_matches_the_slope_of_the_vds_sweep(kind, length_um, finger_um, vds, window):
+    data = sweep.load(kind, "tt", length_um, finger_um=finger_um)
+    vgs_columns = data.vgs_sweep(vds)
     index = vgs_columns["vgs"].index(0.6)
     target = vgs_columns["gm"][index] / vgs_columns["id"][index]
-    va = ekv.early_voltage("nmos", "tt", 0.5, target, 0.3, finger_um=1.0)
+    va = ekv.early_voltage(kind, "tt", length_um, target, vds, finger_um=finger_um)
     vds_columns = data.vds_sweep(0.6)
-    low = vds_columns["vds"].index(0.26)
-    high = vds_columns["vds"].index(0.34)
-    slope = (vds_columns["id"][high] - vds_columns["id"][low]) / 0.08
+    low, high = (vds_columns["vds"].index(edge) for edge in window)
+    slope = (vds_columns["id"][high] - vds_columns["id"][low]) / (window[1] - window[0])
     assert vgs_columns["id"][index] / slope == pytest.approx(va, rel=0.1)
 
 
