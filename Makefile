@@ -71,7 +71,7 @@ test: $(PYTHON_READY) gallery
 ekv-study: $(PYTHON_READY)
 	@mkdir -p build
 	@status=0; $(PYTHON) -m sg13analog.sizing.ekv > build/ekv_study.txt || status=$$?; \
-	head -n 1 build/ekv_study.txt; tail -n 3 build/ekv_study.txt; exit $$status
+	echo; head -n 1 build/ekv_study.txt; tail -n 3 build/ekv_study.txt; exit $$status
 
 # the project's own pending rows, which signoff does not judge; the library is imported for primitive:
 # rows, so the project's python runs the check

@@ -177,7 +177,7 @@ The form of this table (the six columns, a severity of high, medium or low, no e
      - A fit per finger width started from 18 points would take the device-model study from about 13 s to about 51 s, run twice by pytest, and a test that timed the command against 60 s would then fail.
      - medium
      - Each fit in narrow fingers is started once from the same length's fit in 10 um fingers, and no test has a limit in seconds. ``make check`` runs the study as a command and prints its run time in the CI log.
-     - The line ``run time of the fits`` in the CI log (25.7 s on this machine at commit ab4af41, with the 144 fits in narrow fingers).
+     - The line ``run time of the fits`` in the CI log (24.0 s in the CI job on a clean clone of commit 9da6966, with the 144 fits in narrow fingers; pytest took 102 s of that job, against 89 s at commit 9584680 before the fits in narrow fingers).
      - built
    * - F5
      - With a default finger width of 10 um, noise sizing and every other caller would keep the one-finger model without a failing test, and sweeps at one drain voltage could not give the Early voltage at a device's own drain voltage.
