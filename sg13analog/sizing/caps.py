@@ -36,8 +36,7 @@ def capacitances(kind, corner, length_um, vgs, vds=sweep.FIT_VDS, *, finger_um, 
     and cgd whole, and the intrinsic parts that the operating-point variables cgg and cgd give alone."""
     table = _table(kind, corner, float(length_um), float(finger_um), folder)
     points = sorted(table)
-    if not points[0] - 1e-9 <= vds <= points[-1] + 1e-9:  # also refuses NaN
-        raise ValueError(f"VDS = {vds:g} V is outside the swept {points[0]:g} to {points[-1]:g} V")
+    sweep.check_vds(vds, points)
     vgs_max = table[points[0]]["vgs"][-1]
     asked = np.asarray(vgs, dtype=float)
     if not np.all(np.isfinite(asked)) or np.any(asked < 0) or np.any(asked > vgs_max + 1e-9):

@@ -319,11 +319,9 @@ def early_voltage(kind, corner, length_um, target_gm_id, vds, *, finger_um, fold
     """V_A = I_D / gds of a device at a gm/ID and its own |VDS|, from its VGS sweeps at 0.3, 0.6 and 1.2 V:
     gds / I_D is read at the gm/ID in the two sweeps around vds and interpolated linearly between them. A
     drain voltage outside the sweeps is refused."""
-    points = sweep.VDS_OF_VGS_SWEEPS
-    if not points[0] - 1e-9 <= vds <= points[-1] + 1e-9:  # also refuses NaN
-        raise ValueError(f"|VDS| = {vds:g} V is outside the swept {points[0]:g} to {points[-1]:g} V")
+    sweep.check_vds(vds)
     data = sweep.load(kind, corner, length_um, finger_um=finger_um, folder=folder)
-    low, high, weight = sweep.bracket(points, vds)
+    low, high, weight = sweep.bracket(sweep.VDS_OF_VGS_SWEEPS, vds)
     conductance = ((1.0 - weight) * _output_conductance(data, target_gm_id, low)
                    + weight * _output_conductance(data, target_gm_id, high))
     return 1.0 / conductance
@@ -350,8 +348,6 @@ def model(kind, corner, length_um=sweep.REF_LENGTH_UM, *, finger_um, folder=swee
     """The fitted parameters that sizing reads for a device of one length drawn in fingers of finger_um:
     that device's own fit, because neither the reference scaled by W/L nor the 10 um finger serves the
     others. A length or finger width that is not swept is refused."""
-    sweep.check_length(length_um)
-    sweep.check_finger(finger_um)
     curve = curve_from_sweep(sweep.load(kind, corner, length_um, finger_um=finger_um, folder=folder))
     if abs(finger_um - sweep.REF_FINGER_UM) < 1e-9:
         return fit(curve, kind, corner)
@@ -361,8 +357,8 @@ def model(kind, corner, length_um=sweep.REF_LENGTH_UM, *, finger_um, folder=swee
 
 def covers(kind, length_um, finger_um):
     """Whether the model knows a device: its type, length and finger width are swept, at every corner."""
-    return (kind in sweep.TYPES and any(abs(length_um - length) < 1e-9 for length in sweep.LENGTHS_UM)
-            and any(abs(finger_um - finger) < 1e-9 for finger in sweep.FINGERS_UM))
+    return (kind in sweep.TYPES and sweep.is_swept(length_um, sweep.LENGTHS_UM)
+            and sweep.is_swept(finger_um, sweep.FINGERS_UM))
 
 
 # the whole study

@@ -27,7 +27,8 @@ INPUT_CURRENT = 20e-6
 SUPPLY = 1.2
 HOLD = 0.6
 LAYOUT = Path("build") / "gds" / f"{CELL}.gds"
-NETLIST = sweep.ROOT / "build" / "extracted" / f"{CELL}.spice"
+EXTRACTED = Path("build") / "extracted" / f"{CELL}.spice"
+NETLIST = sweep.ROOT / EXTRACTED
 RUNS = sweep.ROOT / "build" / "mirror_check"
 FIGURES = ("v_in", "i_out2")
 REFERENCE = "reference"
@@ -49,7 +50,7 @@ def extract(root=sweep.ROOT):
     if done.returncode != 0:
         raise CheckError(f"signoff extract {CONFIG} {CELL} failed (exit {done.returncode}):\n"
                          f"{(done.stdout + done.stderr).strip()}")
-    netlist = root / "build" / "extracted" / f"{CELL}.spice"
+    netlist = root / EXTRACTED
     if not netlist.is_file():
         raise CheckError(f"signoff extract wrote no {netlist}")
     return netlist

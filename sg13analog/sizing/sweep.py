@@ -390,20 +390,26 @@ def check_device(path, meta, device):
                          f"{device.kind} {device.corner} L={device.length_um:g} um in {device.finger_um:g} um fingers")
 
 
-def _swept(value, values):
+def is_swept(value, values):
     return any(abs(value - swept) < 1e-9 for swept in values)
 
 
 def check_length(length_um):
-    if not _swept(length_um, LENGTHS_UM):
+    if not is_swept(length_um, LENGTHS_UM):
         raise ValueError(f"L = {length_um:g} um is not swept; the sweeps cover "
                          f"{', '.join(f'{length:g}' for length in LENGTHS_UM)} um")
 
 
 def check_finger(finger_um):
-    if not _swept(finger_um, FINGERS_UM):
+    if not is_swept(finger_um, FINGERS_UM):
         raise ValueError(f"a finger width of {finger_um:g} um is not swept; the sweeps cover "
                          f"{', '.join(f'{finger:g}' for finger in FINGERS_UM)} um")
+
+
+def check_vds(vds, points=VDS_OF_VGS_SWEEPS):
+    """Refuses a drain voltage outside the VGS sweeps, and NaN."""
+    if not points[0] - 1e-9 <= vds <= points[-1] + 1e-9:
+        raise ValueError(f"VDS = {vds:g} V is outside the swept {points[0]:g} to {points[-1]:g} V")
 
 
 def load(kind, corner, length_um, *, finger_um, folder=CASES):
