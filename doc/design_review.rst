@@ -1,11 +1,11 @@
 Design review
 =============
 
-The findings come from the plan's design review (Design review, R1 to R15), from the two cases filed later from a second reading of the plan and the specification (Design review, S1 and S2; nothing was simulated for them), from the third review of the primitives that the OTA will use (Design review, Third review, P1 to P5) from the fourth review of the plan's changes after the third (Design review, Fourth review, Q1 to Q3) and from the fifth review of the device model and the own layout checks as built (Design review, Fifth review, F1 to F6). The table holds each of them with the failing case, its severity, the fix now in the plan and the test or run that covers it. Where the part is not built yet, the step of the plan that builds it is named, and the item stays on ``signoff/pending`` until then. P3 and P4 (the sense-network resistors and the split-plate Miller pair) enter the table with the primitives that mend them.
+The findings come from the plan's design review (Design review, R1 to R15), from the two cases filed later from a second reading of the plan and the specification (Design review, S1 and S2; nothing was simulated for them), from the third review of the primitives that the OTA will use (Design review, Third review, P1 to P5) from the fourth review of the plan's changes after the third (Design review, Fourth review, Q1 to Q3) and from the fifth review of the device model and the own layout checks as built (Design review, Fifth review, F1 to F6). The table holds each of them with the failing case, its severity, the fix now in the plan and the test or run that covers it. Where the part is not built yet, the step of the plan that builds it is named, and the item stays on ``signoff/pending`` until then.
 
 High marks a case in which the planned design would miss a binding row, a missed row could pass CI, a row could never be judged, or CI could not finish within 60 minutes. Medium marks a case in which a check, a fault run or a study gives a wrong answer, or CI fails without a fault in the design. Low marks a case that touches only the plan of work.
 
-The form of this table (the six columns, a severity of high, medium or low, no empty cell, every id from R1 to R15, S1, S2, P1, P2, P5, Q1 to Q3 and F1 to F6, and no docutils warning) is checked by ``tests/test_design_review.py`` with ``scripts/review_table.py``.
+The form of this table (the six columns, a severity of high, medium or low, no empty cell, every id from R1 to R15, S1, S2, P1 to P5, Q1 to Q3 and F1 to F6, and no docutils warning) is checked by ``tests/test_design_review.py`` with ``scripts/review_table.py``.
 
 .. list-table::
    :header-rows: 1
@@ -131,6 +131,18 @@ The form of this table (the six columns, a severity of high, medium or low, no e
      - The ``mirror`` bench prints ``cascode_knee_v``, the lowest output voltage from which the error stays within 1%, from a sweep that starts at 0.3 V, at every corner. The bias tree's benches hold its mirrors at their real output voltages with a bias from a real device.
      - The ``mirror`` bench at three corners and ``tests/test_mirror_bench.py``. The bias benches are step 15.
      - partly built
+   * - P3
+     - The ladder drew rppd only, so two 393 kohm sense resistors took 2363 um2, and each OTA output saw 111 fF, 73 fF of it from an end dummy shorted onto the output. That is 22% more than the 0.5 pF load and costs about 4 to 5 degrees of phase margin.
+     - high
+     - ``resistor_ladder`` takes ``device="rhigh"`` with the kit's own limits for each type, and ``dummy_port=True`` puts both end dummies on a port of their own, ``D``, for a quiet node. The gallery cell ``cm_sense`` is two rhigh units of 250 kohm by the kit's formula (273.8 kohm in the kit's model) at w = 0.5 um with the middle tap, 322.9 um2. Each end sees 3.98 fF to the substrate.
+     - The ``ladder`` bench on the extracted ``cm_sense`` (``sense_ratio_error_pct``, ``sense_r1_kohm``, ``sense_t0_to_sub_ff``, ``sense_t2_to_sub_ff``) in every ``signoff run`` of ``primitives`` at tt, ss_hot and ff_cold; ``tests/test_ladder.py`` for the rhigh limits and the dummy port; ``tests/test_cmsense_bench.py``. The hand checks of the resistance and of an end node are in the gallery datasheet.
+     - built
+   * - P4
+     - ``cap_array`` joined every bottom plate into one net and always drew a ring of dummies, so the two Miller capacitors needed two arrays of 5 units of 50.5 fF, about 5280 um2, over the OTA's area row. Neither plate's capacitance to the substrate (about 23 fF for the bottom and 16 fF for the top, 9% and 6% of Cc) was printed.
+     - medium
+     - ``cap_array`` draws split bottoms (``split=True``, ports ``BOT1`` to ``BOTN`` on Metal4 buses) and leaves the ring out with ``dummies=False``. It refuses a split placement in which a column holds two groups, and split bottoms with the ring. The gallery cell ``miller_pair`` holds two capacitors of 248 fF in one interleaved row, 1762.8 um2. The ``caparray`` bench prints each plate's capacitance to the substrate and the coupling between the two capacitors.
+     - The ``caparray`` bench on the extracted ``caparray_124`` and ``miller_pair`` in every ``signoff run`` of ``primitives``; ``tests/test_cap_array.py`` (refusals, unequal groups in both orders), ``tests/test_caparray_bench.py`` and ``tests/test_millerpair_bench.py``. The hand sum of a plate's capacitors to the substrate is in the gallery datasheet.
+     - built
    * - P5
      - signoff fails a run whose pending row of its own keys has nothing failing under it, and its lock check fails a row that is not locked, yet ``scripts/met_rows.py`` judged the same rows a second time from ``report.json`` against a committed met list.
      - low

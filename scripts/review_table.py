@@ -8,7 +8,8 @@ from docutils import nodes
 from docutils.core import publish_doctree
 
 COLUMNS = ("id", "failing case", "severity", "fix or reason for none", "covered by", "state")
-IDS = (tuple(f"R{number}" for number in range(1, 16)) + ("S1", "S2", "P1", "P2", "P5", "Q1", "Q2", "Q3")
+IDS = (tuple(f"R{number}" for number in range(1, 16))
+       + ("S1", "S2", "P1", "P2", "P3", "P4", "P5", "Q1", "Q2", "Q3")
        + tuple(f"F{number}" for number in range(1, 7)))
 SEVERITIES = ("high", "medium", "low")
 

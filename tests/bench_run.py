@@ -8,7 +8,8 @@ FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 def run_bench(bench, folder, cells):
-    """Runs a bench deck in plain ngspice with stand-in cells; returns the run and its figures by name."""
+    """Runs a bench deck in plain ngspice with stand-in cells, one file or a list of files; returns the run
+    and its figures by name."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
 
@@ -17,7 +18,9 @@ def run_bench(bench, folder, cells):
     deck = re.sub(r"(?m)^\.lib\b.*\n", "", deck)
     deck = re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {bench.parent / match[1]}", deck)
     title, body = deck.split("\n", 1)
-    (folder / bench.name).write_text(f"{title}\n.include {cells}\n{body}")
+    files = cells if isinstance(cells, (list, tuple)) else [cells]
+    includes = "".join(f".include {path}\n" for path in files)
+    (folder / bench.name).write_text(f"{title}\n{includes}{body}")
     (folder / ".spiceinit").write_text("set num_threads=1\n")
 
     environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")

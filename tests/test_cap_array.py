@@ -2,10 +2,11 @@ import klayout.db as db
 import pytest
 
 from sg13analog.layout import cap_array, kit, new_layout
-from sg13analog.layout.cap_array import placement
+from sg13analog.layout.cap_array import column_groups, placement
 
 BASE = dict(w=5.75, pattern=[1, 2, 4])
 SMALL = dict(w=2.4, pattern=[1, 2])
+PAIR = dict(w=5.0, pattern=[2, 2], dummies=False, split=True)
 
 
 def flat(cell, name):
@@ -198,3 +199,139 @@ def test_tracks_keep_off_the_bottom_plates():
     mims = flat(primitive.cell, "MIM").bbox()
     lowest = min(primitive.ports[f"TOP{group}"].box.bottom for group in (1, 2, 3))
     assert lowest - mims.top >= nm_of(8.0)
+
+
+# ring and split bottoms
+@pytest.mark.parametrize("key", ["dummies", "split"])
+@pytest.mark.parametrize("value", [1, 0, "yes", None])
+def test_switch_that_is_not_a_bool_is_refused(key, value):
+    refused(f"{key} must be True or False", **{key: value})
+
+
+def test_split_with_the_ring_is_refused():
+    refused("split bottoms are drawn without the dummy ring", base=PAIR, dummies=True)
+
+
+def test_split_without_the_ring_is_drawn():
+    primitive = drawn(base=PAIR)
+    assert primitive.port_order == ["TOP1", "TOP2", "BOT1", "BOT2"]
+    assert {name: port.layer for name, port in primitive.ports.items()} == {
+        "TOP1": "TopMetal1", "TOP2": "TopMetal1", "BOT1": "Metal4", "BOT2": "Metal4"}
+
+
+def test_groups_sharing_a_column_are_refused_with_split():
+    # [4, 4] in two rows puts both groups in the first column
+    assert {row[0] for row in placement([4, 4], 2)} == {1, 2}
+    refused("groups 1 and 2 share column 1", base=PAIR, pattern=[4, 4], rows=2)
+
+
+def test_groups_sharing_a_column_are_drawn_with_a_joint_bottom():
+    assert len(drawn(pattern=[4, 4], rows=2, dummies=False).devices) == 8
+
+
+def test_fill_dummy_may_share_a_group_column():
+    # group 2 and four fill dummies in the outer columns, group 1 in the middle one
+    assert placement([3, 2], 3) == [[0, 1, 0], [2, 1, 2], [0, 1, 0]]
+    primitive = drawn(base=PAIR, pattern=[3, 2], rows=3)
+    assert flat(primitive.cell, "MIM").count() == 9
+    assert flat(primitive.cell, "TopVia1").count() == 4
+    assert sum(" BOT2 " in line for line in primitive.devices) == 2
+
+
+@pytest.mark.parametrize("grid, match", [
+    ([[1, 0, 1]], "column 2 holds fill dummies only"),
+    ([[1, 2], [2, 1]], "groups 1 and 2 share column 1"),
+    ([[3, 1, 3], [3, 2, 3]], "groups 1 and 2 share column 2"),
+])
+def test_column_groups_refuses_what_split_bottoms_cannot_tie(grid, match):
+    with pytest.raises(ValueError, match=match):
+        column_groups(grid)
+
+
+def test_column_groups_of_pure_columns():
+    assert column_groups([[2, 1, 1, 2]]) == [2, 1, 1, 2]
+    assert column_groups([[0, 1, 0], [2, 1, 2]]) == [2, 1, 2]
+
+
+def test_split_schematic_lines():
+    primitive = drawn(base=PAIR, w=3.0, l=4.0, pattern=[2, 4])
+    assert primitive.spice("pair") == (
+        ".subckt pair TOP1 TOP2 BOT1 BOT2\n"
+        + "".join(f"XC{index} TOP1 BOT1 cap_cmim w=3.0u l=4.0u m=1\n" for index in (1, 2))
+        + "".join(f"XC{index} TOP2 BOT2 cap_cmim w=3.0u l=4.0u m=1\n" for index in (3, 4, 5, 6))
+        + ".ends pair\n"
+    )
+
+
+def bottom_landings(primitive, group):
+    """x centres of the Via4 groups on one bottom bus, one per column tied to it."""
+    cuts = flat(primitive.cell, "Via4") & db.Region(primitive.ports[f"BOT{group}"].box)
+    merged = cuts.sized(nm_of(0.2)).merged()
+    return sorted(shape.bbox().center().x for shape in merged.each())
+
+
+def mim_centres(primitive):
+    return sorted(shape.bbox().center().x for shape in flat(primitive.cell, "MIM").each())
+
+
+# unequal groups in both orders
+@pytest.mark.parametrize("pattern", [[2, 4], [4, 2]])
+def test_each_bottom_bus_takes_its_own_columns(pattern):
+    primitive = drawn(base=PAIR, pattern=pattern)
+    mims = mim_centres(primitive)
+    middle = (mims[0] + mims[-1]) / 2
+    grid = placement(pattern)
+    for group, count in enumerate(pattern, 1):
+        landings = bottom_landings(primitive, group)
+        assert len(landings) == count
+        # each landing lies under the middle of one of the group's units
+        expected = [mims[column] for column, owner in enumerate(grid[0]) if owner == group]
+        assert landings == pytest.approx(expected, abs=5)
+        assert sum(landings) / count == pytest.approx(middle, abs=5)
+
+
+@pytest.mark.parametrize("pattern", [[2, 4], [4, 2]])
+def test_each_top_bus_takes_its_own_tracks(pattern):
+    primitive = drawn(base=PAIR, pattern=pattern)
+    for group, count in enumerate(pattern, 1):
+        landings = centres(primitive.cell, "TopVia2", primitive.ports[f"TOP{group}"].box)
+        assert len(landings) == count
+
+
+def test_split_bottom_tails_have_one_length():
+    primitive = drawn(base=PAIR, pattern=[2, 4])
+    mims = flat(primitive.cell, "MIM").bbox()
+    tails = flat(primitive.cell, "Metal5") - db.Region(db.Box(mims.left - nm_of(5), mims.bottom - nm_of(1),
+                                                              mims.right + nm_of(5), mims.top + nm_of(5)))
+    sizes = {(shape.bbox().width(), shape.bbox().height()) for shape in tails.each()}
+    assert tails.count() == 6
+    assert len(sizes) == 1
+    lowest = primitive.ports["BOT2"].box.bottom
+    assert all(shape.bbox().bottom == lowest for shape in tails.each())
+
+
+def test_split_bottom_plates_stay_apart():
+    primitive = drawn(base=PAIR)
+    strips = flat(primitive.cell, "Metal5")
+    # one strip with its tail per column, none joined to another
+    assert strips.count() == 4
+    assert (flat(primitive.cell, "Metal4") & db.Region(primitive.ports["BOT1"].box)).count() == 1
+    assert (db.Region(primitive.ports["BOT1"].box) & db.Region(primitive.ports["BOT2"].box)).is_empty()
+
+
+def test_no_ring_draws_the_units_alone():
+    primitive = drawn(base=BASE, dummies=False)
+    assert flat(primitive.cell, "MIM").count() == 7
+    assert flat(primitive.cell, "TopVia1").is_empty()
+    assert primitive.port_order == ["TOP1", "TOP2", "TOP3", "BOT"]
+
+
+@pytest.mark.parametrize("changes", [dict(dummies=False), dict(dummies=False, split=True, pattern=[2, 2])])
+def test_tracks_without_the_ring_land_on_their_buses_and_keep_off_the_plates(changes):
+    primitive = drawn(base=BASE, **changes)
+    pattern = changes.get("pattern", BASE["pattern"])
+    for group, count in enumerate(pattern, 1):
+        landings = centres(primitive.cell, "TopVia2", primitive.ports[f"TOP{group}"].box)
+        assert len(landings) == count
+    tracks = flat(primitive.cell, "TopMetal2")
+    assert (tracks & flat(primitive.cell, "Metal5")).is_empty()

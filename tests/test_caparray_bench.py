@@ -7,16 +7,19 @@ import bench_run
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "caparray.spice"
 CASES = ROOT / "tests" / "cases" / "caparray"
+# the bench also measures the Miller pair, which these cases hold at its drawn values
+PAIR = ROOT / "tests" / "cases" / "millerpair" / "exact.spice"
 JUDGED = ("ratio_error_pct",)
-HELPERS = ("c1_ff", "c2_ff", "c3_ff", "ratio2", "ratio3", "ratio2_error_pct", "ratio3_error_pct")
+SUBSTRATE = ("top1_to_sub_ff", "top2_to_sub_ff", "top3_to_sub_ff", "top_to_sub_ff", "bottom_to_sub_ff")
+HELPERS = ("c1_ff", "c2_ff", "c3_ff", "ratio2", "ratio3", "ratio2_error_pct", "ratio3_error_pct") + SUBSTRATE
 
 
 def run_bench(folder, cells):
-    return bench_run.run_bench(BENCH, folder, cells)
+    return bench_run.run_bench(BENCH, folder, [cells, PAIR])
 
 
 def figures_of(tmp_path, case):
-    return bench_run.figures_once(BENCH, tmp_path, CASES / case, JUDGED + HELPERS)
+    return bench_run.figures_once(BENCH, tmp_path, [CASES / case, PAIR], JUDGED + HELPERS)
 
 
 def test_drawn_values_read_zero(tmp_path):
@@ -27,7 +30,7 @@ def test_drawn_values_read_zero(tmp_path):
     assert figures["c3_ff"] == pytest.approx(200, rel=1e-6)
     assert figures["ratio2"] == pytest.approx(2, rel=1e-6)
     assert figures["ratio3"] == pytest.approx(4, rel=1e-6)
-    for name in ("ratio2_error_pct", "ratio3_error_pct", "ratio_error_pct"):
+    for name in ("ratio2_error_pct", "ratio3_error_pct", "ratio_error_pct") + SUBSTRATE:
         assert figures[name] == pytest.approx(0, abs=1e-6), name
 
 
@@ -73,6 +76,33 @@ def test_strays_away_from_bot_leave_the_figure(tmp_path, case):
     assert figures["c2_ff"] == pytest.approx(100, rel=1e-6)
     assert figures["c3_ff"] == pytest.approx(200, rel=1e-6)
     assert figures["ratio_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_substrate_figures_of_each_plate(tmp_path):
+    figures = figures_of(tmp_path, "stray_to_substrate.spice")
+
+    assert [figures[name] for name in SUBSTRATE] == pytest.approx([8, 12, 20, 20, 30], rel=1e-6)
+
+
+# couplings to the other plates end in their ammeters, not in the substrate figures
+@pytest.mark.parametrize("case", ["stray_between_tops.spice", "stray_to_bot.spice"])
+def test_strays_between_plates_leave_the_substrate_figures(tmp_path, case):
+    figures = figures_of(tmp_path, case)
+
+    for name in SUBSTRATE:
+        assert figures[name] == pytest.approx(0, abs=1e-6), name
+
+
+@pytest.mark.parametrize("case, largest", [
+    ("substrate_top1_largest.spice", [21, 20, 19]),
+    ("substrate_top2_largest.spice", [20, 21, 19]),
+    ("stray_to_substrate.spice", [8, 12, 20]),
+])
+def test_largest_top_plate_to_substrate_is_reported(tmp_path, case, largest):
+    figures = figures_of(tmp_path, case)
+
+    assert [figures[f"top{plate}_to_sub_ff"] for plate in (1, 2, 3)] == pytest.approx(largest, rel=1e-6)
+    assert figures["top_to_sub_ff"] == pytest.approx(max(largest), rel=1e-6)
 
 
 def test_stray_to_bot_moves_the_figure(tmp_path):

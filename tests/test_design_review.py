@@ -64,7 +64,8 @@ def test_a_missing_column_fails(tmp_path, column):
         assert found == [f"{tmp_path / 'case.rst'}: no column '{column}'"]
 
 
-@pytest.mark.parametrize("ident", ["R1", "R7", "R15", "S1", "S2", "P1", "P5", "Q1", "Q3", "F1", "F6"])
+@pytest.mark.parametrize("ident", ["R1", "R7", "R15", "S1", "S2", "P1", "P3", "P4", "P5", "Q1", "Q3", "F1",
+                                   "F6"])
 def test_a_missing_id_fails(tmp_path, ident):
     block = (f"   * - {ident}\n     - case {ident}\n     - high\n     - fix {ident}\n"
              f"     - test {ident}\n     - not built\n")
@@ -72,7 +73,7 @@ def test_a_missing_id_fails(tmp_path, ident):
     assert found == [f"{tmp_path / 'case.rst'}: {ident} is missing"]
 
 
-@pytest.mark.parametrize("ident", ["P3", "Q4", "F7"])
+@pytest.mark.parametrize("ident", ["P6", "Q4", "F7"])
 def test_a_further_review_id_is_taken(tmp_path, ident):
     block = (f"   * - {ident}\n     - case {ident}\n     - high\n     - fix {ident}\n"
              f"     - test {ident}\n     - not built\n")

@@ -28,10 +28,10 @@ def drawn(**changes):
 
 
 def units_in(primitive):
-    """rppd instances from left to right, each with its two contact boxes in the ladder's frame."""
+    """Resistor instances from left to right, each with its two contact boxes in the ladder's frame."""
     found = []
     for instance in primitive.cell.each_inst():
-        if instance.cell.name.startswith("rppd"):
+        if instance.cell.name.startswith(("rppd", "rhigh")):
             contacts = [item.transformed(instance.trans) for item in merged_boxes(instance.cell, "Metal1")]
             found.append((instance.trans.disp.x, contacts))
     return [contacts for _, contacts in sorted(found, key=lambda item: item[0])]
@@ -210,7 +210,8 @@ def test_bent_schematic_gives_the_stripe_space():
 # geometry
 SHAPES = [dict(), dict(units=3), dict(b=1), dict(b=1, units=3), dict(b=3, units=3), dict(b=5),
           dict(b=3, w=0.5, l=5.0), dict(w=0.5, units=2), dict(b=2), dict(b=2, units=3), dict(b=4, units=3),
-          dict(b=2, w=0.5, l=5.0, ps=0.3)]
+          dict(b=2, w=0.5, l=5.0, ps=0.3), dict(device="rhigh"), dict(device="rhigh", b=1, units=3),
+          dict(device="rhigh", b=3, w=0.5, l=5.0), dict(device="rhigh", b=2, units=3)]
 
 
 @pytest.mark.parametrize("changes", SHAPES)
@@ -258,9 +259,10 @@ def instances_in(primitive):
     return sorted(primitive.cell.each_inst(), key=lambda instance: instance.trans.disp.x)
 
 
+@pytest.mark.parametrize("device", ["rppd", "rhigh"])
 @pytest.mark.parametrize("b, dummy_bends", [(0, "0"), (1, "1"), (2, "0"), (3, "3"), (4, "0")])
-def test_dummies_are_unbent_for_an_even_b(b, dummy_bends):
-    primitive = drawn(b=b)
+def test_dummies_are_unbent_for_an_even_b(b, dummy_bends, device):
+    primitive = drawn(b=b, device=device)
     bends = [instance.pcell_parameter("b") for instance in instances_in(primitive)]
     assert bends == [dummy_bends] + [str(b)] * 4 + [dummy_bends]
     for instance in instances_in(primitive):
@@ -290,3 +292,168 @@ def test_extblock_notches_are_filled(b, ps):
     layer = primitive.cell.layout().layer(*EXTBLOCK)
     extblock = db.Region(primitive.cell.begin_shapes_rec(layer))
     assert extblock.space_check(round(EXTBLOCK_SPACE * 1000)).is_empty()
+
+
+# device type
+RHIGH = dict(device="rhigh")
+
+
+@pytest.mark.parametrize("device", ["rppd", "rhigh"])
+def test_both_resistors_are_drawn(device):
+    primitive = drawn(units=2, device=device)
+    assert primitive.devices[0] == f"XR1 T0 T1 sub! {device} w=1.0u l=10.0u b=0 m=1"
+    assert {instance.cell.name.split("$")[0] for instance in primitive.cell.each_inst()} == {device}
+
+
+@pytest.mark.parametrize("device", ["rsil", "RHIGH", "rhigh ", "", None, 1, ["rhigh"]])
+def test_other_devices_are_refused(device):
+    refused("neither rppd nor rhigh", device=device)
+
+
+def test_default_device_is_rppd():
+    assert drawn(units=2).devices == drawn(units=2, device="rppd").devices
+
+
+@pytest.mark.parametrize("size, value", [("w", 0.5), ("l", 0.96), ("l", 1000.0), ("w", 1000.0)])
+def test_rhigh_size_at_limits_is_drawn(size, value):
+    assert len(drawn(units=2, **RHIGH, **{size: value}).devices) == 2
+
+
+@pytest.mark.parametrize("size, what, value, match", [
+    ("w", "width", 0.495, "below the PCell's 0.5 um"),
+    ("l", "length", 0.955, "below the PCell's 0.96 um"),
+    ("l", "length", 0.5, "below the PCell's 0.96 um"),
+    ("l", "length", 1000.005, "above the PCell's 1000 um"),
+    ("w", "width", 1000.005, "above the PCell's 1000 um"),
+])
+def test_rhigh_size_past_limits_is_refused(size, what, value, match):
+    refused(f"{what} .*{match}", **RHIGH, **{size: value})
+
+
+def test_rppd_keeps_its_shorter_length():
+    assert drawn(units=2, l=0.955).devices
+
+
+@pytest.mark.parametrize("b, ps", [(2, 0.395), (4, 0.18), (2, 0.365)])
+def test_rhigh_even_bends_below_wide_space_are_drawn(b, ps):
+    assert len(drawn(units=2, b=b, ps=ps, **RHIGH).devices) == 2
+
+
+@pytest.mark.parametrize("b, ps", [(2, 0.4), (4, 0.67), (2, 9.99)])
+def test_rhigh_even_bends_at_wide_space_are_refused(b, ps):
+    refused("the rhigh PCell draws an even b broken from 0.4 um", b=b, ps=ps, **RHIGH)
+
+
+# the contact heads sit side by side for one bend, and for more bends from 0.4 um
+@pytest.mark.parametrize("b, ps", [(1, 0.36), (1, 0.67), (3, 0.395), (3, 0.67), (5, 0.18), (1, 9.99)])
+def test_rhigh_space_outside_the_notch_range_is_drawn(b, ps):
+    assert drawn(units=2, b=b, ps=ps, **RHIGH).devices
+
+
+@pytest.mark.parametrize("b, ps", [(1, 0.365), (1, 0.665), (1, 0.5), (3, 0.4), (3, 0.665), (5, 0.5)])
+def test_rhigh_space_inside_the_notch_range_is_refused(b, ps):
+    refused("rhigh PCell leaves pSD notches under 0.31 um between its contact heads above 0.36 um and below 0.67 um",
+            b=b, ps=ps, **RHIGH)
+
+
+def test_rhigh_length_that_keeps_the_inner_stripes_is_drawn():
+    # three bends at w 1 and ps 0.18 lose 0.605 um of each inner stripe
+    assert drawn(units=2, b=3, l=1.565, **RHIGH).devices
+
+
+def test_rhigh_length_that_shortens_the_inner_stripes_too_far_is_refused():
+    refused("keep the rhigh PCell's 0.96 um, so l must be at least 1.565 um", b=3, l=1.56, **RHIGH)
+
+
+@pytest.mark.parametrize("b, ps", [(3, 0.67), (5, 0.7), (1, 0.67)])
+def test_rhigh_extblock_notches_are_filled(b, ps):
+    primitive = drawn(units=2, b=b, ps=ps, w=0.5, l=5.0, **RHIGH)
+    layer = primitive.cell.layout().layer(*EXTBLOCK)
+    extblock = db.Region(primitive.cell.begin_shapes_rec(layer))
+    assert extblock.space_check(round(EXTBLOCK_SPACE * 1000)).is_empty()
+
+
+def test_rhigh_schematic_gives_the_stripe_space():
+    primitive = drawn(units=2, taps=[], b=3, ps=0.18, **RHIGH)
+    assert primitive.devices == [
+        "XR1 T0 J1 sub! rhigh w=1.0u l=10.0u b=3 ps=0.18u m=1",
+        "XR2 J1 T2 sub! rhigh w=1.0u l=10.0u b=3 ps=0.18u m=1",
+    ]
+
+
+# dummy port
+def dummy_net(primitive):
+    """Metal1 that the Via1s under the D line reach."""
+    line = flat(primitive.cell, "Metal2").interacting(db.Region(primitive.ports["D"].box))
+    vias = flat(primitive.cell, "Via1").interacting(line)
+    return line, vias, flat(primitive.cell, "Metal1").interacting(vias)
+
+
+@pytest.mark.parametrize("value", ["yes", 1, 0, None])
+def test_dummy_port_that_is_not_a_flag_is_refused(value):
+    refused("dummy_port must be True or False", dummy_port=value)
+
+
+def test_dummy_port_comes_last():
+    primitive = drawn(units=3, taps=[1], dummy_port=True)
+    assert primitive.port_order == ["T0", "T1", "T3", "D"]
+    assert set(primitive.ports) == set(primitive.port_order)
+    assert primitive.ports["D"].layer == "Metal2"
+    assert primitive.spice("lad").splitlines()[0] == ".subckt lad T0 T1 T3 D"
+    assert len(primitive.devices) == 3
+
+
+def test_sense_pair_schematic():
+    primitive = drawn(w=0.5, l=20.605, units=2, b=3, ps=0.18, device="rhigh", dummy_port=True)
+    assert primitive.spice("cm_sense").splitlines() == [
+        ".subckt cm_sense T0 T1 T2 D",
+        "XR1 T0 T1 sub! rhigh w=0.5u l=20.605u b=3 ps=0.18u m=1",
+        "XR2 T1 T2 sub! rhigh w=0.5u l=20.605u b=3 ps=0.18u m=1",
+        ".ends cm_sense",
+    ]
+
+
+def test_no_dummy_port_adds_no_second_metal():
+    primitive = drawn()
+    assert flat(primitive.cell, "Metal2").is_empty()
+    assert flat(primitive.cell, "Via1").is_empty()
+
+
+PORT_SHAPES = [dict(dummy_port=True), dict(dummy_port=True, b=1), dict(dummy_port=True, b=2, units=3),
+               dict(RHIGH, dummy_port=True, b=3, w=0.5, l=20.605, ps=0.18, units=2),
+               dict(RHIGH, dummy_port=True, units=3)]
+
+
+@pytest.mark.parametrize("changes", PORT_SHAPES)
+def test_both_dummies_are_one_net_on_d(changes):
+    primitive = drawn(**changes)
+    placed = units_in(primitive)
+    line, vias, net = dummy_net(primitive)
+    assert line.count() == 1
+    assert vias.count() == 2
+    for contacts in (placed[0], placed[-1]):
+        for contact in contacts:
+            assert not net.interacting(db.Region(contact)).is_empty()
+
+
+@pytest.mark.parametrize("changes", PORT_SHAPES)
+def test_dummy_net_touches_no_unit_and_no_tap(changes):
+    primitive = drawn(**changes)
+    placed = units_in(primitive)
+    _, _, net = dummy_net(primitive)
+    for contacts in placed[1:-1]:
+        for contact in contacts:
+            assert net.interacting(db.Region(contact)).is_empty()
+    for name in primitive.port_order[:-1]:
+        assert net.interacting(db.Region(primitive.ports[name].box)).is_empty(), name
+
+
+@pytest.mark.parametrize("changes", PORT_SHAPES)
+def test_d_line_runs_above_the_units(changes):
+    primitive = drawn(**changes)
+    line = primitive.ports["D"].box
+    for instance in primitive.cell.each_inst():
+        assert line.bottom - instance.bbox().top >= 500
+    metal = flat(primitive.cell, "Metal1")
+    taps = metal.interacting(db.Region(primitive.ports["T0"].box))
+    assert line.bottom > taps.bbox().top

@@ -7,17 +7,19 @@ import bench_run
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ladder.spice"
 CASES = ROOT / "tests" / "cases" / "ladder"
+# the bench also measures cm_sense, which these cases hold at its drawn values
+SENSE = ROOT / "tests" / "cases" / "cmsense" / "exact.spice"
 TAPS = tuple(f"tap{k}_pct" for k in range(1, 8))
 JUDGED = ("tap_error_pct",)
 HELPERS = TAPS + ("ladder_current_ua",)
 
 
 def run_bench(folder, cells):
-    return bench_run.run_bench(BENCH, folder, cells)
+    return bench_run.run_bench(BENCH, folder, [cells, SENSE])
 
 
 def figures_of(tmp_path, case):
-    return bench_run.figures_once(BENCH, tmp_path, CASES / case, JUDGED + HELPERS)
+    return bench_run.figures_once(BENCH, tmp_path, [CASES / case, SENSE], JUDGED + HELPERS)
 
 
 def tap_errors(figures):

@@ -27,11 +27,15 @@ MIRRORS = {
                                                   lc=1.0, wc=4.0)),
 }
 
-# binary-weighted array of about 50 fF units, and an eight-step divider of 15 kohm units that
-# draws about 10 uA from 1.2 V
+# binary-weighted array of about 50 fF units; the OTA's two Miller capacitors of about 0.25 pF,
+# interleaved with a bottom plate each and no ring; an eight-step divider of 15 kohm units that
+# draws about 10 uA from 1.2 V; the OTA's common-mode sense network, two rhigh units of 250 kohm by
+# the kit's formula at the least width, with the dummies on a port of their own
 PASSIVES = {
     "caparray_124": (cap_array, dict(w=5.75, pattern=[1, 2, 4])),
+    "miller_pair": (cap_array, dict(w=9.0, pattern=[2, 2], dummies=False, split=True)),
     "ladder_8": (resistor_ladder, dict(w=1.0, l=28.25, units=8, b=1)),
+    "cm_sense": (resistor_ladder, dict(w=0.5, l=20.605, units=2, b=3, ps=0.18, device="rhigh", dummy_port=True)),
 }
 
 

@@ -3,7 +3,7 @@ import math
 import klayout.db as db
 
 from . import kit
-from .draw import Port, Primitive, box, centred, merged_boxes, nm, on_grid, rect
+from .draw import Port, Primitive, centred, merged_boxes, nm, on_grid, rect, snap
 
 # the cmim PCell's range, and the least unit whose top plate holds two rows of Vmim, so
 # that the plate meets TopMetal1's 1.64 um minimum width
@@ -34,6 +34,14 @@ ROW_GAP = 2.65
 # dummies' plates and the Metal5 strips, where a group's wiring would not scale with its units
 BUS_CLEAR = 8.00
 
+# split bottoms: one Metal4 bus per group below the array, reached from every Metal5 strip by Via4
+# on a narrow tail, which keeps the crossings of the other groups' buses small
+SPLIT_GAP = 1.00
+TAIL = 2.00
+VIA4 = 0.19
+VIA4_SPACE = 0.29
+VIA4_ENCLOSURE = 0.10
+
 
 def _whole(value):
     return not isinstance(value, bool) and isinstance(value, int)
@@ -53,7 +61,12 @@ def _check_unit(what, value):
         raise ValueError(f"unit {what} {value} um is off the 10 nm grid")
 
 
-def check(w, l, pattern, rows):
+def _check_switch(what, value):
+    if not isinstance(value, bool):
+        raise ValueError(f"{what} must be True or False, not {value!r}")
+
+
+def check(w, l, pattern, rows, dummies=True, split=False):
     _check_unit("width", w)
     _check_unit("length", l)
     if w * l > MAX_AREA + 1e-9:
@@ -68,7 +81,28 @@ def check(w, l, pattern, rows):
             raise ValueError(f"unit count {count!r} is not a whole number of at least 1")
     if not _whole(rows) or rows < 1:
         raise ValueError("rows must be a whole number of at least 1")
+    _check_switch("dummies", dummies)
+    _check_switch("split", split)
+    if split and dummies:
+        raise ValueError("split bottoms are drawn without the dummy ring (dummies=False), because the "
+                         "ring's side columns would belong to no group's bottom plate")
     return pattern
+
+
+def column_groups(grid):
+    """Group of every column of the inner array for split bottoms; a fill dummy may share a group's column."""
+    groups = []
+    for column in range(len(grid[0])):
+        found = {row[column] for row in grid} - {0}
+        if len(found) > 1:
+            first, second = sorted(found)[:2]
+            raise ValueError(f"groups {first} and {second} share column {column + 1}, but split bottoms give "
+                             "each column's Metal5 strip to one group: use one row or another pattern")
+        if not found:
+            raise ValueError(f"column {column + 1} holds fill dummies only, which split bottoms cannot tie to "
+                             "a group: use one row or another pattern")
+        groups.append(found.pop())
+    return groups
 
 
 def _columns(pattern, rows):
@@ -128,14 +162,15 @@ def placement(pattern, rows=1, pitch=(1.0, 1.0)):
     return grid
 
 
-def cap_array(layout, w, pattern, l=None, rows=1, name=None):
+def cap_array(layout, w, pattern, l=None, rows=1, dummies=True, split=False, name=None):
     """Common-centroid cmim array of `pattern` units per group, w x l um each, in a ring of dummy units.
 
     Every unit has its own TopMetal1 stub and TopMetal2 track of the same length, so the wiring
-    of a group grows with its unit count. The bottom plates are one net, BOT.
+    of a group grows with its unit count. The bottom plates are one net, BOT, or with `split`
+    one net per group, BOT1 .. BOTN, each column's strip belonging to one group.
     """
     l = w if l is None else l
-    pattern = check(w, l, pattern, rows)
+    pattern = check(w, l, pattern, rows, dummies, split)
     kit.kit_root()
 
     tracks = rows
@@ -144,6 +179,7 @@ def cap_array(layout, w, pattern, l=None, rows=1, name=None):
     x_pitch = w + gap
     y_pitch = l + ROW_GAP
     inner = placement(pattern, rows, (x_pitch, y_pitch))
+    owners = column_groups(inner) if split else None
     columns = len(inner[0])
 
     cell = layout.create_cell(name or "cap_array")
@@ -153,35 +189,53 @@ def cap_array(layout, w, pattern, l=None, rows=1, name=None):
         raise ValueError("the cmim PCell did not draw one MIM and one top plate")
     plate = plates[0]
 
-    # the inner array inside one ring of dummies
-    grid = [[0] * (columns + 2)]
-    grid += [[0] + row + [0] for row in inner]
-    grid += [[0] * (columns + 2)]
-    all_rows, all_columns = len(grid), columns + 2
+    # the inner array, inside one ring of dummies when asked
+    ring = 1 if dummies else 0
+    grid = [[0] * ring + row + [0] * ring for row in inner]
+    if dummies:
+        grid = [[0] * (columns + 2)] + grid + [[0] * (columns + 2)]
+    all_rows, all_columns = len(grid), columns + 2 * ring
     width = (all_columns - 1) * x_pitch + w
     height = (all_rows - 1) * y_pitch + l
+    # without the ring the last column's tracks lie right of the array
+    right = width + MARGIN if dummies else width + MARGIN + span - CLEAR
+    ports = {}
 
-    # Metal5 strip per column and the BOT bus below
+    # Metal5 strip per column, and the bottom buses below
+    groups = len(pattern)
+    if split:
+        tops = [-MARGIN - SPLIT_GAP - index * (BUS + BUS_SPACE) for index in range(groups)]
+        low = tops[-1] - BUS
+    else:
+        low = -MARGIN - BOTTOM_BUS
     for column in range(all_columns):
         x = column * x_pitch
-        rect(cell, "Metal5", x - MARGIN, -MARGIN, x + w + MARGIN, height + MARGIN)
-    bottom = box(-MARGIN, -MARGIN - BOTTOM_BUS, width + MARGIN, -MARGIN)
-    cell.shapes(kit.layer(layout, "Metal5")).insert(bottom)
-    ports = {}
+        rect(cell, "Metal5", x - MARGIN, -MARGIN if split else low, x + w + MARGIN, height + MARGIN)
+        if split:
+            rect(cell, "Metal5", x + w / 2 - TAIL / 2, low, x + w / 2 + TAIL / 2, -MARGIN)
+    if split:
+        for group, top in enumerate(tops, 1):
+            bus = rect(cell, "Metal4", -MARGIN, top - BUS, width + MARGIN, top)
+            ports[f"BOT{group}"] = Port("Metal4", bus)
+            for column, owner in enumerate(owners):
+                if owner == group:
+                    middle = column * x_pitch + w / 2
+                    _via4_array(cell, middle - TAIL / 2, top - BUS, middle + TAIL / 2, top)
+    else:
+        ports["BOT"] = Port("Metal5", rect(cell, "Metal5", -MARGIN, low, width + MARGIN, -MARGIN))
 
     # buses above the array, group 1 lowest
     bus_y = {}
-    for group in range(1, len(pattern) + 1):
-        low = height + MARGIN + BUS_CLEAR + (group - 1) * (BUS + BUS_SPACE)
-        bus_y[group] = low + BUS / 2
-        ports[f"TOP{group}"] = Port("TopMetal1", rect(cell, "TopMetal1", -MARGIN, low, width + MARGIN, low + BUS))
-    ports["BOT"] = Port("Metal5", bottom)
+    for group in range(1, groups + 1):
+        bottom = height + MARGIN + BUS_CLEAR + (group - 1) * (BUS + BUS_SPACE)
+        bus_y[group] = bottom + BUS / 2
+        ports[f"TOP{group}"] = Port("TopMetal1", rect(cell, "TopMetal1", -MARGIN, bottom, right, bottom + BUS))
 
     # units, dummies tied top to bottom, the others out to their tracks
-    low_stub = y_pitch + l / 2 - STUB / 2
-    devices = {group: [] for group in range(1, len(pattern) + 1)}
-    for row, groups in enumerate(grid):
-        for column, group in enumerate(groups):
+    low_stub = ring * y_pitch + l / 2 - STUB / 2
+    devices = []
+    for row, row_groups in enumerate(grid):
+        for column, group in enumerate(row_groups):
             x, y = column * x_pitch, row * y_pitch
             cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(nm(x), nm(y))))
             if not group:
@@ -191,7 +245,7 @@ def cap_array(layout, w, pattern, l=None, rows=1, name=None):
                 continue
 
             # the stub crosses every track of the channel, so that all stubs have one length
-            track = row - 1
+            track = row - ring
             channel = x + w + MARGIN + CLEAR
             track_x = channel + track * (TRACK + TRACK_SPACE) + TRACK / 2
             stub_y = y + l / 2
@@ -200,11 +254,28 @@ def cap_array(layout, w, pattern, l=None, rows=1, name=None):
             centred(cell, "TopVia2", track_x, stub_y, TOPVIA2, TOPVIA2)
             rect(cell, "TopMetal2", track_x - TRACK / 2, low_stub, track_x + TRACK / 2, bus_y[group] + BUS / 2)
             centred(cell, "TopVia2", track_x, bus_y[group], TOPVIA2, TOPVIA2)
-            devices[group].append(f"TOP{group}")
+            bottom_net = f"BOT{owners[column - ring]}" if split else "BOT"
+            devices.append((group, f"XC{{}} TOP{group} {bottom_net} cap_cmim w={w}u l={l}u m=1"))
 
-    lines = []
-    for group, units in devices.items():
-        for net in units:
-            lines.append(f"XC{len(lines) + 1} {net} BOT cap_cmim w={w}u l={l}u m=1")
-    port_order = [f"TOP{group}" for group in range(1, len(pattern) + 1)] + ["BOT"]
+    # schematic lines group by group
+    lines = [line.format(index) for index, (_, line) in
+             enumerate(sorted(devices, key=lambda item: item[0]), 1)]
+    port_order = [f"TOP{group}" for group in range(1, groups + 1)]
+    port_order += [f"BOT{group}" for group in range(1, groups + 1)] if split else ["BOT"]
     return Primitive(cell, ports, port_order, lines)
+
+
+def _via4_array(cell, x1, y1, x2, y2):
+    """Via4 cuts filling a Metal4 to Metal5 crossing, VIA4_ENCLOSURE inside its edges."""
+    pitch = VIA4 + VIA4_SPACE
+    spans = []
+    for low, high in ((x1, x2), (y1, y2)):
+        room = high - low - 2 * VIA4_ENCLOSURE
+        count = int((room + VIA4_SPACE) / pitch + 1e-9)
+        if count < 1:
+            raise ValueError("a bottom bus crossing is too small for a Via4")
+        start = low + (high - low - (count * pitch - VIA4_SPACE)) / 2 + VIA4 / 2
+        spans.append([snap(start + index * pitch, 0.005) for index in range(count)])
+    for x in spans[0]:
+        for y in spans[1]:
+            centred(cell, "Via4", x, y, VIA4, VIA4)

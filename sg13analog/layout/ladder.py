@@ -4,22 +4,23 @@ from numbers import Integral, Real
 import klayout.db as db
 
 from . import kit
-from .draw import Port, Primitive, merged_boxes, nm, on_grid
+from .draw import PAD, Port, Primitive, box, merged_boxes, nm, on_grid, snap, via_stack
 
-# the kit's rppd_minW, rppd_minL, rppd_maxL and rppd_maxW
-MIN_WIDTH = 0.5
-MIN_LENGTH = 0.5
+# the kit's minW and minL of each resistor, which share maxL, maxW, maxB, minPS and maxPS
+MIN_SIZES = {"rppd": (0.5, 0.5), "rhigh": (0.5, 0.96)}
 MAX_SIZE = 1000.0
-# rppd_maxB, rppd_minPS and rppd_maxPS
 MAX_BENDS = 100
 MIN_SPACE = 0.18
 MAX_SPACE = 9.99
 # Sal_c + Sal_d: below this stripe space the PCell moves the contacts out of the body
 PUSH_SPACE = 0.40
 SALBLOCK_OVER = 0.20
-# With two or more bends the PCell stops on a Python error in its pSD notch fill for a stripe
-# space strictly between these two, and leaves the device unfinished.
+# Strictly between these two stripe spaces the pSD around neighbouring contact heads leaves a notch
+# under pSD.b. The rppd PCell fills it, but with two or more bends the fill stops on a Python error
+# and leaves the device unfinished. The rhigh PCell leaves the notch wherever its contacts stay in
+# the body.
 NOTCH_SPACES = (0.36, 0.67)
+PSD_SPACE = 0.31
 
 EXTBLOCK = (111, 0)
 EXTBLOCK_SPACE = 0.31
@@ -29,6 +30,9 @@ GAP = 0.90
 # Metal1 that ties a dummy's far contact round its outer side
 TIE_OFFSET = 0.20
 TIE_WIDTH = 0.30
+# Metal2 line of the dummy port, above the cell's top edge
+LINE_SPACE = 0.50
+LINE_WIDTH = 0.30
 
 
 def _number(what, value):
@@ -45,6 +49,14 @@ def _whole(what, value):
     if not math.isfinite(value) or value != int(value):
         raise ValueError(f"{what} {value!r} is not a whole number")
     return int(value)
+
+
+def _check_device(device, dummy_port):
+    if not isinstance(device, str) or device not in MIN_SIZES:
+        raise ValueError(f"device {device!r} is neither rppd nor rhigh")
+    if not isinstance(dummy_port, bool):
+        raise ValueError(f"dummy_port must be True or False, not {dummy_port!r}")
+    return MIN_SIZES[device]
 
 
 def _check_size(what, value, low, high=MAX_SIZE):
@@ -70,7 +82,7 @@ def stripe_cut(w, b, ps):
     return round(_grid_fix(2 * (w + SALBLOCK_OVER) / (b + 1)) + kit.GRID, 3)
 
 
-def _check_bends(w, l, b, ps):
+def _check_bends(device, w, l, b, ps):
     b = _whole("bends", b)
     if not 0 <= b <= MAX_BENDS:
         raise ValueError(f"{b} bends is outside the PCell's 0 to {MAX_BENDS}")
@@ -78,18 +90,23 @@ def _check_bends(w, l, b, ps):
 
     # the PCell draws these broken and goes on
     if b >= 2 and b % 2 == 0 and ps >= PUSH_SPACE - 1e-9:
-        raise ValueError(f"{b} bends with a stripe space of {ps} um: the PCell draws an even b broken "
+        raise ValueError(f"{b} bends with a stripe space of {ps} um: the {device} PCell draws an even b broken "
                          f"from {PUSH_SPACE} um, so use an odd b")
 
     low, high = NOTCH_SPACES
-    if b >= 2 and low + 1e-9 < ps < high - 1e-9:
+    cut = stripe_cut(w, b, ps)
+    inside = low + 1e-9 < ps < high - 1e-9
+    if device == "rppd" and b >= 2 and inside:
         raise ValueError(f"{b} bends with a stripe space of {ps} um: the PCell leaves the device unfinished "
                          f"above {low} um and below {high} um")
-    cut = stripe_cut(w, b, ps)
-    if cut and l - cut < MIN_LENGTH - 1e-9:
+    if device == "rhigh" and b >= 1 and inside and not cut:
+        raise ValueError(f"{b} bends with a stripe space of {ps} um: the rhigh PCell leaves pSD notches under "
+                         f"{PSD_SPACE} um between its contact heads above {low} um and below {high} um")
+    min_length = MIN_SIZES[device][1]
+    if cut and l - cut < min_length - 1e-9:
         raise ValueError(f"length {l} um with {b} bends at {ps} um: the PCell draws the inner stripes "
-                         f"{cut} um shorter, and they must keep the PCell's {MIN_LENGTH} um, "
-                         f"so l must be at least {round(cut + MIN_LENGTH, 3)} um")
+                         f"{cut} um shorter, and they must keep the {device} PCell's {min_length} um, "
+                         f"so l must be at least {round(cut + min_length, 3)} um")
     return b, ps
 
 
@@ -135,6 +152,16 @@ def _tie_dummy(cell, contacts, end, outer_x):
         cell.shapes(metal).insert(_span(item, db.Box(strip.left, item.bottom, strip.right, item.top)))
 
 
+def _short_dummy(cell, contacts, outer_x, top):
+    """Dummy contacts onto a Metal1 strip round the dummy's outer side at outer_x, up to top."""
+    metal = kit.layer(cell.layout(), "Metal1")
+    strip = db.Box(nm(outer_x - TIE_WIDTH / 2), min(item.bottom for item in contacts),
+                   nm(outer_x + TIE_WIDTH / 2), nm(top))
+    cell.shapes(metal).insert(strip)
+    for item in contacts:
+        cell.shapes(metal).insert(_span(item, db.Box(strip.left, item.bottom, strip.right, item.top)))
+
+
 def _fill_extblock(cell):
     """EXTBlock over the notches that the PCell leaves between its contact heads and bends (EXTB.b)."""
     layer = cell.layout().layer(*EXTBLOCK)
@@ -147,19 +174,20 @@ def _value(number):
     return f"{round(number, 3)}u"
 
 
-def resistor_ladder(layout, w, l, units, taps=None, b=0, ps=0.18, name=None):
-    """rppd units of width w and stripe length l um in series, with a shorted dummy at each end."""
-    w = _check_size("width", w, MIN_WIDTH)
-    l = _check_size("length", l, MIN_LENGTH)
-    b, ps = _check_bends(w, l, b, ps)
+def resistor_ladder(layout, w, l, units, taps=None, b=0, ps=0.18, device="rppd", dummy_port=False, name=None):
+    """Resistor units of width w and stripe length l um in series, with a shorted dummy at each end."""
+    min_width, min_length = _check_device(device, dummy_port)
+    w = _check_size("width", w, min_width)
+    l = _check_size("length", l, min_length)
+    b, ps = _check_bends(device, w, l, b, ps)
     units, taps = _check_taps(units, taps)
     kit.kit_root()
 
     cell = layout.create_cell(name or "resistor_ladder")
-    unit = kit.pcell(layout, "rppd", w=_value(w), l=_value(l), b=str(b), ps=_value(ps))
+    unit = kit.pcell(layout, device, w=_value(w), l=_value(l), b=str(b), ps=_value(ps))
     contacts = merged_boxes(unit, "Metal1")
     if len(contacts) != 2:
-        raise ValueError("the rppd PCell did not draw two contacts")
+        raise ValueError(f"the {device} PCell did not draw two contacts")
 
     # the PCell's first contact is at the lower left, its second at the far end of the last stripe
     if b % 2:
@@ -172,7 +200,7 @@ def resistor_ladder(layout, w, l, units, taps=None, b=0, ps=0.18, name=None):
     # an even b gets unbent dummies, because Magic gives a shorted dummy with an even b above 0 a
     # width it never sets, and signoff's LVS and extraction then fail at random
     if b >= 2 and b % 2 == 0:
-        dummy, dummy_width = kit.pcell(layout, "rppd", w=_value(w), l=_value(l), b="0", ps=_value(ps)), w
+        dummy, dummy_width = kit.pcell(layout, device, w=_value(w), l=_value(l), b="0", ps=_value(ps)), w
     else:
         dummy, dummy_width = unit, body_width
     dummy_contacts = merged_boxes(dummy, "Metal1")
@@ -211,12 +239,26 @@ def resistor_ladder(layout, w, l, units, taps=None, b=0, ps=0.18, name=None):
     nets.append(last)
     ports[last] = Port("Metal1", end(units))
 
-    # dummies shorted onto the ends
-    _tie_dummy(cell, list(placed[0]), start(1), -TIE_OFFSET - TIE_WIDTH / 2)
-    _tie_dummy(cell, list(placed[-1]), end(units), right + dummy_width + TIE_OFFSET + TIE_WIDTH / 2)
+    left_x = -TIE_OFFSET - TIE_WIDTH / 2
+    right_x = right + dummy_width + TIE_OFFSET + TIE_WIDTH / 2
+    port_order = ["T0"] + [f"T{tap}" for tap in taps] + [last]
+
+    # dummies shorted onto the ends, or each on itself and both onto D
+    if dummy_port:
+        line_y = snap(cell.bbox().top * kit.DBU + LINE_SPACE + PAD / 2)
+        _short_dummy(cell, list(placed[0]), left_x, line_y)
+        _short_dummy(cell, list(placed[-1]), right_x, line_y)
+        for x in (left_x, right_x):
+            via_stack(cell, x, line_y, 1, 2)
+        line = box(left_x, line_y - LINE_WIDTH / 2, right_x, line_y + LINE_WIDTH / 2)
+        cell.shapes(kit.layer(layout, "Metal2")).insert(line)
+        ports["D"] = Port("Metal2", line)
+        port_order.append("D")
+    else:
+        _tie_dummy(cell, list(placed[0]), start(1), left_x)
+        _tie_dummy(cell, list(placed[-1]), end(units), right_x)
     _fill_extblock(cell)
 
     size = f"w={_value(w)} l={_value(l)} b={b}" + (f" ps={_value(ps)}" if b else "")
-    devices = [f"XR{index} {nets[index - 1]} {nets[index]} sub! rppd {size} m=1" for index in range(1, units + 1)]
-    port_order = ["T0"] + [f"T{tap}" for tap in taps] + [last]
+    devices = [f"XR{index} {nets[index - 1]} {nets[index]} sub! {device} {size} m=1" for index in range(1, units + 1)]
     return Primitive(cell, ports, port_order, devices)

@@ -1,0 +1,4 @@
+.subckt miller_pair TOP1 TOP2 BOT1 BOT2
+c1 TOP1 BOT1 250f
+c2 TOP2 BOT2 248.75f
+.ends

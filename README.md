@@ -4,7 +4,7 @@ sg13analog is a Python library of layout primitives for the IHP SG13G2 open PDK,
 
 | block | signoff name | contents |
 |---|---|---|
-| primitives | `primitives` | gallery of one cell per primitive (differential pair, simple and cascode mirrors, MIM capacitor array, rppd resistor ladder, guard rings), each with its schematic and testbench |
+| primitives | `primitives` | gallery of the primitives (differential pair, simple and cascode mirrors, MIM capacitor array and split-plate Miller pair, rppd ladder and rhigh sense network, guard rings), each with its schematic and testbench |
 | OTA | `ota` | fully differential two-stage Miller-compensated OTA with common-mode feedback at 1.2 V |
 | bias | `bias` | bias generator and the mirror tree that feeds the OTA |
 | amplifier | `amp` | `bias` and `ota` placed together |

@@ -70,22 +70,25 @@ The upper limits are the kit's `nmos_maxW`, `nmos_maxL` and `nmos_maxNG`. The ki
 
 ## MIM capacitor array
 
-`cap_array(layout, w, pattern, l=None, rows=1)` draws `cmim` units of one size (w x l um, square when `l` is left out) in a common-centroid array. `pattern` gives the unit count of each group, so `[1, 2, 4]` is a binary-weighted array of three capacitors and `[4, 4]` two matched halves. The inner array has `rows` rows. Its positions pair up under a half turn about the centre, and every group takes whole pairs, so every group has its centroid at the centre of the array. A group with an odd count takes the centre unit, which needs an odd number of rows and columns, and only one group can. A pattern with two odd groups is therefore refused. The pairs are handed out from the centre outwards, each group's share spread evenly over that order, and fill dummies take the outermost pairs when the units do not fill the rows. The gallery pattern gives the row below (groups 1 to 3).
+`cap_array(layout, w, pattern, l=None, rows=1, dummies=True, split=False)` draws `cmim` units of one size (w x l um, square when `l` is left out) in a common-centroid array. `pattern` gives the unit count of each group, so `[1, 2, 4]` is a binary-weighted array of three capacitors and `[4, 4]` two matched halves. The inner array has `rows` rows. Its positions pair up under a half turn about the centre, and every group takes whole pairs, so every group has its centroid at the centre of the array. A group with an odd count takes the centre unit, which needs an odd number of rows and columns, and only one group can. A pattern with two odd groups is therefore refused. The pairs are handed out from the centre outwards, each group's share spread evenly over that order, and fill dummies take the outermost pairs when the units do not fill the rows. The gallery pattern gives the row below (groups 1 to 3).
 
 ```
 3 2 3 1 3 2 3
 ```
 
-A ring of dummy units surrounds the inner array. Every dummy, in the ring or as a fill, has its top plate tied to its own bottom plate through a TopVia1 just below the MIM, so LVS drops it as a shorted device.
+By default a ring of dummy units surrounds the inner array. Every dummy, in the ring or as a fill, has its top plate tied to its own bottom plate through a TopVia1 just below the MIM, so LVS drops it as a shorted device. With `dummies=False` the ring is left out, for capacitors that need a ratio only between themselves.
 
-The bottom plates of a column form one Metal5 strip, and the strips meet in a Metal5 bus below the array, which is `BOT`. Each unit's top plate leaves on a TopMetal1 stub to the right, into the channel between its column and the next. There a TopMetal2 track for that unit runs up to the bus of its group. Each of the `rows` units of a column has its own track, and every stub crosses all tracks of its channel, so all units have stubs and tracks of one length. The wiring of a group therefore grows in step with its unit count. The group buses are TopMetal1 lines above the array. They keep 8 um clear of it, which is the side halo of Magic's capacitance extraction, so the extraction finds no coupling from a bus to `BOT`.
+The bottom plates of a column form one Metal5 strip. Each unit's top plate leaves on a TopMetal1 stub to the right, into the channel between its column and the next. There a TopMetal2 track for that unit runs up to the bus of its group. Each of the `rows` units of a column has its own track, and every stub crosses all tracks of its channel, so all units have stubs and tracks of one length. The wiring of a group therefore grows in step with its unit count. The group buses are TopMetal1 lines above the array. They keep 8 um clear of it, which is the side halo of Magic's capacitance extraction, so the extraction finds no coupling from a bus to the bottom plates.
+
+With a joint bottom (the default) the strips meet in a Metal5 bus below the array, which is `BOT`. With `split=True` every group has a bottom plate of its own. Each strip then ends in a Metal5 tail 2 um wide, and all tails run down to the lowest of the Metal4 buses below the array, one bus per group with group 1 nearest the array. A tail lands on its own group's bus through an array of Via4 and only crosses the other buses. All tails have one length, so the bottom wiring of a group also grows with its unit count, and the narrow tail keeps the coupling between two groups' bottoms at the crossings small. A column's strip can belong to one group only, so a split bottom needs a placement in which no column holds units of two groups. In one row every placement qualifies. Split bottoms are drawn without the ring, because the ring's side columns would belong to no group.
 
 | port | layer | place |
 |---|---|---|
 | `TOP1` .. `TOPN` | TopMetal1 | bus of group k (`TOPk`) above the array, group 1 lowest |
-| `BOT` | Metal5 | bus below the array |
+| `BOT` | Metal5 | bus below the array (joint bottom) |
+| `BOT1` .. `BOTN` | Metal4 | bus of group k below the array, group 1 highest (split bottoms) |
 
-The schematic has one `cap_cmim` per unit, top plate first, and no dummies. The following inputs are refused with a `ValueError` before any shape is drawn.
+The schematic has one `cap_cmim` per unit, top plate first, group by group, and no dummies. The following inputs are refused with a `ValueError` before any shape is drawn.
 
 | input | limit |
 |---|---|
@@ -93,28 +96,37 @@ The schematic has one `cap_cmim` per unit, top plate first, and no dummies. The 
 | unit area | at most 5625 um2 (MIM.g) |
 | `pattern` | one or more whole numbers of at least 1, at most one of them odd |
 | `rows` | a whole number of at least 1, odd when a group is odd |
+| `dummies`, `split` | `True` or `False`, and not both `True` |
+| `split` | no column of the placement holds units of two groups (so `[4, 4]` in two rows is refused), and no column holds fill dummies alone |
 | kit | `PDK_ROOT` set and holding `ihp-sg13g2` |
 
-All bottom plates are one net. A split bottom, one per group as the OTA's two Miller capacitors would need, is not built.
+The bottom plate (Metal5) lies below the MIM dielectric and faces the substrate. The top plate (TopMetal1 through Vmim) is shielded from the substrate by the bottom plate, and only its stubs, tracks and buses see the substrate. In a circuit, the bottom plate therefore goes on the node of lower impedance.
 
 ## Resistor ladder
 
-`resistor_ladder(layout, w, l, units, taps=None, b=0, ps=0.18)` draws `units` rppd units of width `w` and stripe length `l` in series, side by side with 0.9 um between their bodies. Each unit is one kit PCell, bent `b` times at a stripe space `ps`. A straight unit (b = 0) has its contacts at opposite ends, so every other unit runs backwards and the joints alternate between the bottom and the top edge. An odd `b` brings both contacts of a unit to the bottom, and every joint then lies on the bottom edge. The joints are Metal1 jumpers between neighbouring contacts. A dummy at each end, 0.9 um from the end unit, has both contacts tied to the adjacent end of the ladder, so LVS drops it as a shorted device. For a straight unit or an odd `b` the dummy is a unit of the same size, and for an even `b` of 2 or more it is a single unbent stripe of the same `w` and `l` (see below). The PCell leaves gaps in EXTBlock narrower than EXTB.b allows for some bends and spaces, and the primitive fills them.
+`resistor_ladder(layout, w, l, units, taps=None, b=0, ps=0.18, device="rppd", dummy_port=False)` draws `units` resistor units of width `w` and stripe length `l` in series, side by side with 0.9 um between their bodies. Each unit is one kit PCell, `rppd` (260 ohm/sq) or `rhigh` (1360 ohm/sq) as `device` says, bent `b` times at a stripe space `ps`. A straight unit (b = 0) has its contacts at opposite ends, so every other unit runs backwards and the joints alternate between the bottom and the top edge. An odd `b` brings both contacts of a unit to the bottom, and every joint then lies on the bottom edge. The joints are Metal1 jumpers between neighbouring contacts. A dummy at each end, 0.9 um from the end unit, has both contacts tied to the adjacent end of the ladder, so LVS drops it as a shorted device. For a straight unit or an odd `b` the dummy is a unit of the same size, and for an even `b` of 2 or more it is a single unbent stripe of the same `w` and `l` (see below). The PCell leaves gaps in EXTBlock narrower than EXTB.b allows for some bends and spaces, and the primitive fills them.
+
+With `dummy_port=True` the dummies are not tied to the ends. Each dummy is shorted on itself by a Metal1 strip round its outer side, and both strips rise to a Metal2 line 0.5 um above the units, which is the port `D`. The capacitance of the dummies then lands on whatever node `D` is tied to, so a quiet node keeps it off the ends. `D` connects to no device after LVS drops the shorted dummies, and signoff's LVS matches it as a port.
 
 | port | layer | place |
 |---|---|---|
 | `T0` | Metal1 | first contact of unit 1 |
 | `Tk` | Metal1 | jumper between unit k and unit k+1, for each k in `taps` (by default every inner joint) |
-| `TN` | Metal1 | last contact of unit N, tied to the right-hand dummy |
+| `TN` | Metal1 | last contact of unit N, tied to the right-hand dummy unless the dummies have their own port |
+| `D` | Metal2 | line above the units that ties both dummies (only with `dummy_port=True`, last in the port order) |
 
-The schematic has one `rppd` per unit with its bulk on `sub!`, and `ps` when the unit is bent. A joint that is not a tap is an internal net `Jk`. The following inputs are refused with a `ValueError` before any shape is drawn.
+The schematic has one `rppd` or `rhigh` per unit with its bulk on `sub!`, and `ps` when the unit is bent. A joint that is not a tap is an internal net `Jk`. The following inputs are refused with a `ValueError` before any shape is drawn.
 
 | input | limit |
 |---|---|
-| `w`, `l` | from 0.5 um to 1000 um and on the PCell's 5 nm grid |
+| `device` | `rppd` or `rhigh` |
+| `w`, `l` | from 0.5 um to 1000 um and on the PCell's 5 nm grid; for `rhigh`, `l` from 0.96 um |
 | `b` | a whole number from 0 to 100 |
-| `ps` | from 0.18 um to 9.99 um and on the 5 nm grid; with two or more bends not between 0.36 and 0.67 um, where the PCell stops on an error in its pSD notch fill and leaves the unit unfinished; with an even `b` of 2 or more below 0.4 um, because from 0.4 um the PCell draws such a unit broken without a warning |
-| `l` with bends | with two or more bends and `ps` below 0.4 um the PCell moves the contacts out and shortens the inner stripes, which must keep 0.5 um |
+| `ps` | from 0.18 um to 9.99 um and on the 5 nm grid; with an even `b` of 2 or more below 0.4 um, because from 0.4 um the PCell draws such a unit broken |
+| `ps`, rppd | with two or more bends not between 0.36 and 0.67 um, where the PCell stops on an error in its pSD notch fill and leaves the unit unfinished |
+| `ps`, rhigh | with one or more bends not between 0.36 and 0.67 um where the contacts stay in the body (b = 1, or `ps` from 0.4 um), because the PCell leaves pSD notches under 0.31 um (pSD.b) between its contact heads |
+| `l` with bends | with two or more bends and `ps` below 0.4 um the PCell moves the contacts out and shortens the inner stripes, which must keep 0.5 um (rppd) or 0.96 um (rhigh) |
+| `dummy_port` | `True` or `False` |
 | `units` | a whole number of at least 2 |
 | `taps` | whole numbers from 1 to N − 1, each once |
 | kit | `PDK_ROOT` set and holding `ihp-sg13g2` |
@@ -130,7 +142,7 @@ With bent dummies, every run extracted the dummy on `TN` with an unset width. It
 
 ## Gallery cells
 
-Sizes are printed by `make gallery` and areas by signoff (`figures:` line), both from `bash .ci/run` on a clean clone of commit 316edce. The pair and mirror figures are the same as those of commit 1a5d15e.
+Sizes are printed by `make gallery` and areas by signoff (`figures:` line), both from `bash .ci/run` on a clean clone of commit 316edce, and for `miller_pair` and `cm_sense` of commit COMMIT. The pair and mirror figures are the same as those of commit 1a5d15e.
 
 | cell | device | devices | size | area |
 |---|---|---|---|---|
@@ -140,8 +152,10 @@ Sizes are printed by `make gallery` and areas by signoff (`figures:` line), both
 | `cascode_mirror_nmos` | `sg13_lv_nmos` in a ptap ring | 1:2, fingers of 2 um, L = 3 um, 2 at the input; cascodes with fingers of 4 um, L = 1 um | 30.63 x 13.89 um | 425.5 um2 |
 | `caparray_124` | `cap_cmim` | 1:2:4, units of 5.75 x 5.75 um (50.5 fF each at tt), one row of 7 in a ring of 20 dummies | 96.15 x 43.75 um | 4206.6 um2 |
 | `ladder_8` | `rppd` | 8 units of w = 1 um, l = 28.25 um, b = 1 (15.0 kohm each by the kit's formula), all 7 inner taps | 30.30 x 30.06 um | 910.8 um2 |
+| `miller_pair` | `cap_cmim` | two capacitors of 2 units of 9 x 9 um (122.9 fF each at tt), interleaved in one row, split bottoms, no ring | 56.50 x 31.20 um | 1762.8 um2 |
+| `cm_sense` | `rhigh` | 2 units of w = 0.5 um, l = 20.605 um, b = 3 (250.0 kohm each by the kit's formula), middle tap, dummies on `D` | 13.94 x 23.16 um | 322.9 um2 |
 
-`pair_pmos` is sized like the OTA input pair. The two mirrors take the OTA's 20 uA reference. The ladder draws about 10 uA from 1.2 V. The mirror cells and the ladder are extracted with wire resistance (`parasitics = "rc"`), because the drop along a mirror's source and drain tracks moves its currents and the ladder's joints are part of its divider. The pairs and the capacitor array, whose plates carry no DC current, are extracted with capacitance alone.
+`pair_pmos` is sized like the OTA input pair. The two mirrors take the OTA's 20 uA reference. `miller_pair` holds the OTA's two Miller capacitors and `cm_sense` its common-mode sense network. The ladder draws about 10 uA from 1.2 V. The mirror cells and both resistor cells are extracted with wire resistance (`parasitics = "rc"`), because the drop along a mirror's source and drain tracks moves its currents and the joints of a resistor cell are part of its divider. The pairs and the capacitor cells, whose plates carry no DC current, are extracted with capacitance alone.
 
 ## Drain capacitance balance
 
@@ -343,7 +357,9 @@ Five more cells were drawn once by a scratch script and run through `signoff run
 
 ## Capacitor ratio
 
-The `caparray` testbench places three copies of `caparray_124`. In each copy one top plate is driven with 1 V AC at 1 MHz on a DC level of VDD, and the other top plates and `BOT` are held at 0 V. The current in the `BOT` source divided by ω is the capacitance that the driven plate couples into `BOT`, wiring included, while its coupling to the substrate and to the other top plates is left out, as it would be in a charge-sharing circuit. `ratio_error_pct` is the larger of |C2/C1 − 2| / 2 and |C3/C1 − 4| / 4 in percent. A top plate with under a tenth of its drawn capacitance stops the run with an error.
+The `caparray` testbench places four copies of `caparray_124`. In each of the first three copies one top plate is driven with 1 V AC at 1 MHz on a DC level of VDD, and the other top plates and `BOT` are held at 0 V, each through its own 0 V source. The current in the `BOT` source divided by ω is the capacitance that the driven plate couples into `BOT`, wiring included, while its coupling to the substrate and to the other top plates is left out, as it would be in a charge-sharing circuit. `ratio_error_pct` is the larger of |C2/C1 − 2| / 2 and |C3/C1 − 4| / 4 in percent. A top plate with under a tenth of its drawn capacitance stops the run with an error.
+
+The current that the driven source delivers beyond all the 0 V sources flows into the substrate, which the extracted netlist ties to ground inside the cell. Its imaginary part over ω is the plate's capacitance to the substrate, `top1_to_sub_ff` to `top3_to_sub_ff`, and `top_to_sub_ff` is the largest of the three. The fourth copy drives `BOT` the same way for `bottom_to_sub_ff`. The same deck measures `miller_pair` (see Miller capacitor pair).
 
 Figures of `signoff run signoff/primitives.toml`, run by `bash .ci/run` on a clean clone of commit 316edce with ngspice 45, on the extracted netlist (`build/signoff/primitives/spec/caparray/CORNER/run.log`).
 
@@ -368,6 +384,70 @@ The tt figures were compared once with a hand calculation from the drawn unit an
 | C3/C1 without wiring | 4 | |
 
 The bench reads each capacitance in fF with the right sign, and a factor of two or a swapped group would show at once.
+
+### Plates of the capacitor array to the substrate
+
+Figures of `signoff run signoff/primitives.toml` at commit COMMIT, on the extracted netlist.
+
+| figure | value |
+|---|---|
+| `top1_to_sub_ff` | 7.195 fF |
+| `top2_to_sub_ff` | 6.423 fF |
+| `top3_to_sub_ff` | 14.612 fF |
+| `bottom_to_sub_ff` | 29.439 fF |
+
+The figures are the same at the three corners, because the extraction gives one netlist and the kit's `cap_cmim` has no terminal to the substrate. The bottom plate's 29.4 fF come from the Metal5 strips of all 27 units, dummies included, so they do not scale with the units in use. Each top plate sees the substrate only through its stubs, tracks and bus.
+
+## Miller capacitor pair
+
+`miller_pair` holds the OTA's two Miller capacitors, `cap_array(w=9.0, pattern=[2, 2], dummies=False, split=True)`. Each capacitor is two units of 9 x 9 um (122.9 fF each by the kit's formula at tt), interleaved in one row as `2 1 1 2`, so both have their centroid at the centre of the row. Each has its own top plate (`TOP1`, `TOP2`) and bottom plate (`BOT1`, `BOT2`). The ring is left out, because the two capacitors need a ratio only between themselves and the ring would take more area than the four units.
+
+The bottom plate of each capacitor faces the substrate and goes to the OTA's output on its side, which is driven by the second stage and is the node of low impedance. The top plate goes through the nulling resistor Rz to the first-stage output on the same side, where every femtofarad to the substrate lowers the second pole.
+
+| port | OTA node |
+|---|---|
+| `TOP1` | first-stage output, positive side, through Rz |
+| `BOT1` | output, positive side |
+| `TOP2` | first-stage output, negative side, through Rz |
+| `BOT2` | output, negative side |
+
+The cell is 56.50 x 31.20 um (1762.8 um2). Two single `cmim` of the same value (12.8 x 12.8 um, 247.8 fF each at tt) would take 14.0 x 14.0 um each with the PCell's Metal5, 392 um2 for both, or 400.4 um2 side by side at the 0.6 um Metal5 space of wide lines, before any wiring. The pair's area goes to the channels that give every unit a track of its own, to the 8 um between the array and its top buses and to the bottom buses. In return, the two capacitors match and their parasitics are printed. Two joint-bottom arrays of 5 units of 5.75 um, each in its own ring, take about 5280 um2 (Design review, Third review, P4).
+
+### Pair figures
+
+The `caparray` testbench also places five copies of `miller_pair`. The first four drive one plate each and hold the other three at 0 V through their own sources, as for the array. `pair_c1_ff` and `pair_c2_ff` are read on the driven capacitor's own bottom source, and `pair_ratio_error_pct` is |C2/C1 − 1| in percent. The plate figures to the substrate are read as for the array, and `pair_top_to_sub_ff` and `pair_bottom_to_sub_ff` are the larger of the two capacitors' figures. The fifth copy drives both plates of the first capacitor together and reads the current into both plates of the second, which is `pair_coupling_ff`, the sum of the four couplings between the two capacitors. A capacitor with under a tenth of 245.9 fF stops the run with an error.
+
+Figures of `signoff run signoff/primitives.toml` at commit COMMIT, on the extracted netlist (`build/signoff/primitives/spec/caparray/CORNER/run.log`).
+
+| corner | C1 | C2 | `pair_ratio_error_pct` |
+|---|---|---|---|
+| tt | 248.01 fF | 247.74 fF | 0.109 % |
+| ss_hot (cap wcs) | 272.41 fF | 272.14 fF | 0.099 % |
+| ff_cold (cap bcs) | 223.66 fF | 223.39 fF | 0.121 % |
+
+| figure | value at every corner |
+|---|---|
+| `pair_top1_to_sub_ff` | 7.305 fF |
+| `pair_top2_to_sub_ff` | 8.343 fF |
+| `pair_bottom1_to_sub_ff` | 6.454 fF |
+| `pair_bottom2_to_sub_ff` | 6.867 fF |
+| `pair_coupling_ff` | 10.018 fF |
+
+Without the ring the bottom plates see the substrate through the four units' strips and tails and their own bus, 2.6 to 2.8 % of Cc. The top plates see more, 7.3 and 8.3 fF (2.9 and 3.4 % of Cc), through their tracks and the TopMetal1 buses above the array, and `TOP2`, whose bus lies higher, sees 1.0 fF more than `TOP1`. The coupling is made of 4.273 fF between the bottom plates (neighbouring strips, the parallel Metal4 buses and the tails' crossings), 5.322 fF between the top buses, and 0.291 and 0.132 fF from each top plate to the other capacitor's bottom. In the OTA the first two lie between the two outputs and between the two first-stage outputs, where a differential signal sees each of them twice.
+
+C1 is 0.27 fF above C2. The extraction gives 2.132 fF of wiring from `TOP1` to `BOT1` against 1.862 fF from `TOP2` to `BOT2`, because the two units of group 2 sit at the ends of the row and the last one's track has no strip beyond it.
+
+### Hand check of a plate figure
+
+The kit's `cap_cmim` has no terminal to the substrate, so a plate's capacitance to the substrate is the sum of the extracted capacitors between its net and `untied_substrate`. The sums were read from `build/extracted/miller_pair.spice`, written by `signoff extract signoff/primitives.toml miller_pair` at commit COMMIT.
+
+| plate | extracted capacitors to the substrate | bench at tt |
+|---|---|---|
+| `BOT1` | 6.454 fF | 6.454 fF |
+| `TOP2` | 8.343 fF | 8.343 fF |
+| C1, two units of 122.94 fF and 2.132 fF of wiring | 248.01 fF | 248.01 fF |
+
+The bench adds the currents with the right signs and reads the plate that it drives, since a swapped plate or a missing source would move a figure by several femtofarads.
 
 ## Ladder taps
 
@@ -395,6 +475,43 @@ The tt figures were compared once with a hand count of squares and with a second
 
 The second simulation is one rppd unit of the same size alone in plain ngspice 45 (`.lib cornerRES.lib res_typ`, 27 C), driven at 0.15 V and at 1 mV, which read the same. The kit's model is 0.6 % below the count of squares, and the bench agrees with the model. A swapped tap would read 5/8 and a factor of two in the units would halve or double the current.
 
+## Common-mode sense network
+
+`cm_sense` is the OTA's common-mode sense network, `resistor_ladder(w=0.5, l=20.605, units=2, b=3, ps=0.18, device="rhigh", dummy_port=True)`. `T0` and `T2` go to the two outputs and the middle tap `T1` is the sensed common mode. Each unit is 250.0 kohm by the kit's formula. The width is the kit's least, because at a given resistance the body's capacitance grows about as the square of the width, and the outputs must carry as little as possible beyond the 0.5 pF load. Three bends give a compact cell, and 0.18 um is the least stripe space and lies outside the rhigh notch range. The dummies sit on `D`, which the OTA ties to a quiet supply, so they add nothing to the outputs. The two halves matter only for the sensed common mode, not for the differential signal.
+
+| port | OTA node |
+|---|---|
+| `T0` | output, positive side |
+| `T1` | sensed common mode, to the error amplifier |
+| `T2` | output, negative side |
+| `D` | a quiet supply (VSS) |
+
+### Sense figures
+
+The `ladder` testbench also measures `cm_sense`. One copy is a divider from VDD to ground with `T1` open and `D` at ground, and gives each half's resistance from the tap voltage and the current (`sense_r1_kohm`, `sense_r2_kohm`, `sense_current_ua`) and `sense_ratio_error_pct`, |R1/R2 − 1| in percent. Three more copies are driven at one node each with 1 V AC at 1 MHz while the other ports sit on their own 0 V sources, and give each node's capacitance to the substrate as for the capacitor array (`sense_t0_to_sub_ff`, `sense_t2_to_sub_ff`, `sense_t1_to_sub_ff`, and the larger end as `sense_end_to_sub_ff`). An open unit, a middle tap outside its ends, or a node under 0.39 fF (a tenth of the model's own end capacitance, which is what a substrate that does not return to ground reads) stops the run with an error.
+
+Figures of `signoff run signoff/primitives.toml` at commit COMMIT, on the extracted netlist with wire resistance (`build/signoff/primitives/spec/ladder/CORNER/run.log`).
+
+| corner | R1 | R2 | `sense_ratio_error_pct` | current | T0 | T2 | T1 |
+|---|---|---|---|---|---|---|---|
+| tt | 273.80 kohm | 273.80 kohm | 0.00019 % | 2.191 uA | 3.978 fF | 3.978 fF | 8.034 fF |
+| ss_hot (res wcs) | 271.95 kohm | 271.95 kohm | 0.00017 % | 1.986 uA | 3.978 fF | 3.978 fF | 8.034 fF |
+| ff_cold (res bcs) | 239.02 kohm | 239.02 kohm | 0.00021 % | 2.761 uA | 3.978 fF | 3.978 fF | 8.034 fF |
+
+Each output sees 3.98 fF to the substrate, 0.8 % of the 0.5 pF load, against 111 fF for the rppd network of the third review (Design review, Third review, P3). The middle tap sees the inner ends of both units. rhigh falls with temperature (−2300 ppm/K), which is why ss_hot reads near tt.
+
+### Hand checks of the sense network
+
+The kit's formula for a bent resistor, which the PCell prints, takes the width as w − 0.04 um = 0.46 um. The effective length is 4 x 20.605 + 3 x (2/1.85 x 0.46 + 0.18) = 84.452 um, or 183.59 squares, so 1360 ohm/sq gives 249.684 kohm, and the two heads add 2 x 160 ohm, 250.004 kohm in all. The bench reads 273.80 kohm at tt, 9.5 % more, and the 3 % agreement that was asked for is missed against this count. The cause lies in the kit's model. Its `rhigh` subcircuit hands the r3_cmc card a width of w − 0.04 um, and the card takes its own width offset of −0.04 um off again, so the model's width is 0.42 um. Counted at that width, the unit is 84.452 / 0.42 x 1360 = 273.463 kohm, and with 2 x 151 ohm of heads (the model's value with `postsim=1`, as the extraction sets it) and 30 ohm of extracted wiring it comes to 273.80 kohm, the bench's figure. A plain count of the drawn squares, 4 x 20.605 / 0.5 = 164.84, gives 224.2 kohm. The rppd model does the same with its +0.006 um, which is why `ladder_8` reads 0.6 % below its count. signoff simulates the model, so the OTA will see 273.8 kohm at tt.
+
+| quantity | hand | bench at tt |
+|---|---|---|
+| unit, kit's formula at 0.46 um | 250.00 kohm | 273.80 kohm (+9.5 %) |
+| unit, model's width of 0.42 um, heads and wiring | 273.79 kohm | 273.80 kohm |
+| end node `T0` to the substrate | 3.960 fF | 3.978 fF (−0.45 %) |
+
+The end node's hand sum is the model's own end capacitance with `postsim=1` (the r3_cmc card's 90 aF/um2 over half the body and heads less the extracted share, a = 20.363 um2, and 25 aF/um over p = 81.212 um, 3.863 fF) and the one extracted capacitor from the `T0` net to `untied_substrate` (0.097 fF), read from the netlist that `signoff extract` writes. The remaining 0.018 fF is the extracted capacitor from `T0` to unit 1's body, which Magic extracts as a net of its own that reaches the substrate through 6.25 fF.
+
 ### Other sizes of the passive primitives
 
 More cells were drawn by scratch scripts and run through `signoff run --only drc,lvs,pex` with scratch configurations under `build/`, on the library of commit 316edce. They are not part of the gallery, so CI does not run them.
@@ -409,3 +526,16 @@ More cells were drawn by scratch scripts and run through `signoff run --only drc
 | `resistor_ladder` | w = 0.5 um, l = 5 um, 4 units, b = 1, taps `[1, 3]` | clean | 4 devices match |
 | `resistor_ladder` | w = 0.5 um, l = 5 um, 3 units, b = 3 at ps = 0.18 um and at 0.67 um | clean | 3 devices match |
 | `resistor_ladder` | w = 1 um, l = 10 um, 2 units, b = 1, ps = 0.5 um | clean | 2 devices match |
+
+The rhigh type, the dummy port and the split bottoms were run the same way on the library of commit COMMIT, with `parasitics = "rc"` for the resistors.
+
+| primitive | parameters | drc | lvs |
+|---|---|---|---|
+| `resistor_ladder` | rhigh, w = 0.5 um, l = 20.605 um, 8 units, b = 3, dummies on the ends | clean | 8 devices match |
+| `resistor_ladder` | rhigh, w = 0.5 um, l = 10 um, 8 units, b = 0 | clean | 8 devices match |
+| `resistor_ladder` | rhigh, w = 0.5 um, l = 10 um, 8 units, b = 2 (six runs) | clean | 8 devices match |
+| `resistor_ladder` | as `cm_sense` with b = 1 and with b = 5 | clean | 2 devices and 4 ports match |
+| `resistor_ladder` | rhigh, 4 units, b = 0 and b = 2, dummies on `D` | clean | 4 devices and 6 ports match |
+| `resistor_ladder` | rppd, 3 units, dummies on `D` | clean | 3 devices and 5 ports match |
+| `cap_array` | w = 6.3 um, `[4, 4]`, split bottoms, no ring | clean | 8 devices match |
+| `cap_array` | w = 5.75 um, `[2, 4]`, joint bottom, no ring | clean | 6 devices match |
