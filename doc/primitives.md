@@ -142,7 +142,7 @@ With bent dummies, every run extracted the dummy on `TN` with an unset width. It
 
 ## Gallery cells
 
-Sizes are printed by `make gallery` and areas by signoff (`figures:` line), both from `bash .ci/run` on a clean clone of commit 316edce, and for `miller_pair` and `cm_sense` of commit COMMIT. The pair and mirror figures are the same as those of commit 1a5d15e.
+Sizes are printed by `make gallery` and areas by signoff (`figures:` line), both from `bash .ci/run` on a clean clone of commit 316edce, and for `miller_pair` and `cm_sense` of commit 7ac553d. The pair and mirror figures are the same as those of commit 1a5d15e.
 
 | cell | device | devices | size | area |
 |---|---|---|---|---|
@@ -387,7 +387,7 @@ The bench reads each capacitance in fF with the right sign, and a factor of two 
 
 ### Plates of the capacitor array to the substrate
 
-Figures of `signoff run signoff/primitives.toml` at commit COMMIT, on the extracted netlist.
+Figures of `signoff run signoff/primitives.toml` at commit 7ac553d, on the extracted netlist.
 
 | figure | value |
 |---|---|
@@ -417,7 +417,7 @@ The cell is 56.50 x 31.20 um (1762.8 um2). Two single `cmim` of the same value (
 
 The `caparray` testbench also places five copies of `miller_pair`. The first four drive one plate each and hold the other three at 0 V through their own sources, as for the array. `pair_c1_ff` and `pair_c2_ff` are read on the driven capacitor's own bottom source, and `pair_ratio_error_pct` is |C2/C1 − 1| in percent. The plate figures to the substrate are read as for the array, and `pair_top_to_sub_ff` and `pair_bottom_to_sub_ff` are the larger of the two capacitors' figures. The fifth copy drives both plates of the first capacitor together and reads the current into both plates of the second, which is `pair_coupling_ff`, the sum of the four couplings between the two capacitors. A capacitor with under a tenth of 245.9 fF stops the run with an error.
 
-Figures of `signoff run signoff/primitives.toml` at commit COMMIT, on the extracted netlist (`build/signoff/primitives/spec/caparray/CORNER/run.log`).
+Figures of `signoff run signoff/primitives.toml` at commit 7ac553d, on the extracted netlist (`build/signoff/primitives/spec/caparray/CORNER/run.log`).
 
 | corner | C1 | C2 | `pair_ratio_error_pct` |
 |---|---|---|---|
@@ -439,7 +439,7 @@ C1 is 0.27 fF above C2. The extraction gives 2.132 fF of wiring from `TOP1` to `
 
 ### Hand check of a plate figure
 
-The kit's `cap_cmim` has no terminal to the substrate, so a plate's capacitance to the substrate is the sum of the extracted capacitors between its net and `untied_substrate`. The sums were read from `build/extracted/miller_pair.spice`, written by `signoff extract signoff/primitives.toml miller_pair` at commit COMMIT.
+The kit's `cap_cmim` has no terminal to the substrate, so a plate's capacitance to the substrate is the sum of the extracted capacitors between its net and `untied_substrate`. The sums were read from `build/extracted/miller_pair.spice`, written by `signoff extract signoff/primitives.toml miller_pair` at commit 7ac553d.
 
 | plate | extracted capacitors to the substrate | bench at tt |
 |---|---|---|
@@ -490,7 +490,7 @@ The second simulation is one rppd unit of the same size alone in plain ngspice 4
 
 The `ladder` testbench also measures `cm_sense`. One copy is a divider from VDD to ground with `T1` open and `D` at ground, and gives each half's resistance from the tap voltage and the current (`sense_r1_kohm`, `sense_r2_kohm`, `sense_current_ua`) and `sense_ratio_error_pct`, |R1/R2 − 1| in percent. Three more copies are driven at one node each with 1 V AC at 1 MHz while the other ports sit on their own 0 V sources, and give each node's capacitance to the substrate as for the capacitor array (`sense_t0_to_sub_ff`, `sense_t2_to_sub_ff`, `sense_t1_to_sub_ff`, and the larger end as `sense_end_to_sub_ff`). An open unit, a middle tap outside its ends, or a node under 0.39 fF (a tenth of the model's own end capacitance, which is what a substrate that does not return to ground reads) stops the run with an error.
 
-Figures of `signoff run signoff/primitives.toml` at commit COMMIT, on the extracted netlist with wire resistance (`build/signoff/primitives/spec/ladder/CORNER/run.log`).
+Figures of `signoff run signoff/primitives.toml` at commit 7ac553d, on the extracted netlist with wire resistance (`build/signoff/primitives/spec/ladder/CORNER/run.log`).
 
 | corner | R1 | R2 | `sense_ratio_error_pct` | current | T0 | T2 | T1 |
 |---|---|---|---|---|---|---|---|
@@ -527,7 +527,7 @@ More cells were drawn by scratch scripts and run through `signoff run --only drc
 | `resistor_ladder` | w = 0.5 um, l = 5 um, 3 units, b = 3 at ps = 0.18 um and at 0.67 um | clean | 3 devices match |
 | `resistor_ladder` | w = 1 um, l = 10 um, 2 units, b = 1, ps = 0.5 um | clean | 2 devices match |
 
-The rhigh type, the dummy port and the split bottoms were run the same way on the library of commit COMMIT, with `parasitics = "rc"` for the resistors.
+The rhigh type, the dummy port and the split bottoms were run the same way on the library of commit 7ac553d, with `parasitics = "rc"` for the resistors.
 
 | primitive | parameters | drc | lvs |
 |---|---|---|---|
