@@ -135,13 +135,13 @@ The form of this table (the six columns, a severity of high, medium or low, no e
      - The ladder drew rppd only, so two 393 kohm sense resistors took 2363 um2, and each OTA output saw 111 fF, 73 fF of it from an end dummy shorted onto the output. That is 22% more than the 0.5 pF load and costs about 4 to 5 degrees of phase margin.
      - high
      - ``resistor_ladder`` takes ``device="rhigh"`` with the kit's own limits for each type, and ``dummy_port=True`` puts both end dummies on a port of their own, ``D``, for a quiet node. The gallery cell ``cm_sense`` is two rhigh units of 250 kohm by the kit's formula (273.8 kohm in the kit's model) at w = 0.5 um with the middle tap, 322.9 um2. Each end sees 3.98 fF to the substrate.
-     - The ``ladder`` bench on the extracted ``cm_sense`` (``sense_ratio_error_pct``, ``sense_r1_kohm``, ``sense_t0_to_sub_ff``, ``sense_t2_to_sub_ff``) in every ``signoff run`` of ``primitives`` at tt, ss_hot and ff_cold; ``tests/test_ladder.py`` for the rhigh limits and the dummy port; ``tests/test_cmsense_bench.py``. The hand checks of the resistance and of an end node are in the gallery datasheet.
+     - The ``ladder`` bench on the extracted ``cm_sense`` (``sense_ratio_error_pct``, ``sense_r1_kohm``, ``sense_t0_to_sub_ff``, ``sense_t2_to_sub_ff``) in every ``signoff run`` of ``primitives`` at tt, ss_hot and ff_cold; ``tests/test_ladder.py`` for the rhigh limits and the dummy port; ``tests/test_ladder_sense_bench.py``. The hand checks of the resistance and of an end node are in the gallery datasheet.
      - built
    * - P4
      - ``cap_array`` joined every bottom plate into one net and always drew a ring of dummies, so the two Miller capacitors needed two arrays of 5 units of 50.5 fF, about 5280 um2, over the OTA's area row. Neither plate's capacitance to the substrate (about 23 fF for the bottom and 16 fF for the top, 9% and 6% of Cc) was printed.
      - medium
      - ``cap_array`` draws split bottoms (``split=True``, ports ``BOT1`` to ``BOTN`` on Metal4 buses) and leaves the ring out with ``dummies=False``. It refuses a split placement in which a column holds two groups, and split bottoms with the ring. The gallery cell ``miller_pair`` holds two capacitors of 248 fF in one interleaved row, 1762.8 um2. The ``caparray`` bench prints each plate's capacitance to the substrate and the coupling between the two capacitors.
-     - The ``caparray`` bench on the extracted ``caparray_124`` and ``miller_pair`` in every ``signoff run`` of ``primitives``; ``tests/test_cap_array.py`` (refusals, unequal groups in both orders), ``tests/test_caparray_bench.py`` and ``tests/test_millerpair_bench.py``. The hand sum of a plate's capacitors to the substrate is in the gallery datasheet.
+     - The ``caparray`` bench on the extracted ``caparray_124`` and ``miller_pair`` in every ``signoff run`` of ``primitives``; ``tests/test_cap_array.py`` (refusals, unequal groups in both orders), ``tests/test_caparray_bench.py`` and ``tests/test_caparray_pair_bench.py``. The hand sum of a plate's capacitors to the substrate is in the gallery datasheet.
      - built
    * - P5
      - signoff fails a run whose pending row of its own keys has nothing failing under it, and its lock check fails a row that is not locked, yet ``scripts/met_rows.py`` judged the same rows a second time from ``report.json`` against a committed met list.

@@ -3,7 +3,7 @@ import math
 import klayout.db as db
 
 from . import kit
-from .draw import Port, Primitive, centred, merged_boxes, nm, on_grid, rect, snap
+from .draw import VIA, Port, Primitive, centred, merged_boxes, nm, on_grid, rect, snap, via
 
 # the cmim PCell's range, and the least unit whose top plate holds two rows of Vmim, so
 # that the plate meets TopMetal1's 1.64 um minimum width
@@ -38,7 +38,6 @@ BUS_CLEAR = 8.00
 # on a narrow tail, which keeps the crossings of the other groups' buses small
 SPLIT_GAP = 1.00
 TAIL = 2.00
-VIA4 = 0.19
 VIA4_SPACE = 0.29
 VIA4_ENCLOSURE = 0.10
 
@@ -233,7 +232,7 @@ def cap_array(layout, w, pattern, l=None, rows=1, dummies=True, split=False, nam
 
     # units, dummies tied top to bottom, the others out to their tracks
     low_stub = ring * y_pitch + l / 2 - STUB / 2
-    devices = []
+    devices = {group: [] for group in range(1, groups + 1)}
     for row, row_groups in enumerate(grid):
         for column, group in enumerate(row_groups):
             x, y = column * x_pitch, row * y_pitch
@@ -254,12 +253,12 @@ def cap_array(layout, w, pattern, l=None, rows=1, dummies=True, split=False, nam
             centred(cell, "TopVia2", track_x, stub_y, TOPVIA2, TOPVIA2)
             rect(cell, "TopMetal2", track_x - TRACK / 2, low_stub, track_x + TRACK / 2, bus_y[group] + BUS / 2)
             centred(cell, "TopVia2", track_x, bus_y[group], TOPVIA2, TOPVIA2)
-            bottom_net = f"BOT{owners[column - ring]}" if split else "BOT"
-            devices.append((group, f"XC{{}} TOP{group} {bottom_net} cap_cmim w={w}u l={l}u m=1"))
+            devices[group].append(f"TOP{group} BOT{owners[column]}" if split else f"TOP{group} BOT")
 
-    # schematic lines group by group
-    lines = [line.format(index) for index, (_, line) in
-             enumerate(sorted(devices, key=lambda item: item[0]), 1)]
+    lines = []
+    for nets in devices.values():
+        for net in nets:
+            lines.append(f"XC{len(lines) + 1} {net} cap_cmim w={w}u l={l}u m=1")
     port_order = [f"TOP{group}" for group in range(1, groups + 1)]
     port_order += [f"BOT{group}" for group in range(1, groups + 1)] if split else ["BOT"]
     return Primitive(cell, ports, port_order, lines)
@@ -267,15 +266,12 @@ def cap_array(layout, w, pattern, l=None, rows=1, dummies=True, split=False, nam
 
 def _via4_array(cell, x1, y1, x2, y2):
     """Via4 cuts filling a Metal4 to Metal5 crossing, VIA4_ENCLOSURE inside its edges."""
-    pitch = VIA4 + VIA4_SPACE
+    pitch = VIA + VIA4_SPACE
     spans = []
     for low, high in ((x1, x2), (y1, y2)):
-        room = high - low - 2 * VIA4_ENCLOSURE
-        count = int((room + VIA4_SPACE) / pitch + 1e-9)
-        if count < 1:
-            raise ValueError("a bottom bus crossing is too small for a Via4")
-        start = low + (high - low - (count * pitch - VIA4_SPACE)) / 2 + VIA4 / 2
+        count = int((high - low - 2 * VIA4_ENCLOSURE + VIA4_SPACE) / pitch + 1e-9)
+        start = low + (high - low - (count * pitch - VIA4_SPACE)) / 2 + VIA / 2
         spans.append([snap(start + index * pitch, 0.005) for index in range(count)])
     for x in spans[0]:
         for y in spans[1]:
-            centred(cell, "Via4", x, y, VIA4, VIA4)
+            via(cell, 4, x, y)

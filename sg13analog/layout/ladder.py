@@ -136,30 +136,30 @@ def _span(*boxes):
     return total
 
 
+def _strip(cell, boxes, outer_x, bottom, top):
+    """A Metal1 strip at outer_x from bottom to top (in dbu), with each box joined to it sideways."""
+    metal = kit.layer(cell.layout(), "Metal1")
+    strip = db.Box(nm(outer_x - TIE_WIDTH / 2), bottom, nm(outer_x + TIE_WIDTH / 2), top)
+    cell.shapes(metal).insert(strip)
+    for item in boxes:
+        cell.shapes(metal).insert(_span(item, db.Box(strip.left, item.bottom, strip.right, item.top)))
+
+
 def _tie_dummy(cell, contacts, end, outer_x):
     """Dummy contacts onto the ladder's end contact, a far one round the dummy's outer side at outer_x."""
-    metal = kit.layer(cell.layout(), "Metal1")
     near = [item for item in contacts if item.top >= end.bottom and item.bottom <= end.top]
     far = [item for item in contacts if item not in near]
     row = _span(end, *near)
     if not far:
-        cell.shapes(metal).insert(row)
+        cell.shapes(kit.layer(cell.layout(), "Metal1")).insert(row)
         return
-    strip = db.Box(nm(outer_x - TIE_WIDTH / 2), min(item.bottom for item in contacts + [end]),
-                   nm(outer_x + TIE_WIDTH / 2), max(item.top for item in contacts + [end]))
-    cell.shapes(metal).insert(strip)
-    for item in [row] + far:
-        cell.shapes(metal).insert(_span(item, db.Box(strip.left, item.bottom, strip.right, item.top)))
+    _strip(cell, [row] + far, outer_x, min(item.bottom for item in contacts + [end]),
+           max(item.top for item in contacts + [end]))
 
 
 def _short_dummy(cell, contacts, outer_x, top):
-    """Dummy contacts onto a Metal1 strip round the dummy's outer side at outer_x, up to top."""
-    metal = kit.layer(cell.layout(), "Metal1")
-    strip = db.Box(nm(outer_x - TIE_WIDTH / 2), min(item.bottom for item in contacts),
-                   nm(outer_x + TIE_WIDTH / 2), nm(top))
-    cell.shapes(metal).insert(strip)
-    for item in contacts:
-        cell.shapes(metal).insert(_span(item, db.Box(strip.left, item.bottom, strip.right, item.top)))
+    """Dummy contacts onto a strip round the dummy's outer side at outer_x, up to top in um."""
+    _strip(cell, contacts, outer_x, min(item.bottom for item in contacts), nm(top))
 
 
 def _fill_extblock(cell):
