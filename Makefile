@@ -8,9 +8,9 @@ export PDK = ihp-sg13g2
 
 SIGNOFF_RUNS = $(addprefix signoff-,$(CONFIGS))
 
-.PHONY: all venv gallery rules signoff $(SIGNOFF_RUNS) test ekv-study pending-check check sweeps clean
+.PHONY: all venv gallery rules signoff $(SIGNOFF_RUNS) test ekv-study sizing-report design-point pending-check check sweeps clean
 
-all: gallery signoff
+all: gallery signoff sizing-report
 
 # python environment, made only when the default PYTHON is used
 ifeq ($(PYTHON),$(VENV)/bin/python)
@@ -54,14 +54,16 @@ $(SIGNOFF_RUNS): signoff-%:
 
 signoff-primitives: gallery
 
-# the device sweeps that the EKV fit and the capacitance tables read, written to tests/cases/sweeps, and the
-# drain noise at 10 MHz that noise sizing reads, written to tests/cases/noise; a study outside CI, one
+# the device sweeps that the EKV fit and the capacitance tables read, written to tests/cases/sweeps, the
+# drain noise at 10 MHz that noise sizing reads, written to tests/cases/noise, and the drain junction
+# capacitance that the pole estimates read, written to tests/cases/junction; a study outside CI, one
 # ngspice thread per run
 SWEEP_JOBS ?= 4
 
 sweeps: $(PYTHON_READY)
 	$(PYTHON) -m sg13analog.sizing.sweep --jobs $(SWEEP_JOBS)
 	$(PYTHON) -m sg13analog.sizing.drain_noise --jobs $(SWEEP_JOBS)
+	$(PYTHON) -m sg13analog.sizing.junction --jobs $(SWEEP_JOBS)
 
 # the mirror case extracts the gallery's mirror_nmos, so the gallery is built first
 test: $(PYTHON_READY) gallery
@@ -73,13 +75,21 @@ ekv-study: $(PYTHON_READY)
 	@status=0; $(PYTHON) -m sg13analog.sizing.ekv > build/ekv_study.txt || status=$$?; \
 	echo; head -n 1 build/ekv_study.txt; tail -n 3 build/ekv_study.txt; exit $$status
 
+# the OTA's design point, written by its synthesis and committed; the report prints its predictions at
+# every corner of the OTA's limits and fails when one misses its row
+design-point: $(PYTHON_READY)
+	$(PYTHON) -m sg13analog.sizing.ota
+
+sizing-report: $(PYTHON_READY)
+	$(PYTHON) -m sg13analog.sizing.report --cross-check
+
 # the project's own pending rows, which signoff does not judge; the library is imported for primitive:
 # rows, so the project's python runs the check
 pending-check: $(PYTHON_READY)
 	$(PYTHON) scripts/pending_rows.py --pending signoff/pending --configs 'signoff/*.toml'
 
 # the pending list is printed even after a failed run and then checked, and the first failing status is kept
-check: test ekv-study
+check: test ekv-study sizing-report
 	@status=0; $(MAKE) --no-print-directory -k signoff rules || status=$$?; \
 	echo; echo "pending rows:"; cat signoff/pending || status=1; \
 	if [ $$status -ne 0 ]; then echo "check failed before the pending list" >&2; fi; \

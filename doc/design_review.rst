@@ -1,11 +1,20 @@
 Design review
 =============
 
-The findings come from the plan's design review (Design review, R1 to R15), from the two cases filed later from a second reading of the plan and the specification (Design review, S1 and S2; nothing was simulated for them), from the third review of the primitives that the OTA will use (Design review, Third review, P1 to P5) from the fourth review of the plan's changes after the third (Design review, Fourth review, Q1 to Q3) and from the fifth review of the device model and the own layout checks as built (Design review, Fifth review, F1 to F6). The table holds each of them with the failing case, its severity, the fix now in the plan and the test or run that covers it. Where the part is not built yet, the step of the plan that builds it is named, and the item stays on ``signoff/pending`` until then.
+The findings come from six readings of the plan:
+
+- the plan's design review (Design review, R1 to R15)
+- two cases filed later from a second reading of the plan and the specification, for which nothing was simulated (Design review, Second review, S1 and S2)
+- the third review, of the primitives that the OTA will use (Design review, Third review, P1 to P5)
+- the fourth review, of the plan's changes after the third (Design review, Fourth review, Q1 to Q3)
+- the fifth review, of the device model and the own layout checks as built (Design review, Fifth review, F1 to F6)
+- the sixth review, of the schematic, its testbenches and sign-off on the schematic (Design review, Sixth review, T1 to T5)
+
+The table holds each of them with the failing case, its severity, the fix now in the plan and the test or run that covers it. Where the part is not built yet, the step of the plan that builds it is named, and the item stays on ``signoff/pending`` until then.
 
 High marks a case in which the planned design would miss a binding row, a missed row could pass CI, a row could never be judged, or CI could not finish within 60 minutes. Medium marks a case in which a check, a fault run or a study gives a wrong answer, or CI fails without a fault in the design. Low marks a case that touches only the plan of work.
 
-The form of this table (the six columns, a severity of high, medium or low, no empty cell, every id from R1 to R15, S1, S2, P1 to P5, Q1 to Q3 and F1 to F6, and no docutils warning) is checked by ``tests/test_design_review.py`` with ``scripts/review_table.py``.
+The form of this table (the six columns, a severity of high, medium or low, no empty cell, every id from R1 to R15, S1, S2, P1 to P5, Q1 to Q3, F1 to F6 and T1 to T5, and no docutils warning) is checked by ``tests/test_design_review.py`` with ``scripts/review_table.py``.
 
 .. list-table::
    :header-rows: 1
@@ -26,9 +35,9 @@ The form of this table (the six columns, a severity of high, medium or low, no e
    * - R2
      - The ``ac``, ``noise`` and ``offset`` benches tied the inputs to VCM (0.54 V at ss_hot). With the PMOS pair's \|VGS\| near 0.51 V the tail leaves saturation at 1.08 V, and gain, bandwidth and noise fail together at ss_hot.
      - high
-     - VICM is an output of synthesis, from the headroom budget at ss_hot and at ss and -40 C, both at 1.08 V (near 0.3 V). Every bench holds the inputs at VICM through a level shift in its feedback path and reads it from the parameter file that sizing writes.
-     - Steps 7 and 8: the sizing report prints the headroom budget, and a test fails when it is negative at either corner.
-     - not built
+     - VICM is an output of synthesis, from the headroom budget at ss_hot and at ss and -40 C, both at 1.08 V. The design point sets it to 0.36 V, with 21 mV and 8 mV left at the two corners. Every bench holds the inputs at VICM, read from the parameter file that sizing writes. A bench that closes a DC loop feeds back the differential output alone through 1 GH (see T1).
+     - ``python -m sg13analog.sizing.report`` prints the headroom budget, and ``tests/test_ota.py`` refuses a VICM just past it at each corner. Step 8: the benches at VICM.
+     - partly built
    * - R3
      - The planted fault deletes the ptap ring around M3 and M4, yet LVS still matches, because signoff treats ptap1 as a wire and other ties reach the substrate. LU.b can still pass with other ties within 20 um, so the fault is never caught.
      - medium
@@ -38,15 +47,15 @@ The form of this table (the six columns, a severity of high, medium or low, no e
    * - R4
      - The ``cmfb`` bench broke the loop at the error amplifier's output. That net lies inside the extracted cell, which a deck cannot cut, so the binding row never gets a figure.
      - high
-     - The loop gain is derived from the ports as T = H/(1 − H) with H = Vout,cm/VCM.
-     - Step 9: the derived margin against a loop broken in a bench-only copy of the schematic, at the seven corners of the OTA's limits (see S1 and Q1).
+     - The loop gain is derived without opening the loop, as T = Vs/(VCM − Vs) from the sense midpoint Vs, which the layout labels so that the deck can probe it. The first derivation from the outputs, T = H/(1 − H), was dropped after Q1.
+     - Steps 9 and 11: the derived margin against a loop broken in a bench-only copy of the schematic and then of the extracted netlist, at the seven corners of the OTA's limits (see S1, Q1 and T3).
      - not built
    * - R5
      - At 280 uA per side gm5 is near 2.5 mS. With C1 near 0.15 pF from Cgs5 at L = 0.5 um the effective load reaches 1.1 pF, and p2/fu falls well below 2.2.
      - high
-     - Synthesis sizes gm5 from CL + C1 + CL·C1/Cc with C1 from Cgg, keeps M5 short, and fails when p2/fu is below 2.2 at tt, ss_hot or ff_cold.
-     - Step 7: the sizing report prints p2/fu at the three corners beside the simulated phase margin.
-     - not built
+     - Synthesis sizes gm5 from CL + C1 + CL·C1/Cc with C1 from Cgg and Cgd, and refuses a design point whose p2/fu is below 2.2 at any of the seven corners unless the point records that miss with its figure. The design point misses it at every corner (0.996 at ff_cold_rc to 1.330 at ss_hot_rc), because M5 is kept at L = 0.5 um for the DC gain and the unity-gain bandwidth spreads 2:1 with a fixed reference. Its predicted phase margin, with Rz's zero, is 63.3 to 68.7 degrees (Sizing, Design point).
+     - ``python -m sg13analog.sizing.report`` prints p2/fu at the seven corners, and ``tests/test_ota.py`` refuses a p2/fu whose recorded figure differs. ``report --cross-check`` holds p2 at tt against ngspice ``.pz`` of the second stage (0.884). Step 8: the simulated phase margin beside the prediction.
+     - partly built
    * - R6
      - With one length for every device of a type, M5 must be short for p2 while M3 must be long for gain and offset. The DC gain budget fell to about 47 dB.
      - high
@@ -110,8 +119,8 @@ The form of this table (the six columns, a severity of high, medium or low, no e
    * - S1
      - The derived T = H/(1 − H) needs equal gain from VCM and from the sensed average. At ss_hot the error amplifier's tail is near triode (gtail = gm/4), the ratio is about 0.8, and a true margin of 40 degrees reads about 51 degrees. One comparison at tt cannot show it, because there the tail is saturated.
      - high
-     - The broken-loop comparison runs at all seven corners of the OTA's limits with extracted capacitances. Where the two figures differ by more than 3 degrees, the row is held to the broken-loop figure.
-     - Step 9: the comparison with the ``cmfb`` bench, now at the seven corners of the OTA's limits (see Q1). Pending as ``ota:cmfb_loop_check`` until then.
+     - The broken-loop comparison runs at all seven corners of the OTA's limits, on the schematic at step 9 and again on a copy of the extracted netlist at step 11. Where the two margins differ by more than 3 degrees, the design is mended until they agree, and the row is not met before (see T3).
+     - Steps 9 and 11: the comparison with the ``cmfb`` bench at the seven corners of the OTA's limits, on the schematic and again on the extracted netlist (see Q1). Pending as ``study:cmfb_loop_check`` until then.
      - not built
    * - S2
      - The crossing study ran only ``op``, which capacitors do not change. With ss transistors against bcs capacitors p2/fu falls from 2.2 to about 1.7 and the phase margin to about 59 degrees, and the study records no miss.
@@ -153,7 +162,7 @@ The form of this table (the six columns, a severity of high, medium or low, no e
      - With shunt capacitors of 25 fF and a midpoint load of 25 fF the rhigh sense network passes about 0.67 of the output average above 1/(R·Cs), and rhigh spreads from 0.60 to 1.45 times typical over the seven corners. T = H/(1 − H) with H = Vout,cm/VCM then reads 4 to 23 degrees low, and at ff_cold a true margin of 60.4 degrees reads 42.6 degrees, below the 45-degree row.
      - medium
      - The loop gain is taken as T = Vs/(VCM − Vs) at the sense midpoint, which the schematic names and the layout labels. The broken-loop comparison of S1 stays for the error amplifier's unequal input gains.
-     - Step 9: the ``cmfb`` bench against the broken loop at the seven corners. Pending as ``ota:cmfb_loop_check`` until then.
+     - Steps 9 and 11: the ``cmfb`` bench against the broken loop at the seven corners, on the schematic and again on a copy of the extracted netlist. Pending as ``study:cmfb_loop_check`` until then.
      - not built
    * - Q2
      - The sweeps cover tt, ss_hot, ff_cold and ss at -40 C only, so nothing predicts sf or fs, and synthesis has no resistor or capacitor corner factors. Cc sized at ss_hot misses ss_hot_rc, which is the worst corner for bandwidth, and ff_cold_rc, the worst for phase margin.
@@ -203,3 +212,33 @@ The form of this table (the six columns, a severity of high, medium or low, no e
      - ``study:ekv_fit:finger_width`` stood in the locked pending list until the model answered at the drawn finger widths, and has left ``signoff/pending`` with this work.
      - Signoff's lock check.
      - built
+   * - T1
+     - The ``ac`` bench of the feasibility point fed each output back to its input through a level shift of VICM − VCM and 1 GH. That loop also returns the common mode to the inputs and fights the CMFB. ngspice settled with both outputs at VDD, the pair off and 54 uA drawn, where the differential gain is near zero.
+     - medium
+     - A bench that closes a DC loop feeds back the differential output alone, from a controlled source at VICM ± (Voutn − Voutp)/2 through 1 GH into each input. On the same design point the outputs then settled at 0.602 V with 0.448 mA drawn, and the bench gave 55.1 dB, 340 MHz and 70.1 degrees at tt.
+     - Step 8: a test holds both outputs of the ``ac`` bench within 30 mV of VCM and the differential output within 5 mV of zero at all seven corners.
+     - not built
+   * - T2
+     - signoff makes no ``ROW/schematic`` item for a row whose bench is missing and only a note for a stretch row, and it fails a pending row under which nothing fails. A scratch configuration that listed ``offset_sigma/schematic`` and ``area`` as pending printed "nothing fails under the pending row" for both and ended SIGNOFF FAIL.
+     - medium
+     - ``ota:*`` is replaced by one ``ota:spec:ROW`` row for each of the seven binding rows and no ``/schematic`` row, so a schematic figure that misses its limit fails CI. The stretch rows not measured yet stand under the project's own keys (``stretch:ota:area``, ``stretch:ota:closed_loop_bandwidth``), and ``make check`` fails such a row once its layout or bench exists.
+     - Step 8: the first ``signoff run signoff/ota.toml`` in CI must end SIGNOFF OPEN with the five schematic items passing.
+     - not built
+   * - T3
+     - Once ``signoff/ota.toml`` exists, a row ``ota:CHECK`` must name one of signoff's checks. A scratch configuration with ``dut:cmfb_loop_check`` in its pending list ended SIGNOFF ERROR (exit 2), so the locked row would have stopped every OTA run. The comparison that the row stood for also needed extracted capacitances at step 9, before any layout, and no later step ran it.
+     - high
+     - The locked row is now ``study:cmfb_loop_check``. The broken-loop comparison runs on the schematic at step 9 and again on a copy of the extracted netlist at step 11. Where the two margins differ by more than 3 degrees, the design is mended (the error amplifier's tail headroom first) until they agree.
+     - Step 8: the first ``signoff run signoff/ota.toml`` must end without SIGNOFF ERROR. Steps 9 and 11: the cmfb study at the seven corners, on the schematic and again on the extracted netlist. Pending as ``study:cmfb_loop_check`` until then.
+     - not built
+   * - T4
+     - Netlisted with ``top_is_subckt 1``, xschem wrapped a whole testbench, ``.control`` block included, in a ``.subckt`` and exited 0. signoff filed "bench ac instantiates none of the cells" under the item ``dc_gain``, which the row ``ota:spec:dc_gain`` covers, and the run ended SIGNOFF OPEN without a single schematic figure. A design value missing from the Tcl array also netlisted with exit 0, as ``l=?`` and a stray line.
+     - high
+     - Testbenches are netlisted with ``top_is_subckt 0``. The netlisting rule refuses a bench deck without a top-level instance of ``ota``, a ``.control`` block inside a ``.subckt``, and any ``=?``. The sizing report fails when one of the five rows with a bench has no schematic figure at any of the seven corners.
+     - Step 8: tests that netlist a bench with ``top_is_subckt 1`` and a design point with one value taken out, each of which must stop the build.
+     - not built
+   * - T5
+     - ``make`` ran the sizing report before ``signoff run``, which empties ``build/signoff/ota/`` first. On a clean clone the report read nothing, and elsewhere it read the previous design point's figures, such as the old Cc's bandwidth beside the new prediction. Once the layout exists, that folder holds only extracted figures.
+     - medium
+     - The report depends on the signoff run that it reads, takes only rows whose ``netlist`` column says ``schematic``, refuses a ``values.csv`` older than ``blocks/ota/design.toml`` and names the commit of the run. From step 11 the schematic figures come from ``signoff sim signoff/ota.toml BENCH --schematic``, and the extracted figures are printed beside them.
+     - Step 8: a test with a ``values.csv`` older than the design point and one without schematic rows, each of which must fail. Step 11: the report with the extracted figures beside the schematic ones. Pending as ``study:sizing_report`` until then.
+     - not built

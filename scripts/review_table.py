@@ -10,7 +10,8 @@ from docutils.core import publish_doctree
 COLUMNS = ("id", "failing case", "severity", "fix or reason for none", "covered by", "state")
 IDS = (tuple(f"R{number}" for number in range(1, 16))
        + ("S1", "S2", "P1", "P2", "P3", "P4", "P5", "Q1", "Q2", "Q3")
-       + tuple(f"F{number}" for number in range(1, 7)))
+       + tuple(f"F{number}" for number in range(1, 7))
+       + tuple(f"T{number}" for number in range(1, 6)))
 SEVERITIES = ("high", "medium", "low")
 
 
@@ -81,8 +82,8 @@ def problems(path):
     for row in body:
         entry = dict(zip(names, row))
         ident = entry.get("id", "")
-        if not re.fullmatch(r"[RSPQF][0-9]+", ident):
-            found.append(f"{path}: row id '{ident}' is not of the form R1, S1, P1, Q1 or F1")
+        if not re.fullmatch(r"[RSPQFT][0-9]+", ident):
+            found.append(f"{path}: row id '{ident}' is not of the form R1, S1, P1, Q1, F1 or T1")
         if ident in seen:
             found.append(f"{path}: {ident} appears twice")
         seen.append(ident)

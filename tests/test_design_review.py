@@ -65,7 +65,7 @@ def test_a_missing_column_fails(tmp_path, column):
 
 
 @pytest.mark.parametrize("ident", ["R1", "R7", "R15", "S1", "S2", "P1", "P3", "P4", "P5", "Q1", "Q3", "F1",
-                                   "F6"])
+                                   "F6", "T1", "T3", "T5"])
 def test_a_missing_id_fails(tmp_path, ident):
     block = (f"   * - {ident}\n     - case {ident}\n     - high\n     - fix {ident}\n"
              f"     - test {ident}\n     - not built\n")
@@ -73,19 +73,19 @@ def test_a_missing_id_fails(tmp_path, ident):
     assert found == [f"{tmp_path / 'case.rst'}: {ident} is missing"]
 
 
-@pytest.mark.parametrize("ident", ["P6", "Q4", "F7"])
+@pytest.mark.parametrize("ident", ["P6", "Q4", "F7", "T6"])
 def test_a_further_review_id_is_taken(tmp_path, ident):
     block = (f"   * - {ident}\n     - case {ident}\n     - high\n     - fix {ident}\n"
              f"     - test {ident}\n     - not built\n")
     assert check(tmp_path, COMPLETE + block) == []
 
 
-@pytest.mark.parametrize("ident", ["T1", "P", "r1"])
+@pytest.mark.parametrize("ident", ["U1", "P", "r1"])
 def test_an_id_of_another_form_fails(tmp_path, ident):
     block = (f"   * - {ident}\n     - case\n     - high\n     - fix\n"
              f"     - test\n     - not built\n")
     assert check(tmp_path, COMPLETE + block) == [
-        f"{tmp_path / 'case.rst'}: row id '{ident}' is not of the form R1, S1, P1, Q1 or F1"]
+        f"{tmp_path / 'case.rst'}: row id '{ident}' is not of the form R1, S1, P1, Q1, F1 or T1"]
 
 
 def test_a_bad_severity_fails(tmp_path):

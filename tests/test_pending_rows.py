@@ -13,7 +13,7 @@ MAKE = shutil.which("make")
 
 # a pending list with no finding against the library and clean.toml
 CLEAN_PENDING = [
-    "primitives:spec:mirror_error", "ota:*", "ota:cmfb_loop_check", "bias:*", "ota_lp:*",
+    "primitives:spec:mirror_error", "ota:*", "study:cmfb_loop_check", "bias:*", "ota_lp:*",
     "primitive:spiral_inductor", "rules:latchup", "study:ekv_fit", "cace:ota", "fault:pair_half_width",
 ]
 

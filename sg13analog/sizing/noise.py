@@ -44,24 +44,30 @@ class Corner:
     vdd: float
 
 
-def limit_corners(path=LIMITS):
-    """The corners of the OTA's limits, each with the swept corner of the same process and temperature;
+def swept_corners(path=LIMITS):
+    """Each corner of the OTA's limits as its entry and the swept corner of the same process and temperature;
     the crossing corners differ only in their passives, so they share their process corner's model."""
     limits = _limits(path)
     corners = []
     for entry in limits.get("corner", []):
         try:
-            name, process, temp, vdd = entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"])
+            name, process, temp = entry["name"], entry["process"], float(entry["temp"])
+            float(entry["vdd"])
         except (KeyError, TypeError, ValueError):
             raise ValueError(f"{path}: a corner lacks its name, process, temp or vdd: {entry}") from None
         models = [key for key, (swept, swept_temp) in sweep.CORNERS.items()
                   if swept == process and abs(swept_temp - temp) < 1e-9]
         if not models:
             raise ValueError(f"{path}: corner {name} ({process} at {temp:g} C) has no swept model")
-        corners.append(Corner(name, models[0], temp, vdd))
+        corners.append((entry, models[0]))
     if not corners:
         raise ValueError(f"{path}: no corners")
     return corners
+
+
+def limit_corners(path=LIMITS):
+    return [Corner(entry["name"], model, float(entry["temp"]), float(entry["vdd"]))
+            for entry, model in swept_corners(path)]
 
 
 def noise_limit_nv(path=LIMITS):

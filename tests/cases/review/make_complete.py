@@ -6,7 +6,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 IDS = ([f"R{number}" for number in range(1, 16)]
        + ["S1", "S2", "P1", "P2", "P3", "P4", "P5", "Q1", "Q2", "Q3"]
-       + [f"F{number}" for number in range(1, 7)])
+       + [f"F{number}" for number in range(1, 7)]
+       + [f"T{number}" for number in range(1, 6)])
 SEVERITY = {"R3": "medium", "R10": "low"}
 
 

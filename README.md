@@ -59,7 +59,7 @@ The CI job, `bash .ci/run`, is run as root. It installs `make` and `python3-venv
 
 | target | does |
 |---|---|
-| `make` (`all`) | the main job: the Python environment when it is missing, the gallery, then `signoff run` on every configuration |
+| `make` (`all`) | the main job: the Python environment when it is missing, the gallery, then `signoff run` on every configuration and the sizing report |
 | `make venv` | creates `build/venv` and installs the package into it |
 | `make gallery` | writes `build/gds/*.gds` and `build/schematics/*.spice` |
 | `make signoff` | `signoff run` on every configuration in `CONFIGS` |
@@ -68,8 +68,10 @@ The CI job, `bash .ci/run`, is run as root. It installs `make` and `python3-venv
 | `make ekv-study` | runs the EKV study as a command and prints its run time and last lines, for the CI log |
 | `make rules` | the gallery, then the project's own layout checks (`rules/latchup.py`, `rules/guard_ring.py`) on every GDS under `build/gds/`; it fails on a violation, an unreadable file or an empty folder |
 | `make pending-check` | holds the `primitive:` and `fault:` rows of `signoff/pending` against the library's primitives and the configured faults, and is run by `make check` after the pending list |
-| `make sweeps` | ngspice sweeps of both low-voltage transistor types at four lengths, six corners and four finger widths (10 um in one finger, 1, 2 and 4 um in four), written to `tests/cases/sweeps/`, and their drain noise at 10 MHz, written to `tests/cases/noise/`; not part of CI, `SWEEP_JOBS` sets the runs side by side (4) |
-| `make check` | the test command: pytest and the EKV study's run time, the gallery, the signoff runs and `make rules`, the pending list, then `make pending-check` |
+| `make sweeps` | ngspice sweeps of both low-voltage transistor types at four lengths, six corners and four finger widths (10 um in one finger, 1, 2 and 4 um in four), written to `tests/cases/sweeps/`, their drain noise at 10 MHz, written to `tests/cases/noise/`, and their drain junction capacitance, written to `tests/cases/junction/`; not part of CI, `SWEEP_JOBS` sets the runs side by side (4) |
+| `make design-point` | writes the OTA's design point `blocks/ota/design.toml` with `python -m sg13analog.sizing.ota`; the file is committed, and a test fails when it differs from what the command writes |
+| `make sizing-report` | prints the design point's predicted figures at the seven corners of the OTA's limits beside each row's limit, with its budgets and the ngspice cross-check of p2, and fails when a prediction misses its row or a budget breaks |
+| `make check` | the test command: pytest and the EKV study's run time, the sizing report, the gallery, the signoff runs and `make rules`, the pending list, then `make pending-check` |
 | `make clean` | removes `build/` |
 
 Each configuration is its own target, so `make -j` runs them in parallel, and `.ci/run` uses `-j $(nproc)`. The output of each run is kept in `build/logs/signoff-NAME.out`, and signoff writes its report and the tools' logs to `build/signoff/NAME/`. A whole run takes minutes.
