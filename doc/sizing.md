@@ -1,6 +1,6 @@
 # Sizing
 
-The OTA is sized by code from a device model that is fitted to ngspice sweeps of the kit's low-voltage transistors. This document gives the model, its fitted parameters and errors, the model at the finger widths that the layout draws, the gate capacitance tables, the devices' noise at 10 MHz, the closed-loop mapping of the OTA's figures and the noise-driven sizing of its input pair, each with its cross-checks. The method follows the EKV-gm/ID procedure of the paper MATLAB-Assisted EKV-gm/ID Design Procedure for Two-Stage Miller-Compensated CMOS OTAs Starting from Closed-Loop Specifications (Journal of Low Power Electronics and Applications), section on the EKV-based compact model and the gm/ID extraction.
+The OTA is sized by code from a device model that is fitted to ngspice sweeps of the kit's low-voltage transistors. This document gives the model, its fitted parameters and errors, the model at the finger widths that the layout draws, the gate capacitance tables, the devices' noise at 10 MHz, the closed-loop mapping of the OTA's figures, the noise-driven sizing of its input pair and the OTA's design point with its predictions at the seven corners, each with its cross-checks. The method follows the EKV-gm/ID procedure of the paper MATLAB-Assisted EKV-gm/ID Design Procedure for Two-Stage Miller-Compensated CMOS OTAs Starting from Closed-Loop Specifications (Journal of Low Power Electronics and Applications), section on the EKV-based compact model and the gm/ID extraction.
 
 The figures of the device model were printed by `python -m sg13analog.sizing.ekv` or `python -m sg13analog.sizing.cgg_check` at commit d2a6e04 on the committed sweeps, and again at bdae070 with the same figures. The rows of sf and fs were printed at commit c5663a2, where the other rows printed the same figures. At commit ab4af41, with the sweeps in narrow fingers added, `ekv` printed the same figures again apart from two Early voltages that moved by 0.01 V (named in the table), and the section Finger width, the Early voltage at two drain voltages and the rows in 1 um fingers of the cross-checks were printed by `python -m sg13analog.sizing.finger_width` and `python -m sg13analog.sizing.cgg_check`. The plots were written by `python doc/figures/device_model.py` at commit bdae070. The sections Closed loop and Noise name their own commands.
 
@@ -382,3 +382,139 @@ The crossing corners print the figures of their process corners. At full width t
 - The currents are held equal at every corner, as from an ideal mirror of a fixed reference. The mirrors' errors at their drain voltages are left to synthesis.
 - The second stage's share is an estimate from figures that synthesis has not set yet.
 - The noise factors come from one finger of 10 um, read at the current per micron of the drawn fingers.
+
+## Design point
+
+`python -m sg13analog.sizing.ota` (`make design-point`) turns the device model, the closed-loop mapping and the noise sizing into the OTA's design point, `blocks/ota/design.toml`. The file's first line names the command, and `tests/test_ota.py` fails when the committed file differs from what the command writes. `python -m sg13analog.sizing.report --cross-check` (`make sizing-report`, part of `make check`) reads the file back, predicts every row at the seven corners of the OTA's limits and fails when a prediction misses its row or a budget breaks. Every figure of this section was printed by these two commands at commit 1cb3247, in the run of `bash .ci/run` on a clean clone of that commit, unless it names another source.
+
+### Circuit
+
+The first stage is the PMOS pair M1 and M2 on the PMOS tail M0, loaded by the NMOS devices M3 and M4. The second stage is the NMOS common-source pair M5 and M6 with the PMOS sources M7 and M8. Each output is joined to the first-stage output on its own side by Cc in series with Rz. The output common mode is sensed by the two halves of `cm_sense` (rhigh), each shunted by one cmim unit, and compared with VCM by the NMOS pair M9 and M10 on the tail M11. M10's current is taken by the PMOS diode M13 and copied by M14 into the NMOS diode M15, whose gate drives M3 and M4. M16 adds a fixed current to M15, so the loop's gain falls and its pole at the loads' gates rises. M12 loads M9. The 20 uA at `IBIAS` enters the NMOS diodes MB4 on MB1, and MB2 under its cascode MB5 copies it into the PMOS diode MB3, so MB2's drain sits at MB1's. MB3 sets M0, M7, M8 and M16, and MB1 sets M11. VCM is VDD/2 at every corner.
+
+| device | role | type | finger width (um) | L (um) | fingers | W (um) | drawn current (uA) | current at tt (uA) | \|VGS\| at tt (V) | gm/ID at tt (1/V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| M0 | tail | pmos | 4 | 1 | 24 | 96 | 80.00 | 79.22 | 0.478 | 12.32 |
+| M1 | pair | pmos | 2 | 0.5 | 24 | 48 | 40.00 | 39.61 | 0.438 | 15.90 |
+| M2 | pair | pmos | 2 | 0.5 | 24 | 48 | 40.00 | 39.61 | 0.438 | 15.90 |
+| M3 | load | nmos | 1 | 1 | 16 | 16 | 40.00 | 39.61 | 0.357 | 13.28 |
+| M4 | load | nmos | 1 | 1 | 16 | 16 | 40.00 | 39.61 | 0.357 | 13.28 |
+| M5 | driver | nmos | 2 | 0.5 | 34 | 68 | 320.00 | 323.73 | 0.384 | 13.10 |
+| M6 | driver | nmos | 2 | 0.5 | 34 | 68 | 320.00 | 323.73 | 0.384 | 13.10 |
+| M7 | source | pmos | 4 | 1 | 96 | 384 | 320.00 | 323.73 | 0.479 | 12.22 |
+| M8 | source | pmos | 4 | 1 | 96 | 384 | 320.00 | 323.73 | 0.479 | 12.22 |
+| M9 | cmfb pair | nmos | 4 | 0.5 | 8 | 32 | 10.00 | 13.73 | 0.245 | 25.30 |
+| M10 | cmfb pair | nmos | 4 | 0.5 | 8 | 32 | 10.00 | 7.27 | 0.221 | 27.60 |
+| M11 | cmfb tail | nmos | 2 | 1 | 8 | 16 | 20.00 | 21.00 | 0.310 | 16.57 |
+| M12 | cmfb load | pmos | 4 | 0.5 | 4 | 16 | 10.00 | 13.73 | 0.443 | 15.50 |
+| M13 | cmfb load | pmos | 4 | 0.5 | 4 | 16 | 10.00 | 7.27 | 0.406 | 19.03 |
+| M14 | cmfb mirror | pmos | 4 | 0.5 | 4 | 16 | 10.00 | 7.71 | 0.409 | 18.71 |
+| M15 | cmfb diode | nmos | 1 | 1 | 20 | 20 | 50.00 | 48.84 | 0.356 | 13.34 |
+| M16 | cmfb boost | pmos | 4 | 1 | 12 | 48 | 40.00 | 41.13 | 0.481 | 12.14 |
+| MB1 | bias diode | nmos | 2 | 1 | 8 | 16 | 20.00 | 20.00 | 0.307 | 16.83 |
+| MB2 | bias mirror | nmos | 2 | 1 | 8 | 16 | 20.00 | 20.00 | 0.307 | 16.83 |
+| MB3 | bias diode | pmos | 4 | 1 | 6 | 24 | 20.00 | 20.00 | 0.478 | 12.27 |
+| MB4 | bias cascode diode | nmos | 2 | 1 | 8 | 16 | 20.00 | 20.00 | 0.307 | 16.83 |
+| MB5 | bias cascode | nmos | 2 | 1 | 8 | 16 | 20.00 | 20.00 | 0.307 | 16.83 |
+
+| part | drawn | value at tt |
+|---|---|---|
+| Cc, per side | two cmim units of 8.935 um square, one group of a `miller_pair` | 242.36 fF |
+| Rz, per side | rppd, 1 um wide and 4.46 um long | 1215.8 ohm |
+| sense shunt, per half | one cmim unit of 5 um square | 38.30 fF |
+| sense resistor, per half | `cm_sense` (rhigh, 0.5 um wide, 2 units of 20.605 um with 3 bends) | 273.8 kohm (gallery bench) |
+| VICM | | 0.360 V |
+
+The choices behind the design point are these.
+
+| choice | value | reason |
+|---|---|---|
+| first stage | pair and loads of the section Noise, tail rounded up to 24 PMOS unit fingers (80 uA) | the noise budget at ss_hot with the tail's mirror error there (−2.4 %) |
+| PMOS mirrors | 4 um fingers at L = 1 um, 3.33 uA per finger | the tail's saturation voltage at ss and −40 C, and its Early voltage |
+| NMOS mirrors | 2 um fingers at L = 1 um, 2.5 uA per finger | |
+| M5 and M6 | 2 um fingers at L = 0.5 um, gm/ID = 10 1/V at ss_hot | the DC gain at ss_hot, see below |
+| second-stage current | the least on a 10 uA step at which the phase margin is 63 degrees or more at every corner | 3 degrees above the row for the prediction's bound |
+| Cc | the largest with the unity-gain bandwidth at or above 220 MHz at ss_hot_rc | the binding 200 MHz with room for extraction |
+| Rz | the longest rppd whose value at every corner stays below 1/gm1 and keeps the zero on or beyond p2 | the crossed passives (Architecture, OTA, the hazards list) |
+| CMFB | error pair of 8 fingers of 4 um at L = 0.5 um, 20 uA in M11, 40 uA in M16 | the CMFB tail's saturation at ss and −40 C, and the CMFB margin |
+| wiring allowance | 10 fF at the first-stage output, 20 fF at each output, 5 fF at each CMFB node | until the layout is extracted |
+
+In scratch scripts that called the synthesis's own functions with other second stages, on the working tree before commit 1cb3247 (not kept), M5 at L = 0.13 um gave a p2/fu of 1.7 to 2.5 but a DC gain of 48.4 dB at ss_hot, and at L = 0.3 um the gain was 49.6 dB. Both are below the 50 dB row, because the NMOS Early voltage at these lengths caps the second stage near 22 to 24 dB. At L = 0.5 um the gain is 51.2 dB at ss_hot, and the low-voltage cascode loads of the plan are not needed. The price is a larger C1.
+
+### Kit passives
+
+The resistor and capacitor corner factors and temperature coefficients are read from the kit's ngspice model files by `sg13analog.sizing.passives`. Both resistors refer their coefficients to 27 C.
+
+| quantity | rhigh | rppd | cmim |
+|---|---|---|---|
+| sheet value at typ, bcs, wcs (`cornerRES.lib`, `cornerCAP.lib`) | 1360, 1020, 1700 ohm/sq | 260, 234, 286 ohm/sq | 1.5, 1.35, 1.65 fF/um2 (`cap_carea`) |
+| first and second temperature coefficient of the body (`tc1`, `tc2`) | −2300e-6, 2.1e-6 | 170e-6, 0.4e-6 | 3.6e-6, 2e-9 (`TC1`, `TC2`) |
+| head resistance and its coefficient (`rzspec`, `tc1rc`) | 80 ohm um, −2300e-6 | 35 ohm um, −950e-6 | |
+| width added by the subcircuit and by the card (`weff`, `xw`) | −0.04 and −0.04 um | +0.006 and +0.006 um | |
+| perimeter capacitance (`CJSW`) | | | 40 aF/um |
+
+The rhigh sense resistance is the gallery's 273.8 kohm at tt times the sheet factor and the temperature term, 0.596 at ss_hot_rc and 1.454 at ff_cold_rc. Rz is 1096 to 1350 ohm over the corners and Cc 218.4 to 266.4 fF.
+
+### Budgets
+
+| budget | corner | figure | limit |
+|---|---|---|---|
+| VDD − VICM − \|VGS1\| − VSD,sat of the tail − 50 mV | ss_hot | 0.021 V | at least 0 V |
+| the same | ss, −40 C, 1.08 V | 0.008 V | at least 0 V |
+| tail VSD over its saturation voltage | ss, −40 C, 1.08 V | 0.058 V | at least 0 V |
+| CMFB tail VDS over its saturation voltage | ss, −40 C, 1.08 V | 0.095 V | at least 0 V |
+| bias cascode VDS over its saturation voltage | ss, −40 C, 1.08 V | 0.024 V | at least 0 V |
+| first-stage output over the loads' saturation voltage | ff_cold, ff_cold_rc | 0.223 V | at least 0 V |
+| DC gain, else low-voltage cascode loads | ss_hot | 51.22 dB | at least 50 dB |
+| Rz over its limit | every corner | 0.566 (ss_hot_rc) to 1.000 (ff_cold_rc) | at most 1 |
+| p2/fu | every corner | 0.996 (ff_cold_rc) to 1.330 (ss_hot_rc) | at least 2.2, missed |
+
+The saturation voltage is the EKV form 2 U_T (q + 2). VICM is the highest 10 mV step at which the headroom budget holds at both slow corners. Every broken budget stops the synthesis and the report with the budget, the corner and the figure, unless the design point records it as a miss with the same figure (within 2 %).
+
+p2/fu is missed at every corner. p2 is the Miller approximation gm5/(CL + C1 + CL·C1/Cc), with CL of 0.5 pF plus the drains, the sense shunt, the bottom plate of Cc and the wiring allowance (0.754 to 0.769 pF), and C1 of Cgg of M5 and the drains at the first-stage output (253 to 272 fF). The unity-gain bandwidth spreads from 220 MHz at ss_hot_rc to 433 MHz at ff_cold_rc with the fixed reference current, so a p2/fu of 2.2 at ff_cold_rc would need about 2.2 times the figure at ss_hot_rc. A scan of M5 in the same scratch scripts over L = 0.13, 0.3 and 0.5 um, gm/ID of 10 to 20 1/V at ss_hot and 120 to 600 uA per side, with an earlier bias chain whose currents ran up to 38 % high, met 2.2 at ff_cold_rc only with M5 at L = 0.13 um and about 420 uA per side, about 1.45 mA in all, and that point misses the DC gain row without the cascode loads. The design point therefore records the seven misses. The phase margin, which the full small-signal solution gives with Rz's zero, meets its row at every corner (63.3 to 68.7 degrees).
+
+### Predictions
+
+The figures come from the operating point and a small-signal solution of the half circuit at each corner. Every current follows from the 20 uA reference through the mirrors at their real drain voltages, and the error of each copy is the integral of gds/ID over the drain voltage, read from the sweeps at the device's gm/ID. The half circuit holds the first-stage output, the node between Rz and Cc, the output and the sense midpoint, with gm, gds from each device's Early voltage at its own drain voltage, Cgg and Cgd from the capacitance tables, the drain junctions from the junction tables (the kit's bottom, STI-edge and gate-edge capacitances against the drain voltage, written by `python -m sg13analog.sizing.junction` in `make sweeps` to `tests/cases/junction/` and held within 0.02 % of two fresh ngspice runs by `tests/test_junction.py`), and the plate parasitics of `miller_pair` and `cm_sense`. The differential gain, unity-gain bandwidth and phase margin are read from its response. The CMFB loop gain T = Vs/(VCM − Vs) adds the error pair, the PMOS diode node and the loads' gate node, with the sense network seen by both outputs. The noise is the first stage of the section Noise at each corner's currents and first-stage output voltage, with the second stage's drain noise referred through the Miller loop.
+
+| row | limit | tt | ss_hot | ff_cold | sf | fs | ss_hot_rc | ff_cold_rc |
+|---|---|---|---|---|---|---|---|---|
+| dc gain (dB) | at least 50 dB | 54.02 | 51.22 | 55.53 | 53.90 | 54.20 | 51.10 | 55.60 |
+| unity gain bandwidth (MHz) | at least 200 MHz | 315.15 | 227.91 | 406.27 | 317.97 | 313.11 | 220.02 | 433.00 |
+| phase margin (degrees) | at least 60 degrees | 67.08 | 68.68 | 63.31 | 66.96 | 67.19 | 66.32 | 64.11 |
+| input noise (nV/rtHz) | at most 15 nV/rtHz | 10.55 | 13.42 | 8.56 | 10.49 | 10.60 | 13.42 | 8.56 |
+| supply current (mA) | at most 1.5 mA | 0.837 | 0.831 | 0.848 | 0.839 | 0.834 | 0.831 | 0.848 |
+| cmfb phase margin (degrees) | at least 45 degrees | 61.06 | 61.86 | 57.77 | 61.14 | 60.93 | 57.23 | 64.02 |
+| p2/fu | at least 2.2 | 1.180 | 1.284 | 1.061 | 1.171 | 1.188 | 1.330 | 0.996 |
+| closed-loop bandwidth (MHz), stretch | at least 20 MHz | 45.2 | 30.1 | 62.1 | 45.8 | 44.7 | 29.7 | 65.5 |
+
+The worst corners are ss_hot_rc for the DC gain (51.11 dB), the unity-gain bandwidth (220.0 MHz) and the CMFB margin (57.2 degrees), ff_cold for the phase margin (63.3 degrees) and the supply current (0.848 mA), and ss_hot for the noise (13.42 nV/rtHz). Every prediction meets its row. The supply current is above the 0.6 mA design target, because the second stage carries 320 uA per side for the phase margin. The DC gain at tt is 54.0 dB against the 56 dB target. The output common mode sits 24 mV above VCM at tt and 22 mV at ff_cold, which is the balance of the CMFB pair's currents (13.7 and 7.3 uA at tt).
+
+The noise with the pair at half width is 15.94 nV/rtHz at ss_hot and ss_hot_rc, above the 15 nV/rtHz row, and 10.40 to 12.75 nV/rtHz at the other corners, so the half-width fault is expected to be caught at those two corners.
+
+### Offset
+
+The offset sigma is predicted from the kit's mismatch parameters in `sg13g2_moslv_mismatch.lib` (`delvto_mm` 3.9 and 2.2 mV um, `factuo_mm` 0.5 and 0.33 % um for nmos and pmos, and `dw_mm` 4 nm and `dl_mm` 2 nm on each instance). A threshold step of the pair enters whole, one of the loads by gm3/gm1, and a current-factor step of either by I/gm1. The tail and the CMFB move both sides together, and the second stage is left out.
+
+| case | sigma of the input offset |
+|---|---|
+| design point at tt, one instance per device | 1.380 mV |
+| design point at tt, one instance per finger | 1.327 mV |
+| row `offset_sigma` | at most 2 mV (design target 1.2 mV) |
+| gallery `pair_pmos`, threshold part | 0.984 mV |
+| gallery row `pair_offset_sigma`, 40 samples | 0.796 mV (0.952 mV with 300 samples) |
+
+### Cross-check of p2
+
+`report --cross-check` runs the second stage alone in ngspice at tt, with M5 and M7 of the design point, the first stage as an ideal transconductor into its own conductance and capacitance, Cc, the sense network and the load, and a 1 GH loop that holds the output at VCM. The deck shorts Rz, because the Miller approximation's p2 is the pole of the stage without it. With Rz of the design point in place, the second and third poles become a complex pair of 673 MHz magnitude (the same deck with Rz put back, in plain ngspice). The check fails beyond 15 %.
+
+| figure | predicted | ngspice `.pz` | ratio |
+|---|---|---|---|
+| p2 at tt | 371.8 MHz | 420.3 MHz | 0.884 |
+
+### Limits of the predictions
+
+- Drain voltages between 0.2 and 0.3 V are read at 0.3 V, the lowest swept one. The report lists the devices (M0 at ss_hot at 0.295 V, M9 at ss_hot at 0.287 V and the bias diodes at 0.284 to 0.297 V).
+- The second stage's noise factors are read at no more than 0.6 V, the highest drain voltage of the noise sweeps.
+- The CMFB loop neglects Cgd of the loads between their gates and the first-stage outputs.
+- The wiring allowances stand in for the layout until it is extracted.
+- `study:sizing_report` stays in `signoff/pending` until the simulated figures of the schematic stand beside these predictions in the next step.
