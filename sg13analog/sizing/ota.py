@@ -216,17 +216,10 @@ def mirror_error(device, corner, gm_id, vds_out, vds_in):
     values = [_conductance(device.kind, corner.model, device.length_um, device.finger_um, round(gm_id, 4), point)
               for point in points]
 
+    # gds/ID is linear between the swept points, so the trapezoid rule on them is exact
     def integral(upper):
-        total, low = 0.0, points[0]
-        for index in range(len(points) - 1):
-            high = min(points[index + 1], upper)
-            if high <= low:
-                break
-            slope = (values[index + 1] - values[index]) / (points[index + 1] - points[index])
-            at = lambda v: values[index] + slope * (v - points[index])
-            total += 0.5 * (at(low) + at(high)) * (high - low)
-            low = high
-        return total
+        grid = np.array([point for point in points if point < upper] + [upper])
+        return float(np.trapezoid(np.interp(grid, points, values), grid))
 
     return math.exp(integral(vds_out) - integral(vds_in)) - 1.0
 
@@ -389,7 +382,6 @@ def operating_point(design, corner):
     if not current_14 > 0:
         raise DesignError(f"at {corner.name} the boost current {currents['M16'] * 1e6:.2f} uA exceeds what M15 "
                           f"carries at the loads' gate voltage ({currents['M15'] * 1e6:.2f} uA)")
-    put("M11", d.ibias * _ratio(d["M11"], d["MB1"]), None)
     current_13 = current_14
     for _ in range(3):
         b13 = bias(d["M13"], corner, current_13)
@@ -399,7 +391,7 @@ def operating_point(design, corner):
     put("M13", current_13, None)
     vds["M13"] = biases["M13"].vgs
     put("M10", current_13, None)
-    tail_e = currents["M11"]
+    tail_e = d.ibias * _ratio(d["M11"], d["MB1"])
     for _ in range(4):
         current_9 = tail_e - current_13
         if not 0 < current_9 < tail_e:
@@ -570,7 +562,7 @@ def cmfb_loop(design, op, n, frequency=GRID_HZ):
         + drain_junction(d["M13"], corner, op.vds["M13"]) + WIRING_CMFB_F
     cgg3, _ = capacitance(d["M3"], corner, b["M3"].vgs, op.vds["M3"])
     cgg15, _ = capacitance(d["M15"], corner, b["M15"].vgs, op.vds["M15"])
-    _, cgd16 = capacitance(d["M16"], corner, bias(d["M16"], corner, op.currents["M16"]).vgs, op.vds["M16"])
+    _, cgd16 = capacitance(d["M16"], corner, b["M16"].vgs, op.vds["M16"])
     c_g = 2 * cgg3 + cgg15 + cgd16 + drain_junction(d["M15"], corner, op.vg) \
         + drain_junction(d["M14"], corner, op.vds["M14"]) + drain_junction(d["M16"], corner, op.vds["M16"]) \
         + WIRING_CMFB_F
@@ -580,7 +572,7 @@ def cmfb_loop(design, op, n, frequency=GRID_HZ):
     v_d = (gm_error / 2) / (gm13 + s * c_d)
     v_g = -gm14 * v_d / (b["M15"].gm + s * c_g)
     solution = _second_stage(n, s, -n.gm3 * v_g, common=True)
-    return -solution[:, 3], c_d, c_g
+    return -solution[:, 3]
 
 
 def second_pole(n):
@@ -617,7 +609,7 @@ def evaluate(design, corner, with_noise=True):
     response = differential(n)
     ugbw, phase = _crossing(GRID_HZ, -response)
     gain = abs(response[0])
-    loop, _, _ = cmfb_loop(design, op, n)
+    loop = cmfb_loop(design, op, n)
     cmfb_ugbw, cmfb_phase = _crossing(GRID_HZ, loop)
     p2 = second_pole(n)
     excess = n.rz - 1 / n.gm5
@@ -815,13 +807,11 @@ def second_stage(devices, corners, current_fingers):
 
 def set_vicm(design, corners):
     """The highest VICM on a 10 mV step that leaves the headroom budget non-negative at both slow corners."""
-    limit = min(corner.vdd - design.vicm - headroom(design, corner)[1].biases["M1"].vgs
-                - headroom(design, corner)[1].biases["M0"].vdsat - HEADROOM_MARGIN + design.vicm
-                for corner in budget_corners(corners))
+    limit = min(design.vicm + headroom(design, corner)[0] for corner in budget_corners(corners))
     return math.floor(limit / VICM_STEP + 1e-9) * VICM_STEP
 
 
-def cc_width(capacitance_f, corner=None):
+def cc_width(capacitance_f):
     """The side of a square cmim unit for CC_UNITS units of the given total at typ, on the 5 nm grid."""
     kit = passives.kit()["cmim"]
     low, high = 1.0, 40.0
