@@ -103,3 +103,15 @@ def test_narrow_fingers_read_their_own_sweep():
     assert caps.cgg_per_w("pmos", "tt", 1.0, 0.5, finger_um=1.0) == pytest.approx(whole, rel=1e-9)
     reference = caps.cgg_per_w("pmos", "tt", 1.0, 0.5, finger_um=REF)
     assert abs(float(caps.cgg_per_w("pmos", "tt", 1.0, 0.5, finger_um=1.0)) / float(reference) - 1) > 0.01
+
+
+def test_transcapacitance_is_a_share_of_the_intrinsic_gate_in_saturation():
+    data = sweep.load("pmos", "tt", 0.3, finger_um=2.0)
+    columns = data.vgs_sweep(0.6)
+    index = columns["vgs"].index(0.45)
+    values = caps.capacitances("pmos", "tt", 0.3, 0.45, 0.6, finger_um=2.0)
+    assert values["cdg"] == pytest.approx(columns["cdg"][index] / data.width_um, rel=1e-9)
+    for kind in sweep.TYPES:
+        for length in (0.3, 1.0):
+            values = caps.capacitances(kind, "tt", length, 0.6, 1.2, finger_um=REF)
+            assert 0.15 * values["cgg_intrinsic"] < values["cdg"] < 0.5 * values["cgg_intrinsic"]

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
+from stand_ins import touch_ota_sources
 
 ROOT = Path(__file__).resolve().parents[1]
 MAKE = shutil.which("make")
@@ -58,11 +59,16 @@ def test_no_python3_names_python3(tmp_path):
 
 def test_another_python_leaves_the_venv_alone(tmp_path):
     bin_dir = copy(tmp_path)
+    touch_ota_sources(tmp_path)
     env = {"PATH": str(bin_dir), "HOME": str(tmp_path)}
     result = subprocess.run([str(bin_dir / "make"), "-n", "test", "PYTHON=/some/python"], cwd=tmp_path, env=env,
                             capture_output=True, text=True)
     assert result.returncode == 0
-    assert result.stdout.splitlines() == ["/some/python blocks/primitives/layout.py", "/some/python -m pytest -q tests"]
+    commands = [line for line in result.stdout.splitlines() if not line.startswith(" ")]
+    assert all(line.startswith("/some/python ") for line in commands)
+    assert commands[0] == "/some/python blocks/primitives/layout.py"
+    assert commands[-1] == "/some/python -m pytest -q tests"
+    assert sum("-m sg13analog.netlist " in line for line in commands) == 4
 
 
 def rules_run(tmp_path, cells):

@@ -74,8 +74,8 @@ def test_garbled_design_file_fails():
     ("[device.M9]\n", "[unused.M9]\n", "lacks or garbles 'M9'"),
     ('role = "tail"\ntype = "pmos"\nfinger_um = 4\nlength_um = 1\n', 'role = "tail"\ntype = "pmos"\nfinger_um = 4\n',
      "lacks or garbles 'length_um'"),
-    ("fingers = 24\ncurrent_ua = 80.0000", "fingers = 24.5\ncurrent_ua = 80.0000",
-     "M0: 24.5 is not a whole number of fingers"),
+    ("fingers = 26\ncurrent_ua = 86.6667", "fingers = 26.5\ncurrent_ua = 86.6667",
+     "M0: 26.5 is not a whole number of fingers"),
 ])
 def test_broken_design_file_fails(tmp_path, old, new, message):
     with pytest.raises(ota.DesignError, match=re.escape(message)):
@@ -116,9 +116,10 @@ def dense_loads(driver_fingers):
     return lambda design: fingers(design, M3=2, M4=2, M15=2, M5=driver_fingers, M6=driver_fingers)
 
 
-def driver_length(length_um):
+def load_length(length_um):
+    # the loads and M15, which mirrors them, at another length
     return lambda design: design.replaced(**{name: dataclasses.replace(design[name], length_um=length_um)
-                                             for name in ("M5", "M6")})
+                                             for name in ("M3", "M4", "M15")})
 
 
 def budget(design, corners, name, corner):
@@ -129,19 +130,19 @@ def budget(design, corners, name, corner):
 
 @pytest.mark.parametrize("name, corner, change, met", [
     pytest.param(HEADROOM, "ss_cold", vicm_raised(0.0), True, id="headroom-committed"),
-    pytest.param(HEADROOM, "ss_cold", vicm_raised(0.007), True, id="headroom-vicm+7mV"),
-    pytest.param(HEADROOM, "ss_cold", vicm_raised(0.0075), True, id="headroom-vicm+7.5mV"),
-    pytest.param(HEADROOM, "ss_cold", vicm_raised(0.008), False, id="headroom-vicm+8mV"),
-    pytest.param(TAIL, "ss_cold", dense_pmos_bias(0.350), True, id="tail-vicm0.350"),
-    pytest.param(TAIL, "ss_cold", dense_pmos_bias(0.351), False, id="tail-vicm0.351"),
-    pytest.param(CMFB_TAIL, "ss_cold", dense_nmos_bias(0.503), True, id="cmfb-tail-vcm0.503"),
-    pytest.param(CMFB_TAIL, "ss_cold", dense_nmos_bias(0.502), False, id="cmfb-tail-vcm0.502"),
+    pytest.param(HEADROOM, "ss_cold", vicm_raised(0.001), True, id="headroom-vicm+1mV"),
+    pytest.param(HEADROOM, "ss_cold", vicm_raised(0.0015), True, id="headroom-vicm+1.5mV"),
+    pytest.param(HEADROOM, "ss_cold", vicm_raised(0.002), False, id="headroom-vicm+2mV"),
+    pytest.param(TAIL, "ss_cold", dense_pmos_bias(0.397), True, id="tail-vicm0.397"),
+    pytest.param(TAIL, "ss_cold", dense_pmos_bias(0.398), False, id="tail-vicm0.398"),
+    pytest.param(CMFB_TAIL, "ss_cold", dense_nmos_bias(0.514), True, id="cmfb-tail-vcm0.514"),
+    pytest.param(CMFB_TAIL, "ss_cold", dense_nmos_bias(0.513), False, id="cmfb-tail-vcm0.513"),
     pytest.param(CASCODE, "ss_cold", lambda design: fingers(design, MB5=4), True, id="cascode-MB5x4"),
     pytest.param(CASCODE, "ss_cold", lambda design: fingers(design, MB5=3), False, id="cascode-MB5x3"),
-    pytest.param(FIRST_STAGE, "ff_cold", dense_loads(195), True, id="first-stage-M5x195"),
-    pytest.param(FIRST_STAGE, "ff_cold", dense_loads(196), False, id="first-stage-M5x196"),
-    pytest.param(GAIN, "ss_hot", driver_length(0.5), True, id="gain-M5-L0.5"),
-    pytest.param(GAIN, "ss_hot", driver_length(0.3), False, id="gain-M5-L0.3"),
+    pytest.param(FIRST_STAGE, "ff_cold", dense_loads(272), True, id="first-stage-M5x272"),
+    pytest.param(FIRST_STAGE, "ff_cold", dense_loads(274), False, id="first-stage-M5x274"),
+    pytest.param(GAIN, "ss_hot", load_length(1.0), True, id="gain-loads-L1"),
+    pytest.param(GAIN, "ss_hot", load_length(0.5), False, id="gain-loads-L0.5"),
 ])
 def test_budget_at_its_limit(design, corners, name, corner, change, met):
     changed = change(design)
@@ -155,7 +156,7 @@ def test_budget_at_its_limit(design, corners, name, corner, change, met):
             ota.refuse_broken(result, changed.misses)
 
 
-@pytest.mark.parametrize("step, met", [(0.021, True), (0.022, False)])
+@pytest.mark.parametrize("step, met", [(0.047, True), (0.048, False)])
 def test_headroom_at_ss_hot(design, corners, step, met):
     # ss_cold is past the VDS window at these VICMs, and the budget is taken at ss_hot alone
     hot = by_name(corners, "ss_hot")
@@ -270,3 +271,54 @@ def test_supply_current_is_the_sum_of_the_drawn_branches(design, corners):
     op = ota.operating_point(design, by_name(corners, "tt"))
     drawn = design.ibias + sum(design[name].current for name in ("MB2", "M0", "M7", "M8", "M16", "M14", "M11"))
     assert op.supply == pytest.approx(drawn, rel=0.05)
+
+
+# the pair's width for the gain, and M15 for the common mode
+
+def test_the_pair_is_widened_until_the_gain_target(design, corners):
+    narrow = fingers(design, M1=design["M1"].fingers - 2 * ota.PAIR_GROUP, M2=design["M2"].fingers - 2 * ota.PAIR_GROUP)
+    narrow = dataclasses.replace(narrow, vicm=0.25)
+    widened = ota.widen_pair(narrow, corners)
+    hot = by_name(corners, ota.GAIN_CORNER)
+    assert ota.evaluate(widened, hot, with_noise=False).dc_gain_db >= ota.GAIN_TARGET_DB
+    less = fingers(widened, M1=widened["M1"].fingers - ota.PAIR_GROUP, M2=widened["M2"].fingers - ota.PAIR_GROUP)
+    less = dataclasses.replace(less, vicm=0.25)
+    less = dataclasses.replace(less, vicm=ota.set_vicm(less, corners))
+    assert ota.evaluate(less, hot, with_noise=False).dc_gain_db < ota.GAIN_TARGET_DB
+
+
+def test_a_pair_that_cannot_reach_the_gain_is_refused(design, corners, monkeypatch):
+    monkeypatch.setattr(ota, "GAIN_TARGET_DB", 70.0)
+    with pytest.raises(ota.DesignError, match="below the 70 dB that sizing asks"):
+        ota.widen_pair(design, corners)
+
+
+@pytest.mark.parametrize("errors, chosen", [
+    ({30: 0.020, 31: 0.004, 32: 0.012}, 31),
+    ({30: 0.004, 31: 0.020, 32: 0.012}, 30),
+    ({30: 0.012, 31: 0.020, 32: 0.004}, 32),
+])
+def test_m15_is_chosen_for_the_least_worst_common_mode_error(design, corners, monkeypatch, errors, chosen):
+    # stand-in operating points: the output common mode sits the given error above VCM at tt and below it
+    # by half as much at the other corners, for M15 of 30 to 32 fingers, and cannot balance otherwise
+    real = {corner.name: ota.operating_point(design, corner) for corner in corners[:2]}
+
+    def operating_point(trial, corner):
+        count = trial["M15"].fingers
+        if count not in errors:
+            raise ota.DesignError("no balance")
+        shift = errors[count] if corner.name == "tt" else -errors[count] / 2
+        return dataclasses.replace(real[corner.name], vs=design.vcm_of_vdd * corner.vdd + shift)
+
+    monkeypatch.setattr(ota, "operating_point", operating_point)
+    start = design.replaced(M15=dataclasses.replace(design["M15"], fingers=31))
+    assert ota.center_common_mode(start, corners[:2])["M15"].fingers == chosen
+
+
+def test_no_balance_within_reach_is_refused(design, corners, monkeypatch):
+    def operating_point(trial, corner):
+        raise ota.DesignError("no balance")
+
+    monkeypatch.setattr(ota, "operating_point", operating_point)
+    with pytest.raises(ota.DesignError, match="balances the common-mode loop"):
+        ota.center_common_mode(design, corners)

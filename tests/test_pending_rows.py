@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from stand_ins import touch_ota_sources
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "pending"
@@ -126,6 +127,150 @@ def test_a_fault_entry_that_is_not_a_table_fails(tmp_path):
     assert findings(result) == [f"{config}: 'fault' is not a list of [[fault]] tables"]
 
 
+# stretch rows
+
+STRETCH = CASES / "stretch"
+STRETCH_ROWS = ["stretch:ota:area", "stretch:ota:closed_loop_bandwidth"]
+CLOSEDLOOP_BENCH = '\n[[bench]]\nname = "closedloop"\ndeck = "benches/ota_closedloop.spice"\n'
+LIBRARY_LAYOUT = 'layout = "build/gds/{cell}.gds"'
+
+
+def stretch_config(folder, extra="", name="ota", layout='layout = ""'):
+    config = folder / f"{name}.toml"
+    text = (STRETCH / "ota.toml").read_text().replace('layout = ""', layout)
+    config.write_text(text + extra)
+    return config
+
+
+def test_stretch_rows_waiting_for_their_bench_and_layout_pass(tmp_path):
+    result = check(tmp_path, CLEAN_PENDING + STRETCH_ROWS, configs=STRETCH / "ota.toml")
+    assert result.returncode == 0, result.stdout
+
+
+def test_a_stretch_row_whose_bench_is_configured_fails(tmp_path):
+    config = stretch_config(tmp_path, CLOSEDLOOP_BENCH)
+    result = check(tmp_path, STRETCH_ROWS, configs=config)
+    assert result.returncode == 1
+    assert findings(result) == [f"{tmp_path / 'pending'}:2: stretch:ota:closed_loop_bandwidth names the row "
+                                f"closed_loop_bandwidth, whose bench closedloop is configured in {config}"]
+
+
+@pytest.mark.parametrize("layout, extra, ok", [
+    (LIBRARY_LAYOUT, "", False),
+    ('layout = ""', '\n[[cell]]\nname = "ota"\nlayout = "build/gds/ota_top.gds"\n', False),
+    (LIBRARY_LAYOUT, '\n[[cell]]\nname = "ota"\nlayout = ""\n', True),
+    (LIBRARY_LAYOUT, '\n[[cell]]\nname = "ota"\nparasitics = "rc"\n', False),
+    ("", "", True),
+])
+def test_a_stretch_area_row_fails_once_a_layout_is_set(tmp_path, layout, extra, ok):
+    config = stretch_config(tmp_path, extra, layout=layout)
+    result = check(tmp_path, STRETCH_ROWS, configs=config)
+    assert (result.returncode == 0) == ok, result.stdout
+    if not ok:
+        assert len(findings(result)) == 1
+        assert findings(result)[0].startswith(f"{tmp_path / 'pending'}:1: stretch:ota:area names the row area, "
+                                              "whose cell ota has the layout build/gds/ota")
+
+
+def test_a_cell_of_its_own_takes_the_library_layout(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text((STRETCH / "ota.limits.toml").read_text().replace('"ota.area_um2"', '"ota_core.area_um2"'))
+    config = stretch_config(tmp_path, '\n[[cell]]\nname = "ota_core"\n', layout=LIBRARY_LAYOUT)
+    config.write_text(config.read_text().replace("tests/cases/pending/stretch/ota.limits.toml", str(limits)))
+    result = check(tmp_path, STRETCH_ROWS, configs=config)
+    assert result.returncode == 1
+    assert findings(result) == [f"{tmp_path / 'pending'}:1: stretch:ota:area names the row area, whose cell "
+                                f"ota_core has the layout build/gds/ota_core.gds set in {config}"]
+
+
+@pytest.mark.parametrize("row, reason", [
+    ("stretch:opamp:area", "stretch:opamp:area: no configuration named opamp"),
+    ("stretch:ota:slew_rate", "stretch:ota:slew_rate: no [[spec]] named slew_rate is configured for ota"),
+    ("stretch:ota:dc_gain", "stretch:ota:dc_gain names the row dc_gain of tests/cases/pending/stretch/"
+                            "ota.limits.toml, which is not a stretch row"),
+    ("stretch:ota:*_rate", "no [[spec]] named *_rate"),
+    ("stretch:ota:dc_*", "which is not a stretch row"),
+    ("stretch:ota", "names no row"),
+])
+def test_a_stretch_row_that_names_no_stretch_row_fails(tmp_path, row, reason):
+    result = check(tmp_path, CLEAN_PENDING + [row], configs=STRETCH / "ota.toml")
+    assert result.returncode == 1
+    assert len(findings(result)) == 1
+    assert findings(result)[0].startswith(f"{tmp_path / 'pending'}:{len(CLEAN_PENDING) + 1}: ")
+    assert reason in findings(result)[0]
+
+
+def test_wildcard_stretch_rows_cover_only_stretch_rows(tmp_path):
+    config = stretch_config(tmp_path)
+    result = check(tmp_path, ["stretch:ota:*", "stretch:o*:*_bandwidth"], configs=config)
+    assert result.returncode == 0, result.stdout
+
+    config.write_text(config.read_text() + CLOSEDLOOP_BENCH)
+    result = check(tmp_path, ["stretch:*:*"], configs=config)
+    assert result.returncode == 1
+    assert [line.split(" names the row ")[1].split(",")[0] for line in findings(result)] == ["closed_loop_bandwidth"]
+
+
+def test_a_configuration_goes_by_its_name_key(tmp_path):
+    renamed = stretch_config(tmp_path, CLOSEDLOOP_BENCH, name="amplifier")
+    renamed.write_text('name = "ota"\n' + renamed.read_text())
+    result = check(tmp_path, STRETCH_ROWS, configs=renamed)
+    assert result.returncode == 1
+    assert len(findings(result)) == 1 and "whose bench closedloop" in findings(result)[0]
+
+    renamed.write_text(renamed.read_text().replace('name = "ota"', 'name = "ota_lp"'))
+    result = check(tmp_path, ["stretch:ota:area"], configs=tmp_path / "*.toml")
+    assert result.returncode == 1
+    assert findings(result) == [f"{tmp_path / 'pending'}:1: stretch:ota:area: no configuration named ota"]
+
+
+def test_a_bench_in_a_nested_include_is_found(tmp_path):
+    benches = tmp_path / "benches.toml"
+    benches.write_text(CLOSEDLOOP_BENCH)
+    middle = tmp_path / "middle.toml"
+    middle.write_text(f'include = ["{benches}"]\n')
+    config = stretch_config(tmp_path)
+    config.write_text(config.read_text().replace('include = "tests/cases/pending/stretch/ota.limits.toml"',
+                                                 f'include = ["tests/cases/pending/stretch/ota.limits.toml", '
+                                                 f'"{middle}"]'))
+    result = check(tmp_path, STRETCH_ROWS, configs=config)
+    assert result.returncode == 1
+    assert findings(result) == [f"{tmp_path / 'pending'}:2: stretch:ota:closed_loop_bandwidth names the row "
+                                f"closed_loop_bandwidth, whose bench closedloop is configured in {benches}"]
+
+
+@pytest.mark.parametrize("include, reason", [
+    ("tests/cases/pending/stretch/absent.limits.toml", "the include tests/cases/pending/stretch/absent.limits.toml "
+                                                       "does not exist"),
+    ("tests/cases/pending/garbled.toml", "tests/cases/pending/garbled.toml: cannot be read as TOML"),
+    ("{config}", "the include {config} forms a cycle"),
+])
+def test_a_configuration_whose_includes_cannot_be_read_fails(tmp_path, include, reason):
+    config = stretch_config(tmp_path)
+    config.write_text(config.read_text().replace("tests/cases/pending/stretch/ota.limits.toml",
+                                                 include.format(config=config)))
+    result = check(tmp_path, STRETCH_ROWS, configs=config)
+    assert result.returncode == 1
+    assert len(findings(result)) == 1 and reason.format(config=config) in findings(result)[0]
+
+
+def test_a_garbled_configuration_fails_a_stretch_row(tmp_path):
+    config = tmp_path / "ota.toml"
+    config.write_text((CASES / "garbled.toml").read_text())
+    result = check(tmp_path, STRETCH_ROWS, configs=config)
+    assert result.returncode == 1
+    assert findings(result)[0].startswith(f"{config}: cannot be read as TOML")
+
+
+@pytest.mark.parametrize("rows", [STRETCH_ROWS, STRETCH_ROWS[::-1]])
+def test_two_stretch_rows_give_two_findings_in_either_order(tmp_path, rows):
+    config = stretch_config(tmp_path, CLOSEDLOOP_BENCH, layout=LIBRARY_LAYOUT)
+    result = check(tmp_path, rows, configs=config)
+    assert result.returncode == 1
+    assert [line.split(" names the row ")[0] for line in findings(result)] == [
+        f"{tmp_path / 'pending'}:{number}: {row}" for number, row in enumerate(rows, start=1)]
+
+
 # garbled and missing lists
 
 @pytest.mark.parametrize("line, reason", [
@@ -196,6 +341,7 @@ def project_copy(folder, signoff_status=0, rules_status=0):
     # given status
     (folder / "build" / "gds").mkdir(parents=True)
     (folder / "build" / "gds" / "cell.gds").touch()
+    touch_ota_sources(folder)
     python = folder / "python"
     python.write_text(STAND_IN_PYTHON.format(python=sys.executable, rules_status=rules_status))
     python.chmod(0o755)

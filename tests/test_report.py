@@ -1,5 +1,8 @@
 import math
+import os
 import re
+import shutil
+import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -8,6 +11,8 @@ import pytest
 from sg13analog.sizing import ota, report, sweep
 
 CASES = Path(__file__).parent / "cases" / "ota"
+VALUES = Path(__file__).parent / "cases" / "report"
+CORNERS = ("tt", "ss_hot", "ff_cold", "sf", "fs", "ss_hot_rc", "ff_cold_rc")
 
 LIMITS = {
     "dc_gain": ("ac.dc_gain_db", 50.0, None, "dB", False),
@@ -134,3 +139,186 @@ def test_cross_check_without_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(empty))
     with pytest.raises(sweep.SweepError, match="ngspice is not on PATH"):
         report.cross_check(ota.from_toml(ota.DESIGN), tt, runs=tmp_path / "run")
+
+
+# simulated figures
+
+def comparison(row, predicted, simulated, corner="tt"):
+    return report.Comparison(row, corner, predicted, simulated, LIMITS[row][3])
+
+
+@pytest.mark.parametrize("row, predicted, simulated, held", [
+    ("dc_gain", 51.0, 52.0, True),
+    ("dc_gain", 50.99, 52.0, False),
+    ("dc_gain", 53.0, 52.0, True),
+    ("dc_gain", 53.01, 52.0, False),
+    ("unity_gain_bandwidth", 315.0, 300.0, True),
+    ("unity_gain_bandwidth", 315.1, 300.0, False),
+    ("unity_gain_bandwidth", 285.0, 300.0, True),
+    ("unity_gain_bandwidth", 284.9, 300.0, False),
+    ("phase_margin", 67.0, 70.0, True),
+    ("phase_margin", 66.99, 70.0, False),
+    ("phase_margin", 73.0, 70.0, True),
+    ("phase_margin", 73.01, 70.0, False),
+    ("input_noise", 8.4, 8.0, True),
+    ("input_noise", 8.41, 8.0, False),
+    ("input_noise", 7.6, 8.0, True),
+    ("input_noise", 7.59, 8.0, False),
+    ("supply_current", 0.927, 0.9, True),
+    ("supply_current", 0.928, 0.9, False),
+    ("supply_current", 0.873, 0.9, True),
+    ("supply_current", 0.872, 0.9, False),
+])
+def test_bound_of_each_row(row, predicted, simulated, held):
+    judged = comparison(row, predicted, simulated)
+    assert judged.held == held
+    assert report.past([judged]) == ([] if held else [judged])
+
+
+def test_bounds_are_judged_at_tt_and_ss_hot_only():
+    everywhere = [comparison("dc_gain", 50.0, 52.0, corner) for corner in CORNERS]
+    assert [judged.corner for judged in report.past(everywhere)] == ["tt", "ss_hot"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_largest_difference_names_the_same_corner_in_either_order(order):
+    pair = [comparison("phase_margin", 71.0, 70.0, "tt"), comparison("phase_margin", 67.5, 70.0, "ss_hot")]
+    if order:
+        pair.reverse()
+    assert report.largest(pair, "phase_margin").corner == "ss_hot"
+
+
+def test_largest_of_equal_differences_is_the_first():
+    pair = [comparison("dc_gain", 53.0, 52.0, "tt"), comparison("dc_gain", 51.0, 52.0, "ss_hot")]
+    assert report.largest(pair, "dc_gain").corner == "tt"
+
+
+def test_comparison_of_the_run_values():
+    figures = [figure(corner, supply_ma=0.885) for corner in CORNERS]
+    compared = report.compare(figures, report.read_values(VALUES / "values.csv"), LIMITS)
+    assert [(judged.row, judged.corner) for judged in compared] == \
+        [(row, corner) for row in report.BOUNDS for corner in CORNERS]
+    bandwidth = next(judged for judged in compared if judged.row == "unity_gain_bandwidth" and judged.corner == "tt")
+    assert bandwidth.predicted == pytest.approx(315.0)
+    assert bandwidth.difference == pytest.approx(100 * (315.0 - 333.5523) / 333.5523)
+
+    printed = report.simulated_lines(compared, "values.csv, schematic, run at commit 4dd7051")
+    assert "simulated figures: values.csv, schematic, run at commit 4dd7051" in printed
+    assert "largest dc_gain difference: -2.810 dB at ff_cold_rc, bound of 1 dB past at tt and ss_hot" in printed
+    assert "largest supply_current difference: -1.756% at ff_cold, bound of 3% held at tt and ss_hot" in printed
+    assert "PAST BOUND dc_gain at ss_hot: 54.000 dB predicted, 52.149 dB simulated, difference +1.851 dB, " \
+        "bound 1 dB" in printed
+    assert "PAST BOUND input_noise at tt: 10.500 nV/rtHz predicted, 7.918 nV/rtHz simulated, difference +32.602%, " \
+        "bound 5%" in printed
+    assert not any(line.startswith(("PAST BOUND input_noise at ss_hot", "PAST BOUND supply_current"))
+                   for line in printed)
+    assert printed[-1] == "6 of 10 predictions at tt and ss_hot are past their bounds"
+
+
+def test_layout_rows_are_left_out():
+    assert report.read_values(VALUES / "layout.csv") == report.read_values(VALUES / "values.csv")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled.csv", "line 3 of {path} has no finite number: 52.l4911"),
+    ("nonfinite.csv", "line 9 of {path} has no finite number: inf"),
+    ("duplicate.csv", "{path} holds supply_current at tt twice"),
+    ("layout_only.csv", "{path} holds no schematic figures"),
+    ("columns.csv", "line 37 of {path} has 4 columns, not 5"),
+    ("header.csv", "{path} has an unknown header: row,corner,value,unit,netlist"),
+    ("netlist.csv", "line 33 of {path} names an unknown netlist: extracted"),
+])
+def test_unreadable_values_fail(case, message):
+    path = VALUES / case
+    with pytest.raises(report.ReportError, match=re.escape(message.format(path=path))):
+        report.read_values(path)
+
+
+def test_missing_or_unreadable_values_fail(tmp_path):
+    with pytest.raises(report.ReportError, match="the simulated figures .* are missing"):
+        report.read_values(tmp_path / "values.csv")
+    with pytest.raises(report.ReportError, match="the simulated figures .* cannot be read"):
+        report.read_values(tmp_path)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_row.csv", "the simulated figures hold no input_noise at tt"),
+    ("no_corner.csv", "the simulated figures hold no phase_margin at ss_hot_rc"),
+    ("unit.csv", "the simulated unity_gain_bandwidth at tt is in Hz, not MHz"),
+])
+def test_incomplete_values_fail(case, message):
+    simulated = report.read_values(VALUES / case)
+    with pytest.raises(report.ReportError, match=re.escape(message)):
+        report.compare([figure(corner) for corner in CORNERS], simulated, LIMITS)
+
+
+def test_comparison_without_a_judged_corner_or_with_a_zero_fails():
+    simulated = report.read_values(VALUES / "values.csv")
+    with pytest.raises(report.ReportError, match="no prediction at ss_hot"):
+        report.compare([figure("tt")], simulated, LIMITS)
+    simulated["supply_current", "fs"] = (0.0, "mA")
+    with pytest.raises(report.ReportError, match="the simulated supply_current at fs is zero"):
+        report.compare([figure(corner) for corner in CORNERS], simulated, LIMITS)
+
+
+def stamped(tmp_path, seconds, changes=()):
+    """A copy of the run values, modified the given number of seconds after the design point."""
+    text = (VALUES / "values.csv").read_bytes()
+    for old, new in changes:
+        text = text.replace(old, new)
+    values = tmp_path / "values.csv"
+    values.write_bytes(text)
+    stamp = ota.DESIGN.stat().st_mtime + seconds
+    os.utime(values, (stamp, stamp))
+    return values
+
+
+def test_values_older_than_the_design_point_fail(tmp_path, capsys):
+    design = tmp_path / "design.toml"
+    shutil.copy2(ota.DESIGN, design)
+    values = stamped(tmp_path, -60)
+    assert report.main(["--design", str(design), "--values", str(values)]) == 1
+    assert f"report: the simulated figures {values} are older than the design point {design}" \
+        in capsys.readouterr().err
+
+
+def test_report_of_garbled_values_fails(capsys):
+    assert report.main(["--values", str(VALUES / "garbled.csv")]) == 1
+    assert capsys.readouterr().err.startswith("report: line 3 of ")
+
+
+def test_commit_with_and_without_local_changes(monkeypatch):
+    answers = {"rev-parse": "4dd7051", "status": "M  blocks/ota/design.toml"}
+    monkeypatch.setattr(report, "git", lambda root, *arguments: answers[arguments[0]])
+    assert report.commit() == "4dd7051 plus local changes"
+    answers["status"] = ""
+    assert report.commit() == "4dd7051"
+
+
+def test_report_without_git_fails(tmp_path, monkeypatch, capsys):
+    values = stamped(tmp_path, 60)
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    assert report.main(["--values", str(values)]) == 1
+    assert "report: git cannot be run in" in capsys.readouterr().err
+
+
+def test_commit_outside_a_checkout_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
+    with pytest.raises(report.ReportError, match="git rev-parse --short HEAD failed in"):
+        report.commit(tmp_path)
+
+
+def test_report_beside_the_run_values(tmp_path, capsys):
+    values = stamped(tmp_path, 60, [(b"phase_margin,tt,70.9513,", b"phase_margin,tt,90.0,")])
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=sweep.ROOT, capture_output=True, text=True,
+                          check=True).stdout.strip()
+
+    assert report.main(["--values", str(values)]) == 0
+    printed = capsys.readouterr().out
+    assert re.search(rf"^simulated figures: {re.escape(str(values))}, schematic, run at commit {head}"
+                     r"( plus local changes)?$", printed, re.M)
+    assert re.search(r"^PAST BOUND phase_margin at tt: [\d.]+ degrees predicted, 90.000 degrees simulated, "
+                     r"difference -[\d.]+ degrees, bound 3 degrees$", printed, re.M)
+    assert re.search(r"^[1-9]\d* of 10 predictions at tt and ss_hot are past their bounds$", printed, re.M)

@@ -167,7 +167,7 @@ def test_missing_column_is_refused(tmp_path):
     lines = path.read_text().splitlines(keepends=True)
     lines[60] = lines[60].rsplit(",", 1)[0] + "\n"
     path.write_text("".join(lines))
-    with pytest.raises(sweep.SweepError, match=r"nmos_tt_l0.30_f10um.csv:61: 9 fields where 10 are expected"):
+    with pytest.raises(sweep.SweepError, match=r"nmos_tt_l0.30_f10um.csv:61: 10 fields where 11 are expected"):
         load_reference(tmp_path)
 
 

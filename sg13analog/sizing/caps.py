@@ -5,6 +5,10 @@ cgdol), so the gate's whole capacitance is cgg + cgsol + cgdol and its whole gat
 cgd + cgdol. An AC run agrees with those sums (cgg_check); cgg alone is about 40% short at moderate
 inversion. Values are interpolated linearly in VGS and between the three VDS values of the sweeps, and a
 VDS outside them is refused rather than extrapolated, because the capacitances change fast in triode.
+
+The drain current also answers the gate through the transcapacitance cdg, about a third of the intrinsic
+cgg in saturation, which puts a right-half-plane zero at gm/cdg into every stage. At the input pair of the
+OTA it costs several degrees of phase at the unity-gain frequency.
 """
 
 from functools import lru_cache
@@ -27,13 +31,15 @@ def _table(kind, corner, length_um, finger_um, folder):
             "cgd": (columns["cgd"] + columns["cgdol"]) / width,
             "cgg_intrinsic": columns["cgg"] / width,
             "cgd_intrinsic": columns["cgd"] / width,
+            "cdg": columns["cdg"] / width,
         }
     return table
 
 
 def capacitances(kind, corner, length_um, vgs, vds=sweep.FIT_VDS, *, finger_um, folder=sweep.CASES):
     """Capacitances per micron of width (F/um) at |VGS| and |VDS| of a device in fingers of finger_um: cgg
-    and cgd whole, and the intrinsic parts that the operating-point variables cgg and cgd give alone."""
+    and cgd whole, the intrinsic parts that the operating-point variables cgg and cgd give alone, and the
+    transcapacitance cdg, by which the drain current lags the gate in saturation."""
     table = _table(kind, corner, float(length_um), float(finger_um), folder)
     points = sorted(table)
     sweep.check_vds(vds, points)
@@ -43,7 +49,7 @@ def capacitances(kind, corner, length_um, vgs, vds=sweep.FIT_VDS, *, finger_um, 
         raise ValueError(f"VGS outside the swept 0 to {vgs_max:g} V")
     low, high, weight = sweep.bracket(points, vds)
     result = {}
-    for name in ("cgg", "cgd", "cgg_intrinsic", "cgd_intrinsic"):
+    for name in ("cgg", "cgd", "cgg_intrinsic", "cgd_intrinsic", "cdg"):
         at_low = np.interp(vgs, table[low]["vgs"], table[low][name])
         at_high = np.interp(vgs, table[high]["vgs"], table[high][name])
         result[name] = (1.0 - weight) * at_low + weight * at_high

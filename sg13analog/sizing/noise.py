@@ -249,15 +249,16 @@ def input_capacitance(design, corner):
     return float(per_um) * design.pair_width_um
 
 
-def sized_first_stage(limits=LIMITS, budget_nv=BUDGET_NV, noise_folder=drain_noise.CASES):
-    """The design point of this module at its defaults: the corners, the noise limit, the sizing corner,
-    the design and the gm1 that the budget asks for."""
+def sized_first_stage(limits=LIMITS, budget_nv=BUDGET_NV, noise_folder=drain_noise.CASES,
+                      pair_length_um=PAIR_LENGTH_UM):
+    """The design point of this module at its defaults, or with the pair at another length: the corners, the
+    noise limit, the sizing corner, the design and the gm1 that the budget asks for."""
     corners = limit_corners(limits)
     limit_nv = noise_limit_nv(limits)
     sizing = next((corner for corner in corners if corner.name == SIZING_CORNER), None)
     if sizing is None:
         raise ValueError(f"{limits}: no corner {SIZING_CORNER} to size at")
-    design, gm_pair = size(budget_nv, sizing, noise_folder=noise_folder)
+    design, gm_pair = size(budget_nv, sizing, pair_length_um=pair_length_um, noise_folder=noise_folder)
     return corners, limit_nv, sizing, design, gm_pair
 
 

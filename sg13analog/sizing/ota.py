@@ -224,11 +224,19 @@ def mirror_error(device, corner, gm_id, vds_out, vds_in):
     return math.exp(integral(vds_out) - integral(vds_in)) - 1.0
 
 
+def _capacitances(device, corner, vgs, vds):
+    return caps.capacitances(device.kind, corner.model, device.length_um, vgs,
+                             _window(vds, f"{device.name} at {corner.name}: "), finger_um=device.finger_um)
+
+
 def capacitance(device, corner, vgs, vds):
-    table = caps.capacitances(device.kind, corner.model, device.length_um, vgs,
-                              _window(vds, f"{device.name} at {corner.name}: "),
-                              finger_um=device.finger_um)
+    table = _capacitances(device, corner, vgs, vds)
     return float(table["cgg"]) * device.width_um, float(table["cgd"]) * device.width_um
+
+
+def transcapacitance(device, corner, vgs, vds):
+    """cdg of the whole device: its drain current is (gm - s cdg) times the gate voltage."""
+    return float(_capacitances(device, corner, vgs, vds)["cdg"]) * device.width_um
 
 
 def drain_junction(device, corner, vdb):
@@ -486,6 +494,8 @@ class Nodes:
     gm1: float
     gm3: float
     gm5: float
+    cdg1: float      # the pair's gate to its drain ahead of gm: cdg and the gate-drain capacitance
+    cdg5: float      # the driver's cdg
     cc: float
     rz: float
     sense: float
@@ -511,8 +521,12 @@ def nodes(design, op):
           + output_conductance(d["M3"], corner, b["M3"].gm_id, op.vds["M3"], op.currents["M3"]))
     gout = (output_conductance(d["M5"], corner, b["M5"].gm_id, op.vds["M5"], op.currents["M5"])
             + output_conductance(d["M7"], corner, b["M7"].gm_id, op.vds["M7"], op.currents["M7"]))
+    # the pair's gate reaches its drain through cdg and through the gate-drain capacitance, both ahead of gm
+    cdg1 = transcapacitance(d["M1"], corner, b["M1"].vgs, op.vds["M1"]) + cgd1
+    cdg5 = transcapacitance(d["M5"], corner, b["M5"].vgs, op.vds["M5"])
     return Nodes(c1, cgd5, cout, MILLER_TOP_TO_SUB_F * cc / MILLER_GALLERY_F, g1, gout, b["M1"].gm, b["M3"].gm,
-                 b["M5"].gm, cc, rz, sense_resistance(corner), shunt, cgg9 + SENSE_MIDDLE_F + WIRING_CMFB_F)
+                 b["M5"].gm, cdg1, cdg5, cc, rz, sense_resistance(corner), shunt,
+                 cgg9 + SENSE_MIDDLE_F + WIRING_CMFB_F)
 
 
 def _second_stage(n, s, drive, common):
@@ -528,7 +542,7 @@ def _second_stage(n, s, drive, common):
     matrix[:, 1, 0] = -1 / n.rz
     matrix[:, 1, 1] = 1 / n.rz + s * (n.cc + n.ctop)
     matrix[:, 1, 2] = -s * n.cc
-    matrix[:, 2, 0] = n.gm5 - s * n.cgd5
+    matrix[:, 2, 0] = n.gm5 - s * (n.cgd5 + n.cdg5)
     matrix[:, 2, 1] = -s * n.cc
     matrix[:, 2, 2] = n.gout + s * (n.cout + n.cc + n.cgd5) + y_sense
     matrix[:, 2, 3] = -y_sense
@@ -546,7 +560,7 @@ def _second_stage(n, s, drive, common):
 def differential(n, frequency=GRID_HZ):
     """Gain from one input to the output on the same side, the pair's gm into the first-stage output."""
     s = 2j * math.pi * frequency
-    solution = _second_stage(n, s, np.full(len(s), n.gm1, dtype=complex), common=False)
+    solution = _second_stage(n, s, n.gm1 - s * n.cdg1, common=False)
     return solution[:, 2]
 
 
@@ -568,10 +582,12 @@ def cmfb_loop(design, op, n, frequency=GRID_HZ):
         + WIRING_CMFB_F
     gm13 = b["M13"].gm
     gm14 = gm13 * op.currents["M14"] / op.currents["M13"]
+    cdg14 = transcapacitance(d["M14"], corner, b["M13"].vgs, op.vds["M14"])
+    cdg3 = transcapacitance(d["M3"], corner, b["M3"].vgs, op.vds["M3"])
     # a rise at the error amplifier's input takes half its gm from M10, which M13 and M14 mirror into M15
     v_d = (gm_error / 2) / (gm13 + s * c_d)
-    v_g = -gm14 * v_d / (b["M15"].gm + s * c_g)
-    solution = _second_stage(n, s, -n.gm3 * v_g, common=True)
+    v_g = -(gm14 - s * cdg14) * v_d / (b["M15"].gm + s * c_g)
+    solution = _second_stage(n, s, -(n.gm3 - s * cdg3) * v_g, common=True)
     return -solution[:, 3]
 
 
@@ -737,12 +753,18 @@ def gallery_pair_offset():
 
 # synthesis
 
-FIRST_STAGE = dict(pair_length_um=noise.PAIR_LENGTH_UM, pair_finger_um=noise.PAIR_FINGER_UM)
+# The pair and the driver are short, because each stage's gate reaches its drain ahead of gm (cdg and the
+# gate-drain capacitance), which puts a right-half-plane zero near gm/cdg. At L = 0.5 um that zero cost the
+# pair 15 degrees of phase margin at ff_cold_rc, and the driver's gate capacitance held p2 down through C1.
+PAIR_LENGTH_UM = 0.3
+PAIR_GROUP = 8                 # the pair is widened by whole groups of fingers
+PAIR_FINGERS_MAX = 96
+GAIN_TARGET_DB = 51.5          # at GAIN_CORNER, before extraction
 PMOS_MIRROR = dict(kind="pmos", finger_um=4.0, length_um=1.0)
 NMOS_MIRROR = dict(kind="nmos", finger_um=2.0, length_um=1.0)
 PMOS_UNIT_FINGERS = 6          # MB3 carries the reference in six fingers
 NMOS_UNIT_FINGERS = 8          # MB1 sinks the reference in eight fingers
-DRIVER = dict(kind="nmos", finger_um=2.0, length_um=0.5)
+DRIVER = dict(kind="nmos", finger_um=2.0, length_um=0.3)
 DRIVER_GM_ID = 10.0            # at ss_hot
 ERROR_PAIR = dict(kind="nmos", finger_um=4.0, length_um=0.5, fingers=8)
 ERROR_LOAD = dict(kind="pmos", finger_um=4.0, length_um=0.5, fingers=4)
@@ -759,7 +781,7 @@ def _device(name, current, fingers, **shape):
 
 def initial_design(corners):
     """The first stage from the noise sizing, and every other device at its first choice."""
-    _, _, _, first, _ = noise.sized_first_stage()
+    _, _, _, first, _ = noise.sized_first_stage(pair_length_um=PAIR_LENGTH_UM)
     unit_p = IBIAS / PMOS_UNIT_FINGERS
     tail_fingers = math.ceil(2 * first.current / unit_p - 1e-9)
     tail = tail_fingers * unit_p
@@ -803,6 +825,49 @@ def second_stage(devices, corners, current_fingers):
     for name in ("M7", "M8"):
         result[name] = _device(name, current, current_fingers, **PMOS_MIRROR)
     return result
+
+
+def widen_pair(design, corners):
+    """The pair widened at its current, a group of fingers at a time, until the DC gain at GAIN_CORNER reaches
+    GAIN_TARGET_DB, with VICM set again for each width."""
+    hot = next(corner for corner in corners if corner.name == GAIN_CORNER)
+    while True:
+        design = replace(design, vicm=set_vicm(design, corners))
+        gain = evaluate(design, hot, with_noise=False).dc_gain_db
+        if gain >= GAIN_TARGET_DB:
+            return design
+        fingers = design["M1"].fingers + PAIR_GROUP
+        if fingers > PAIR_FINGERS_MAX:
+            raise DesignError(f"the DC gain at {GAIN_CORNER} is {gain:.2f} dB with {design['M1'].fingers} pair "
+                              f"fingers, below the {GAIN_TARGET_DB:g} dB that sizing asks")
+        design = design.replaced(**{name: replace(design[name], fingers=fingers) for name in ("M1", "M2")})
+
+
+COMMON_MODE_STEPS = range(-8, 13)
+
+
+def center_common_mode(design, corners):
+    """M15 with the finger count, near the first estimate, whose output common mode lies nearest to VCM at
+    its worst corner. The balance of the error amplifier rests on M14's error at the loads' gate voltage, so
+    the estimate from the drawn ratios alone left the outputs 30 mV high."""
+    first = design["M15"].fingers
+    best, best_error = None, math.inf
+    for step in COMMON_MODE_STEPS:
+        fingers = first + step
+        if fingers < 1:
+            continue
+        trial = design.replaced(M15=replace(design["M15"], fingers=fingers))
+        try:
+            error = max(abs(operating_point(trial, corner).vout_cm - design.vcm_of_vdd * corner.vdd)
+                        for corner in corners)
+        except DesignError:
+            continue
+        if error < best_error:
+            best, best_error = trial, error
+    if best is None:
+        raise DesignError(f"no M15 within {COMMON_MODE_STEPS.start:+d} to {COMMON_MODE_STEPS.stop - 1:+d} fingers "
+                          f"of {first} balances the common-mode loop at every corner")
+    return best
 
 
 def set_vicm(design, corners):
@@ -903,21 +968,26 @@ def _accept(design, corners):
 
 
 def synthesize(limits=LIMITS, source_steps=range(36, 121, 3)):
-    """The design point: the first stage from the noise sizing, VICM from the headroom budget, and the least
-    second-stage current whose phase margins meet their targets with Cc sized at UGBW_CORNER."""
+    """The design point: the first stage from the noise sizing, the pair widened for the DC gain, VICM from
+    the headroom budget, and the least second-stage current whose phase margins meet their targets with Cc
+    sized at UGBW_CORNER."""
     corners = limit_corners(limits)
     devices = initial_design(corners)
     cmim = passives.kit()["cmim"]
     shunt = replace(SHUNT, value=SHUNT.units * cmim.capacitance(SHUNT.width_um, SHUNT.length_um, "typ",
                                                                 passives.REFERENCE_TEMP))
     placeholder = Passive(250e-15, 9.0, 9.0, CC_UNITS)
-    tried = []
+    tried, balanced = [], {}
     for current_fingers in source_steps:
         design = DesignPoint(second_stage(devices, corners, current_fingers), 0.3, placeholder,
                              Passive(1e3, RZ_WIDTH_UM, 3.0, 1), shunt)
         try:
-            design = replace(design, vicm=set_vicm(design, corners))
-            design = size_cc(design, corners)
+            design = widen_pair(design, corners)
+            # the balance rests on the first stage alone, so one search serves every second stage
+            key = (design["M1"].fingers, design.vicm)
+            if key not in balanced:
+                balanced[key] = center_common_mode(design, corners)["M15"]
+            design = size_cc(design.replaced(M15=balanced[key]), corners)
             misses = _accept(design, corners)
         except DesignError as error:
             tried.append(f"{current_fingers} source fingers: {error}")

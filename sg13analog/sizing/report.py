@@ -1,9 +1,12 @@
-"""Predicted figures of the OTA's design point at every corner of its limits, beside each row's limit."""
+"""Predicted figures of the OTA's design point at every corner of its limits, beside each row's limit and, when a
+sign-off run is given, beside its simulated figures."""
 
 import argparse
+import csv
 import math
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from sg13analog.sizing import ota, passives, sweep
@@ -194,15 +197,186 @@ def cross_check(design, corner, runs=RUNS, pdk_root=None):
     return predicted, second_pole_hz(text), float(vout[0].split()[1])
 
 
+# simulated figures
+
+# row: bound of predicted minus simulated and its unit, where % is of the simulated value
+BOUNDS = {
+    "dc_gain": (1.0, "dB"),
+    "unity_gain_bandwidth": (5.0, "%"),
+    "phase_margin": (3.0, "degrees"),
+    "input_noise": (5.0, "%"),
+    "supply_current": (3.0, "%"),
+}
+JUDGED_CORNERS = ("tt", "ss_hot")
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+NETLISTS = ("schematic", "layout")
+
+
+@dataclass(frozen=True)
+class Comparison:
+    row: str
+    corner: str
+    predicted: float
+    simulated: float
+    unit: str
+
+    @property
+    def difference(self):
+        if BOUNDS[self.row][1] == "%":
+            return 100 * (self.predicted - self.simulated) / self.simulated
+        return self.predicted - self.simulated
+
+    @property
+    def held(self):
+        # the margin of 1e-9 keeps a difference of exactly the bound held despite the rounding of the subtraction
+        return abs(self.difference) <= BOUNDS[self.row][0] * (1 + 1e-9)
+
+
+def read_values(path):
+    """The schematic figures of a sign-off run as {(row, corner): (value, unit)}; layout lines are split only."""
+    try:
+        with open(path, newline="") as file:
+            table = list(csv.reader(file))
+    except FileNotFoundError:
+        raise ReportError(f"the simulated figures {path} are missing") from None
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise ReportError(f"the simulated figures {path} cannot be read: {error}") from None
+    if not table or table[0] != VALUES_HEADER:
+        raise ReportError(f"{path} has an unknown header: {','.join(table[0]) if table else 'none'}")
+
+    found = {}
+    for number, line in enumerate(table[1:], start=2):
+        if len(line) != len(VALUES_HEADER):
+            raise ReportError(f"line {number} of {path} has {len(line)} columns, not {len(VALUES_HEADER)}")
+        row, corner, text, unit, netlist = line
+        if netlist not in NETLISTS:
+            raise ReportError(f"line {number} of {path} names an unknown netlist: {netlist}")
+        if netlist != "schematic":
+            continue
+        try:
+            figure = float(text)
+        except ValueError:
+            figure = math.nan
+        if not math.isfinite(figure):
+            raise ReportError(f"line {number} of {path} has no finite number: {text}")
+        if (row, corner) in found:
+            raise ReportError(f"{path} holds {row} at {corner} twice")
+        found[row, corner] = (figure, unit)
+    if not found:
+        raise ReportError(f"{path} holds no schematic figures")
+    return found
+
+
+def check_age(values, design):
+    if Path(values).stat().st_mtime < Path(design).stat().st_mtime:
+        raise ReportError(f"the simulated figures {values} are older than the design point {design}")
+
+
+def git(root, *arguments):
+    try:
+        return subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True,
+                              check=True).stdout.strip()
+    except OSError as error:
+        raise ReportError(f"git cannot be run in {root}, so the run's commit cannot be named: {error}") from None
+    except subprocess.CalledProcessError as error:
+        raise ReportError(f"git {' '.join(arguments)} failed in {root}: {error.stderr.strip()}") from None
+
+
+def commit(root=sweep.ROOT):
+    name = git(root, "rev-parse", "--short", "HEAD")
+    if git(root, "status", "--porcelain", "--untracked-files=no"):
+        name += " plus local changes"
+    return name
+
+
+def compare(figures, simulated, limits):
+    """A Comparison of every row of BOUNDS at every corner of the figures, row by row in corner order."""
+    names = [figure.corner.name for figure in figures]
+    for corner in JUDGED_CORNERS:
+        if corner not in names:
+            raise ReportError(f"no prediction at {corner}, where the simulated figures are judged")
+    result = []
+    for row in BOUNDS:
+        unit = limits[row][3]
+        for figure in figures:
+            corner = figure.corner.name
+            if (row, corner) not in simulated:
+                raise ReportError(f"the simulated figures hold no {row} at {corner}")
+            number, given = simulated[row, corner]
+            if given != unit:
+                raise ReportError(f"the simulated {row} at {corner} is in {given}, not {unit}")
+            if number == 0 and BOUNDS[row][1] == "%":
+                raise ReportError(f"the simulated {row} at {corner} is zero")
+            result.append(Comparison(row, corner, value(figure, row), number, unit))
+    return result
+
+
+def largest(comparisons, row):
+    """The comparison of the row with the largest difference in magnitude; the first of equal ones."""
+    return max((comparison for comparison in comparisons if comparison.row == row),
+               key=lambda comparison: abs(comparison.difference))
+
+
+def past(comparisons):
+    return [comparison for comparison in comparisons
+            if comparison.corner in JUDGED_CORNERS and not comparison.held]
+
+
+def _bound_text(row):
+    bound, unit = BOUNDS[row]
+    return f"{bound:g}%" if unit == "%" else f"{bound:g} {unit}"
+
+
+def _difference_text(comparison):
+    unit = BOUNDS[comparison.row][1]
+    return f"{comparison.difference:+.3f}" + ("%" if unit == "%" else f" {unit}")
+
+
+def simulated_lines(comparisons, source):
+    out = ["", f"simulated figures: {source}"]
+    corners = list(dict.fromkeys(comparison.corner for comparison in comparisons))
+    out.append(f"{'row':<22} {'':<28} " + " ".join(f"{corner:>10}" for corner in corners))
+    for row in BOUNDS:
+        chosen = [comparison for comparison in comparisons if comparison.row == row]
+        unit = chosen[0].unit
+        out.append(f"{row:<22} {'predicted (' + unit + ')':<28} "
+                   + " ".join(f"{comparison.predicted:10.3f}" for comparison in chosen))
+        out.append(f"{'':<22} {'simulated (' + unit + ')':<28} "
+                   + " ".join(f"{comparison.simulated:10.3f}" for comparison in chosen))
+        out.append(f"{'':<22} {'difference, bound ' + _bound_text(row):<28} "
+                   + " ".join(f"{comparison.difference:10.3f}" for comparison in chosen))
+    out.append("")
+
+    judged = " and ".join(JUDGED_CORNERS)
+    beyond = past(comparisons)
+    for row in BOUNDS:
+        chosen = largest(comparisons, row)
+        verdict = "past" if any(comparison.row == row for comparison in beyond) else "held"
+        out.append(f"largest {row} difference: {_difference_text(chosen)} at {chosen.corner}, "
+                   f"bound of {_bound_text(row)} {verdict} at {judged}")
+    for comparison in beyond:
+        out.append(f"PAST BOUND {comparison.row} at {comparison.corner}: {comparison.predicted:.3f} {comparison.unit} "
+                   f"predicted, {comparison.simulated:.3f} {comparison.unit} simulated, "
+                   f"difference {_difference_text(comparison)}, bound {_bound_text(comparison.row)}")
+    count = sum(comparison.corner in JUDGED_CORNERS for comparison in comparisons)
+    out.append(f"{len(beyond)} of {count} predictions at {judged} are past their bounds")
+    return out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="predicted figures of the OTA's design point")
     parser.add_argument("--design", type=Path, default=ota.DESIGN, help="the design point")
     parser.add_argument("--limits", type=Path, default=ota.LIMITS, help="the OTA's limits")
     parser.add_argument("--cross-check", action="store_true", help="also hold p2 at tt against ngspice .pz")
+    parser.add_argument("--values", type=Path, help="a sign-off run's values.csv, set beside the predictions")
     arguments = parser.parse_args(argv)
     try:
         design = ota.from_toml(arguments.design)
         limits = ota.rows(arguments.limits)
+        if arguments.values:
+            run_values = read_values(arguments.values)
+            check_age(arguments.values, arguments.design)
+            run = commit()
         corners, figures, budgets = predict(design, arguments.limits)
         printed = lines(design, figures, budgets, limits)
         ota.refuse_broken(budgets, design.misses)
@@ -212,6 +386,9 @@ def main(argv=None):
             predicted, simulated, vout = cross_check(design, tt)
             printed.append(f"p2 at tt: {predicted / 1e6:.1f} MHz predicted, {simulated / 1e6:.1f} MHz from ngspice .pz "
                            f"(ratio {predicted / simulated:.3f}, output at {vout:.3f} V)")
+        if arguments.values:
+            printed += simulated_lines(compare(figures, run_values, limits),
+                                       f"{arguments.values}, schematic, run at commit {run}")
     except (ota.DesignError, ReportError, passives.KitError, sweep.SweepError, ValueError,
             subprocess.SubprocessError) as error:
         print(f"report: {error}", file=sys.stderr)

@@ -51,8 +51,8 @@ FIT_VDS = 0.6
 FIRST_LINE = "# written by make sweeps (python -m sg13analog.sizing.sweep); do not edit"
 # the operating-point variables that are kept; cgg and cgd are intrinsic, cgsol and cgdol the overlap
 # and fringe parts, which the kit's PSP model reports apart
-OPVARS = ("ids", "gm", "gds", "cgg", "cgd", "cgsol", "cgdol")
-COLUMNS = ("sweep", "vgs", "vds", "id", "gm", "gds", "cgg", "cgd", "cgsol", "cgdol")
+OPVARS = ("ids", "gm", "gds", "cgg", "cgd", "cgsol", "cgdol", "cdg")
+COLUMNS = ("sweep", "vgs", "vds", "id", "gm", "gds", "cgg", "cgd", "cgsol", "cgdol", "cdg")
 
 
 class SweepError(Exception):

@@ -18,7 +18,7 @@ The primitives gallery comes first, and the other blocks are built on it.
 | KLayout Python module (`klayout` 0.30 or later, installed by pip) | drawing layouts and loading the kit's PCells |
 | ngspice 45 | simulation of the testbenches |
 | Magic and Netgen | extraction and LVS, run by `signoff`; `signoff extract` also gives the mirror case of pytest its netlist |
-| xschem | schematics and testbenches |
+| xschem (3.4.7 was used) | the OTA's schematic and testbenches, netlisted by `make`; `make` and `.ci/run` stop when it is not on `PATH` |
 | IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` |
 | `signoff` | sign-off of every block |
 | Python 3.11 with `venv` (Debian `python3`, `python3-venv`), `make` | build |
@@ -42,7 +42,7 @@ Only `SIGNOFF PASS` is signed off. A run counts as passed in CI only when signof
 
 `signoff/pending` holds one row for every item that is not met yet. `make check` prints the whole list after every run, and no release is cut while it holds a row.
 
-signoff judges the rows of its own keys (`NAME:CHECK` or `NAME:CHECK:ITEM`, wildcards included). A run fails when such a row has nothing failing under it, and the lock check fails on a row that is not on the locked list. Rows of the project's own keys (`primitive:`, `fault:`, `rules:`, `study:`, `cace:`) are not judged by signoff. `make check` runs `scripts/pending_rows.py` on them, which fails when a `primitive:` row names a primitive that `sg13analog.layout` exports, when a `fault:` row names a `[[fault]]` of a configuration, or when a line of the list cannot be read as a key with a reason.
+signoff judges the rows of its own keys (`NAME:CHECK` or `NAME:CHECK:ITEM`, wildcards included). A run fails when such a row has nothing failing under it, and the lock check fails on a row that is not on the locked list. Rows of the project's own keys (`primitive:`, `fault:`, `stretch:`, `rules:`, `study:`, `cace:`) are not judged by signoff. `make check` runs `scripts/pending_rows.py` on them, which fails when a `primitive:` row names a primitive that `sg13analog.layout` exports, when a `fault:` row names a `[[fault]]` of a configuration, or when a line of the list cannot be read as a key with a reason. A `stretch:NAME:ROW` row fails once the bench or the cell layout that the stretch row ROW of configuration NAME waits for is configured, and also when it names no such stretch row.
 
 ## Setup and running
 
@@ -53,25 +53,27 @@ make
 make check
 ```
 
-`make` runs the main job: it creates `build/venv` with `python3 -m venv` when it is missing, installs the package and its test tools (pytest, docutils) into it with pip from the package index, draws the gallery and runs `signoff` on every configuration. `make check` is the test command: pytest, the gallery, the signoff runs, the project's own layout checks, the pending list and the check of its own rows. When `python3 -m venv` cannot run, make stops with a message that names the missing Debian package (`python3-venv`). The Makefile sets `PDK=ihp-sg13g2` for the simulations. `make PYTHON=/path/to/python ...` uses another Python with the package installed and leaves `build/venv` alone.
+`make` runs the main job: it creates `build/venv` with `python3 -m venv` when it is missing, installs the package and its test tools (pytest, docutils) into it with pip from the package index, draws the gallery, netlists the OTA's schematic and testbenches with xschem, runs `signoff` on every configuration and then the sizing report, which reads the OTA's run. `make check` is the test command: pytest, the gallery, the OTA's netlists, the signoff runs, the sizing report, the project's own layout checks, the pending list and the check of its own rows. When `python3 -m venv` cannot run, make stops with a message that names the missing Debian package (`python3-venv`). The Makefile sets `PDK=ihp-sg13g2` for the simulations. `make PYTHON=/path/to/python ...` uses another Python with the package installed and leaves `build/venv` alone.
 
-The CI job, `bash .ci/run`, is run as root. It installs `make` and `python3-venv` with apt-get, removes `build/venv` so that make creates it afresh, sets `HOME` to the empty folder `build/home` (with `$HOME/.xschem`) and runs `make -j $(nproc) check`. The time it took is printed at the end.
+The CI job, `bash .ci/run`, is run as root. It stops when `PDK_ROOT`, `signoff` or `xschem` is missing, installs `make` and `python3-venv` with apt-get, removes `build/venv` so that make creates it afresh, sets `HOME` to the empty folder `build/home` (with `$HOME/.xschem`) and runs `make -j $(nproc) check`. The time it took is printed at the end.
 
 | target | does |
 |---|---|
 | `make` (`all`) | the main job: the Python environment when it is missing, the gallery, then `signoff run` on every configuration and the sizing report |
 | `make venv` | creates `build/venv` and installs the package into it |
 | `make gallery` | writes `build/gds/*.gds` and `build/schematics/*.spice` |
+| `make ota-netlists` | writes the OTA's sizes for xschem (`build/ota/sizes.tcl`) and the testbenches' parameters (`build/ota/design.spice`) from the design point, then netlists the schematic to `build/ota/ota.spice` and the testbenches to `build/ota/benches/` |
+| `make ota-picture` | exports the schematic with xschem to `doc/figures/ota_schematic.svg`; not part of CI |
 | `make signoff` | `signoff run` on every configuration in `CONFIGS` |
 | `make signoff-NAME` | `signoff run signoff/NAME.toml` alone |
-| `make test` | the gallery, then pytest (the mirror case extracts the gallery's `mirror_nmos`); pytest's temporary folders go to `build/pytest/` |
+| `make test` | the gallery and the OTA's netlists, then pytest (the mirror case extracts the gallery's `mirror_nmos`, and the bench case runs `signoff sim` on the OTA's `ac` bench); pytest's temporary folders go to `build/pytest/` |
 | `make ekv-study` | runs the EKV study as a command and prints its run time and last lines, for the CI log |
 | `make rules` | the gallery, then the project's own layout checks (`rules/latchup.py`, `rules/guard_ring.py`) on every GDS under `build/gds/`; it fails on a violation, an unreadable file or an empty folder |
-| `make pending-check` | holds the `primitive:` and `fault:` rows of `signoff/pending` against the library's primitives and the configured faults, and is run by `make check` after the pending list |
+| `make pending-check` | holds the `primitive:`, `fault:` and `stretch:` rows of `signoff/pending` against the library's primitives, the configured faults and the configured benches and layouts, and is run by `make check` after the pending list |
 | `make sweeps` | ngspice sweeps of both low-voltage transistor types at four lengths, six corners and four finger widths (10 um in one finger, 1, 2 and 4 um in four), written to `tests/cases/sweeps/`, their drain noise at 10 MHz, written to `tests/cases/noise/`, and their drain junction capacitance, written to `tests/cases/junction/`; not part of CI, `SWEEP_JOBS` sets the runs side by side (4) |
 | `make design-point` | writes the OTA's design point `blocks/ota/design.toml` with `python -m sg13analog.sizing.ota`; the file is committed, and a test fails when it differs from what the command writes |
-| `make sizing-report` | prints the design point's predicted figures at the seven corners of the OTA's limits beside each row's limit, with its budgets and the ngspice cross-check of p2, and fails when a prediction misses its row or a budget breaks |
-| `make check` | the test command: pytest and the EKV study's run time, the sizing report, the gallery, the signoff runs and `make rules`, the pending list, then `make pending-check` |
+| `make sizing-report` | runs `signoff run signoff/ota.toml` first, then prints the design point's predicted figures at the seven corners of the OTA's limits beside each row's limit, with its budgets and the ngspice cross-check of p2, and beside the schematic's figures of that run with their differences; it fails when a prediction misses its row, a budget breaks, or the run's `values.csv` lacks a figure, cannot be read or is older than the design point |
+| `make check` | the test command: pytest and the EKV study's run time, the gallery, the signoff runs, the sizing report and `make rules`, the pending list, then `make pending-check` |
 | `make clean` | removes `build/` |
 
 Each configuration is its own target, so `make -j` runs them in parallel, and `.ci/run` uses `-j $(nproc)`. The output of each run is kept in `build/logs/signoff-NAME.out`, and signoff writes its report and the tools' logs to `build/signoff/NAME/`. A whole run takes minutes.
@@ -82,12 +84,14 @@ Each configuration is its own target, so `make -j` runs them in parallel, and `.
 |---|---|
 | `sg13analog/layout/` | layout primitives, routing helpers, ports and kit access |
 | `blocks/primitives/` | the gallery of primitives (`layout.py`) |
-| `sg13analog/sizing/` | sizing code: device sweeps (`sweep`), the EKV fit (`ekv`), its tables against finger width (`finger_width`) and its cross-check on the extracted `mirror_nmos` (`mirror_check`), gate capacitance tables (`caps`) and their AC cross-check (`cgg_check`), drain noise at 10 MHz (`drain_noise`), the closed-loop mapping (`closedloop`) and the noise sizing of the input pair (`noise`), described in `doc/sizing.md` |
+| `blocks/ota/` | the OTA's design point (`design.toml`), its xschem schematic (`ota.sch`) and symbol (`ota.sym`), described in `doc/ota.md` |
+| `sg13analog/sizing/` | sizing code: device sweeps (`sweep`), the EKV fit (`ekv`), its tables against finger width (`finger_width`) and its cross-check on the extracted `mirror_nmos` (`mirror_check`), gate capacitance tables (`caps`) and their AC cross-check (`cgg_check`), drain noise at 10 MHz (`drain_noise`), the closed-loop mapping (`closedloop`), the noise sizing of the input pair (`noise`), the OTA's synthesis (`ota`), its sizes for xschem (`xschem_sizes`) and the sizing report (`report`), described in `doc/sizing.md` |
+| `sg13analog/netlist.py` | xschem netlists of the schematic and testbenches with the design point's sizes, and the rules they are held to |
 | `rules/` | the project's own layout checks in KLayout Python, described in `doc/rules.md` |
-| `benches/` | testbenches and their measurement includes |
+| `benches/` | testbenches: the primitives' decks, the OTA's xschem testbenches (`ota_*.sch`, with the differential DC loop `ota_loop.sch`), and their measurement includes (`*.control`) |
 | `signoff/` | configurations `NAME.toml`, locked `NAME.limits.toml`, the pending list |
 | `tests/` | pytest suites, `tests/cases/` for inputs the project writes (the device sweeps in `tests/cases/sweeps/` and their drain noise in `tests/cases/noise/`), `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted-fault patches |
-| `doc/` | every document: the gallery datasheet (`primitives.md`), the own layout checks (`rules.md`), the device model (`sizing.md`, with its figures and their script in `figures/`) and the design review table (`design_review.rst`) |
+| `doc/` | every document: the gallery datasheet (`primitives.md`), the own layout checks (`rules.md`), the device model and the OTA's sizing (`sizing.md`, with its figures and their script in `figures/`), the OTA's schematic and testbenches (`ota.md`) and the design review table (`design_review.rst`) |
 | `scripts/` | `run_signoff.sh`, `verdict.py`, `review_table.py` (the check of the design review table) and `pending_rows.py` (the check of the project's own pending rows) |
 | `.ci/run` | the CI job |
 | `Makefile`, `pyproject.toml` | build and Python package |
