@@ -35,8 +35,8 @@ The form of this table (the six columns, a severity of high, medium or low, no e
    * - R2
      - The ``ac``, ``noise`` and ``offset`` benches tied the inputs to VCM (0.54 V at ss_hot). With the PMOS pair's \|VGS\| near 0.51 V the tail leaves saturation at 1.08 V, and gain, bandwidth and noise fail together at ss_hot.
      - high
-     - VICM is an output of synthesis, from the headroom budget at ss_hot and at ss and -40 C, both at 1.08 V. The design point sets it to 0.36 V, with 21 mV and 8 mV left at the two corners. Every bench holds the inputs at VICM, read from the parameter file that sizing writes. A bench that closes a DC loop feeds back the differential output alone through 1 GH (see T1).
-     - ``python -m sg13analog.sizing.report`` prints the headroom budget, and ``tests/test_ota.py`` refuses a VICM just past it at each corner. Step 8: the benches at VICM.
+     - VICM is an output of synthesis, from the headroom budget at ss_hot and at ss and -40 C, both at 1.08 V. The design point sets it to 0.41 V, with 47 mV and 2 mV left at the two corners. Every bench holds the inputs at VICM, read from ``build/ota/design.spice``, which ``python -m sg13analog.sizing.xschem_sizes`` writes from the design point and ``[spice] include`` loads. A bench that closes a DC loop feeds back the differential output alone through 1 GH (see T1).
+     - ``python -m sg13analog.sizing.report`` prints the headroom budget, and ``tests/test_ota.py`` refuses a VICM just past it at each corner. The ``op``, ``ac`` and ``noise`` benches hold the inputs at VICM, and signoff met gain, bandwidth and noise on the schematic at ss_hot and every other corner (Sizing, Predicted and simulated, CI run of commit 1a93869). The ``offset`` bench comes in step 9.
      - partly built
    * - R3
      - The planted fault deletes the ptap ring around M3 and M4, yet LVS still matches, because signoff treats ptap1 as a wire and other ties reach the substrate. LU.b can still pass with other ties within 20 um, so the fault is never caught.
@@ -53,14 +53,14 @@ The form of this table (the six columns, a severity of high, medium or low, no e
    * - R5
      - At 280 uA per side gm5 is near 2.5 mS. With C1 near 0.15 pF from Cgs5 at L = 0.5 um the effective load reaches 1.1 pF, and p2/fu falls well below 2.2.
      - high
-     - Synthesis sizes gm5 from CL + C1 + CL·C1/Cc with C1 from Cgg and Cgd, and refuses a design point whose p2/fu is below 2.2 at any of the seven corners unless the point records that miss with its figure. The design point misses it at every corner (0.996 at ff_cold_rc to 1.330 at ss_hot_rc), because M5 is kept at L = 0.5 um for the DC gain and the unity-gain bandwidth spreads 2:1 with a fixed reference. Its predicted phase margin, with Rz's zero, is 63.3 to 68.7 degrees (Sizing, Design point).
-     - ``python -m sg13analog.sizing.report`` prints p2/fu at the seven corners, and ``tests/test_ota.py`` refuses a p2/fu whose recorded figure differs. ``report --cross-check`` holds p2 at tt against ngspice ``.pz`` of the second stage (0.884). Step 8: the simulated phase margin beside the prediction.
+     - Synthesis sizes gm5 from CL + C1 + CL·C1/Cc with C1 from Cgg and Cgd, and refuses a design point whose p2/fu is below 2.2 at any of the seven corners unless the point records that miss with its figure. The design point misses it at every corner (1.189 at ff_cold_rc to 1.877 at ss_hot_rc), because the unity-gain bandwidth spreads more than 2:1 with a fixed reference. Its phase margin, with Rz's zero and each stage's feedforward through cdg, is 63.0 to 71.4 degrees predicted and 65.3 to 73.3 degrees on the schematic (Sizing, Design point).
+     - ``python -m sg13analog.sizing.report`` prints p2/fu at the seven corners, and ``tests/test_ota.py`` refuses a p2/fu whose recorded figure differs. ``report --cross-check`` holds p2 at tt against ngspice ``.pz`` of the second stage (0.926). The report sets the predicted phase margin beside the schematic's at the seven corners, within 1.7 to 2.7 degrees (CI run of commit 1a93869). Step 11: the extracted phase margin.
      - partly built
    * - R6
      - With one length for every device of a type, M5 must be short for p2 while M3 must be long for gain and offset. The DC gain budget fell to about 47 dB.
      - high
      - The EKV fit stays on one reference device of each type. Sweeps at 0.13, 0.5 and 1.0 um give each length's Early voltage and Cgg, and synthesis chooses a length per role, with cascoded first-stage loads as the fallback. The reference fit scaled by W/L misses the other lengths (up to 890%), so each swept length also has its own fit of the same form, which sizing reads.
-     - Step 5: ``python -m sg13analog.sizing.ekv`` prints the length-scaling errors, three ways, and each length's own fit and Early voltage; ``tests/test_ekv.py`` fails when an own fit passes 5%. Step 7: the predicted DC gain at ss_hot is compared with simulation.
+     - Step 5: ``python -m sg13analog.sizing.ekv`` prints the length-scaling errors, three ways, and each length's own fit and Early voltage; ``tests/test_ekv.py`` fails when an own fit passes 5%. The sizing report holds the predicted DC gain against the schematic's at the seven corners, 0.507 dB low at ss_hot (CI run of commit 1a93869). Step 11: against the extracted netlist.
      - partly built
    * - R7
      - With a fixed IBIAS the pair's gm/ID falls from about 12 at 27 C to 9.3 at 125 C. A 70 uA tail then gives gm1 = 0.33 mS and a noise of 13.9 to 15.3 nV/rtHz against a limit of 15.
@@ -216,29 +216,29 @@ The form of this table (the six columns, a severity of high, medium or low, no e
      - The ``ac`` bench of the feasibility point fed each output back to its input through a level shift of VICM − VCM and 1 GH. That loop also returns the common mode to the inputs and fights the CMFB. ngspice settled with both outputs at VDD, the pair off and 54 uA drawn, where the differential gain is near zero.
      - medium
      - A bench that closes a DC loop feeds back the differential output alone, from a controlled source at VICM ± (Voutn − Voutp)/2 through 1 GH into each input. On the same design point the outputs then settled at 0.602 V with 0.448 mA drawn, and the bench gave 55.1 dB, 340 MHz and 70.1 degrees at tt.
-     - Step 8: a test holds both outputs of the ``ac`` bench within 30 mV of VCM and the differential output within 5 mV of zero at all seven corners.
-     - not built
+     - ``tests/test_ota_benches.py`` runs ``signoff sim signoff/ota.toml ac`` and holds both outputs within 30 mV of VCM and their difference within 5 mV at all seven corners. On the clean clone of commit 1a93869 the outputs lay 4 to 16 mV below VCM, and the two agreed within the printed 10 uV at every corner.
+     - built
    * - T2
      - signoff makes no ``ROW/schematic`` item for a row whose bench is missing and only a note for a stretch row, and it fails a pending row under which nothing fails. A scratch configuration that listed ``offset_sigma/schematic`` and ``area`` as pending printed "nothing fails under the pending row" for both and ended SIGNOFF FAIL.
      - medium
      - ``ota:*`` is replaced by one ``ota:spec:ROW`` row for each of the seven binding rows and no ``/schematic`` row, so a schematic figure that misses its limit fails CI. The stretch rows not measured yet stand under the project's own keys (``stretch:ota:area``, ``stretch:ota:closed_loop_bandwidth``), and ``make check`` fails such a row once its layout or bench exists.
-     - Step 8: the first ``signoff run signoff/ota.toml`` in CI must end SIGNOFF OPEN with the five schematic items passing.
-     - not built
+     - The CI run of commit 1a93869 ended SIGNOFF OPEN for ``ota`` with the five schematic items passing at all seven corners. ``tests/test_pending_rows.py`` fails a ``stretch:`` row once its bench or its cell's layout is configured, and passes it before.
+     - built
    * - T3
      - Once ``signoff/ota.toml`` exists, a row ``ota:CHECK`` must name one of signoff's checks. A scratch configuration with ``dut:cmfb_loop_check`` in its pending list ended SIGNOFF ERROR (exit 2), so the locked row would have stopped every OTA run. The comparison that the row stood for also needed extracted capacitances at step 9, before any layout, and no later step ran it.
      - high
      - The locked row is now ``study:cmfb_loop_check``. The broken-loop comparison runs on the schematic at step 9 and again on a copy of the extracted netlist at step 11. Where the two margins differ by more than 3 degrees, the design is mended (the error amplifier's tail headroom first) until they agree.
-     - Step 8: the first ``signoff run signoff/ota.toml`` must end without SIGNOFF ERROR. Steps 9 and 11: the cmfb study at the seven corners, on the schematic and again on the extracted netlist. Pending as ``study:cmfb_loop_check`` until then.
-     - not built
+     - The CI run of commit 1a93869 ended SIGNOFF OPEN, with ``study:cmfb_loop_check`` in the pending list. Steps 9 and 11: the broken-loop runs come with the ``cmfb`` bench, at the seven corners on the schematic and again on the extracted netlist. Pending as ``study:cmfb_loop_check`` until then.
+     - partly built
    * - T4
      - Netlisted with ``top_is_subckt 1``, xschem wrapped a whole testbench, ``.control`` block included, in a ``.subckt`` and exited 0. signoff filed "bench ac instantiates none of the cells" under the item ``dc_gain``, which the row ``ota:spec:dc_gain`` covers, and the run ended SIGNOFF OPEN without a single schematic figure. A design value missing from the Tcl array also netlisted with exit 0, as ``l=?`` and a stray line.
      - high
      - Testbenches are netlisted with ``top_is_subckt 0``. The netlisting rule refuses a bench deck without a top-level instance of ``ota``, a ``.control`` block inside a ``.subckt``, and any ``=?``. The sizing report fails when one of the five rows with a bench has no schematic figure at any of the seven corners.
-     - Step 8: tests that netlist a bench with ``top_is_subckt 1`` and a design point with one value taken out, each of which must stop the build.
-     - not built
+     - ``tests/test_netlist.py`` netlists the ``ac`` bench with ``top_is_subckt 1`` and expects the refusal, refuses decks without a top-level ``ota``, with ``.control`` inside a ``.subckt`` and with ``l=?``, stops on a size taken out of the Tcl array and on a missing or garbled value of the design point (also through ``make``, which writes no netlist), and checks that ``make`` and ``.ci/run`` stop without xschem. ``tests/test_report.py`` fails a ``values.csv`` without one of the five rows or with a corner missing.
+     - built
    * - T5
      - ``make`` ran the sizing report before ``signoff run``, which empties ``build/signoff/ota/`` first. On a clean clone the report read nothing, and elsewhere it read the previous design point's figures, such as the old Cc's bandwidth beside the new prediction. Once the layout exists, that folder holds only extracted figures.
      - medium
      - The report depends on the signoff run that it reads, takes only rows whose ``netlist`` column says ``schematic``, refuses a ``values.csv`` older than ``blocks/ota/design.toml`` and names the commit of the run. From step 11 the schematic figures come from ``signoff sim signoff/ota.toml BENCH --schematic``, and the extracted figures are printed beside them.
-     - Step 8: a test with a ``values.csv`` older than the design point and one without schematic rows, each of which must fail. Step 11: the report with the extracted figures beside the schematic ones. Pending as ``study:sizing_report`` until then.
-     - not built
+     - ``tests/test_report.py`` fails a ``values.csv`` older than the design point, one with only ``layout`` rows, and garbled or duplicated ones. ``make sizing-report`` depends on ``signoff-ota``. Step 11: the report with the extracted figures beside the schematic ones. Pending as ``study:sizing_report`` until then.
+     - partly built

@@ -65,6 +65,10 @@ def misses(figures, limits):
     return result
 
 
+def _row(label, note, width, numbers):
+    return f"{label:<22} {note:<{width}} " + " ".join(f"{number:10.3f}" for number in numbers)
+
+
 def _limit_text(limits, row):
     _, low, high, unit, _ = limits[row]
     return f"at least {low:g} {unit}" if low is not None else f"at most {high:g} {unit}"
@@ -75,16 +79,13 @@ def lines(design, figures, budgets, limits):
     header = f"{'row':<22} {'limit':<22} " + " ".join(f"{figure.corner.name:>10}" for figure in figures)
     out.append(header)
     for row in PREDICTED:
-        out.append(f"{row:<22} {_limit_text(limits, row):<22} "
-                   + " ".join(f"{value(figure, row):10.3f}" for figure in figures))
-    out.append(f"{'p2/fu':<22} {'at least ' + format(ota.P2_RATIO, 'g'):<22} "
-               + " ".join(f"{figure.p2_ratio:10.3f}" for figure in figures))
-    out.append(f"{'half-width pair noise':<22} {_limit_text(limits, 'input_noise'):<22} "
-               + " ".join(f"{figure.noise_half_nv:10.3f}" for figure in figures))
-    out.append(f"{STRETCH_ROW + ' (MHz)':<22} {_limit_text(limits, STRETCH_ROW) + ', stretch':<22} "
-               + " ".join(f"{figure.closed_loop_hz * 1e-6:10.3f}" for figure in figures))
-    out.append(f"{'output common mode (V)':<22} {'VCM':<22} "
-               + " ".join(f"{figure.op.vout_cm:10.3f}" for figure in figures))
+        out.append(_row(row, _limit_text(limits, row), 22, [value(figure, row) for figure in figures]))
+    out.append(_row("p2/fu", "at least " + format(ota.P2_RATIO, "g"), 22, [figure.p2_ratio for figure in figures]))
+    out.append(_row("half-width pair noise", _limit_text(limits, "input_noise"), 22,
+                    [figure.noise_half_nv for figure in figures]))
+    out.append(_row(STRETCH_ROW + " (MHz)", _limit_text(limits, STRETCH_ROW) + ", stretch", 22,
+                    [figure.closed_loop_hz * 1e-6 for figure in figures]))
+    out.append(_row("output common mode (V)", "VCM", 22, [figure.op.vout_cm for figure in figures]))
     out.append("")
     for row in PREDICTED:
         chosen = worst(figures, row, limits)
@@ -339,12 +340,10 @@ def simulated_lines(comparisons, source):
     for row in BOUNDS:
         chosen = [comparison for comparison in comparisons if comparison.row == row]
         unit = chosen[0].unit
-        out.append(f"{row:<22} {'predicted (' + unit + ')':<28} "
-                   + " ".join(f"{comparison.predicted:10.3f}" for comparison in chosen))
-        out.append(f"{'':<22} {'simulated (' + unit + ')':<28} "
-                   + " ".join(f"{comparison.simulated:10.3f}" for comparison in chosen))
-        out.append(f"{'':<22} {'difference, bound ' + _bound_text(row):<28} "
-                   + " ".join(f"{comparison.difference:10.3f}" for comparison in chosen))
+        out.append(_row(row, f"predicted ({unit})", 28, [comparison.predicted for comparison in chosen]))
+        out.append(_row("", f"simulated ({unit})", 28, [comparison.simulated for comparison in chosen]))
+        out.append(_row("", "difference, bound " + _bound_text(row), 28,
+                        [comparison.difference for comparison in chosen]))
     out.append("")
 
     judged = " and ".join(JUDGED_CORNERS)

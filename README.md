@@ -100,12 +100,12 @@ Built files go under `build/` and are never committed.
 
 ## Run time
 
-Measured with ngspice 45 on this machine (8 cores), with `HOME=build/home` and `PDK=ihp-sg13g2`. The first two rows were run one after the other on a clean clone of commit fc1e2ec, with the gallery of two pair cells, two mirror cells, the capacitor array and the resistor ladder, and the pair's 40 mismatch samples. The last row is the CI job on a clean clone of commit 9da6966, after the sweeps and fits in narrow fingers and the mirror case were added.
+Measured with ngspice 45 on this machine (8 cores), with `HOME=build/home` and `PDK=ihp-sg13g2`. The first two rows were run one after the other on a clean clone of commit fc1e2ec, with the gallery of two pair cells, two mirror cells, the capacitor array and the resistor ladder, and the pair's 40 mismatch samples. The last row is the CI job on a clean clone of commit 1a93869, after the OTA's schematic and its testbenches were added.
 
 | command | wall time |
 |---|---|
 | `time scripts/run_signoff.sh signoff/primitives.toml` (the signoff part, fc1e2ec) | 6 s |
 | `time make -j8 check` (`build/venv` already made: pytest, gallery, signoff, pending-row check; fc1e2ec) | 16 s |
-| `bash .ci/run` (apt-get, a fresh `build/venv` with NumPy and SciPy, gallery, pytest, the EKV study, signoff, pending-row check; 9da6966), as printed by the job | 2 min 15 s |
+| `bash .ci/run` (apt-get, a fresh `build/venv` with NumPy and SciPy, gallery, the OTA's netlists, pytest, the EKV study, signoff on `primitives` and `ota`, the sizing report, pending-row check; 1a93869), as printed by the job | 2 min 22 s |
 
-pytest took 102 s of the last run, most of it in the EKV fits of `tests/test_ekv.py` and the noise sizing of `tests/test_noise.py`, and the EKV study beside it printed a run time of 24.0 s for its fits. `make sweeps` is not part of CI; its 240 ngspice runs took 17 s and 34 s in two runs with four side by side at commit e5cc4f0.
+pytest took 103 s of the last run, most of it in the EKV fits of `tests/test_ekv.py`, the synthesis of the design point in `tests/test_ota.py` (19 s in a `--durations` run on the same clone) and the noise sizing of `tests/test_noise.py`, and the EKV study beside it printed a run time of 20.3 s for its fits. `make sweeps` is not part of CI; its 240 ngspice runs took 17 s and 34 s in two runs with four side by side at commit e5cc4f0.
