@@ -58,3 +58,25 @@ def figures_once(bench, folder, cells, names):
     for name in names:
         assert len(figures.get(name, [])) == 1, done.stdout
     return {name: values[0] for name, values in figures.items()}
+
+
+class Bench:
+    """A bench deck whose cases each run beside the same companion cells, listed ahead of or after the case."""
+
+    def __init__(self, deck, names, ahead=(), after=()):
+        self.deck, self.names = deck, tuple(names)
+        self.ahead, self.after = list(ahead), list(after)
+
+    def files(self, cells):
+        return [*self.ahead, cells, *self.after]
+
+    def run(self, folder, cells):
+        return run_bench(self.deck, folder, self.files(cells))
+
+    def figures(self, folder, cells):
+        return figures_once(self.deck, folder, self.files(cells), self.names)
+
+    def assert_missing_cells_fail(self, folder):
+        done, figures = self.run(folder, folder / "absent.spice")
+        assert_no_figures(done, figures, self.names)
+        assert done.returncode != 0

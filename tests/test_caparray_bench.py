@@ -14,12 +14,11 @@ SUBSTRATE = ("top1_to_sub_ff", "top2_to_sub_ff", "top3_to_sub_ff", "top_to_sub_f
 HELPERS = ("c1_ff", "c2_ff", "c3_ff", "ratio2", "ratio3", "ratio2_error_pct", "ratio3_error_pct") + SUBSTRATE
 
 
-def run_bench(folder, cells):
-    return bench_run.run_bench(BENCH, folder, [cells, PAIR])
+ARRAY_BENCH = bench_run.Bench(BENCH, JUDGED + HELPERS, after=[PAIR])
 
 
 def figures_of(tmp_path, case):
-    return bench_run.figures_once(BENCH, tmp_path, [CASES / case, PAIR], JUDGED + HELPERS)
+    return ARRAY_BENCH.figures(tmp_path, CASES / case)
 
 
 def test_drawn_values_read_zero(tmp_path):
@@ -118,7 +117,7 @@ def test_stray_to_bot_moves_the_figure(tmp_path):
 def test_bad_cells_give_no_figure(tmp_path, case):
     assert (CASES / case).exists()
 
-    done, figures = run_bench(tmp_path, CASES / case)
+    done, figures = ARRAY_BENCH.run(tmp_path, CASES / case)
 
     bench_run.assert_no_figures(done, figures, JUDGED + HELPERS)
 
@@ -129,13 +128,10 @@ def test_bad_cells_give_no_figure(tmp_path, case):
     ("open_top3.spice", "TOP3"),
 ])
 def test_open_top_plate_stops_the_run(tmp_path, case, plate):
-    done, figures = run_bench(tmp_path, CASES / case)
+    done, figures = ARRAY_BENCH.run(tmp_path, CASES / case)
 
     bench_run.assert_stopped(done, figures, f"caparray_124 {plate} is open")
 
 
 def test_missing_cells_file_gives_no_figure(tmp_path):
-    done, figures = run_bench(tmp_path, tmp_path / "absent.spice")
-
-    bench_run.assert_no_figures(done, figures, JUDGED + HELPERS)
-    assert done.returncode != 0
+    ARRAY_BENCH.assert_missing_cells_fail(tmp_path)

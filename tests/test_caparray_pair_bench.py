@@ -14,12 +14,11 @@ FIGURES = ("pair_c1_ff", "pair_c2_ff", "pair_ratio", "pair_ratio_error_pct") + P
     "pair_top_to_sub_ff", "pair_bottom_to_sub_ff", "pair_coupling_ff")
 
 
-def run_bench(folder, cells):
-    return bench_run.run_bench(BENCH, folder, [ARRAY, cells])
+PAIR_BENCH = bench_run.Bench(BENCH, FIGURES, ahead=[ARRAY])
 
 
 def figures_of(tmp_path, case):
-    return bench_run.figures_once(BENCH, tmp_path, [ARRAY, CASES / case], FIGURES)
+    return PAIR_BENCH.figures(tmp_path, CASES / case)
 
 
 def test_drawn_values_read_no_error_and_no_parasitics(tmp_path):
@@ -83,7 +82,7 @@ def test_small_capacitor_above_the_open_guard_is_read(tmp_path):
 
 @pytest.mark.parametrize("case, capacitor", [("open_first.spice", 1), ("open_second.spice", 2)])
 def test_open_capacitor_stops_the_run(tmp_path, case, capacitor):
-    done, figures = run_bench(tmp_path, CASES / case)
+    done, figures = PAIR_BENCH.run(tmp_path, CASES / case)
 
     bench_run.assert_stopped(done, figures, f"miller_pair capacitor {capacitor} is open")
 
@@ -92,13 +91,10 @@ def test_open_capacitor_stops_the_run(tmp_path, case, capacitor):
 def test_bad_cells_give_no_figure(tmp_path, case):
     assert (CASES / case).exists()
 
-    done, figures = run_bench(tmp_path, CASES / case)
+    done, figures = PAIR_BENCH.run(tmp_path, CASES / case)
 
     bench_run.assert_no_figures(done, figures, FIGURES)
 
 
 def test_missing_cells_file_gives_no_figure(tmp_path):
-    done, figures = run_bench(tmp_path, tmp_path / "absent.spice")
-
-    bench_run.assert_no_figures(done, figures, FIGURES)
-    assert done.returncode != 0
+    PAIR_BENCH.assert_missing_cells_fail(tmp_path)

@@ -14,12 +14,11 @@ JUDGED = ("tap_error_pct",)
 HELPERS = TAPS + ("ladder_current_ua",)
 
 
-def run_bench(folder, cells):
-    return bench_run.run_bench(BENCH, folder, [cells, SENSE])
+LADDER_BENCH = bench_run.Bench(BENCH, JUDGED + HELPERS, after=[SENSE])
 
 
 def figures_of(tmp_path, case):
-    return bench_run.figures_once(BENCH, tmp_path, [CASES / case, SENSE], JUDGED + HELPERS)
+    return LADDER_BENCH.figures(tmp_path, CASES / case)
 
 
 def tap_errors(figures):
@@ -81,7 +80,7 @@ def test_hand_calculated_values(tmp_path):
 def test_bad_cells_give_no_figure(tmp_path, case):
     assert (CASES / case).exists()
 
-    done, figures = run_bench(tmp_path, CASES / case)
+    done, figures = LADDER_BENCH.run(tmp_path, CASES / case)
 
     bench_run.assert_no_figures(done, figures, JUDGED + HELPERS)
 
@@ -92,13 +91,10 @@ def test_bad_cells_give_no_figure(tmp_path, case):
     ("open_tap.spice", "ladder_8 has a tap outside its neighbours"),
 ])
 def test_broken_ladder_stops_the_run(tmp_path, case, message):
-    done, figures = run_bench(tmp_path, CASES / case)
+    done, figures = LADDER_BENCH.run(tmp_path, CASES / case)
 
     bench_run.assert_stopped(done, figures, message)
 
 
 def test_missing_cells_file_gives_no_figure(tmp_path):
-    done, figures = run_bench(tmp_path, tmp_path / "absent.spice")
-
-    bench_run.assert_no_figures(done, figures, JUDGED + HELPERS)
-    assert done.returncode != 0
+    LADDER_BENCH.assert_missing_cells_fail(tmp_path)

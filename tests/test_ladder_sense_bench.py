@@ -13,12 +13,11 @@ FIGURES = ("sense_ratio_error_pct", "sense_end_to_sub_ff", "sense_r1_kohm", "sen
            "sense_t0_to_sub_ff", "sense_t2_to_sub_ff", "sense_t1_to_sub_ff")
 
 
-def run_bench(folder, cells):
-    return bench_run.run_bench(BENCH, folder, [LADDER, cells])
+SENSE_BENCH = bench_run.Bench(BENCH, FIGURES, ahead=[LADDER])
 
 
 def figures_of(tmp_path, case):
-    return bench_run.figures_once(BENCH, tmp_path, [LADDER, CASES / case], FIGURES)
+    return SENSE_BENCH.figures(tmp_path, CASES / case)
 
 
 def substrate_figures(figures):
@@ -114,7 +113,7 @@ def test_nearly_shorted_unit_is_read(tmp_path, case, r1, r2):
 def test_bad_cells_give_no_figure(tmp_path, case):
     assert (CASES / case).exists()
 
-    done, figures = run_bench(tmp_path, CASES / case)
+    done, figures = SENSE_BENCH.run(tmp_path, CASES / case)
 
     bench_run.assert_no_figures(done, figures, FIGURES)
 
@@ -130,13 +129,10 @@ def test_bad_cells_give_no_figure(tmp_path, case):
     ("t1_past_floor.spice", "cm_sense T1 reads no capacitance to the substrate"),
 ])
 def test_broken_cell_stops_the_run(tmp_path, case, message):
-    done, figures = run_bench(tmp_path, CASES / case)
+    done, figures = SENSE_BENCH.run(tmp_path, CASES / case)
 
     bench_run.assert_stopped(done, figures, message)
 
 
 def test_missing_cells_file_gives_no_figure(tmp_path):
-    done, figures = run_bench(tmp_path, tmp_path / "absent.spice")
-
-    bench_run.assert_no_figures(done, figures, FIGURES)
-    assert done.returncode != 0
+    SENSE_BENCH.assert_missing_cells_fail(tmp_path)

@@ -174,8 +174,7 @@ def test_an_unclosed_subcircuit_is_refused():
 
 def tree(tmp_path, design_text):
     """A copy of the files that the OTA's netlist rules read, with the library itself linked."""
-    for name in ("Makefile",):
-        shutil.copy(ROOT / name, tmp_path / name)
+    shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
     (tmp_path / "blocks" / "ota").mkdir(parents=True)
     for name in ("ota.sch", "ota.sym"):
         shutil.copy(ROOT / "blocks" / "ota" / name, tmp_path / "blocks" / "ota" / name)

@@ -224,19 +224,15 @@ def mirror_error(device, corner, gm_id, vds_out, vds_in):
     return math.exp(integral(vds_out) - integral(vds_in)) - 1.0
 
 
-def _capacitances(device, corner, vgs, vds):
-    return caps.capacitances(device.kind, corner.model, device.length_um, vgs,
-                             _window(vds, f"{device.name} at {corner.name}: "), finger_um=device.finger_um)
+def capacitances(device, corner, vgs, vds):
+    """Cgg, Cgd and cdg of the whole device; its drain current is (gm - s cdg) times the gate voltage."""
+    table = caps.capacitances(device.kind, corner.model, device.length_um, vgs,
+                              _window(vds, f"{device.name} at {corner.name}: "), finger_um=device.finger_um)
+    return tuple(float(table[name]) * device.width_um for name in ("cgg", "cgd", "cdg"))
 
 
 def capacitance(device, corner, vgs, vds):
-    table = _capacitances(device, corner, vgs, vds)
-    return float(table["cgg"]) * device.width_um, float(table["cgd"]) * device.width_um
-
-
-def transcapacitance(device, corner, vgs, vds):
-    """cdg of the whole device: its drain current is (gm - s cdg) times the gate voltage."""
-    return float(_capacitances(device, corner, vgs, vds)["cdg"]) * device.width_um
+    return capacitances(device, corner, vgs, vds)[:2]
 
 
 def drain_junction(device, corner, vdb):
@@ -507,8 +503,8 @@ def nodes(design, op):
     corner, b, d = op.corner, op.biases, design
     vcm = d.vcm_of_vdd * corner.vdd
     cc, rz, shunt = passive_values(design, corner)
-    cgg5, cgd5 = capacitance(d["M5"], corner, b["M5"].vgs, op.vds["M5"])
-    _, cgd1 = capacitance(d["M1"], corner, b["M1"].vgs, op.vds["M1"])
+    cgg5, cgd5, cdg5 = capacitances(d["M5"], corner, b["M5"].vgs, op.vds["M5"])
+    _, cgd1, cdg1 = capacitances(d["M1"], corner, b["M1"].vgs, op.vds["M1"])
     _, cgd3 = capacitance(d["M3"], corner, b["M3"].vgs, op.vds["M3"])
     _, cgd7 = capacitance(d["M7"], corner, b["M7"].vgs, op.vds["M7"])
     cgg9, _ = capacitance(d["M9"], corner, b["M9"].vgs, op.vds["M9"])
@@ -522,10 +518,8 @@ def nodes(design, op):
     gout = (output_conductance(d["M5"], corner, b["M5"].gm_id, op.vds["M5"], op.currents["M5"])
             + output_conductance(d["M7"], corner, b["M7"].gm_id, op.vds["M7"], op.currents["M7"]))
     # the pair's gate reaches its drain through cdg and through the gate-drain capacitance, both ahead of gm
-    cdg1 = transcapacitance(d["M1"], corner, b["M1"].vgs, op.vds["M1"]) + cgd1
-    cdg5 = transcapacitance(d["M5"], corner, b["M5"].vgs, op.vds["M5"])
     return Nodes(c1, cgd5, cout, MILLER_TOP_TO_SUB_F * cc / MILLER_GALLERY_F, g1, gout, b["M1"].gm, b["M3"].gm,
-                 b["M5"].gm, cdg1, cdg5, cc, rz, sense_resistance(corner), shunt,
+                 b["M5"].gm, cdg1 + cgd1, cdg5, cc, rz, sense_resistance(corner), shunt,
                  cgg9 + SENSE_MIDDLE_F + WIRING_CMFB_F)
 
 
@@ -570,11 +564,11 @@ def cmfb_loop(design, op, n, frequency=GRID_HZ):
     s = 2j * math.pi * frequency
     gm_error = b["M10"].gm
     cgg13, _ = capacitance(d["M13"], corner, b["M13"].vgs, op.vds["M13"])
-    cgg14, _ = capacitance(d["M14"], corner, b["M13"].vgs, op.vds["M14"])
+    cgg14, _, cdg14 = capacitances(d["M14"], corner, b["M13"].vgs, op.vds["M14"])
     _, cgd10 = capacitance(d["M10"], corner, b["M10"].vgs, op.vds["M10"])
     c_d = cgg13 + cgg14 + cgd10 + drain_junction(d["M10"], corner, op.vds["M13"]) \
         + drain_junction(d["M13"], corner, op.vds["M13"]) + WIRING_CMFB_F
-    cgg3, _ = capacitance(d["M3"], corner, b["M3"].vgs, op.vds["M3"])
+    cgg3, _, cdg3 = capacitances(d["M3"], corner, b["M3"].vgs, op.vds["M3"])
     cgg15, _ = capacitance(d["M15"], corner, b["M15"].vgs, op.vds["M15"])
     _, cgd16 = capacitance(d["M16"], corner, b["M16"].vgs, op.vds["M16"])
     c_g = 2 * cgg3 + cgg15 + cgd16 + drain_junction(d["M15"], corner, op.vg) \
@@ -582,8 +576,6 @@ def cmfb_loop(design, op, n, frequency=GRID_HZ):
         + WIRING_CMFB_F
     gm13 = b["M13"].gm
     gm14 = gm13 * op.currents["M14"] / op.currents["M13"]
-    cdg14 = transcapacitance(d["M14"], corner, b["M13"].vgs, op.vds["M14"])
-    cdg3 = transcapacitance(d["M3"], corner, b["M3"].vgs, op.vds["M3"])
     # a rise at the error amplifier's input takes half its gm from M10, which M13 and M14 mirror into M15
     v_d = (gm_error / 2) / (gm13 + s * c_d)
     v_g = -(gm14 - s * cdg14) * v_d / (b["M15"].gm + s * c_g)
