@@ -8,9 +8,9 @@ export PDK = ihp-sg13g2
 
 SIGNOFF_RUNS = $(addprefix signoff-,$(CONFIGS))
 
-.PHONY: all venv gallery ota-netlists ota-picture rules signoff $(SIGNOFF_RUNS) test ekv-study sizing-report design-point pending-check check sweeps clean
+.PHONY: all venv gallery ota-netlists ota-picture rules signoff $(SIGNOFF_RUNS) test ekv-study sizing-report cmfb-study design-point pending-check check sweeps clean
 
-all: gallery signoff sizing-report
+all: gallery signoff sizing-report cmfb-study
 
 # python environment, made only when the default PYTHON is used
 ifeq ($(PYTHON),$(VENV)/bin/python)
@@ -37,7 +37,7 @@ gallery: $(PYTHON_READY)
 
 # the OTA's netlists, written by xschem from its schematic and testbenches with the sizes of the design point;
 # the sizes and the benches' parameters are written from the design point first
-OTA_BENCHES = op ac noise
+OTA_BENCHES = op ac noise offset cmfb closedloop
 OTA_NETLISTS = build/ota/ota.spice $(OTA_BENCHES:%=build/ota/benches/%.spice)
 
 ota-netlists: $(OTA_NETLISTS) build/ota/design.spice
@@ -49,7 +49,8 @@ build/ota/sizes.tcl build/ota/design.spice &: blocks/ota/design.toml sg13analog/
 build/ota/ota.spice: blocks/ota/ota.sch blocks/ota/ota.sym build/ota/sizes.tcl sg13analog/netlist.py
 	$(PYTHON) -m sg13analog.netlist $< --sizes build/ota/sizes.tcl --out $@
 
-build/ota/benches/%.spice: benches/ota_%.sch benches/ota_loop.sch benches/ota_loop.sym blocks/ota/ota.sch \
+build/ota/benches/%.spice: benches/ota_%.sch benches/ota_loop.sch benches/ota_loop.sym benches/ota_unity.sch \
+	    benches/ota_unity.sym blocks/ota/ota.sch \
 	    blocks/ota/ota.sym build/ota/sizes.tcl sg13analog/netlist.py
 	$(PYTHON) -m sg13analog.netlist $< --sizes build/ota/sizes.tcl --bench ota --out $@
 
@@ -113,6 +114,11 @@ design-point: $(PYTHON_READY)
 sizing-report: signoff-ota $(PYTHON_READY)
 	$(PYTHON) -m sg13analog.sizing.report --cross-check --values build/signoff/ota/spec/values.csv
 
+# study:cmfb_loop_check on the schematic: the cmfb bench's margin beside the loop broken at the error amplifier's
+# sense input in a copy of the netlist, at every corner of the OTA's limits, through signoff sim
+cmfb-study: ota-netlists $(PYTHON_READY)
+	$(PYTHON) -m sg13analog.cmfb_loop
+
 # the project's own pending rows, which signoff does not judge; the library is imported for primitive:
 # rows, so the project's python runs the check
 pending-check: $(PYTHON_READY)
@@ -120,7 +126,7 @@ pending-check: $(PYTHON_READY)
 
 # the pending list is printed even after a failed run and then checked, and the first failing status is kept
 check: test ekv-study
-	@status=0; $(MAKE) --no-print-directory -k signoff sizing-report rules || status=$$?; \
+	@status=0; $(MAKE) --no-print-directory -k signoff sizing-report cmfb-study rules || status=$$?; \
 	echo; echo "pending rows:"; cat signoff/pending || status=1; \
 	if [ $$status -ne 0 ]; then echo "check failed before the pending list" >&2; fi; \
 	echo; if ! $(MAKE) --no-print-directory pending-check; then [ $$status -ne 0 ] || status=1; fi; \

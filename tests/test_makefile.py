@@ -68,7 +68,7 @@ def test_another_python_leaves_the_venv_alone(tmp_path):
     assert all(line.startswith("/some/python ") for line in commands)
     assert commands[0] == "/some/python blocks/primitives/layout.py"
     assert commands[-1] == "/some/python -m pytest -q tests"
-    assert sum("-m sg13analog.netlist " in line for line in commands) == 4
+    assert sum("-m sg13analog.netlist " in line for line in commands) == 7
 
 
 def rules_run(tmp_path, cells):

@@ -94,7 +94,7 @@ def test_the_netlist_carries_numbers(tmp_path, at_root):
     for mark in ("tcleval", "$::", "=?"):
         assert mark not in text
     assert re.search(r"(?m)^XM1 first_p INP tail tail sg13_lv_pmos w=\S+u l=0\.3u ng=\d+ m=1$", text)
-    assert len(re.findall(r"(?m)^X", text)) == 22 + 8
+    assert len(re.findall(r"(?m)^X", text)) == 25 + 8
 
 
 def test_a_half_width_pair_changes_the_pair_lines_alone(tmp_path, at_root):

@@ -102,12 +102,9 @@ def dense_pmos_bias(vicm):
     return change
 
 
-def dense_nmos_bias(vcm_of_vdd):
-    # the same for M11, with MB1, MB2 and M11 in one finger each
-    def change(design):
-        dense = fingers(design, MB1=1, MB2=1, M11=1)
-        return dataclasses.replace(dense, vcm_of_vdd=vcm_of_vdd)
-    return change
+def vcm_at(vcm_of_vdd):
+    # the error amplifier's tail is followed below the VDS window, so VCM alone moves it across its budget
+    return lambda design: dataclasses.replace(design, vcm_of_vdd=vcm_of_vdd)
 
 
 def dense_loads(driver_fingers):
@@ -135,12 +132,12 @@ def budget(design, corners, name, corner):
     pytest.param(HEADROOM, "ss_cold", vicm_raised(0.002), False, id="headroom-vicm+2mV"),
     pytest.param(TAIL, "ss_cold", dense_pmos_bias(0.397), True, id="tail-vicm0.397"),
     pytest.param(TAIL, "ss_cold", dense_pmos_bias(0.398), False, id="tail-vicm0.398"),
-    pytest.param(CMFB_TAIL, "ss_cold", dense_nmos_bias(0.514), True, id="cmfb-tail-vcm0.514"),
-    pytest.param(CMFB_TAIL, "ss_cold", dense_nmos_bias(0.513), False, id="cmfb-tail-vcm0.513"),
+    pytest.param(CMFB_TAIL, "ss_cold", vcm_at(0.522), True, id="cmfb-tail-vcm0.522"),
+    pytest.param(CMFB_TAIL, "ss_cold", vcm_at(0.521), False, id="cmfb-tail-vcm0.521"),
     pytest.param(CASCODE, "ss_cold", lambda design: fingers(design, MB5=4), True, id="cascode-MB5x4"),
     pytest.param(CASCODE, "ss_cold", lambda design: fingers(design, MB5=3), False, id="cascode-MB5x3"),
-    pytest.param(FIRST_STAGE, "ff_cold", dense_loads(272), True, id="first-stage-M5x272"),
-    pytest.param(FIRST_STAGE, "ff_cold", dense_loads(274), False, id="first-stage-M5x274"),
+    pytest.param(FIRST_STAGE, "ff_cold", dense_loads(280), True, id="first-stage-M5x280"),
+    pytest.param(FIRST_STAGE, "ff_cold", dense_loads(282), False, id="first-stage-M5x282"),
     pytest.param(GAIN, "ss_hot", load_length(1.0), True, id="gain-loads-L1"),
     pytest.param(GAIN, "ss_hot", load_length(0.5), False, id="gain-loads-L0.5"),
 ])
@@ -322,3 +319,20 @@ def test_no_balance_within_reach_is_refused(design, corners, monkeypatch):
     monkeypatch.setattr(ota, "operating_point", operating_point)
     with pytest.raises(ota.DesignError, match="balances the common-mode loop"):
         ota.center_common_mode(design, corners)
+
+
+# the error amplifier's tail below its saturation voltage
+
+def test_channel_fraction_of_the_error_tail(design, corners):
+    tt = by_name(corners, "tt")
+    tail, vgs = design["M11"], ota.bias(design["MB1"], tt).vgs
+    assert ota.channel_fraction(tail, tt, vgs, 0.0) == pytest.approx(0.0, abs=1e-12)
+    assert ota.channel_fraction(tail, tt, vgs, 0.3) > 0.999
+    low, high = (ota.channel_fraction(tail, tt, vgs, vds) for vds in (0.02, 0.06))
+    assert 0 < low < high < 1
+
+
+def test_an_error_tail_without_drain_voltage_fails(design, corners):
+    cold = ota.budget_corners(corners)[1]
+    with pytest.raises(ota.DesignError, match="the error amplifier's tail has no drain voltage"):
+        ota.operating_point(dataclasses.replace(design, vcm_of_vdd=0.3), cold)

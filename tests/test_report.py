@@ -21,12 +21,14 @@ LIMITS = {
     "input_noise": ("noise.vn_10meg_nv", None, 15.0, "nV/rtHz", False),
     "supply_current": ("op.idd_ma", None, 1.5, "mA", False),
     "cmfb_phase_margin": ("cmfb.phase_margin_deg", 45.0, None, "degrees", False),
+    "offset_sigma": ("offset.vos_mv", None, 2.0, "mV", False),
+    "closed_loop_bandwidth": ("closedloop.bw_mhz", 20.0, None, "MHz", True),
 }
 
 
 def figure(corner, **values):
     inside = dict(dc_gain_db=54.0, ugbw_hz=315e6, phase_margin_deg=67.0, noise_nv=10.5, supply_ma=0.84,
-                  cmfb_margin_deg=61.0)
+                  cmfb_margin_deg=61.0, offset_mv=1.2, closed_loop_hz=42e6)
     inside.update(values)
     return SimpleNamespace(corner=SimpleNamespace(name=corner), **inside)
 
@@ -168,6 +170,18 @@ def comparison(row, predicted, simulated, corner="tt"):
     ("supply_current", 0.928, 0.9, False),
     ("supply_current", 0.873, 0.9, True),
     ("supply_current", 0.872, 0.9, False),
+    ("cmfb_phase_margin", 62.0, 65.0, True),
+    ("cmfb_phase_margin", 61.99, 65.0, False),
+    ("cmfb_phase_margin", 68.0, 65.0, True),
+    ("cmfb_phase_margin", 68.01, 65.0, False),
+    ("offset_sigma", 1.25, 1.0, True),
+    ("offset_sigma", 1.251, 1.0, False),
+    ("offset_sigma", 0.75, 1.0, True),
+    ("offset_sigma", 0.749, 1.0, False),
+    ("closed_loop_bandwidth", 42.0, 40.0, True),
+    ("closed_loop_bandwidth", 42.01, 40.0, False),
+    ("closed_loop_bandwidth", 38.0, 40.0, True),
+    ("closed_loop_bandwidth", 37.99, 40.0, False),
 ])
 def test_bound_of_each_row(row, predicted, simulated, held):
     judged = comparison(row, predicted, simulated)
@@ -197,7 +211,10 @@ def test_comparison_of_the_run_values():
     figures = [figure(corner, supply_ma=0.885) for corner in CORNERS]
     compared = report.compare(figures, report.read_values(VALUES / "values.csv"), LIMITS)
     assert [(judged.row, judged.corner) for judged in compared] == \
-        [(row, corner) for row in report.BOUNDS for corner in CORNERS]
+        [(row, corner) for row in report.BOUNDS for corner in CORNERS if row != "offset_sigma" or corner == "tt"]
+    offset = next(judged for judged in compared if judged.row == "offset_sigma")
+    assert offset.predicted == pytest.approx(1.2)
+    assert offset.simulated == pytest.approx(0.9277595160320519)
     bandwidth = next(judged for judged in compared if judged.row == "unity_gain_bandwidth" and judged.corner == "tt")
     assert bandwidth.predicted == pytest.approx(315.0)
     assert bandwidth.difference == pytest.approx(100 * (315.0 - 333.5523) / 333.5523)
@@ -212,7 +229,8 @@ def test_comparison_of_the_run_values():
         "bound 5%" in printed
     assert not any(line.startswith(("PAST BOUND input_noise at ss_hot", "PAST BOUND supply_current"))
                    for line in printed)
-    assert printed[-1] == "6 of 10 predictions at tt and ss_hot are past their bounds"
+    assert "largest offset_sigma difference: +29.344% at tt, bound of 25% past at tt" in printed
+    assert printed[-1] == "11 of 15 predictions at tt and ss_hot are past their bounds"
 
 
 def test_layout_rows_are_left_out():
@@ -224,7 +242,8 @@ def test_layout_rows_are_left_out():
     ("nonfinite.csv", "line 9 of {path} has no finite number: inf"),
     ("duplicate.csv", "{path} holds supply_current at tt twice"),
     ("layout_only.csv", "{path} holds no schematic figures"),
-    ("columns.csv", "line 37 of {path} has 4 columns, not 5"),
+    ("columns.csv", "line 52 of {path} has 4 columns, not 5"),
+    ("statistic.csv", "line 37 of {path} names an unknown statistic: mean of 40 samples"),
     ("header.csv", "{path} has an unknown header: row,corner,value,unit,netlist"),
     ("netlist.csv", "line 33 of {path} names an unknown netlist: extracted"),
 ])
@@ -245,6 +264,7 @@ def test_missing_or_unreadable_values_fail(tmp_path):
     ("no_row.csv", "the simulated figures hold no input_noise at tt"),
     ("no_corner.csv", "the simulated figures hold no phase_margin at ss_hot_rc"),
     ("unit.csv", "the simulated unity_gain_bandwidth at tt is in Hz, not MHz"),
+    ("no_offset.csv", "the simulated figures hold no offset_sigma at tt"),
 ])
 def test_incomplete_values_fail(case, message):
     simulated = report.read_values(VALUES / case)
@@ -321,4 +341,4 @@ def test_report_beside_the_run_values(tmp_path, capsys):
                      r"( plus local changes)?$", printed, re.M)
     assert re.search(r"^PAST BOUND phase_margin at tt: [\d.]+ degrees predicted, 90.000 degrees simulated, "
                      r"difference -[\d.]+ degrees, bound 3 degrees$", printed, re.M)
-    assert re.search(r"^[1-9]\d* of 10 predictions at tt and ss_hot are past their bounds$", printed, re.M)
+    assert re.search(r"^[1-9]\d* of 15 predictions at tt and ss_hot are past their bounds$", printed, re.M)

@@ -155,3 +155,18 @@ C {lab_pin.sym} 1820 -210 2 0 {name=p91 sig_type=std_logic lab=load_gate}
 C {lab_pin.sym} 1780 -180 0 0 {name=p92 sig_type=std_logic lab=load_gate}
 C {lab_pin.sym} 1820 -150 2 0 {name=p93 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 -180 2 0 {name=p94 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -540 0 0 {name=M17 l=tcleval($::ota(M17_l)) w=tcleval($::ota(M17_w)) ng=tcleval($::ota(M17_ng)) m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -570 2 0 {name=p201 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2180 -540 0 0 {name=p202 sig_type=std_logic lab=error_p}
+C {lab_pin.sym} 2220 -540 2 0 {name=p203 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 -510 2 0 {name=p204 sig_type=std_logic lab=error_return}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -180 0 0 {name=M18 l=tcleval($::ota(M18_l)) w=tcleval($::ota(M18_w)) ng=tcleval($::ota(M18_ng)) m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -210 2 0 {name=p205 sig_type=std_logic lab=error_return}
+C {lab_pin.sym} 2180 -180 0 0 {name=p206 sig_type=std_logic lab=error_return}
+C {lab_pin.sym} 2220 -150 2 0 {name=p207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 -180 2 0 {name=p208 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -180 0 0 {name=M19 l=tcleval($::ota(M19_l)) w=tcleval($::ota(M19_w)) ng=tcleval($::ota(M19_ng)) m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -210 2 0 {name=p209 sig_type=std_logic lab=load_gate}
+C {lab_pin.sym} 1980 -180 0 0 {name=p210 sig_type=std_logic lab=error_return}
+C {lab_pin.sym} 2020 -150 2 0 {name=p211 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 -180 2 0 {name=p212 sig_type=std_logic lab=VSS}

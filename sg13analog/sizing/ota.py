@@ -224,6 +224,14 @@ def mirror_error(device, corner, gm_id, vds_out, vds_in):
     return math.exp(integral(vds_out) - integral(vds_in)) - 1.0
 
 
+def channel_fraction(device, corner, vgs, vds):
+    """The fraction of its saturated current that a device carries at |VDS| vds: 1 - I_R/I_F in the EKV form,
+    the reverse current being the forward one at VGS - n VDS; within a part in a thousand of 1 from about
+    6 n U_T up."""
+    p = _model(device.kind, corner.model, device.length_um, device.finger_um)
+    return 1.0 - float(ekv.id_per_w(p, vgs - p.n * vds)) / float(ekv.id_per_w(p, vgs))
+
+
 def capacitances(device, corner, vgs, vds):
     """Cgg, Cgd and cdg of the whole device; its drain current is (gm - s cdg) times the gate voltage."""
     table = caps.capacitances(device.kind, corner.model, device.length_um, vgs,
@@ -273,7 +281,8 @@ ROLES = {
     "M0": "tail", "M1": "pair", "M2": "pair", "M3": "load", "M4": "load",
     "M5": "driver", "M6": "driver", "M7": "source", "M8": "source",
     "M9": "cmfb pair", "M10": "cmfb pair", "M11": "cmfb tail", "M12": "cmfb load", "M13": "cmfb load",
-    "M14": "cmfb mirror", "M15": "cmfb diode", "M16": "cmfb boost",
+    "M14": "cmfb mirror", "M15": "cmfb diode", "M16": "cmfb boost", "M17": "cmfb return",
+    "M18": "cmfb return diode", "M19": "cmfb subtract",
     "MB1": "bias diode", "MB2": "bias mirror", "MB3": "bias diode", "MB4": "bias cascode diode",
     "MB5": "bias cascode",
 }
@@ -285,7 +294,8 @@ def check_design(design):
         raise DesignError(f"the design point has no {', '.join(missing)}")
     for name, device in design.devices.items():
         (check_pair if device.role == "pair" else check_device)(device)
-    for twin, other in (("M1", "M2"), ("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10"), ("M12", "M13")):
+    for twin, other in (("M1", "M2"), ("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10"), ("M12", "M13"),
+                         ("M18", "M19")):
         first, second = design[twin], design[other]
         if (first.kind, first.finger_um, first.length_um, first.fingers) != \
                 (second.kind, second.finger_um, second.length_um, second.fingers):
@@ -355,6 +365,15 @@ def operating_point(design, corner):
         errors[name] = mirror_error(d[name], corner, gm_id_n, drain, vds["MB1"])
         return d.ibias * _ratio(d[name], d["MB1"]) * (1 + errors[name])
 
+    def tail_out(drain):
+        # the error amplifier's tail leaves saturation at the 1.08 V corners, where its drain may fall below the
+        # swept window: its mirror error is read at the window's lowest drain voltage and its current scaled by
+        # the share that flows at its real drain voltage
+        if not drain > 0:
+            raise DesignError(f"at {corner.name} the error amplifier's tail has no drain voltage ({drain:.3f} V)")
+        current = nmos_out("M11", max(drain, LOWEST_VDS))
+        return current * channel_fraction(d["M11"], corner, biases["MB1"].vgs, drain)
+
     # first stage: the tail's drain sits one |VGS1| above VICM
     # the first passes may land below the window on the drawn current, so only the converged drain is judged
     tail = d["M0"].current
@@ -377,43 +396,54 @@ def operating_point(design, corner):
         put(name, tail / 2, vx)
     vg = biases["M3"].vgs
 
-    # common-mode loop at balance: M15 holds the loads' gate voltage, M16 adds a fixed current
+    # common-mode loop at balance: M15 holds the loads' gate voltage and M16 adds a fixed current; M14 copies
+    # M10's current into the loads' gate and M19 takes away M9's, copied by M17 into M18, so the error amplifier
+    # gives the difference of its halves and a common-mode step of its tail drops out
     put("M16", pmos_out("M16", vdd - vg), vdd - vg)
     load_error = mirror_error(d["M3"], corner, biases["M3"].gm_id, vx, vg)
     put("M15", currents["M3"] * _ratio(d["M15"], d["M3"]) / (1 + load_error), vg)
     errors["M3"] = load_error
-    current_14 = currents["M15"] - currents["M16"]
-    if not current_14 > 0:
-        raise DesignError(f"at {corner.name} the boost current {currents['M16'] * 1e6:.2f} uA exceeds what M15 "
-                          f"carries at the loads' gate voltage ({currents['M15'] * 1e6:.2f} uA)")
-    current_13 = current_14
-    for _ in range(3):
-        b13 = bias(d["M13"], corner, current_13)
-        errors["M14"] = mirror_error(d["M14"], corner, b13.gm_id, vdd - vg, b13.vgs)
-        current_13 = current_14 / (_ratio(d["M14"], d["M13"]) * (1 + errors["M14"]))
-    put("M14", current_14, vdd - vg)
-    put("M13", current_13, None)
-    vds["M13"] = biases["M13"].vgs
-    put("M10", current_13, None)
+    difference = currents["M15"] - currents["M16"]
     tail_e = d.ibias * _ratio(d["M11"], d["MB1"])
-    for _ in range(4):
-        current_9 = tail_e - current_13
-        if not 0 < current_9 < tail_e:
+    current_10 = tail_e / 2
+    for name in ("M14", "M17", "M19"):
+        errors[name] = 0.0
+    for _ in range(8):
+        current_9 = tail_e - current_10
+        b12, b13 = bias(d["M12"], corner, current_9), bias(d["M13"], corner, current_10)
+        current_17 = current_9 * _ratio(d["M17"], d["M12"]) * (1 + errors["M17"])
+        b18 = bias(d["M18"], corner, current_17)
+        errors["M14"] = mirror_error(d["M14"], corner, b13.gm_id, vdd - vg, b13.vgs)
+        errors["M17"] = mirror_error(d["M17"], corner, b12.gm_id, vdd - b18.vgs, b12.vgs)
+        errors["M19"] = mirror_error(d["M19"], corner, b18.gm_id, vg, b18.vgs)
+        gain_14 = _ratio(d["M14"], d["M13"]) * (1 + errors["M14"])
+        gain_19 = _ratio(d["M17"], d["M12"]) * (1 + errors["M17"]) * _ratio(d["M19"], d["M18"]) * (1 + errors["M19"])
+        # M14's copy of M10 less M19's copy of M9 makes up what M15 carries beyond M16
+        current_10 = (difference + gain_19 * tail_e) / (gain_14 + gain_19)
+        if not 0 < current_10 < tail_e:
             raise DesignError(f"at {corner.name} the common-mode loop cannot balance: M10 must carry "
-                              f"{current_13 * 1e6:.2f} uA of the error amplifier's {tail_e * 1e6:.2f} uA")
-        b10 = bias(d["M10"], corner, current_13)
+                              f"{current_10 * 1e6:.2f} uA of the error amplifier's {tail_e * 1e6:.2f} uA")
+        b10 = bias(d["M10"], corner, current_10)
         source = vcm - b10.vgs
-        tail_e = nmos_out("M11", source)
+        tail_e = tail_out(source)
+    current_9 = tail_e - current_10
+    current_17 = current_9 * _ratio(d["M17"], d["M12"]) * (1 + errors["M17"])
     put("M11", tail_e, source)
-    put("M9", current_9, None)
-    put("M12", current_9, None)
-    vds["M12"] = biases["M12"].vgs
+    for name, current in (("M10", current_10), ("M13", current_10), ("M9", current_9), ("M12", current_9)):
+        put(name, current, None)
+    put("M14", current_10 * gain_14, vdd - vg)
+    put("M18", current_17, None)
+    vds["M18"] = biases["M18"].vgs
+    put("M17", current_17, vdd - biases["M18"].vgs)
+    put("M19", current_17 * _ratio(d["M19"], d["M18"]) * (1 + errors["M19"]), vg)
+    for name in ("M12", "M13"):
+        vds[name] = biases[name].vgs
     vs = source + biases["M9"].vgs
     vds["M9"] = vdd - biases["M12"].vgs - source
     vds["M10"] = vdd - biases["M13"].vgs - source
 
     supply = (d.ibias + currents["MB2"] + currents["M0"] + currents["M7"] + currents["M8"] + currents["M16"]
-              + currents["M14"] + currents["M11"])
+              + currents["M14"] + currents["M11"] + currents["M17"])
     return Operating(corner, currents, biases, vds, errors, vx, vg, vs, source, supply)
 
 
@@ -439,6 +469,7 @@ class Figures:
     cmfb_ugbw_hz: float
     cmfb_margin_deg: float
     closed_loop_hz: float
+    offset_mv: float = math.nan
     budgets: dict = field(default_factory=dict)
 
     @property
@@ -566,19 +597,33 @@ def cmfb_loop(design, op, n, frequency=GRID_HZ):
     cgg13, _ = capacitance(d["M13"], corner, b["M13"].vgs, op.vds["M13"])
     cgg14, _, cdg14 = capacitances(d["M14"], corner, b["M13"].vgs, op.vds["M14"])
     _, cgd10 = capacitance(d["M10"], corner, b["M10"].vgs, op.vds["M10"])
-    c_d = cgg13 + cgg14 + cgd10 + drain_junction(d["M10"], corner, op.vds["M13"]) \
+    c_d = cgg13 + cgg14 + cgd10 + drain_junction(d["M10"], corner, corner.vdd - op.vds["M13"]) \
         + drain_junction(d["M13"], corner, op.vds["M13"]) + WIRING_CMFB_F
+    cgg12, _ = capacitance(d["M12"], corner, b["M12"].vgs, op.vds["M12"])
+    cgg17, _, cdg17 = capacitances(d["M17"], corner, b["M12"].vgs, op.vds["M17"])
+    _, cgd9 = capacitance(d["M9"], corner, b["M9"].vgs, op.vds["M9"])
+    c_p = cgg12 + cgg17 + cgd9 + drain_junction(d["M9"], corner, corner.vdd - op.vds["M12"]) \
+        + drain_junction(d["M12"], corner, op.vds["M12"]) + WIRING_CMFB_F
+    cgg18, _ = capacitance(d["M18"], corner, b["M18"].vgs, op.vds["M18"])
+    cgg19, cgd19, cdg19 = capacitances(d["M19"], corner, b["M18"].vgs, op.vds["M19"])
+    c_r = cgg18 + cgg19 + drain_junction(d["M18"], corner, op.vds["M18"]) \
+        + drain_junction(d["M17"], corner, op.vds["M17"]) + WIRING_CMFB_F
     cgg3, _, cdg3 = capacitances(d["M3"], corner, b["M3"].vgs, op.vds["M3"])
     cgg15, _ = capacitance(d["M15"], corner, b["M15"].vgs, op.vds["M15"])
     _, cgd16 = capacitance(d["M16"], corner, b["M16"].vgs, op.vds["M16"])
-    c_g = 2 * cgg3 + cgg15 + cgd16 + drain_junction(d["M15"], corner, op.vg) \
+    c_g = 2 * cgg3 + cgg15 + cgd16 + cgd19 + drain_junction(d["M15"], corner, op.vg) \
         + drain_junction(d["M14"], corner, op.vds["M14"]) + drain_junction(d["M16"], corner, op.vds["M16"]) \
-        + WIRING_CMFB_F
-    gm13 = b["M13"].gm
+        + drain_junction(d["M19"], corner, op.vg) + WIRING_CMFB_F
+    gm12, gm13, gm18 = b["M12"].gm, b["M13"].gm, b["M18"].gm
     gm14 = gm13 * op.currents["M14"] / op.currents["M13"]
-    # a rise at the error amplifier's input takes half its gm from M10, which M13 and M14 mirror into M15
+    gm17 = gm12 * op.currents["M17"] / op.currents["M12"]
+    gm19 = gm18 * op.currents["M19"] / op.currents["M18"]
+    # a rise at the error amplifier's input takes half its gm from M10, which M13 and M14 mirror into M15, and
+    # gives half its gm to M9, which M12, M17, M18 and M19 mirror out of M15
     v_d = (gm_error / 2) / (gm13 + s * c_d)
-    v_g = -(gm14 - s * cdg14) * v_d / (b["M15"].gm + s * c_g)
+    v_p = (gm_error / 2) / (gm12 + s * c_p)
+    v_r = (gm17 - s * cdg17) * v_p / (gm18 + s * c_r)
+    v_g = -((gm14 - s * cdg14) * v_d + (gm19 - s * cdg19) * v_r) / (b["M15"].gm + s * c_g)
     solution = _second_stage(n, s, -(n.gm3 - s * cdg3) * v_g, common=True)
     return -solution[:, 3]
 
@@ -631,7 +676,8 @@ def evaluate(design, corner, with_noise=True):
         ota = closedloop.Ota.from_figures(closedloop.decibels(gain), ugbw, phase_margin_deg=min(180 + phase, 89.9))
         bandwidth = closedloop.f3db(closedloop.Stage(STAGE_GAIN, cin_f=cin), ota)
     return Figures(corner, op, closedloop.decibels(gain), ugbw, 180 + phase, p2, zero, n.rz, n.cc, n.c1, n.cout,
-                   n.gm1, n.gm5, noise_nv, noise_half, cmfb_ugbw, 180 + cmfb_phase, bandwidth)
+                   n.gm1, n.gm5, noise_nv, noise_half, cmfb_ugbw, 180 + cmfb_phase, bandwidth,
+                   offset_sigma(design, op) * 1e3)
 
 
 # budgets and hazards
@@ -758,11 +804,14 @@ PMOS_UNIT_FINGERS = 6          # MB3 carries the reference in six fingers
 NMOS_UNIT_FINGERS = 8          # MB1 sinks the reference in eight fingers
 DRIVER = dict(kind="nmos", finger_um=2.0, length_um=0.3)
 DRIVER_GM_ID = 10.0            # at ss_hot
-ERROR_PAIR = dict(kind="nmos", finger_um=4.0, length_um=0.5, fingers=8)
+# the error pair is short and narrow, so that its gate-source capacitance, through which VCM reaches the
+# sense midpoint via the tail, stays small against the midpoint's own capacitance (study:cmfb_loop_check)
+ERROR_PAIR = dict(kind="nmos", finger_um=2.0, length_um=0.3, fingers=2)
 ERROR_LOAD = dict(kind="pmos", finger_um=4.0, length_um=0.5, fingers=4)
-BOOST_FINGERS = 12
+BOOST_FINGERS = 16
+RETURN_FINGERS = 4             # M18 and M19 carry half the error amplifier's 20 uA tail
 CC_UNITS = 2
-SHUNT = Passive(0.0, 5.0, 5.0, 1)
+SHUNT = Passive(0.0, 6.0, 6.0, 1)
 RZ_WIDTH_UM = 1.0
 VICM_STEP = 0.01
 
@@ -797,8 +846,12 @@ def initial_design(corners):
         "M13": _device("M13", IBIAS / 2, **ERROR_LOAD),
         "M14": _device("M14", IBIAS / 2, **ERROR_LOAD),
         "M16": _device("M16", BOOST_FINGERS * unit_p, BOOST_FINGERS, **PMOS_MIRROR),
+        "M17": _device("M17", IBIAS / 2, **ERROR_LOAD),
+        "M18": _device("M18", IBIAS / 2, RETURN_FINGERS, **NMOS_MIRROR),
+        "M19": _device("M19", IBIAS / 2, RETURN_FINGERS, **NMOS_MIRROR),
     }
-    boost = devices["M16"].current + IBIAS / 2
+    # at balance M14's copy of M10 and M19's copy of M9 cancel, so M15 carries M16's current
+    boost = devices["M16"].current
     devices["M15"] = _device("M15", boost, max(1, round(first.load_fingers * boost / (tail / 2))), **load)
     return devices
 
@@ -840,8 +893,8 @@ COMMON_MODE_STEPS = range(-8, 13)
 
 def center_common_mode(design, corners):
     """M15 with the finger count, near the first estimate, whose output common mode lies nearest to VCM at
-    its worst corner. The balance of the error amplifier rests on M14's error at the loads' gate voltage, so
-    the estimate from the drawn ratios alone left the outputs 30 mV high."""
+    its worst corner. The balance of the error amplifier rests on the errors of M14, M17 and M19 at their real
+    drain voltages, so the drawn ratios alone do not place it."""
     first = design["M15"].fingers
     best, best_error = None, math.inf
     for step in COMMON_MODE_STEPS:
@@ -938,7 +991,7 @@ def size_cc(design, corners):
 
 # budgets that no second stage within the supply-current row meets; they are recorded in the design
 # point with their figures instead of refusing every candidate
-RECORDED_BUDGETS = ("p2/fu",)
+RECORDED_BUDGETS = ("p2/fu", "CMFB tail VDS over its saturation voltage")
 PHASE_MARGIN_TARGET = 63.0
 
 

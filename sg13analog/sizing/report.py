@@ -4,6 +4,7 @@ sign-off run is given, beside its simulated figures."""
 import argparse
 import csv
 import math
+import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -31,8 +32,12 @@ class ReportError(Exception):
     pass
 
 
+# the rows set beside simulated figures, the offset sigma and the stretch row added
+COMPARED = {**PREDICTED, OFFSET_ROW: ("offset_mv", 1.0), STRETCH_ROW: ("closed_loop_hz", 1e-6)}
+
+
 def value(figure, row):
-    attribute, scale = PREDICTED[row]
+    attribute, scale = COMPARED[row]
     return getattr(figure, attribute) * scale
 
 
@@ -116,9 +121,9 @@ def predict(design, limits_path=ota.LIMITS):
 
 # cross-check of p2
 
-# Rz is shorted in the deck, because the Miller approximation's p2 is the pole of the stage without it;
-# with Rz in place the second and third poles of the design point form a complex pair
-SHORTED_RZ_OHM = 1e-3
+# Rz is left out of the deck and Cc joins the first-stage output, because the Miller approximation's p2 is the
+# pole of the stage without it; with Rz in place the second and third poles of the design point form a complex
+# pair, and a 1 mohm short in its place left ngspice's pole search at its iteration limit
 
 
 def second_stage_deck(design, corner):
@@ -149,9 +154,8 @@ def second_stage_deck(design, corner):
         f"ehold hold 0 value={{{b['M5'].vgs:.6f} + 10 * (v(out) - {vcm:.6f})}}",
         f"xm5 out x 0 0 {sweep.TYPES['nmos']} w={m5.width_um:g}u l={m5.length_um:g}u ng={m5.fingers}",
         f"xm7 out vb vdd vdd {sweep.TYPES['pmos']} w={m7.width_um:g}u l={m7.length_um:g}u ng={m7.fingers}",
-        f"rz x m {SHORTED_RZ_OHM:g}",
-        f"cc m out {n.cc:.6g}",
-        f"ctop m 0 {n.ctop:.6g}",
+        f"cc x out {n.cc:.6g}",
+        f"ctop x 0 {n.ctop:.6g}",
         f"cload out 0 {load + n.shunt:.6g}",
         f"rsense out 0 {n.sense:.6g}",
         ".control",
@@ -200,15 +204,22 @@ def cross_check(design, corner, runs=RUNS, pdk_root=None):
 
 # simulated figures
 
-# row: bound of predicted minus simulated and its unit, where % is of the simulated value
+# row: bound of predicted minus simulated and its unit, where % is of the simulated value; the offset's bound
+# allows twice the 11% standard error of a sigma taken from 40 samples
 BOUNDS = {
     "dc_gain": (1.0, "dB"),
     "unity_gain_bandwidth": (5.0, "%"),
     "phase_margin": (3.0, "degrees"),
     "input_noise": (5.0, "%"),
     "supply_current": (3.0, "%"),
+    "cmfb_phase_margin": (3.0, "degrees"),
+    "offset_sigma": (25.0, "%"),
+    "closed_loop_bandwidth": (5.0, "%"),
 }
 JUDGED_CORNERS = ("tt", "ss_hot")
+# rows simulated at one corner only, over mismatch samples
+SAMPLED_ROWS = {OFFSET_ROW: (OFFSET_CORNER,)}
+SAMPLED_WHERE = re.compile(r"sigma of \d+ samples")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("schematic", "layout")
 
@@ -234,7 +245,8 @@ class Comparison:
 
 
 def read_values(path):
-    """The schematic figures of a sign-off run as {(row, corner): (value, unit)}; layout lines are split only."""
+    """The schematic figures of a sign-off run as {(row, corner): (value, unit)}; layout lines are split only. A
+    row over mismatch samples names its corner and its statistic, as in "tt, sigma of 40 samples"."""
     try:
         with open(path, newline="") as file:
             table = list(csv.reader(file))
@@ -249,11 +261,14 @@ def read_values(path):
     for number, line in enumerate(table[1:], start=2):
         if len(line) != len(VALUES_HEADER):
             raise ReportError(f"line {number} of {path} has {len(line)} columns, not {len(VALUES_HEADER)}")
-        row, corner, text, unit, netlist = line
+        row, where, text, unit, netlist = line
         if netlist not in NETLISTS:
             raise ReportError(f"line {number} of {path} names an unknown netlist: {netlist}")
         if netlist != "schematic":
             continue
+        corner, _, statistic = where.partition(", ")
+        if statistic and not SAMPLED_WHERE.fullmatch(statistic):
+            raise ReportError(f"line {number} of {path} names an unknown statistic: {statistic}")
         try:
             figure = float(text)
         except ValueError:
@@ -291,7 +306,8 @@ def commit(root=sweep.ROOT):
 
 
 def compare(figures, simulated, limits):
-    """A Comparison of every row of BOUNDS at every corner of the figures, row by row in corner order."""
+    """A Comparison of every row of BOUNDS at every corner of the figures, or at its own corners for a row over
+    mismatch samples, row by row in corner order."""
     names = [figure.corner.name for figure in figures]
     for corner in JUDGED_CORNERS:
         if corner not in names:
@@ -299,7 +315,10 @@ def compare(figures, simulated, limits):
     result = []
     for row in BOUNDS:
         unit = limits[row][3]
-        for figure in figures:
+        chosen = [figure for figure in figures if figure.corner.name in SAMPLED_ROWS.get(row, names)]
+        if not chosen:
+            raise ReportError(f"no prediction at {', '.join(SAMPLED_ROWS[row])}, where {row} is simulated")
+        for figure in chosen:
             corner = figure.corner.name
             if (row, corner) not in simulated:
                 raise ReportError(f"the simulated figures hold no {row} at {corner}")
@@ -338,12 +357,13 @@ def simulated_lines(comparisons, source):
     corners = list(dict.fromkeys(comparison.corner for comparison in comparisons))
     out.append(f"{'row':<22} {'':<28} " + " ".join(f"{corner:>10}" for corner in corners))
     for row in BOUNDS:
-        chosen = [comparison for comparison in comparisons if comparison.row == row]
-        unit = chosen[0].unit
-        out.append(_row(row, f"predicted ({unit})", 28, [comparison.predicted for comparison in chosen]))
-        out.append(_row("", f"simulated ({unit})", 28, [comparison.simulated for comparison in chosen]))
-        out.append(_row("", "difference, bound " + _bound_text(row), 28,
-                        [comparison.difference for comparison in chosen]))
+        chosen = {comparison.corner: comparison for comparison in comparisons if comparison.row == row}
+        unit = next(iter(chosen.values())).unit
+        for label, number in ((f"predicted ({unit})", lambda comparison: comparison.predicted),
+                              (f"simulated ({unit})", lambda comparison: comparison.simulated),
+                              ("difference, bound " + _bound_text(row), lambda comparison: comparison.difference)):
+            cells = [f"{number(chosen[corner]):10.3f}" if corner in chosen else f"{'-':>10}" for corner in corners]
+            out.append(f"{row if label.startswith('predicted') else '':<22} {label:<28} " + " ".join(cells))
     out.append("")
 
     judged = " and ".join(JUDGED_CORNERS)
@@ -351,8 +371,10 @@ def simulated_lines(comparisons, source):
     for row in BOUNDS:
         chosen = largest(comparisons, row)
         verdict = "past" if any(comparison.row == row for comparison in beyond) else "held"
+        at = " and ".join(corner for corner in JUDGED_CORNERS
+                          if any(comparison.row == row and comparison.corner == corner for comparison in comparisons))
         out.append(f"largest {row} difference: {_difference_text(chosen)} at {chosen.corner}, "
-                   f"bound of {_bound_text(row)} {verdict} at {judged}")
+                   f"bound of {_bound_text(row)} {verdict} at {at}")
     for comparison in beyond:
         out.append(f"PAST BOUND {comparison.row} at {comparison.corner}: {comparison.predicted:.3f} {comparison.unit} "
                    f"predicted, {comparison.simulated:.3f} {comparison.unit} simulated, "

@@ -1,0 +1,1 @@
+corner = ["tt", "ss_hot", "ff_cold"]

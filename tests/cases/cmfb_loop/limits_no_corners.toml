@@ -1,0 +1,5 @@
+[[spec]]
+name = "cmfb_phase_margin"
+figure = "cmfb.phase_margin_deg"
+min = 45
+unit = "degrees"

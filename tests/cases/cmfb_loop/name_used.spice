@@ -1,0 +1,4 @@
+.subckt ota VDD VSS OUTP OUTN VCM nbias
+XM9 error_p sense error_tail VSS sg13_lv_nmos w=4u l=0.3u ng=2 m=1
+XCINJ cmfb_inject VSS cap_cmim w=6u l=6u m=1
+.ends

@@ -1,0 +1,6 @@
+.subckt ota VDD VSS OUTP OUTN VCM nbias
+XM9 error_p sense error_tail VSS sg13_lv_nmos w=4u l=0.3u ng=2 m=1
+.subckt ota_loop OUTP OUTN INP INN IN
+LHOLDP INP net1 1G m=1
+.ends
+.end

@@ -42,6 +42,9 @@ Each transistor is one instance with `w` the finger width times the finger count
 | M14 | CMFB mirror | pmos | `load_gate` | `error_n` | `VDD` | `VDD` |
 | M15 | CMFB diode | nmos | `load_gate` | `load_gate` | `VSS` | `VSS` |
 | M16 | CMFB boost | pmos | `load_gate` | `pbias` | `VDD` | `VDD` |
+| M17 | CMFB return | pmos | `error_return` | `error_p` | `VDD` | `VDD` |
+| M18 | CMFB return diode | nmos | `error_return` | `error_return` | `VSS` | `VSS` |
+| M19 | CMFB subtract | nmos | `load_gate` | `error_return` | `VSS` | `VSS` |
 | MB1 | bias diode | nmos | `nbias` | `nbias` | `VSS` | `VSS` |
 | MB2 | bias mirror | nmos | `cascode` | `nbias` | `VSS` | `VSS` |
 | MB3 | bias diode | pmos | `pbias` | `pbias` | `VDD` | `VDD` |
@@ -54,6 +57,8 @@ Each transistor is one instance with `w` the finger width times the finger count
 | CCP, CCN | Cc, cmim | `miller_p`, `miller_n` (top plate) | `OUTP`, `OUTN` (bottom plate) | `cc_width`, `cc_length`, `cc_units` as `m` |
 | RSP, RSN | sense resistor, rhigh | `OUTP`, `OUTN` | `sense` | `sense_width`, `sense_length`, `sense_bends` as `b` |
 | CSP, CSN | sense shunt, cmim | `sense` (top plate) | `OUTP`, `OUTN` (bottom plate) | `sense_shunt_width`, `sense_shunt_length`, `sense_shunt_units` as `m` |
+
+The error amplifier's output is the difference of its two halves. M14 copies M10's current into `load_gate`, and M19 takes away M9's current, which M17 copies from M12 into the diode M18. M16 supplies the rest of M15's current, so at balance the two halves carry equal currents and the sense midpoint sits at VCM. A common-mode step of the error pair's tail reaches both halves and drops out of the difference. Without M17 to M19 the output came from M10 alone, the tail's conductance made the gain from VCM about 6 % larger than the gain from the midpoint, and the loop gain derived at the midpoint turned negative at low frequency (section CMFB loop study).
 
 The resistors' bodies are on `VSS`. The sense midpoint is the net `sense`, which a testbench reaches as `v(xdut.sense)`. The bottom plate of every MIM (Metal5, which faces the substrate) is on the low-impedance output.
 
