@@ -76,7 +76,7 @@ def test_study_deck_refusals(case, message):
 # margins and the bound
 
 def test_read_margins_skips_other_lines():
-    assert margins("derived.log") == {"tt": 68.06, "ss_hot": 70.609, "ff_cold": 63.847}
+    assert margins("derived.txt") == {"tt": 68.06, "ss_hot": 70.609, "ff_cold": 63.847}
 
 
 def test_limit_corners_keep_their_order():
@@ -86,11 +86,11 @@ def test_limit_corners_keep_their_order():
 # swapping the logs flips the sign of every difference
 @pytest.mark.parametrize("swapped", [False, True])
 @pytest.mark.parametrize("broken, largest, held", [
-    ("inside.log", 2.99, True),
-    ("past.log", 3.01, False),
+    ("inside.txt", 2.99, True),
+    ("past.txt", 3.01, False),
 ])
 def test_bound_of_three_degrees(broken, largest, held, swapped, capsys):
-    logs = [broken, "derived.log"] if swapped else ["derived.log", broken]
+    logs = [broken, "derived.txt"] if swapped else ["derived.txt", broken]
     pairs = cmfb_loop.compare(margins(logs[0]), margins(logs[1]), CORNERS)
     assert [pair.corner for pair in pairs] == CORNERS
     assert [pair.held for pair in pairs] == [True, held, True]
@@ -120,31 +120,31 @@ def test_worst_of_equal_differences_is_the_first():
 # failing inputs
 
 def test_missing_log_fails(tmp_path, capsys):
-    assert study("derived.log", tmp_path / "broken.log") == 1
-    assert "broken.log is missing" in capsys.readouterr().err
+    assert study("derived.txt", tmp_path / "broken.txt") == 1
+    assert "broken.txt is missing" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("log, message", [
-    ("empty.log", "no cmfb figures were printed"),
-    ("garbled.log", "cmfb at ss_hot printed no figures: ngspice: Error: no such vector loop_db"),
-    ("twice.log", "cmfb at tt is printed twice"),
-    ("no_margin.log", "cmfb at ss_hot printed no phase_margin_deg (loop_crossings=2, loop_low=94.6)"),
+    ("empty.txt", "no cmfb figures were printed"),
+    ("garbled.txt", "cmfb at ss_hot printed no figures: ngspice: Error: no such vector loop_db"),
+    ("twice.txt", "cmfb at tt is printed twice"),
+    ("no_margin.txt", "cmfb at ss_hot printed no phase_margin_deg (loop_crossings=2, loop_low=94.6)"),
 ])
 def test_unreadable_margins_fail(log, message, capsys):
     with pytest.raises(StudyError, match=re.escape(f"{log}: {message}")):
         margins(log)
-    assert study("derived.log", log) == 1
-    assert study(log, "inside.log") == 1
+    assert study("derived.txt", log) == 1
+    assert study(log, "inside.txt") == 1
     assert capsys.readouterr().err.count(message) == 2
 
 
 @pytest.mark.parametrize("label", ["derived", "broken"])
 @pytest.mark.parametrize("log, message", [
-    ("short.log", "loop has no margin at ss_hot"),
-    ("extra.log", "loop has margins at corners outside the limits: sf"),
+    ("short.txt", "loop has no margin at ss_hot"),
+    ("extra.txt", "loop has margins at corners outside the limits: sf"),
 ])
 def test_corners_other_than_the_limits_fail(log, message, label, capsys):
-    logs = [log, "inside.log"] if label == "derived" else ["derived.log", log]
+    logs = [log, "inside.txt"] if label == "derived" else ["derived.txt", log]
     with pytest.raises(StudyError, match=f"the {label} {message}"):
         cmfb_loop.compare(margins(logs[0]), margins(logs[1]), CORNERS)
     assert study(*logs) == 1
@@ -156,12 +156,12 @@ def test_limits_without_corners_fail(tmp_path, capsys):
         cmfb_loop.limit_corners(CASES / "limits_no_corners.toml")
     with pytest.raises(StudyError, match="cannot be read"):
         cmfb_loop.limit_corners(tmp_path / "limits.toml")
-    assert study("derived.log", "inside.log", limits=CASES / "limits_no_corners.toml") == 1
+    assert study("derived.txt", "inside.txt", limits=CASES / "limits_no_corners.toml") == 1
     assert "name no corners" in capsys.readouterr().err
 
 
 def test_limits_with_bare_corner_names_fail():
-    assert study("derived.log", "inside.log", limits=CASES / "limits_corner_names.toml") == 1
+    assert study("derived.txt", "inside.txt", limits=CASES / "limits_corner_names.toml") == 1
 
 
 def test_limits_with_a_corner_twice_fail():
