@@ -30,14 +30,14 @@ The form of this table (the six columns, a severity of high, medium or low, no e
      - A true offset sigma of 3.3 mV reads 2.0 mV and passes, because the sigma of absolute values is about 0.6 of the true sigma. Dividing the unity-gain output by the loop gain also made the figure about 600 times too small.
      - high
      - The ``offset`` bench prints the signed offset Vout,diff·(1+A)/A, and the row takes the sigma of the signed figures.
-     - Step 9: the ``offset`` bench must read an ideal 2 mV source in series with one input as 2.0 mV within 5%.
-     - not built
+     - ``tests/test_ota_benches.py`` runs the ``offset`` bench at tt without mismatch with an ideal 2 mV source in series with INP and reads +2.0 mV within 5 %, in series with INN and reads −2.0 mV, and without a source reads within 0.1 mV of zero. signoff holds ``offset_sigma/schematic`` at 0.928 mV over 40 samples (CI run of commit 7dca824), and 300 samples give 0.929 mV against the Pelgrom prediction of 0.991 mV (OTA, Figures on the schematic).
+     - built
    * - R2
      - The ``ac``, ``noise`` and ``offset`` benches tied the inputs to VCM (0.54 V at ss_hot). With the PMOS pair's \|VGS\| near 0.51 V the tail leaves saturation at 1.08 V, and gain, bandwidth and noise fail together at ss_hot.
      - high
      - VICM is an output of synthesis, from the headroom budget at ss_hot and at ss and -40 C, both at 1.08 V. The design point sets it to 0.41 V, with 47 mV and 2 mV left at the two corners. Every bench holds the inputs at VICM, read from ``build/ota/design.spice``, which ``python -m sg13analog.sizing.xschem_sizes`` writes from the design point and ``[spice] include`` loads. A bench that closes a DC loop feeds back the differential output alone through 1 GH (see T1).
-     - ``python -m sg13analog.sizing.report`` prints the headroom budget, and ``tests/test_ota.py`` refuses a VICM just past it at each corner. The ``op``, ``ac`` and ``noise`` benches hold the inputs at VICM, and signoff met gain, bandwidth and noise on the schematic at ss_hot and every other corner (Sizing, Predicted and simulated, CI run of commit 1a93869). The ``offset`` bench comes in step 9.
-     - partly built
+     - ``python -m sg13analog.sizing.report`` prints the headroom budget, and ``tests/test_ota.py`` refuses a VICM just past it at each corner. The ``op``, ``ac``, ``noise``, ``offset`` and ``cmfb`` benches hold the inputs at VICM, and the ``closedloop`` bench holds its summing nodes there. signoff met gain, bandwidth and noise on the schematic at ss_hot and every other corner (Sizing, Predicted and simulated, CI run of commit 7dca824).
+     - built
    * - R3
      - The planted fault deletes the ptap ring around M3 and M4, yet LVS still matches, because signoff treats ptap1 as a wire and other ties reach the substrate. LU.b can still pass with other ties within 20 um, so the fault is never caught.
      - medium
@@ -47,20 +47,20 @@ The form of this table (the six columns, a severity of high, medium or low, no e
    * - R4
      - The ``cmfb`` bench broke the loop at the error amplifier's output. That net lies inside the extracted cell, which a deck cannot cut, so the binding row never gets a figure.
      - high
-     - The loop gain is derived without opening the loop, as T = Vs/(VCM − Vs) from the sense midpoint Vs, which the layout labels so that the deck can probe it. The first derivation from the outputs, T = H/(1 − H), was dropped after Q1.
-     - Steps 9 and 11: the derived margin against a loop broken in a bench-only copy of the schematic and then of the extracted netlist, at the seven corners of the OTA's limits (see S1, Q1 and T3).
-     - not built
+     - The loop gain is derived without opening the loop, as T = Vs/(VCM − Vs) from the sense midpoint Vs, which the layout labels so that the deck can probe it. The first derivation from the outputs, T = H/(1 − H), was dropped after Q1. The ``cmfb`` bench prints the margin only for a loop that crosses 0 dB once and is positive and above 1 at 1 Hz.
+     - ``make cmfb-study`` sets the ``cmfb`` bench's margin beside a loop broken at M9's gate in a copy of the schematic's netlist, at the seven corners of the OTA's limits. They agree within 2.04 degrees (CI run of commit 7dca824, OTA, CMFB loop study). ``tests/test_ota_benches.py`` holds the margin lines against a hand value and expects no margin from loops with no crossing, three crossings or the wrong sign. Step 11: the same comparison on a copy of the extracted netlist.
+     - partly built
    * - R5
      - At 280 uA per side gm5 is near 2.5 mS. With C1 near 0.15 pF from Cgs5 at L = 0.5 um the effective load reaches 1.1 pF, and p2/fu falls well below 2.2.
      - high
-     - Synthesis sizes gm5 from CL + C1 + CL·C1/Cc with C1 from Cgg and Cgd, and refuses a design point whose p2/fu is below 2.2 at any of the seven corners unless the point records that miss with its figure. The design point misses it at every corner (1.189 at ff_cold_rc to 1.877 at ss_hot_rc), because the unity-gain bandwidth spreads more than 2:1 with a fixed reference. Its phase margin, with Rz's zero and each stage's feedforward through cdg, is 63.0 to 71.4 degrees predicted and 65.3 to 73.3 degrees on the schematic (Sizing, Design point).
-     - ``python -m sg13analog.sizing.report`` prints p2/fu at the seven corners, and ``tests/test_ota.py`` refuses a p2/fu whose recorded figure differs. ``report --cross-check`` holds p2 at tt against ngspice ``.pz`` of the second stage (0.926). The report sets the predicted phase margin beside the schematic's at the seven corners, within 1.7 to 2.7 degrees (CI run of commit 1a93869). Step 11: the extracted phase margin.
+     - Synthesis sizes gm5 from CL + C1 + CL·C1/Cc with C1 from Cgg and Cgd, and refuses a design point whose p2/fu is below 2.2 at any of the seven corners unless the point records that miss with its figure. The design point misses it at every corner (1.187 at ff_cold_rc to 1.879 at ss_hot_rc), because the unity-gain bandwidth spreads more than 2:1 with a fixed reference. Its phase margin, with Rz's zero and each stage's feedforward through cdg, is 63.2 to 71.7 degrees predicted and 65.4 to 73.5 degrees on the schematic (Sizing, Design point).
+     - ``python -m sg13analog.sizing.report`` prints p2/fu at the seven corners, and ``tests/test_ota.py`` refuses a p2/fu whose recorded figure differs. ``report --cross-check`` holds p2 at tt against ngspice ``.pz`` of the second stage (0.925). The report sets the predicted phase margin beside the schematic's at the seven corners, within 1.6 to 2.7 degrees (CI run of commit 7dca824). Step 11: the extracted phase margin.
      - partly built
    * - R6
      - With one length for every device of a type, M5 must be short for p2 while M3 must be long for gain and offset. The DC gain budget fell to about 47 dB.
      - high
      - The EKV fit stays on one reference device of each type. Sweeps at 0.13, 0.5 and 1.0 um give each length's Early voltage and Cgg, and synthesis chooses a length per role, with cascoded first-stage loads as the fallback. The reference fit scaled by W/L misses the other lengths (up to 890%), so each swept length also has its own fit of the same form, which sizing reads.
-     - Step 5: ``python -m sg13analog.sizing.ekv`` prints the length-scaling errors, three ways, and each length's own fit and Early voltage; ``tests/test_ekv.py`` fails when an own fit passes 5%. The sizing report holds the predicted DC gain against the schematic's at the seven corners, 0.507 dB low at ss_hot (CI run of commit 1a93869). Step 11: against the extracted netlist.
+     - Step 5: ``python -m sg13analog.sizing.ekv`` prints the length-scaling errors, three ways, and each length's own fit and Early voltage; ``tests/test_ekv.py`` fails when an own fit passes 5%. The sizing report holds the predicted DC gain against the schematic's at the seven corners, 0.590 dB low at ss_hot (CI run of commit 7dca824). Step 11: against the extracted netlist.
      - partly built
    * - R7
      - With a fixed IBIAS the pair's gm/ID falls from about 12 at 27 C to 9.3 at 125 C. A 70 uA tail then gives gm1 = 0.33 mS and a noise of 13.9 to 15.3 nV/rtHz against a limit of 15.
@@ -119,9 +119,9 @@ The form of this table (the six columns, a severity of high, medium or low, no e
    * - S1
      - The derived T = H/(1 − H) needs equal gain from VCM and from the sensed average. At ss_hot the error amplifier's tail is near triode (gtail = gm/4), the ratio is about 0.8, and a true margin of 40 degrees reads about 51 degrees. One comparison at tt cannot show it, because there the tail is saturated.
      - high
-     - The broken-loop comparison runs at all seven corners of the OTA's limits, on the schematic at step 9 and again on a copy of the extracted netlist at step 11. Where the two margins differ by more than 3 degrees, the design is mended until they agree, and the row is not met before (see T3).
-     - Steps 9 and 11: the comparison with the ``cmfb`` bench at the seven corners of the OTA's limits, on the schematic and again on the extracted netlist (see Q1). Pending as ``study:cmfb_loop_check`` until then.
-     - not built
+     - The broken-loop comparison runs at all seven corners of the OTA's limits, on the schematic at step 9 and again on a copy of the extracted netlist at step 11. Where the two margins differ by more than 3 degrees, the design is mended until they agree, and the row is not met before (see T3). On the first schematic the tail's conductance made the gain from VCM about 6 % above the gain from the midpoint, and the derived loop gain turned negative at low frequency. The error amplifier now takes the difference of its halves (M17 to M19), so the tail drops out, and its pair is small, so that VCM couples little into the midpoint through the pair's gate-source capacitance.
+     - ``make cmfb-study`` at the seven corners on the schematic: the derived margin lies 1.51 to 2.04 degrees above the broken loop's (CI run of commit 7dca824). The attempts that led there are recorded in OTA, CMFB loop study. Step 11: the same on the extracted netlist, pending as ``study:cmfb_loop_check``.
+     - partly built
    * - S2
      - The crossing study ran only ``op``, which capacitors do not change. With ss transistors against bcs capacitors p2/fu falls from 2.2 to about 1.7 and the phase margin to about 59 degrees, and the study records no miss.
      - medium
@@ -162,8 +162,8 @@ The form of this table (the six columns, a severity of high, medium or low, no e
      - With shunt capacitors of 25 fF and a midpoint load of 25 fF the rhigh sense network passes about 0.67 of the output average above 1/(R·Cs), and rhigh spreads from 0.60 to 1.45 times typical over the seven corners. T = H/(1 − H) with H = Vout,cm/VCM then reads 4 to 23 degrees low, and at ff_cold a true margin of 60.4 degrees reads 42.6 degrees, below the 45-degree row.
      - medium
      - The loop gain is taken as T = Vs/(VCM − Vs) at the sense midpoint, which the schematic names and the layout labels. The broken-loop comparison of S1 stays for the error amplifier's unequal input gains.
-     - Steps 9 and 11: the ``cmfb`` bench against the broken loop at the seven corners, on the schematic and again on a copy of the extracted netlist. Pending as ``study:cmfb_loop_check`` until then.
-     - not built
+     - The ``cmfb`` bench reads T at ``v(xdut.sense)``. ``make cmfb-study`` holds it against the broken loop at the seven corners on the schematic, within 2.04 degrees (CI run of commit 7dca824). Step 11: again on a copy of the extracted netlist, pending as ``study:cmfb_loop_check``.
+     - partly built
    * - Q2
      - The sweeps cover tt, ss_hot, ff_cold and ss at -40 C only, so nothing predicts sf or fs, and synthesis has no resistor or capacitor corner factors. Cc sized at ss_hot misses ss_hot_rc, which is the worst corner for bandwidth, and ff_cold_rc, the worst for phase margin.
      - high
@@ -216,25 +216,25 @@ The form of this table (the six columns, a severity of high, medium or low, no e
      - The ``ac`` bench of the feasibility point fed each output back to its input through a level shift of VICM − VCM and 1 GH. That loop also returns the common mode to the inputs and fights the CMFB. ngspice settled with both outputs at VDD, the pair off and 54 uA drawn, where the differential gain is near zero.
      - medium
      - A bench that closes a DC loop feeds back the differential output alone, from a controlled source at VICM ± (Voutn − Voutp)/2 through 1 GH into each input. On the same design point the outputs then settled at 0.602 V with 0.448 mA drawn, and the bench gave 55.1 dB, 340 MHz and 70.1 degrees at tt.
-     - ``tests/test_ota_benches.py`` runs ``signoff sim signoff/ota.toml ac`` and holds both outputs within 30 mV of VCM and their difference within 5 mV at all seven corners. On the clean clone of commit 1a93869 the outputs lay 4 to 16 mV below VCM, and the two agreed within the printed 10 uV at every corner.
+     - ``tests/test_ota_benches.py`` runs ``signoff sim signoff/ota.toml ac`` and holds both outputs within 30 mV of VCM and their difference within 5 mV at all seven corners. On the clean clone of commit 7dca824 the outputs lay within 2.1 mV of VCM, and the two agreed within the printed 10 uV at every corner.
      - built
    * - T2
      - signoff makes no ``ROW/schematic`` item for a row whose bench is missing and only a note for a stretch row, and it fails a pending row under which nothing fails. A scratch configuration that listed ``offset_sigma/schematic`` and ``area`` as pending printed "nothing fails under the pending row" for both and ended SIGNOFF FAIL.
      - medium
      - ``ota:*`` is replaced by one ``ota:spec:ROW`` row for each of the seven binding rows and no ``/schematic`` row, so a schematic figure that misses its limit fails CI. The stretch rows not measured yet stand under the project's own keys (``stretch:ota:area``, ``stretch:ota:closed_loop_bandwidth``), and ``make check`` fails such a row once its layout or bench exists.
-     - The CI run of commit 1a93869 ended SIGNOFF OPEN for ``ota`` with the five schematic items passing at all seven corners. ``tests/test_pending_rows.py`` fails a ``stretch:`` row once its bench or its cell's layout is configured, and passes it before.
+     - The CI run of commit 1a93869 ended SIGNOFF OPEN for ``ota`` with the five schematic items passing at all seven corners, and the CI run of commit 7dca824 with all seven passing and the closed-loop stretch row measured, after ``stretch:ota:closed_loop_bandwidth`` left the list. ``tests/test_pending_rows.py`` fails a ``stretch:`` row once its bench or its cell's layout is configured, and passes it before.
      - built
    * - T3
      - Once ``signoff/ota.toml`` exists, a row ``ota:CHECK`` must name one of signoff's checks. A scratch configuration with ``dut:cmfb_loop_check`` in its pending list ended SIGNOFF ERROR (exit 2), so the locked row would have stopped every OTA run. The comparison that the row stood for also needed extracted capacitances at step 9, before any layout, and no later step ran it.
      - high
      - The locked row is now ``study:cmfb_loop_check``. The broken-loop comparison runs on the schematic at step 9 and again on a copy of the extracted netlist at step 11. Where the two margins differ by more than 3 degrees, the design is mended (the error amplifier's tail headroom first) until they agree.
-     - The CI run of commit 1a93869 ended SIGNOFF OPEN, with ``study:cmfb_loop_check`` in the pending list. Steps 9 and 11: the broken-loop runs come with the ``cmfb`` bench, at the seven corners on the schematic and again on the extracted netlist. Pending as ``study:cmfb_loop_check`` until then.
+     - The CI run of commit 1a93869 ended SIGNOFF OPEN, with ``study:cmfb_loop_check`` in the pending list. ``make cmfb-study`` runs in ``make check`` and fails past 3 degrees; in the CI run of commit 7dca824 the two margins agreed within 2.04 degrees at the seven corners, after the mends recorded in OTA, CMFB loop study. ``tests/test_cmfb_loop.py`` holds the copy of the netlist, the study's bench, a pair of margins 2.99 and 3.01 degrees apart in both signs, the worst corner in both orders, and missing, empty and garbled logs. Step 11: the comparison on the extracted netlist, for which the row stays.
      - partly built
    * - T4
      - Netlisted with ``top_is_subckt 1``, xschem wrapped a whole testbench, ``.control`` block included, in a ``.subckt`` and exited 0. signoff filed "bench ac instantiates none of the cells" under the item ``dc_gain``, which the row ``ota:spec:dc_gain`` covers, and the run ended SIGNOFF OPEN without a single schematic figure. A design value missing from the Tcl array also netlisted with exit 0, as ``l=?`` and a stray line.
      - high
-     - Testbenches are netlisted with ``top_is_subckt 0``. The netlisting rule refuses a bench deck without a top-level instance of ``ota``, a ``.control`` block inside a ``.subckt``, and any ``=?``. The sizing report fails when one of the five rows with a bench has no schematic figure at any of the seven corners.
-     - ``tests/test_netlist.py`` netlists the ``ac`` bench with ``top_is_subckt 1`` and expects the refusal, refuses decks without a top-level ``ota``, with ``.control`` inside a ``.subckt`` and with ``l=?``, stops on a size taken out of the Tcl array and on a missing or garbled value of the design point (also through ``make``, which writes no netlist), and checks that ``make`` and ``.ci/run`` stop without xschem. ``tests/test_report.py`` fails a ``values.csv`` without one of the five rows or with a corner missing.
+     - Testbenches are netlisted with ``top_is_subckt 0``. The netlisting rule refuses a bench deck without a top-level instance of ``ota``, a ``.control`` block inside a ``.subckt``, and any ``=?``. The sizing report fails when a row with a bench has no schematic figure at one of its corners.
+     - ``tests/test_netlist.py`` netlists the ``ac`` bench with ``top_is_subckt 1`` and expects the refusal, refuses decks without a top-level ``ota``, with ``.control`` inside a ``.subckt`` and with ``l=?``, stops on a size taken out of the Tcl array and on a missing or garbled value of the design point (also through ``make``, which writes no netlist), and checks that ``make`` and ``.ci/run`` stop without xschem. ``tests/test_report.py`` fails a ``values.csv`` without one of the rows, without the offset row or with a corner missing.
      - built
    * - T5
      - ``make`` ran the sizing report before ``signoff run``, which empties ``build/signoff/ota/`` first. On a clean clone the report read nothing, and elsewhere it read the previous design point's figures, such as the old Cc's bandwidth beside the new prediction. Once the layout exists, that folder holds only extracted figures.

@@ -53,27 +53,28 @@ make
 make check
 ```
 
-`make` runs the main job: it creates `build/venv` with `python3 -m venv` when it is missing, installs the package and its test tools (pytest, docutils) into it with pip from the package index, draws the gallery, netlists the OTA's schematic and testbenches with xschem, runs `signoff` on every configuration and then the sizing report, which reads the OTA's run. `make check` is the test command: pytest, the gallery, the OTA's netlists, the signoff runs, the sizing report, the project's own layout checks, the pending list and the check of its own rows. When `python3 -m venv` cannot run, make stops with a message that names the missing Debian package (`python3-venv`). The Makefile sets `PDK=ihp-sg13g2` for the simulations. `make PYTHON=/path/to/python ...` uses another Python with the package installed and leaves `build/venv` alone.
+`make` runs the main job: it creates `build/venv` with `python3 -m venv` when it is missing, installs the package and its test tools (pytest, docutils) into it with pip from the package index, draws the gallery, netlists the OTA's schematic and testbenches with xschem, runs `signoff` on every configuration and then the sizing report, which reads the OTA's run, and the CMFB loop study. `make check` is the test command: pytest, the gallery, the OTA's netlists, the signoff runs, the sizing report, the CMFB loop study, the project's own layout checks, the pending list and the check of its own rows. When `python3 -m venv` cannot run, make stops with a message that names the missing Debian package (`python3-venv`). The Makefile sets `PDK=ihp-sg13g2` for the simulations. `make PYTHON=/path/to/python ...` uses another Python with the package installed and leaves `build/venv` alone.
 
 The CI job, `bash .ci/run`, is run as root. It stops when `PDK_ROOT`, `signoff` or `xschem` is missing, installs `make` and `python3-venv` with apt-get, removes `build/venv` so that make creates it afresh, sets `HOME` to the empty folder `build/home` (with `$HOME/.xschem`) and runs `make -j $(nproc) check`. The time it took is printed at the end.
 
 | target | does |
 |---|---|
-| `make` (`all`) | the main job: the Python environment when it is missing, the gallery, then `signoff run` on every configuration and the sizing report |
+| `make` (`all`) | the main job: the Python environment when it is missing, the gallery, then `signoff run` on every configuration, the sizing report and the CMFB loop study |
 | `make venv` | creates `build/venv` and installs the package into it |
 | `make gallery` | writes `build/gds/*.gds` and `build/schematics/*.spice` |
 | `make ota-netlists` | writes the OTA's sizes for xschem (`build/ota/sizes.tcl`) and the testbenches' parameters (`build/ota/design.spice`) from the design point, then netlists the schematic to `build/ota/ota.spice` and the testbenches to `build/ota/benches/` |
 | `make ota-picture` | exports the schematic with xschem to `doc/figures/ota_schematic.svg`; not part of CI |
 | `make signoff` | `signoff run` on every configuration in `CONFIGS` |
 | `make signoff-NAME` | `signoff run signoff/NAME.toml` alone |
-| `make test` | the gallery and the OTA's netlists, then pytest (the mirror case extracts the gallery's `mirror_nmos`, and the bench case runs `signoff sim` on the OTA's `ac` bench); pytest's temporary folders go to `build/pytest/` |
+| `make test` | the gallery and the OTA's netlists, then pytest (the mirror case extracts the gallery's `mirror_nmos`, and the bench cases run `signoff sim` on the OTA's benches and on changed copies of them from scratch configurations in `build/tests/`); pytest's temporary folders go to `build/pytest/` |
 | `make ekv-study` | runs the EKV study as a command and prints its run time and last lines, for the CI log |
 | `make rules` | the gallery, then the project's own layout checks (`rules/latchup.py`, `rules/guard_ring.py`) on every GDS under `build/gds/`; it fails on a violation, an unreadable file or an empty folder |
 | `make pending-check` | holds the `primitive:`, `fault:` and `stretch:` rows of `signoff/pending` against the library's primitives, the configured faults and the configured benches and layouts, and is run by `make check` after the pending list |
 | `make sweeps` | ngspice sweeps of both low-voltage transistor types at four lengths, six corners and four finger widths (10 um in one finger, 1, 2 and 4 um in four), written to `tests/cases/sweeps/`, their drain noise at 10 MHz, written to `tests/cases/noise/`, and their drain junction capacitance, written to `tests/cases/junction/`; not part of CI, `SWEEP_JOBS` sets the runs side by side (4) |
 | `make design-point` | writes the OTA's design point `blocks/ota/design.toml` with `python -m sg13analog.sizing.ota`; the file is committed, and a test fails when it differs from what the command writes |
 | `make sizing-report` | runs `signoff run signoff/ota.toml` first, then prints the design point's predicted figures at the seven corners of the OTA's limits beside each row's limit, with its budgets and the ngspice cross-check of p2, and beside the schematic's figures of that run with their differences; it fails when a prediction misses its row, a budget breaks, or the run's `values.csv` lacks a figure, cannot be read or is older than the design point |
-| `make check` | the test command: pytest and the EKV study's run time, the gallery, the signoff runs, the sizing report and `make rules`, the pending list, then `make pending-check` |
+| `make cmfb-study` | `python -m sg13analog.cmfb_loop`: the `cmfb` bench's phase margin beside the loop broken at the error amplifier's sense input in a copy of the OTA's netlist, both through `signoff sim` at the seven corners of the OTA's limits; it fails when they differ by more than 3 degrees at a corner or a run gives no margin (`doc/ota.md`, section CMFB loop study) |
+| `make check` | the test command: pytest and the EKV study's run time, the gallery, the signoff runs, the sizing report, the CMFB loop study and `make rules`, the pending list, then `make pending-check` |
 | `make clean` | removes `build/` |
 
 Each configuration is its own target, so `make -j` runs them in parallel, and `.ci/run` uses `-j $(nproc)`. The output of each run is kept in `build/logs/signoff-NAME.out`, and signoff writes its report and the tools' logs to `build/signoff/NAME/`. A whole run takes minutes.
@@ -86,9 +87,10 @@ Each configuration is its own target, so `make -j` runs them in parallel, and `.
 | `blocks/primitives/` | the gallery of primitives (`layout.py`) |
 | `blocks/ota/` | the OTA's design point (`design.toml`), its xschem schematic (`ota.sch`) and symbol (`ota.sym`), described in `doc/ota.md` |
 | `sg13analog/sizing/` | sizing code: device sweeps (`sweep`), the EKV fit (`ekv`), its tables against finger width (`finger_width`) and its cross-check on the extracted `mirror_nmos` (`mirror_check`), gate capacitance tables (`caps`) and their AC cross-check (`cgg_check`), drain noise at 10 MHz (`drain_noise`), the closed-loop mapping (`closedloop`), the noise sizing of the input pair (`noise`), the OTA's synthesis (`ota`), its sizes for xschem (`xschem_sizes`) and the sizing report (`report`), described in `doc/sizing.md` |
+| `sg13analog/cmfb_loop.py` | the CMFB loop study, described in `doc/ota.md` |
 | `sg13analog/netlist.py` | xschem netlists of the schematic and testbenches with the design point's sizes, and the rules they are held to |
 | `rules/` | the project's own layout checks in KLayout Python, described in `doc/rules.md` |
-| `benches/` | testbenches: the primitives' decks, the OTA's xschem testbenches (`ota_*.sch`, with the differential DC loop `ota_loop.sch`), and their measurement includes (`*.control`) |
+| `benches/` | testbenches: the primitives' decks, the OTA's xschem testbenches (`ota_*.sch`, with the differential DC loop `ota_loop.sch` and the unity-gain loop `ota_unity.sch`), and their measurement includes (`*.control`) |
 | `signoff/` | configurations `NAME.toml`, locked `NAME.limits.toml`, the pending list |
 | `tests/` | pytest suites, `tests/cases/` for inputs the project writes (the device sweeps in `tests/cases/sweeps/` and their drain noise in `tests/cases/noise/`), `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted-fault patches |
 | `doc/` | every document: the gallery datasheet (`primitives.md`), the own layout checks (`rules.md`), the device model and the OTA's sizing (`sizing.md`, with its figures and their script in `figures/`), the OTA's schematic and testbenches (`ota.md`) and the design review table (`design_review.rst`) |
@@ -100,12 +102,12 @@ Built files go under `build/` and are never committed.
 
 ## Run time
 
-Measured with ngspice 45 on this machine (8 cores), with `HOME=build/home` and `PDK=ihp-sg13g2`. The first two rows were run one after the other on a clean clone of commit fc1e2ec, with the gallery of two pair cells, two mirror cells, the capacitor array and the resistor ladder, and the pair's 40 mismatch samples. The last row is the CI job on a clean clone of commit 1a93869, after the OTA's schematic and its testbenches were added.
+Measured with ngspice 45 on this machine (8 cores), with `HOME=build/home` and `PDK=ihp-sg13g2`. The first two rows were run one after the other on a clean clone of commit fc1e2ec, with the gallery of two pair cells, two mirror cells, the capacitor array and the resistor ladder, and the pair's 40 mismatch samples. The last row is the CI job on a clean clone of commit 7dca824, after the OTA's offset, cmfb and closedloop testbenches and the CMFB loop study were added.
 
 | command | wall time |
 |---|---|
 | `time scripts/run_signoff.sh signoff/primitives.toml` (the signoff part, fc1e2ec) | 6 s |
 | `time make -j8 check` (`build/venv` already made: pytest, gallery, signoff, pending-row check; fc1e2ec) | 16 s |
-| `bash .ci/run` (apt-get, a fresh `build/venv` with NumPy and SciPy, gallery, the OTA's netlists, pytest, the EKV study, signoff on `primitives` and `ota`, the sizing report, pending-row check; 1a93869), as printed by the job | 2 min 22 s |
+| `bash .ci/run` (apt-get, a fresh `build/venv` with NumPy and SciPy, gallery, the OTA's netlists, pytest, the EKV study, signoff on `primitives` and `ota`, the sizing report, the CMFB loop study, pending-row check; 7dca824), as printed by the job | 3 min 01 s |
 
 pytest took 103 s of the last run, most of it in the EKV fits of `tests/test_ekv.py`, the synthesis of the design point in `tests/test_ota.py` (19 s in a `--durations` run on the same clone) and the noise sizing of `tests/test_noise.py`, and the EKV study beside it printed a run time of 20.3 s for its fits. `make sweeps` is not part of CI; its 240 ngspice runs took 17 s and 34 s in two runs with four side by side at commit e5cc4f0.

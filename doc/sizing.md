@@ -385,11 +385,11 @@ The crossing corners print the figures of their process corners. At full width t
 
 ## Design point
 
-`python -m sg13analog.sizing.ota` (`make design-point`) turns the device model, the closed-loop mapping and the noise sizing into the OTA's design point, `blocks/ota/design.toml`. The file's first line names the command, and `tests/test_ota.py` fails when the committed file differs from what the command writes. `python -m sg13analog.sizing.report --cross-check --values build/signoff/ota/spec/values.csv` (`make sizing-report`, part of `make check`) reads the file back, predicts every row at the seven corners of the OTA's limits and fails when a prediction misses its row or a budget breaks. It then sets the predictions beside the schematic's figures of the OTA's signoff run. Every figure of this section was printed by these commands at commit 1a93869, in the run of `bash .ci/run` on a clean clone of that commit, unless it names another source.
+`python -m sg13analog.sizing.ota` (`make design-point`) turns the device model, the closed-loop mapping and the noise sizing into the OTA's design point, `blocks/ota/design.toml`. The file's first line names the command, and `tests/test_ota.py` fails when the committed file differs from what the command writes. `python -m sg13analog.sizing.report --cross-check --values build/signoff/ota/spec/values.csv` (`make sizing-report`, part of `make check`) reads the file back, predicts every row at the seven corners of the OTA's limits and fails when a prediction misses its row or a budget breaks. It then sets the predictions beside the schematic's figures of the OTA's signoff run. Every figure of this section was printed by these commands at commit 7dca824, in the run of `bash .ci/run` on a clean clone of that commit, unless it names another source.
 
 ### Circuit
 
-The first stage is the PMOS pair M1 and M2 on the PMOS tail M0, loaded by the NMOS devices M3 and M4. The second stage is the NMOS common-source pair M5 and M6 with the PMOS sources M7 and M8. Each output is joined to the first-stage output on its own side by Cc in series with Rz. The output common mode is sensed by the two halves of `cm_sense` (rhigh), each shunted by one cmim unit, and compared with VCM by the NMOS pair M9 and M10 on the tail M11. M10's current is taken by the PMOS diode M13 and copied by M14 into the NMOS diode M15, whose gate drives M3 and M4. M16 adds a fixed current to M15, so the loop's gain falls and its pole at the loads' gates rises. M12 loads M9. The 20 uA at `IBIAS` enters the NMOS diodes MB4 on MB1, and MB2 under its cascode MB5 copies it into the PMOS diode MB3, so MB2's drain sits at MB1's. MB3 sets M0, M7, M8 and M16, and MB1 sets M11. VCM is VDD/2 at every corner. The schematic that draws this circuit, and its nets, are described in OTA.
+The first stage is the PMOS pair M1 and M2 on the PMOS tail M0, loaded by the NMOS devices M3 and M4. The second stage is the NMOS common-source pair M5 and M6 with the PMOS sources M7 and M8. Each output is joined to the first-stage output on its own side by Cc in series with Rz. The output common mode is sensed by the two halves of `cm_sense` (rhigh), each shunted by one cmim unit, and compared with VCM by the NMOS pair M9 and M10 on the tail M11. M10's current is taken by the PMOS diode M13 and copied by M14 into the NMOS diode M15, whose gate drives M3 and M4. M9's current is taken by the PMOS diode M12, copied by M17 into the NMOS diode M18, and taken out of M15 by M19, so the error amplifier gives the difference of its halves. M16 supplies M15's current at balance, so the halves carry equal currents. The 20 uA at `IBIAS` enters the NMOS diodes MB4 on MB1, and MB2 under its cascode MB5 copies it into the PMOS diode MB3, so MB2's drain sits at MB1's. MB3 sets M0, M7, M8 and M16, and MB1 sets M11. VCM is VDD/2 at every corner. The schematic that draws this circuit, and its nets, are described in OTA.
 
 | device | role | type | finger width (um) | L (um) | fingers | W (um) | drawn current (uA) | current at tt (uA) | \|VGS\| at tt (V) | gm/ID at tt (1/V) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -398,31 +398,34 @@ The first stage is the PMOS pair M1 and M2 on the PMOS tail M0, loaded by the NM
 | M2 | pair | pmos | 2 | 0.3 | 64 | 128 | 43.33 | 42.96 | 0.379 | 22.84 |
 | M3 | load | nmos | 1 | 1 | 24 | 24 | 43.33 | 42.96 | 0.334 | 14.89 |
 | M4 | load | nmos | 1 | 1 | 24 | 24 | 43.33 | 42.96 | 0.334 | 14.89 |
-| M5 | driver | nmos | 2 | 0.3 | 22 | 44 | 340.00 | 343.97 | 0.428 | 12.55 |
-| M6 | driver | nmos | 2 | 0.3 | 22 | 44 | 340.00 | 343.97 | 0.428 | 12.55 |
-| M7 | source | pmos | 4 | 1 | 102 | 408 | 340.00 | 343.97 | 0.479 | 12.22 |
-| M8 | source | pmos | 4 | 1 | 102 | 408 | 340.00 | 343.97 | 0.479 | 12.22 |
-| M9 | cmfb pair | nmos | 4 | 0.5 | 8 | 32 | 10.00 | 9.98 | 0.232 | 26.54 |
-| M10 | cmfb pair | nmos | 4 | 0.5 | 8 | 32 | 10.00 | 10.82 | 0.235 | 26.24 |
-| M11 | cmfb tail | nmos | 2 | 1 | 8 | 16 | 20.00 | 20.80 | 0.309 | 16.63 |
-| M12 | cmfb load | pmos | 4 | 0.5 | 4 | 16 | 10.00 | 9.98 | 0.423 | 17.26 |
-| M13 | cmfb load | pmos | 4 | 0.5 | 4 | 16 | 10.00 | 10.82 | 0.428 | 16.81 |
-| M14 | cmfb mirror | pmos | 4 | 0.5 | 4 | 16 | 10.00 | 11.47 | 0.432 | 16.49 |
-| M15 | cmfb diode | nmos | 1 | 1 | 31 | 31 | 50.00 | 52.65 | 0.331 | 15.16 |
-| M16 | cmfb boost | pmos | 4 | 1 | 12 | 48 | 40.00 | 41.18 | 0.481 | 12.13 |
+| M5 | driver | nmos | 2 | 0.3 | 23 | 46 | 350.00 | 354.08 | 0.427 | 12.62 |
+| M6 | driver | nmos | 2 | 0.3 | 23 | 46 | 350.00 | 354.08 | 0.427 | 12.62 |
+| M7 | source | pmos | 4 | 1 | 105 | 420 | 350.00 | 354.08 | 0.479 | 12.22 |
+| M8 | source | pmos | 4 | 1 | 105 | 420 | 350.00 | 354.08 | 0.479 | 12.22 |
+| M9 | cmfb pair | nmos | 2 | 0.3 | 2 | 4 | 10.00 | 10.11 | 0.353 | 18.11 |
+| M10 | cmfb pair | nmos | 2 | 0.3 | 2 | 4 | 10.00 | 9.80 | 0.352 | 18.27 |
+| M11 | cmfb tail | nmos | 2 | 1 | 8 | 16 | 20.00 | 19.90 | 0.306 | 16.86 |
+| M12 | cmfb load | pmos | 4 | 0.5 | 4 | 16 | 10.00 | 10.11 | 0.424 | 17.19 |
+| M13 | cmfb load | pmos | 4 | 0.5 | 4 | 16 | 10.00 | 9.80 | 0.422 | 17.37 |
+| M14 | cmfb mirror | pmos | 4 | 0.5 | 4 | 16 | 10.00 | 10.39 | 0.426 | 17.04 |
+| M15 | cmfb diode | nmos | 1 | 1 | 32 | 32 | 53.33 | 54.39 | 0.331 | 15.15 |
+| M16 | cmfb boost | pmos | 4 | 1 | 16 | 64 | 53.33 | 54.91 | 0.481 | 12.13 |
+| M17 | cmfb return | pmos | 4 | 0.5 | 4 | 16 | 10.00 | 10.74 | 0.428 | 16.85 |
+| M18 | cmfb return diode | nmos | 2 | 1 | 4 | 8 | 10.00 | 10.74 | 0.311 | 16.45 |
+| M19 | cmfb subtract | nmos | 2 | 1 | 4 | 8 | 10.00 | 10.91 | 0.312 | 16.37 |
 | MB1 | bias diode | nmos | 2 | 1 | 8 | 16 | 20.00 | 20.00 | 0.307 | 16.83 |
 | MB2 | bias mirror | nmos | 2 | 1 | 8 | 16 | 20.00 | 20.00 | 0.307 | 16.83 |
 | MB3 | bias diode | pmos | 4 | 1 | 6 | 24 | 20.00 | 20.00 | 0.478 | 12.27 |
 | MB4 | bias cascode diode | nmos | 2 | 1 | 8 | 16 | 20.00 | 20.00 | 0.307 | 16.83 |
 | MB5 | bias cascode | nmos | 2 | 1 | 8 | 16 | 20.00 | 20.00 | 0.307 | 16.83 |
 
-The columns at tt were printed by a short script that called `ota.operating_point` on the committed design point at commit 1a93869.
+The columns at tt were printed by a short script that called `ota.operating_point` on the committed design point at commit 7dca824.
 
 | part | drawn | value at tt |
 |---|---|---|
-| Cc, per side | two cmim units of 11.875 um square, one group of a `miller_pair` | 426.85 fF |
+| Cc, per side | two cmim units of 11.88 um square, one group of a `miller_pair` | 427.20 fF |
 | Rz, per side | rppd, 1 um wide and 2.705 um long | 765.0 ohm |
-| sense shunt, per half | one cmim unit of 5 um square | 38.30 fF |
+| sense shunt, per half | one cmim unit of 6 um square | 54.96 fF |
 | sense resistor, per half | `cm_sense` (rhigh, 0.5 um wide, 2 units of 20.605 um with 3 bends) | 273.8 kohm (gallery bench) |
 | VICM | | 0.410 V |
 
@@ -436,11 +439,11 @@ The choices behind the design point are these.
 | PMOS mirrors | 4 um fingers at L = 1 um, 3.33 uA per finger | the tail's saturation voltage at ss and −40 C, and its Early voltage |
 | NMOS mirrors | 2 um fingers at L = 1 um, 2.5 uA per finger | |
 | M5 and M6 | 2 um fingers at L = 0.3 um, gm/ID = 10 1/V at ss_hot | the second pole |
-| second-stage current | the least on a step of three PMOS unit fingers (10 uA) at which the phase margin is 63 degrees or more at every corner | 3 degrees above the row for the prediction's bound |
+| second-stage current | the least on a step of three PMOS unit fingers (10 uA) at which the phase margin is 63 degrees or more at every corner, here 105 fingers (350 uA) | 3 degrees above the row for the prediction's bound |
 | Cc | the largest with the unity-gain bandwidth at or above 220 MHz at ss_hot_rc | the binding 200 MHz with room for extraction |
 | Rz | the longest rppd whose value at every corner stays below 1/gm1 and keeps the zero on or beyond p2 | the crossed passives (Architecture, OTA, the hazards list) |
-| M15 | the finger count, within −8 to +12 of the estimate from the drawn ratios, whose predicted output common mode lies nearest to VCM at its worst corner, here 31 | the estimate of 28 fingers left the outputs 31 mV above VCM at tt on the schematic, in a `signoff sim` run on the working tree before commit 1a93869 (not kept) |
-| CMFB | error pair of 8 fingers of 4 um at L = 0.5 um, 20 uA in M11, 40 uA in M16 | the CMFB tail's saturation at ss and −40 C, and the CMFB margin |
+| M15 | the finger count, within −8 to +12 of the estimate from the drawn ratios, whose predicted output common mode lies nearest to VCM at its worst corner, here 32 | an estimate from the drawn ratios alone left the outputs 31 mV above VCM at tt on the schematic, in a `signoff sim` run on the working tree before commit 1a93869 (not kept) |
+| CMFB | the difference of the error amplifier's halves through M17 to M19, an error pair of 2 fingers of 2 um at L = 0.3 um, 20 uA in M11, 53.3 uA in M16, sense shunts of 6 um square | the margin derived at the sense midpoint must agree with the broken loop's within 3 degrees, which asks for equal gains from VCM and from the midpoint and little coupling of VCM into the midpoint through the error pair (OTA, section CMFB loop study) |
 | wiring allowance | 10 fF at the first-stage output, 20 fF at each output, 5 fF at each CMFB node | until the layout is extracted |
 
 The first design point (commit 1cb3247) had the pair and M5 at L = 0.5 um, and its predicted phase margin was 63.3 to 68.7 degrees. On the schematic the phase margin came out 11.5 degrees lower at tt (55.6 against 67.1 degrees) and 48.5 degrees at ff_cold_rc, below the row, in runs of `signoff sim signoff/ota.toml ac` on the working tree before commit 1a93869 (not kept). The DC gain at ss_hot was predicted 1.0 dB low and the bandwidth at tt 5.5 % low, each just past its bound, while the noise and the current were within 1 %. The missing phase was traced to the drain current's lag behind the gate. In saturation the PSP model's transcapacitance cdg is about a third of the intrinsic cgg (43 fF for M1 and 58 fF for M5 at tt against 139 fF and 178 fF), so each stage's current is (gm − s·cdg) times its gate voltage, and the gate-drain capacitance adds to the same feedforward. For the pair that is a right-half-plane zero at gm1/(cdg1 + Cgd1), near 2 GHz at L = 0.5 um, which cost 15 degrees at ff_cold_rc where the unity-gain frequency is 450 MHz. The model now holds both terms (section Predictions). Since the zero lies at Cc/(cdg1 + Cgd1) times the unity-gain frequency, a shorter, wider pair in weak inversion raises it, and a shorter driver raises p2 through a smaller C1. More second-stage current alone stopped near 55 degrees at 120 source fingers in a scratch synthesis before commit 1a93869, because M5's gate capacitance grows with its width. With both devices at L = 0.3 um the DC gain is held by widening the pair, whose gain rises with its gm/ID.
@@ -457,7 +460,7 @@ The resistor and capacitor corner factors and temperature coefficients are read 
 | width added by the subcircuit and by the card (`weff`, `xw`) | −0.04 and −0.04 um | +0.006 and +0.006 um | |
 | perimeter capacitance (`CJSW`) | | | 40 aF/um |
 
-The rhigh sense resistance is the gallery's 273.8 kohm at tt times the sheet factor and the temperature term, 0.596 at ss_hot_rc and 1.454 at ff_cold_rc. Rz is 694 to 844 ohm over the corners and Cc 384.5 to 469.3 fF (the same script at commit 1a93869).
+The rhigh sense resistance is the gallery's 273.8 kohm at tt times the sheet factor and the temperature term, 0.596 at ss_hot_rc and 1.454 at ff_cold_rc. Rz is 694 to 844 ohm over the corners and Cc 384.8 to 469.7 fF (the same script at commit 7dca824).
 
 ### Budgets
 
@@ -466,33 +469,35 @@ The rhigh sense resistance is the gallery's 273.8 kohm at tt times the sheet fac
 | VDD − VICM − \|VGS1\| − VSD,sat of the tail − 50 mV | ss_hot | 0.047 V | at least 0 V |
 | the same | ss, −40 C, 1.08 V | 0.002 V | at least 0 V |
 | tail VSD over its saturation voltage | ss, −40 C, 1.08 V | 0.052 V | at least 0 V |
-| CMFB tail VDS over its saturation voltage | ss, −40 C, 1.08 V | 0.083 V | at least 0 V |
+| CMFB tail VDS over its saturation voltage | ss, −40 C, 1.08 V | −0.021 V | at least 0 V, missed |
 | bias cascode VDS over its saturation voltage | ss, −40 C, 1.08 V | 0.024 V | at least 0 V |
-| first-stage output over the loads' saturation voltage | ff_cold, ff_cold_rc | 0.278 V | at least 0 V |
-| DC gain, else low-voltage cascode loads | ss_hot | 51.64 dB | at least 50 dB |
-| Rz over its limit | every corner | 0.625 (ss_hot_rc) to 0.999 (ff_cold_rc) | at most 1 |
-| p2/fu | every corner | 1.189 (ff_cold_rc) to 1.877 (ss_hot_rc) | at least 2.2, missed |
+| first-stage output over the loads' saturation voltage | ff_cold, ff_cold_rc | 0.276 V | at least 0 V |
+| DC gain, else low-voltage cascode loads | ss_hot | 51.65 dB | at least 50 dB |
+| Rz over its limit | every corner | 0.631 (ss_hot_rc) to 0.999 (ff_cold_rc) | at most 1 |
+| p2/fu | every corner | 1.187 (ff_cold_rc) to 1.879 (ss_hot_rc) | at least 2.2, missed |
 
-The saturation voltage is the EKV form 2 U_T (q + 2). VICM is the highest 10 mV step at which the headroom budget holds at both slow corners. Every broken budget stops the synthesis and the report with the budget, the corner and the figure, unless the design point records it as a miss with the same figure (within 2 %).
+The saturation voltage is the EKV form 2 U_T (q + 2). Below the swept drain voltages M11's mirror error is read at 0.2 V and its current scaled by 1 − I_R/I_F of the EKV form, the reverse current being the forward one at VGS − n·VDS. VICM is the highest 10 mV step at which the headroom budget holds at both slow corners. Every broken budget stops the synthesis and the report with the budget, the corner and the figure, unless the design point records it as a miss with the same figure (within 2 %).
 
-p2/fu is missed at every corner. p2 is the Miller approximation gm5/(CL + C1 + CL·C1/Cc), with CL of 0.5 pF plus the drains, the sense shunt, the bottom plate of Cc and the wiring allowance (0.802 to 0.825 pF), and C1 of Cgg of M5 and the drains at the first-stage output (179 to 188 fF). The unity-gain bandwidth spreads from 220 MHz at ss_hot_rc to 504 MHz at ff_cold_rc with the fixed reference current, so a p2/fu of 2.2 at ff_cold_rc would need about 2.3 times the p2 that meets it at ss_hot_rc. The design point records the seven misses. The phase margin, which the full small-signal solution gives with Rz's zero and the stages' feedforward, meets its row at every corner (63.0 to 71.4 degrees predicted, 65.3 to 73.3 degrees on the schematic).
+p2/fu is missed at every corner. p2 is the Miller approximation gm5/(CL + C1 + CL·C1/Cc), with CL of 0.5 pF plus the drains, the sense shunt, the bottom plate of Cc and the wiring allowance (0.825 to 0.852 pF), and C1 of Cgg of M5 and the drains at the first-stage output (182 to 192 fF). The unity-gain bandwidth spreads from 220 MHz at ss_hot_rc to 506 MHz at ff_cold_rc with the fixed reference current, so a p2/fu of 2.2 at ff_cold_rc would need about 2.3 times the p2 that meets it at ss_hot_rc. The design point records the seven misses. The phase margin, which the full small-signal solution gives with Rz's zero and the stages' feedforward, meets its row at every corner (63.2 to 71.7 degrees predicted, 65.4 to 73.5 degrees on the schematic).
+
+The CMFB tail's budget is missed at ss and −40 C at 1.08 V, where M11's drain sits 21 mV below its saturation voltage. The error pair that keeps the derived CMFB margin within 3 degrees of the broken loop's has a higher VGS than a wide pair, and the design point records the miss. The error amplifier's output is the difference of its halves, so a squeezed tail lowers the loop gain but does not move the balance. This corner is not one of the limits' corners.
 
 ### Predictions
 
-The figures come from the operating point and a small-signal solution of the half circuit at each corner. Every current follows from the 20 uA reference through the mirrors at their real drain voltages, and the error of each copy is the integral of gds/ID over the drain voltage, read from the sweeps at the device's gm/ID. The half circuit holds the first-stage output, the node between Rz and Cc, the output and the sense midpoint, with gm, gds from each device's Early voltage at its own drain voltage, Cgg and Cgd from the capacitance tables, the drain junctions from the junction tables (the kit's bottom, STI-edge and gate-edge capacitances against the drain voltage, written by `python -m sg13analog.sizing.junction` in `make sweeps` to `tests/cases/junction/` and held within 0.02 % of two fresh ngspice runs by `tests/test_junction.py`), and the plate parasitics of `miller_pair` and `cm_sense`. The pair drives the first-stage output with gm1 − s(cdg1 + Cgd1), and M5 drives the output with gm5 − s(cdg5 + Cgd5), with cdg read from the same tables (section Gate capacitance). The differential gain, unity-gain bandwidth and phase margin are read from its response. The CMFB loop gain T = Vs/(VCM − Vs) adds the error pair, the PMOS diode node and the loads' gate node, with the sense network seen by both outputs and the transcapacitances of M14 and M3. The noise is the first stage of the section Noise at each corner's currents and first-stage output voltage, with the second stage's drain noise referred through the Miller loop.
+The figures come from the operating point and a small-signal solution of the half circuit at each corner. Every current follows from the 20 uA reference through the mirrors at their real drain voltages, and the error of each copy is the integral of gds/ID over the drain voltage, read from the sweeps at the device's gm/ID. The half circuit holds the first-stage output, the node between Rz and Cc, the output and the sense midpoint, with gm, gds from each device's Early voltage at its own drain voltage, Cgg and Cgd from the capacitance tables, the drain junctions from the junction tables (the kit's bottom, STI-edge and gate-edge capacitances against the drain voltage, written by `python -m sg13analog.sizing.junction` in `make sweeps` to `tests/cases/junction/` and held within 0.02 % of two fresh ngspice runs by `tests/test_junction.py`), and the plate parasitics of `miller_pair` and `cm_sense`. The pair drives the first-stage output with gm1 − s(cdg1 + Cgd1), and M5 drives the output with gm5 − s(cdg5 + Cgd5), with cdg read from the same tables (section Gate capacitance). The differential gain, unity-gain bandwidth and phase margin are read from its response. The CMFB loop gain T = Vs/(VCM − Vs) adds the error pair with an ideal tail, the PMOS diode nodes of both halves, the node of M18 and the loads' gate node, with the sense network seen by both outputs and the transcapacitances of M14, M17, M19 and M3. The noise is the first stage of the section Noise at each corner's currents and first-stage output voltage, with the second stage's drain noise referred through the Miller loop.
 
 | row | limit | tt | ss_hot | ff_cold | sf | fs | ss_hot_rc | ff_cold_rc |
 |---|---|---|---|---|---|---|---|---|
-| dc gain (dB) | at least 50 dB | 54.65 | 51.64 | 56.34 | 54.60 | 54.81 | 51.55 | 56.41 |
-| unity gain bandwidth (MHz) | at least 200 MHz | 332.16 | 228.10 | 454.42 | 333.32 | 332.20 | 220.05 | 503.58 |
-| phase margin (degrees) | at least 60 degrees | 68.77 | 71.45 | 63.01 | 68.60 | 68.96 | 67.88 | 64.28 |
+| dc gain (dB) | at least 50 dB | 54.66 | 51.65 | 56.36 | 54.60 | 54.82 | 51.56 | 56.42 |
+| unity gain bandwidth (MHz) | at least 200 MHz | 332.69 | 228.25 | 455.54 | 333.87 | 332.70 | 220.03 | 505.72 |
+| phase margin (degrees) | at least 60 degrees | 69.01 | 71.73 | 63.21 | 68.84 | 69.20 | 68.19 | 64.31 |
 | input noise (nV/rtHz) | at most 15 nV/rtHz | 7.87 | 10.22 | 6.27 | 7.86 | 7.86 | 10.22 | 6.27 |
-| supply current (mA) | at most 1.5 mA | 0.887 | 0.881 | 0.899 | 0.890 | 0.885 | 0.881 | 0.899 |
-| cmfb phase margin (degrees) | at least 45 degrees | 62.77 | 63.65 | 59.55 | 62.91 | 62.60 | 59.75 | 65.69 |
-| p2/fu | at least 2.2 | 1.561 | 1.811 | 1.317 | 1.556 | 1.565 | 1.877 | 1.189 |
-| closed-loop bandwidth (MHz), stretch | at least 20 MHz | 48.1 | 31.1 | 66.1 | 48.3 | 48.0 | 31.0 | 70.9 |
+| supply current (mA) | at most 1.5 mA | 0.930 | 0.924 | 0.943 | 0.932 | 0.928 | 0.924 | 0.943 |
+| cmfb phase margin (degrees) | at least 45 degrees | 61.20 | 63.83 | 57.08 | 60.99 | 61.53 | 61.65 | 59.08 |
+| p2/fu | at least 2.2 | 1.562 | 1.812 | 1.318 | 1.557 | 1.566 | 1.879 | 1.187 |
+| closed-loop bandwidth (MHz), stretch | at least 20 MHz | 48.1 | 31.0 | 66.2 | 48.3 | 48.0 | 30.8 | 71.1 |
 
-The worst corners are ss_hot_rc for the DC gain (51.55 dB) and the unity-gain bandwidth (220.1 MHz), ff_cold for the phase margin (63.0 degrees), the supply current (0.899 mA) and the CMFB margin (59.5 degrees), and ss_hot for the noise (10.22 nV/rtHz). Every prediction meets its row. The supply current is above the 0.6 mA design target, because the second stage carries 340 uA per side for the phase margin. The DC gain at tt is 54.7 dB against the 56 dB target. The predicted output common mode lies within 8 mV of VCM at every corner (0.597 V at tt, 0.533 V at ss_hot, 0.662 V at ff_cold).
+The worst corners are ss_hot_rc for the DC gain (51.56 dB) and the unity-gain bandwidth (220.0 MHz), ff_cold for the phase margin (63.2 degrees), the supply current (0.943 mA) and the CMFB margin (57.1 degrees), and ss_hot for the noise (10.22 nV/rtHz). Every prediction meets its row. The supply current is above the 0.6 mA design target, because the second stage carries 350 uA per side for the phase margin. The DC gain at tt is 54.7 dB against the 56 dB target. The predicted output common mode lies within 2 mV of VCM at every corner (0.602 V at tt, 0.541 V at ss_hot, 0.662 V at ff_cold).
 
 The noise with the pair at half width is 11.45 nV/rtHz at ss_hot and ss_hot_rc and 7.25 to 8.97 nV/rtHz at the other corners, below the 15 nV/rtHz row everywhere, so the half-width fault is not expected to be caught by the noise row. The wide pair that holds the gain leaves the noise far below its row, and `fault:pair_half_width` says so in `signoff/pending`.
 
@@ -504,45 +509,59 @@ The offset sigma is predicted from the kit's mismatch parameters in `sg13g2_mosl
 |---|---|
 | design point at tt, one instance per device | 0.991 mV |
 | design point at tt, one instance per finger | 0.895 mV |
+| `offset` bench on the schematic at tt, 40 samples (the row) | 0.928 mV |
+| the same, 300 samples, outside CI (OTA, section Figures on the schematic) | 0.929 mV |
 | row `offset_sigma` | at most 2 mV (design target 1.2 mV) |
 | gallery `pair_pmos`, threshold part | 0.984 mV |
 | gallery row `pair_offset_sigma`, 40 samples | 0.796 mV (0.952 mV with 300 samples) |
 
+The prediction with one instance per device, which is how the schematic draws each transistor, lies 6.8 % above the 40-sample figure and 6.7 % above the 300-sample one.
+
 ### Cross-check of p2
 
-`report --cross-check` runs the second stage alone in ngspice at tt, with M5 and M7 of the design point, the first stage as an ideal transconductor into its own conductance and capacitance, Cc, the sense network and the load, and a 1 GH loop that holds the output at VCM. The deck shorts Rz, because the Miller approximation's p2 is the pole of the stage without it. The check fails beyond 15 %.
+`report --cross-check` runs the second stage alone in ngspice at tt, with M5 and M7 of the design point, the first stage as an ideal transconductor into its own conductance and capacitance, Cc, the sense network and the load, and a 1 GH loop that holds the output at VCM. The deck leaves Rz out and joins Cc to the first-stage output, because the Miller approximation's p2 is the pole of the stage without it. With a 1 mohm short in Rz's place, ngspice's pole search stopped at its iteration limit on the design point of commit 2d3b2df and found no second pole. The check fails beyond 15 %.
 
 | figure | predicted | ngspice `.pz` | ratio |
 |---|---|---|---|
-| p2 at tt | 518.6 MHz | 560.3 MHz | 0.926 |
+| p2 at tt | 519.6 MHz | 561.7 MHz | 0.925 |
 
 ### Predicted and simulated
 
-The report sets each prediction beside the figure that signoff simulated on the schematic in the same CI run (`build/signoff/ota/spec/values.csv`, rows whose `netlist` column says `schematic`). The difference is the prediction minus the simulation, in dB and degrees for the gain and the phase margin and in percent of the simulated figure for the others. A prediction is held when it lies within 1 dB (gain), 5 % (bandwidth), 3 degrees (phase margin), 5 % (noise) and 3 % (current) of the simulation at tt and ss_hot. The report names the commit of the run it read, which is HEAD when the report runs, because `make sizing-report` runs it right after `signoff run signoff/ota.toml`. It refuses a `values.csv` older than the design point and fails when one of the five rows has no schematic figure at one of the seven corners. A prediction past its bound does not fail the report. It is printed as `PAST BOUND` and listed under `study:sizing_report` in `signoff/pending`.
+The report sets each prediction beside the figure that signoff simulated on the schematic in the same CI run (`build/signoff/ota/spec/values.csv`, rows whose `netlist` column says `schematic`). The difference is the prediction minus the simulation, in dB and degrees for the gain and the phase margins and in percent of the simulated figure for the others. A prediction is held when it lies within 1 dB (gain), 5 % (bandwidth), 3 degrees (phase margin), 5 % (noise), 3 % (current), 3 degrees (CMFB phase margin), 25 % (offset sigma) and 5 % (closed-loop bandwidth) of the simulation at tt and ss_hot. The offset's bound is twice the 11 % standard error of a sigma taken from 40 samples, and the offset is simulated and compared at tt alone, where the row takes its samples. The report names the commit of the run it read, which is HEAD when the report runs, because `make sizing-report` runs it right after `signoff run signoff/ota.toml`. It refuses a `values.csv` older than the design point and fails when a row with a bench has no schematic figure at one of its corners. A prediction past its bound does not fail the report. It is printed as `PAST BOUND` and listed under `study:sizing_report` in `signoff/pending`.
 
 | row | | tt | ss_hot | ff_cold | sf | fs | ss_hot_rc | ff_cold_rc |
 |---|---|---|---|---|---|---|---|---|
-| DC gain (dB) | predicted | 54.651 | 51.642 | 56.342 | 54.595 | 54.812 | 51.549 | 56.407 |
-| | simulated | 54.797 | 52.149 | 56.745 | 54.497 | 55.074 | 52.052 | 56.810 |
-| | difference | −0.146 | −0.507 | −0.402 | +0.098 | −0.262 | −0.503 | −0.404 |
-| unity-gain bandwidth (MHz) | predicted | 332.162 | 228.103 | 454.417 | 333.318 | 332.198 | 220.051 | 503.581 |
-| | simulated | 333.552 | 229.749 | 459.978 | 332.019 | 335.739 | 221.993 | 509.917 |
-| | difference (%) | −0.417 | −0.716 | −1.209 | +0.391 | −1.055 | −0.875 | −1.243 |
-| phase margin (degrees) | predicted | 68.765 | 71.447 | 63.011 | 68.595 | 68.964 | 67.877 | 64.278 |
-| | simulated | 70.951 | 73.261 | 65.276 | 70.800 | 71.104 | 69.589 | 67.006 |
-| | difference | −2.187 | −1.814 | −2.265 | −2.205 | −2.140 | −1.713 | −2.728 |
-| input noise (nV/rtHz) | predicted | 7.867 | 10.218 | 6.266 | 7.862 | 7.864 | 10.218 | 6.266 |
-| | simulated | 7.918 | 10.294 | 6.296 | 7.955 | 7.883 | 10.294 | 6.296 |
-| | difference (%) | −0.652 | −0.744 | −0.471 | −1.173 | −0.236 | −0.739 | −0.473 |
-| supply current (mA) | predicted | 0.887 | 0.881 | 0.899 | 0.890 | 0.885 | 0.881 | 0.899 |
-| | simulated | 0.887 | 0.880 | 0.901 | 0.889 | 0.886 | 0.880 | 0.901 |
-| | difference (%) | −0.011 | +0.164 | −0.199 | +0.073 | −0.116 | +0.164 | −0.199 |
+| DC gain (dB) | predicted | 54.657 | 51.649 | 56.355 | 54.600 | 54.818 | 51.559 | 56.417 |
+| | simulated | 54.853 | 52.239 | 56.777 | 54.573 | 55.116 | 52.144 | 56.841 |
+| | difference | −0.196 | −0.590 | −0.422 | +0.026 | −0.298 | −0.585 | −0.424 |
+| unity-gain bandwidth (MHz) | predicted | 332.687 | 228.245 | 455.535 | 333.873 | 332.704 | 220.026 | 505.720 |
+| | simulated | 333.981 | 229.850 | 461.059 | 332.577 | 336.286 | 221.935 | 512.104 |
+| | difference (%) | −0.387 | −0.698 | −1.198 | +0.390 | −1.065 | −0.860 | −1.247 |
+| phase margin (degrees) | predicted | 69.009 | 71.726 | 63.213 | 68.842 | 69.203 | 68.193 | 64.309 |
+| | simulated | 71.109 | 73.456 | 65.448 | 70.976 | 71.298 | 69.820 | 67.011 |
+| | difference | −2.100 | −1.730 | −2.234 | −2.134 | −2.096 | −1.627 | −2.702 |
+| input noise (nV/rtHz) | predicted | 7.866 | 10.217 | 6.266 | 7.861 | 7.864 | 10.217 | 6.266 |
+| | simulated | 7.917 | 10.295 | 6.295 | 7.953 | 7.881 | 10.294 | 6.295 |
+| | difference (%) | −0.634 | −0.756 | −0.458 | −1.151 | −0.224 | −0.751 | −0.460 |
+| supply current (mA) | predicted | 0.930 | 0.924 | 0.943 | 0.932 | 0.928 | 0.924 | 0.943 |
+| | simulated | 0.927 | 0.918 | 0.943 | 0.928 | 0.927 | 0.918 | 0.943 |
+| | difference (%) | +0.287 | +0.563 | −0.063 | +0.450 | +0.085 | +0.563 | −0.063 |
+| CMFB phase margin (degrees) | predicted | 61.201 | 63.831 | 57.078 | 60.992 | 61.533 | 61.645 | 59.081 |
+| | simulated | 68.060 | 70.609 | 63.847 | 67.947 | 68.038 | 68.949 | 65.463 |
+| | difference | −6.859 | −6.778 | −6.769 | −6.955 | −6.506 | −7.304 | −6.383 |
+| offset sigma (mV) | predicted | 0.991 | | | | | | |
+| | simulated | 0.928 | | | | | | |
+| | difference (%) | +6.782 | | | | | | |
+| closed-loop bandwidth (MHz) | predicted | 48.057 | 31.021 | 66.151 | 48.292 | 47.971 | 30.835 | 71.135 |
+| | simulated | 39.960 | 27.077 | 53.640 | 39.787 | 40.194 | 27.311 | 53.287 |
+| | difference (%) | +20.261 | +14.567 | +23.325 | +21.374 | +19.349 | +12.903 | +33.494 |
 
-None of the ten predictions at tt and ss_hot is past its bound, and none of the other corners is past it either. The phase margin is predicted 1.7 to 2.7 degrees low at every corner, the closest to its bound. Holding the pair's gate-drain capacitance in the feedforward beside cdg moved the prediction from about 1.2 degrees above the simulation at tt to 2.4 degrees below it, in the comparison at the first design point's operating point (scratch runs before commit 1a93869, not kept). The term is kept, because the overlap capacitance does couple the gate to the drain and the prediction errs on the safe side. The DC gain is predicted 0.1 to 0.5 dB low and the bandwidth within 1.3 %. The CMFB phase margin is compared once its bench exists (`study:sizing_report` in `signoff/pending`), and the extracted figures once the layout exists.
+Four of the fifteen predictions at tt and ss_hot are past their bounds: the CMFB phase margin at both corners and the closed-loop bandwidth at both. The CMFB margin is predicted 6.4 to 7.3 degrees below the `cmfb` bench and 4.4 to 5.8 degrees below the broken loop of the CMFB study, because the predicted loop gain near its crossing is about 17 % above the simulated one (OTA, section CMFB loop study). The prediction errs on the safe side, and the row holds at least 18.8 degrees above its limit on the schematic. The closed-loop bandwidth is predicted 13 to 33 % high, because the closed-loop mapping models the OTA as two poles set by the gain, the unity-gain frequency and the phase margin, and Rz's zero keeps the real gain near its crossing above that line (OTA, section Checks of the benches). The stretch row is met on the bench's figure. The five rows of step 8 stay within their bounds at every corner. The phase margin is predicted 1.6 to 2.7 degrees low at every corner, the closest to its bound. Holding the pair's gate-drain capacitance in the feedforward beside cdg moved the prediction from about 1.2 degrees above the simulation at tt to 2.4 degrees below it, in the comparison at the first design point's operating point (scratch runs before commit 1a93869, not kept). The term is kept, because the overlap capacitance does couple the gate to the drain and the prediction errs on the safe side. The DC gain is predicted within 0.6 dB and the bandwidth within 1.3 %. The extracted figures are compared once the layout exists (`study:sizing_report` in `signoff/pending`).
 
 ### Limits of the predictions
 
-- Drain voltages between 0.2 and 0.3 V are read at 0.3 V, the lowest swept one. The report lists the devices (the bias diodes MB1, MB2 and MB4 at 0.284 to 0.297 V).
+- Drain voltages between 0.2 and 0.3 V are read at 0.3 V, the lowest swept one. The report lists the devices (M11 at 0.202 to 0.276 V, M18 at 0.289 to 0.299 V, and the bias diodes MB1, MB2 and MB4 at 0.284 to 0.297 V).
 - The second stage's noise factors are read at no more than 0.6 V, the highest drain voltage of the noise sweeps.
-- The CMFB loop neglects Cgd of the loads between their gates and the first-stage outputs, and the transcapacitance of the error pair.
+- The CMFB loop neglects Cgd of the loads between their gates and the first-stage outputs, the transcapacitance of the error pair and the conductance of its tail, and it reads the loop gain near its crossing about 17 % high.
+- The closed-loop bandwidth rests on a two-pole OTA and reads 13 to 33 % high.
 - The wiring allowances stand in for the layout until it is extracted.
