@@ -156,11 +156,11 @@ def study_deck(text, control=CONTROL, broken_control=BROKEN_CONTROL):
     return f"{title} (broken CMFB loop for study:cmfb_loop_check, written by python -m sg13analog.cmfb_loop)\n{rest}"
 
 
-def config_text(limits, schematic, deck, includes):
+def config_text(limits, schematic, deck, includes, bench=BENCH):
+    """A scratch configuration of the OTA's limits with one bench on the given netlist."""
     listed = ", ".join(f'"{path}"' for path in includes)
     return "\n".join([
-        "# the broken CMFB loop of study:cmfb_loop_check on a copy of the OTA's netlist; written by",
-        "# python -m sg13analog.cmfb_loop; do not edit",
+        "# a scratch configuration written by sg13analog.cmfb_loop; do not edit",
         f'include = "{limits}"',
         "",
         "[library]",
@@ -172,7 +172,7 @@ def config_text(limits, schematic, deck, includes):
         f"include = [{listed}]",
         "",
         "[[bench]]",
-        f'name = "{BENCH}"',
+        f'name = "{bench}"',
         f'deck = "{deck}"',
         "",
     ])

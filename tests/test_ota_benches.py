@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from sg13analog import cmfb_loop
 from sg13analog.sizing import closedloop, ota
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -97,10 +98,8 @@ def scratch_sim(name, deck_text, bench, corner="tt"):
     deck = folder / f"{name}.spice"
     deck.write_text(deck_text)
     config = folder / f"{name}.toml"
-    config.write_text("\n".join([
-        'include = "signoff/ota.limits.toml"', "", "[library]", 'cells = ["ota"]', 'layout = ""',
-        'schematic = "build/ota/ota.spice"', "", "[spice]", 'include = ["build/ota/design.spice"]', "",
-        "[[bench]]", f'name = "{bench}"', f'deck = "{deck.relative_to(ROOT)}"', ""]))
+    config.write_text(cmfb_loop.config_text(cmfb_loop.LIMITS, cmfb_loop.SCHEMATIC, deck.relative_to(ROOT),
+                                            ["build/ota/design.spice"], bench))
     done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
                            "--samples", "0"], cwd=ROOT, capture_output=True, text=True)
     figures = printed(done.stdout, bench)

@@ -226,8 +226,7 @@ def mirror_error(device, corner, gm_id, vds_out, vds_in):
 
 def channel_fraction(device, corner, vgs, vds):
     """The fraction of its saturated current that a device carries at |VDS| vds: 1 - I_R/I_F in the EKV form,
-    the reverse current being the forward one at VGS - n VDS; within a part in a thousand of 1 from about
-    6 n U_T up."""
+    the reverse current being the forward one at VGS - n VDS; near 1 above the saturation voltage."""
     p = _model(device.kind, corner.model, device.length_um, device.finger_um)
     return 1.0 - float(ekv.id_per_w(p, vgs - p.n * vds)) / float(ekv.id_per_w(p, vgs))
 
@@ -989,8 +988,9 @@ def size_cc(design, corners):
     return bandwidth(low)[1]
 
 
-# budgets that no second stage within the supply-current row meets; they are recorded in the design
-# point with their figures instead of refusing every candidate
+# budgets that the design point is known to break, recorded with their figures instead of refusing every
+# candidate: p2/fu, which no second stage within the supply-current row meets, and the CMFB tail at ss and
+# -40 C, which the small error pair of study:cmfb_loop_check squeezes
 RECORDED_BUDGETS = ("p2/fu", "CMFB tail VDS over its saturation voltage")
 PHASE_MARGIN_TARGET = 63.0
 

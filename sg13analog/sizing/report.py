@@ -89,17 +89,16 @@ def lines(design, figures, budgets, limits):
     out.append(_row("half-width pair noise", _limit_text(limits, "input_noise"), 22,
                     [figure.noise_half_nv for figure in figures]))
     out.append(_row(STRETCH_ROW + " (MHz)", _limit_text(limits, STRETCH_ROW) + ", stretch", 22,
-                    [figure.closed_loop_hz * 1e-6 for figure in figures]))
+                    [value(figure, STRETCH_ROW) for figure in figures]))
     out.append(_row("output common mode (V)", "VCM", 22, [figure.op.vout_cm for figure in figures]))
     out.append("")
     for row in PREDICTED:
         chosen = worst(figures, row, limits)
         out.append(f"worst {row}: {value(chosen, row):.3f} at {chosen.corner.name} ({_limit_text(limits, row)})")
     tt = next(figure for figure in figures if figure.corner.name == OFFSET_CORNER)
-    sigma = ota.offset_sigma(design, tt.op) * 1e3
     fingers = ota.offset_sigma(design, tt.op, per_finger=True) * 1e3
-    out.append(f"offset sigma at {OFFSET_CORNER}: {sigma:.3f} mV with one instance per device, {fingers:.3f} mV with "
-               f"one instance per finger ({_limit_text(limits, OFFSET_ROW)})")
+    out.append(f"offset sigma at {OFFSET_CORNER}: {tt.offset_mv:.3f} mV with one instance per device, {fingers:.3f} mV "
+               f"with one instance per finger ({_limit_text(limits, OFFSET_ROW)})")
     out.append(f"gallery pair_pmos: threshold part {ota.gallery_pair_offset() * 1e3:.3f} mV against the row's "
                f"{GALLERY_PAIR_MV:g} mV of 40 samples")
     out.append("")
@@ -120,11 +119,6 @@ def predict(design, limits_path=ota.LIMITS):
 
 
 # cross-check of p2
-
-# Rz is left out of the deck and Cc joins the first-stage output, because the Miller approximation's p2 is the
-# pole of the stage without it; with Rz in place the second and third poles of the design point form a complex
-# pair, and a 1 mohm short in its place left ngspice's pole search at its iteration limit
-
 
 def second_stage_deck(design, corner):
     """The second stage alone at a corner, with its devices from the design point and the first stage as an
@@ -154,6 +148,9 @@ def second_stage_deck(design, corner):
         f"ehold hold 0 value={{{b['M5'].vgs:.6f} + 10 * (v(out) - {vcm:.6f})}}",
         f"xm5 out x 0 0 {sweep.TYPES['nmos']} w={m5.width_um:g}u l={m5.length_um:g}u ng={m5.fingers}",
         f"xm7 out vb vdd vdd {sweep.TYPES['pmos']} w={m7.width_um:g}u l={m7.length_um:g}u ng={m7.fingers}",
+        # Rz is left out, because the Miller approximation's p2 is the pole of the stage without it; with Rz the
+        # second and third poles form a complex pair, and a 1 mohm short in its place left ngspice's pole search
+        # at its iteration limit
         f"cc x out {n.cc:.6g}",
         f"ctop x 0 {n.ctop:.6g}",
         f"cload out 0 {load + n.shunt:.6g}",
