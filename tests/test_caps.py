@@ -50,16 +50,28 @@ def test_refusals():
         caps.cgg_per_w("nmos", "tt", 0.3, 0.5, float("nan"), finger_um=REF)
 
 
-@pytest.mark.parametrize("finger_um", cgg_check.FINGERS_UM)
-def test_ac_gate_current_agrees_with_the_tables(tmp_path, finger_um):
-    for kind in sweep.TYPES:
-        rows = cgg_check.compare(kind, finger_um, cgg_check.run_ac(kind, finger_um, runs=tmp_path))
-        assert cgg_check.failures(rows) == []
-        by_name = {row[0]: row for row in rows}
-        assert abs(by_name["cgg"][3]) <= cgg_check.LIMIT
-        assert abs(by_name["cgd"][3]) <= cgg_check.LIMIT
-        # the operating-point cgg alone leaves out the overlap, which the AC run sees
-        assert by_name["cgg_intrinsic"][3] < -0.2
+@pytest.mark.parametrize("device", cgg_check.DEVICES, ids=lambda device: device.name)
+def test_ac_gate_current_agrees_with_the_tables(tmp_path, device):
+    rows = cgg_check.compare(device, cgg_check.run_ac(device, runs=tmp_path))
+    assert cgg_check.failures(rows) == []
+    by_name = {row[0]: row for row in rows}
+    assert abs(by_name["cgg"][3]) <= cgg_check.LIMIT
+    assert abs(by_name["cgd"][3]) <= cgg_check.LIMIT
+    # the operating-point cgg alone leaves out the overlap, which the AC run sees; at L = 3 um the overlap
+    # is a small share of the gate
+    assert by_name["cgg_intrinsic"][3] < (-0.02 if device.length_um > 1 else -0.2)
+
+
+@pytest.mark.parametrize("name, factor, failing", [
+    ("cgg", 1.049, 0), ("cgg", 0.951, 0), ("cgg", 1.051, 1), ("cgg", 0.949, 1), ("cgd", 1.051, 1), ("cgd", 0.949, 1)])
+def test_long_nmos_run_moved_just_past_the_limit_fails(tmp_path, name, factor, failing):
+    device = sweep.Device("nmos", cgg_check.CORNER, 3.0, 1.0)
+    assert device in cgg_check.DEVICES
+    figures = cgg_check.run_ac(device, runs=tmp_path)
+    table = {row[0]: row[1] for row in cgg_check.compare(device, figures)}
+    # the AC figure is set so that the table stands factor times it
+    figures[f"{name}_ac"] = table[name] / factor
+    assert len(cgg_check.failures(cgg_check.compare(device, figures))) == failing
 
 
 @pytest.mark.parametrize("difference, failing", [(0.049, 0), (-0.049, 0), (0.051, 1), (-0.051, 1)])
@@ -77,13 +89,13 @@ def test_garbled_or_missing_ac_figure_fails():
 
 def test_negative_ac_capacitance_fails():
     with pytest.raises(cgg_check.CheckError, match="not positive"):
-        cgg_check.compare("nmos", REF, {"cgg_ac": -3e-14, "cgd_ac": 6e-15})
+        cgg_check.compare(cgg_check.DEVICES[0], {"cgg_ac": -3e-14, "cgd_ac": 6e-15})
 
 
 def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(cgg_check.CheckError, match="PDK_ROOT is not set"):
-        cgg_check.run_ac("nmos", REF, runs=tmp_path)
+        cgg_check.run_ac(cgg_check.DEVICES[0], runs=tmp_path)
 
 
 def test_finger_width_is_required_and_must_be_swept():

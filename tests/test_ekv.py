@@ -116,7 +116,7 @@ def test_reference_fit_is_within_the_limit_at_every_corner(results):
 
 def test_own_fit_of_every_other_length_is_within_the_limit(results):
     for entry in results:
-        assert set(entry["lengths"]) == set(sweep.LENGTHS_UM) - {sweep.REF_LENGTH_UM}
+        assert set(entry["lengths"]) == set(sweep.LENGTHS_UM[entry["kind"]]) - {sweep.REF_LENGTH_UM}
         for length, other in entry["lengths"].items():
             assert not ekv.judge(other["own"]), (entry["kind"], entry["corner"], length)
 
@@ -132,6 +132,9 @@ def test_early_voltage_is_longer_for_a_longer_device():
         short = ekv.early_voltage(kind, "tt", 0.13, 10.0, 0.6, finger_um=REF)
         long = ekv.early_voltage(kind, "tt", 1.0, 10.0, 0.6, finger_um=REF)
         assert long > 1.5 * short
+    lengths = sweep.LENGTHS_UM["nmos"]
+    voltages = [ekv.early_voltage("nmos", "ss_hot", length, 10.0, 0.3, finger_um=1.0) for length in lengths]
+    assert all(later > earlier for earlier, later in zip(voltages, voltages[1:])), voltages
     with pytest.raises(ValueError, match="outside its sweep"):
         ekv.early_voltage("nmos", "ss_hot", 0.3, 60.0, 0.6, finger_um=REF)
 
@@ -139,7 +142,7 @@ def test_early_voltage_is_longer_for_a_longer_device():
 # the Early voltage of the VGS sweep at |VGS| = 0.6 V against the slope of the VDS sweep at the same VGS
 # over a window around the drain voltage
 @pytest.mark.parametrize("kind, length_um, finger_um, vds, window", [
-    ("pmos", 1.0, REF, 0.6, (0.5, 0.7)), ("nmos", 0.5, 1.0, 0.3, (0.26, 0.34))])
+    ("pmos", 1.0, REF, 0.6, (0.5, 0.7)), ("nmos", 0.5, 1.0, 0.3, (0.26, 0.34)), ("nmos", 3.0, 1.0, 0.6, (0.5, 0.7))])
 def test_early_voltage_matches_the_slope_of_the_vds_sweep(kind, length_um, finger_um, vds, window):
     data = sweep.load(kind, "tt", length_um, finger_um=finger_um)
     vgs_columns = data.vgs_sweep(vds)
@@ -181,6 +184,10 @@ def test_model_refuses_a_length_that_is_not_swept():
     with pytest.raises(ValueError, match="L = 0.2 um is not swept"):
         ekv.model("nmos", "tt", 0.2, finger_um=REF)
     assert ekv.model("pmos", "ss_hot", 1.0, finger_um=REF).length_um == 1.0
+    # the long lengths are swept for the nmos loads alone
+    assert ekv.model("nmos", "ss_hot", 3.0, finger_um=1.0).length_um == 3.0
+    with pytest.raises(ValueError, match="L = 3 um is not swept for the pmos; its sweeps cover 0.13, 0.3, 0.5, 1 um"):
+        ekv.model("pmos", "ss_hot", 3.0, finger_um=1.0)
 
 
 def test_model_answers_at_every_swept_finger_width_and_refuses_others():
@@ -209,7 +216,8 @@ def test_narrow_fingers_move_the_two_types_apart():
 
 
 @pytest.mark.parametrize("kind, length_um, finger_um, known", [
-    ("nmos", 0.5, 2.0, True), ("pmos", 1.0, 10.0, True), ("pmos", 0.13, 1.0, True),
+    ("nmos", 0.5, 2.0, True), ("pmos", 1.0, 10.0, True), ("pmos", 0.13, 1.0, True), ("nmos", 3.0, 1.0, True),
+    ("nmos", 4.0, 10.0, True), ("pmos", 3.0, 1.0, False), ("nmos", 2.5, 1.0, False),
     ("nmos", 0.5, 3.0, False), ("nmos", 0.5, 1.25, False), ("pmos", 0.2, 2.0, False), ("nokit", 0.5, 2.0, False)])
 def test_covers_says_whether_a_device_is_swept(kind, length_um, finger_um, known):
     assert ekv.covers(kind, length_um, finger_um) is known
@@ -217,7 +225,7 @@ def test_covers_says_whether_a_device_is_swept(kind, length_um, finger_um, known
 
 def test_fit_in_every_narrow_finger_width_is_within_the_limit(results):
     for entry in results:
-        assert set(entry["fingers"]) == {(length, finger) for length in sweep.LENGTHS_UM
+        assert set(entry["fingers"]) == {(length, finger) for length in sweep.LENGTHS_UM[entry["kind"]]
                                          for finger in sweep.NARROW_FINGERS_UM}
         for (length, finger), fitted in entry["fingers"].items():
             for key in ("errors", "unfitted"):

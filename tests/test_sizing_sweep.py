@@ -49,6 +49,18 @@ def test_pmos_deck_drives_gate_and_drain_below_the_source():
     assert "sg13_lv_pmos w=10u l=0.5u ng=1" in text
 
 
+def test_long_lengths_are_swept_for_the_nmos_alone():
+    swept = {(device.kind, device.length_um) for device in sweep.devices()}
+    assert {length for kind, length in swept if kind == "nmos"} == {0.13, 0.3, 0.5, 1.0, 2.0, 3.0, 4.0}
+    assert {length for kind, length in swept if kind == "pmos"} == {0.13, 0.3, 0.5, 1.0}
+    assert len(sweep.devices()) == 264
+    assert sweep.Device("nmos", "ss_hot", 3.0, 1.0).name == "nmos_ss_hot_l3.00_f1um"
+    with pytest.raises(ValueError, match="L = 2 um is not swept for the pmos"):
+        sweep.load("pmos", "tt", 2.0, finger_um=1.0)
+    with pytest.raises(ValueError, match="unknown type 'nokit'"):
+        sweep.check_length("nokit", 0.3)
+
+
 def test_narrow_fingers_are_swept_as_four_fingers():
     assert [device.finger_um for device in sweep.devices(("nmos",), ("tt",), (0.5,))] == [1.0, 2.0, 4.0, 10.0]
     text = sweep.deck(sweep.Device("nmos", "tt", 0.5, 1.0))

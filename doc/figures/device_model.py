@@ -19,6 +19,8 @@ COMMAND = "python doc/figures/device_model.py"
 SIZE_LIMIT = 100_000
 DPI = 90
 CORNER = "tt"
+# the lengths that both types are swept at; the long nmos lengths would crush the scale of the figure
+LENGTHS_UM = (0.13, 0.3, 0.5, 1.0)
 
 
 def provenance():
@@ -93,7 +95,7 @@ def draw_capacitances(footnote):
     grid = np.linspace(0.0, sweep.VGS_MAX, 133)
     figure, axes = plt.subplots(1, 2, figsize=(10, 4))
     for axis, kind in zip(axes, ("nmos", "pmos")):
-        for length in sweep.LENGTHS_UM:
+        for length in LENGTHS_UM:
             values = caps.capacitances(kind, CORNER, length, grid, sweep.FIT_VDS, finger_um=sweep.REF_FINGER_UM)
             line, = axis.plot(grid, values["cgg"] * 1e15, label=f"Cgg/W, L = {length:g} um")
             axis.plot(grid, values["cgd"] * 1e15, "--", color=line.get_color(), label=f"Cgd/W, L = {length:g} um")

@@ -1,9 +1,10 @@
 """Cgg and Cgd of the capacitance tables against the imaginary gate current of an ngspice AC run.
 
-One bias point of each type (tt, L = 0.3 um, |VGS| = |VDS| = 0.6 V, a point of the committed sweeps) is run
-in one finger of 10 um and in four fingers of 1 um, each twice at 1 MHz: with the AC source on the gate, Cgg = -Im(I_G)/omega, and with it on the
+Each device is biased at tt with |VGS| = |VDS| = 0.6 V, a point of the committed sweeps: both types at
+L = 0.3 um in one finger of 10 um and in four fingers of 1 um, and the nmos at L = 3 um in four fingers of
+1 um. Each is run twice at 1 MHz: with the AC source on the gate, Cgg = -Im(I_G)/omega, and with it on the
 drain, Cgd = Im(I_G)/omega. `python -m sg13analog.sizing.cgg_check` prints both beside the tables' values
-and exits 1 when either differs by more than 5% or the run fails.
+and exits 1 when either differs by more than 5% or a run fails.
 """
 
 import argparse
@@ -17,7 +18,9 @@ CORNER = "tt"
 BIAS_VGS = 0.6
 BIAS_VDS = 0.6
 FREQUENCY = 1e6
-FINGERS_UM = (sweep.REF_FINGER_UM, 1.0)
+DEVICES = tuple(sweep.Device(kind, CORNER, length_um, finger_um) for kind, length_um, finger_um in (
+    ("nmos", sweep.REF_LENGTH_UM, sweep.REF_FINGER_UM), ("nmos", sweep.REF_LENGTH_UM, 1.0),
+    ("pmos", sweep.REF_LENGTH_UM, sweep.REF_FINGER_UM), ("pmos", sweep.REF_LENGTH_UM, 1.0), ("nmos", 3.0, 1.0)))
 RUNS = sweep.ROOT / "build" / "cgg_check"
 
 
@@ -25,19 +28,14 @@ class CheckError(Exception):
     pass
 
 
-def device(kind, finger_um):
-    return sweep.Device(kind, CORNER, sweep.REF_LENGTH_UM, finger_um)
-
-
-def deck(kind, finger_um):
-    model = sweep.TYPES[kind]
-    process, temp = sweep.CORNERS[CORNER]
-    sign = -1 if kind == "pmos" else 1
-    size = sweep.instance_size(device(kind, finger_um))
+def deck(device):
+    model = device.model
+    sign = -1 if device.kind == "pmos" else 1
+    size = sweep.instance_size(device)
     return "\n".join([
-        f"gate current of {model} {size} at {CORNER}",
-        f".lib cornerMOSlv.lib mos_{process}",
-        f".temp {temp:g}",
+        f"gate current of {model} {size} at {device.corner}",
+        f".lib cornerMOSlv.lib mos_{device.process}",
+        f".temp {device.temp:g}",
         f"vg g 0 dc {sign * BIAS_VGS:g} ac 1",
         f"vd d 0 dc {sign * BIAS_VDS:g} ac 0",
         f"xm d g 0 0 {model} {size}",
@@ -57,11 +55,11 @@ def deck(kind, finger_um):
     ])
 
 
-def run_ac(kind, finger_um, runs=RUNS, pdk_root=None):
+def run_ac(device, runs=RUNS, pdk_root=None):
     """The AC figures of one device in farads: {'cgg_ac': ..., 'cgd_ac': ...}."""
-    folder = Path(runs) / device(kind, finger_um).name
+    folder = Path(runs) / device.name
     try:
-        output = sweep.run_ngspice(folder, "ac.sp", deck(kind, finger_um), pdk_root)
+        output = sweep.run_ngspice(folder, "ac.sp", deck(device), pdk_root)
     except sweep.SweepError as error:
         raise CheckError(str(error)) from None
     return parse(output, f"{folder}/ngspice.out")
@@ -71,17 +69,17 @@ def parse(text, where):
     return sweep.printed_figures(text, {"cgg_ac", "cgd_ac"}, where, CheckError)
 
 
-def compare(kind, finger_um, figures, folder=sweep.CASES):
+def compare(device, figures, folder=sweep.CASES):
     """Rows (name, table value, AC value, relative difference) for one device, in farads."""
-    table = caps.capacitances(kind, CORNER, sweep.REF_LENGTH_UM, BIAS_VGS, BIAS_VDS, finger_um=finger_um,
-                              folder=folder)
-    width = device(kind, finger_um).width_um
+    table = caps.capacitances(device.kind, device.corner, device.length_um, BIAS_VGS, BIAS_VDS,
+                              finger_um=device.finger_um, folder=folder)
+    width = device.width_um
     rows = []
     for name in ("cgg", "cgd"):
         ac = figures[f"{name}_ac"]
         value = float(table[name]) * width
         if not ac > 0:
-            raise CheckError(f"{kind}: the AC {name} is {ac:g} F, not positive")
+            raise CheckError(f"{device.name}: the AC {name} is {ac:g} F, not positive")
         rows.append((name, value, ac, value / ac - 1.0))
     intrinsic = float(table["cgg_intrinsic"]) * width
     rows.append(("cgg_intrinsic", intrinsic, figures["cgg_ac"], intrinsic / figures["cgg_ac"] - 1.0))
@@ -98,17 +96,17 @@ def main(argv=None):
     parser.add_argument("--sweeps", type=Path, default=sweep.CASES)
     arguments = parser.parse_args(argv)
     failed = False
-    for kind, finger_um in [(kind, finger_um) for kind in sweep.TYPES for finger_um in FINGERS_UM]:
-        label = f"{kind} in {finger_um:g} um fingers"
+    for device in DEVICES:
+        label = f"{device.kind} L = {device.length_um:g} um in {device.finger_um:g} um fingers"
         try:
-            rows = compare(kind, finger_um, run_ac(kind, finger_um), arguments.sweeps)
+            rows = compare(device, run_ac(device), arguments.sweeps)
         except (CheckError, sweep.SweepError) as error:
             print(f"{label}: FAILED: {error}")
             failed = True
             continue
         for name, value, ac, difference in rows:
             note = " (operating-point cgg alone, not judged)" if name == "cgg_intrinsic" else ""
-            print(f"{label} {CORNER} |VGS| = {BIAS_VGS:g} V |VDS| = {BIAS_VDS:g} V: {name} table "
+            print(f"{label} {device.corner} |VGS| = {BIAS_VGS:g} V |VDS| = {BIAS_VDS:g} V: {name} table "
                   f"{value * 1e15:.3f} fF, AC {ac * 1e15:.3f} fF, difference {100 * difference:+.2f}%{note}")
         if failures(rows):
             failed = True

@@ -122,7 +122,7 @@ def devices():
 
 
 def load(kind, corner, length_um, folder=CASES):
-    sweep.check_length(length_um)
+    sweep.check_length(kind, length_um)
     device = sweep.Device(kind, corner, length_um, sweep.REF_FINGER_UM)
     data = read_csv(csv_path(device, folder))
     sweep.check_device(data.path, data.meta, device)

@@ -357,18 +357,19 @@ def model(kind, corner, length_um=sweep.REF_LENGTH_UM, *, finger_um, folder=swee
 
 def covers(kind, length_um, finger_um):
     """Whether the model knows a device: its type, length and finger width are swept, at every corner."""
-    return (kind in sweep.TYPES and sweep.is_swept(length_um, sweep.LENGTHS_UM)
+    return (kind in sweep.TYPES and sweep.is_swept(length_um, sweep.LENGTHS_UM[kind])
             and sweep.is_swept(finger_um, sweep.FINGERS_UM))
 
 
 # the whole study
 
-def study(folder=sweep.CASES, kinds=sweep.TYPES, corners=sweep.CORNERS, lengths=sweep.LENGTHS_UM,
+def study(folder=sweep.CASES, kinds=sweep.TYPES, corners=sweep.CORNERS, lengths=None,
           fingers=sweep.NARROW_FINGERS_UM):
     """Fits and errors: per (kind, corner) the parameters, the errors at the reference length on all
     points and on the points not fitted, per other length the errors of the model scaled by W/L, of the
     same with VTH and I_s (and then n) fitted again, and of that length's own fit, and per length and
-    narrow finger width the errors of that device's own fit."""
+    narrow finger width the errors of that device's own fit. Without lengths each type is fitted at its own
+    swept lengths."""
     reference_finger = sweep.REF_FINGER_UM
     results = []
     for kind in kinds:
@@ -386,7 +387,8 @@ def study(folder=sweep.CASES, kinds=sweep.TYPES, corners=sweep.CORNERS, lengths=
                 "lengths": {},
                 "fingers": {},
             }
-            for length in lengths:
+            swept = sweep.LENGTHS_UM[kind] if lengths is None else lengths
+            for length in swept:
                 if abs(length - sweep.REF_LENGTH_UM) < 1e-9:
                     continue
                 other = sweep.load(kind, corner, length, finger_um=reference_finger, folder=folder)
@@ -401,7 +403,7 @@ def study(folder=sweep.CASES, kinds=sweep.TYPES, corners=sweep.CORNERS, lengths=
                     "early_v": early_voltage(kind, corner, length, 10.0, sweep.FIT_VDS, finger_um=reference_finger,
                                              folder=folder),
                 }
-            for length in lengths:
+            for length in swept:
                 for finger in fingers:
                     narrow = curve_from_sweep(sweep.load(kind, corner, length, finger_um=finger, folder=folder))
                     own = model(kind, corner, length, finger_um=finger, folder=folder)

@@ -44,12 +44,12 @@ def largest(records, field):
     return max(records, key=lambda record: abs(getattr(record[1], field)))
 
 
-def fit_errors(kind, finger_um, corners=sweep.CORNERS, lengths=sweep.LENGTHS_UM, folder=sweep.CASES):
+def fit_errors(kind, finger_um, corners=sweep.CORNERS, lengths=None, folder=sweep.CASES):
     """Per quantity, the largest design-region error of the fits of one type and finger width over the
-    corners and lengths, as (label, Error)."""
+    corners and lengths (without lengths, every swept length of the type), as (label, Error)."""
     records = {quantity: [] for quantity in ekv.QUANTITIES}
     for corner in corners:
-        for length in lengths:
+        for length in sweep.LENGTHS_UM[kind] if lengths is None else lengths:
             p = ekv.model(kind, corner, length, finger_um=finger_um, folder=folder)
             curve = ekv.curve_from_sweep(sweep.load(kind, corner, length, finger_um=finger_um, folder=folder))
             for quantity, error in ekv.region_errors(p, curve).items():
@@ -67,7 +67,7 @@ def shift_table(folder=sweep.CASES, corner=TABLE_CORNER):
     header += ["largest dVGS, all corners", "largest dI/W, all corners"]
     rows = []
     for kind in sweep.TYPES:
-        for length in sweep.LENGTHS_UM:
+        for length in sweep.LENGTHS_UM[kind]:
             for gm_id in GM_ID_POINTS:
                 row = [kind, f"{length:g}", f"{gm_id:g}"]
                 for finger in fingers:
@@ -89,7 +89,7 @@ def capacitance_table(folder=sweep.CASES, corner=TABLE_CORNER):
         header += [f"Cgg/W {finger:g} um", f"Cgd/W {finger:g} um"]
     rows = []
     for kind in sweep.TYPES:
-        for length in sweep.LENGTHS_UM:
+        for length in sweep.LENGTHS_UM[kind]:
             row = [kind, f"{length:g}"]
             for finger in sweep.FINGERS_UM:
                 values = caps.capacitances(kind, corner, length, CAP_BIAS, CAP_BIAS, finger_um=finger, folder=folder)
@@ -103,7 +103,7 @@ def early_table(folder=sweep.CASES, corner=TABLE_CORNER):
                                    for vds in EARLY_VDS]
     rows = []
     for kind in sweep.TYPES:
-        for length in sweep.LENGTHS_UM:
+        for length in sweep.LENGTHS_UM[kind]:
             rows.append([kind, f"{length:g}"] + [
                 f"{ekv.early_voltage(kind, corner, length, EARLY_GM_ID, vds, finger_um=finger, folder=folder):.2f}"
                 for finger in sweep.FINGERS_UM for vds in EARLY_VDS])

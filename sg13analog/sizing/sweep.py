@@ -38,7 +38,8 @@ NARROW_FINGERS_UM = (1.0, 2.0, 4.0)
 NARROW_FINGER_COUNT = 4
 FINGERS_UM = NARROW_FINGERS_UM + (REF_FINGER_UM,)
 REF_LENGTH_UM = 0.3
-LENGTHS_UM = (0.13, 0.3, 0.5, 1.0)
+# the nmos is also swept at the long lengths that the first-stage loads may take for the DC gain
+LENGTHS_UM = {"nmos": (0.13, 0.3, 0.5, 1.0, 2.0, 3.0, 4.0), "pmos": (0.13, 0.3, 0.5, 1.0)}
 
 VGS_MAX = 1.32
 VGS_STEP = 0.01
@@ -91,9 +92,11 @@ class Device:
         return CORNERS[self.corner][1]
 
 
-def devices(kinds=TYPES, corners=CORNERS, lengths=LENGTHS_UM, fingers=FINGERS_UM):
+def devices(kinds=TYPES, corners=CORNERS, lengths=None, fingers=FINGERS_UM):
+    """Every swept device; without lengths each type at its own swept lengths."""
     return [Device(kind, corner, length, finger)
-            for kind in kinds for corner in corners for length in lengths for finger in fingers]
+            for kind in kinds for corner in corners for length in (LENGTHS_UM[kind] if lengths is None else lengths)
+            for finger in fingers]
 
 
 def csv_path(device, folder=CASES):
@@ -394,10 +397,12 @@ def is_swept(value, values):
     return any(abs(value - swept) < 1e-9 for swept in values)
 
 
-def check_length(length_um):
-    if not is_swept(length_um, LENGTHS_UM):
-        raise ValueError(f"L = {length_um:g} um is not swept; the sweeps cover "
-                         f"{', '.join(f'{length:g}' for length in LENGTHS_UM)} um")
+def check_length(kind, length_um):
+    if kind not in TYPES:
+        raise ValueError(f"unknown type {kind!r}; the sweeps hold {', '.join(TYPES)}")
+    if not is_swept(length_um, LENGTHS_UM[kind]):
+        raise ValueError(f"L = {length_um:g} um is not swept for the {kind}; its sweeps cover "
+                         f"{', '.join(f'{length:g}' for length in LENGTHS_UM[kind])} um")
 
 
 def check_finger(finger_um):
@@ -414,7 +419,7 @@ def check_vds(vds, points=VDS_OF_VGS_SWEEPS):
 
 def load(kind, corner, length_um, *, finger_um, folder=CASES):
     """The committed sweep of one device, checked against the name it was asked by."""
-    check_length(length_um)
+    check_length(kind, length_um)
     check_finger(finger_um)
     device = Device(kind, corner, length_um, finger_um)
     data = read_csv(csv_path(device, folder))
