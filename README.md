@@ -70,7 +70,7 @@ The CI job, `bash .ci/run`, is run as root. It stops when `PDK_ROOT`, `signoff` 
 | `make ekv-study` | runs the EKV study as a command and prints its run time and last lines, for the CI log |
 | `make rules` | the gallery, then the project's own layout checks (`rules/latchup.py`, `rules/guard_ring.py`) on every GDS under `build/gds/`; it fails on a violation, an unreadable file or an empty folder |
 | `make pending-check` | holds the `primitive:`, `fault:` and `stretch:` rows of `signoff/pending` against the library's primitives, the configured faults and the configured benches and layouts, and is run by `make check` after the pending list |
-| `make sweeps` | ngspice sweeps of both low-voltage transistor types at four lengths, six corners and four finger widths (10 um in one finger, 1, 2 and 4 um in four), written to `tests/cases/sweeps/`, their drain noise at 10 MHz, written to `tests/cases/noise/`, and their drain junction capacitance, written to `tests/cases/junction/`; not part of CI, `SWEEP_JOBS` sets the runs side by side (4) |
+| `make sweeps` | ngspice sweeps of both low-voltage transistor types at four lengths (0.13 to 1 um) and of the nmos at three more (2, 3 and 4 um), six corners and four finger widths (10 um in one finger, 1, 2 and 4 um in four), written to `tests/cases/sweeps/`, their drain noise at 10 MHz, written to `tests/cases/noise/`, and their drain junction capacitance, written to `tests/cases/junction/`; not part of CI, `SWEEP_JOBS` sets the runs side by side (4) |
 | `make design-point` | writes the OTA's design point `blocks/ota/design.toml` with `python -m sg13analog.sizing.ota`; the file is committed, and a test fails when it differs from what the command writes |
 | `make sizing-report` | runs `signoff run signoff/ota.toml` first, then prints the design point's predicted figures at the seven corners of the OTA's limits beside each row's limit, with its budgets and the ngspice cross-check of p2, and beside the schematic's figures of that run with their differences; it fails when a prediction misses its row, a budget breaks, or the run's `values.csv` lacks a figure, cannot be read or is older than the design point |
 | `make cmfb-study` | `python -m sg13analog.cmfb_loop`: the `cmfb` bench's phase margin beside the loop broken at the error amplifier's sense input in a copy of the OTA's netlist, both through `signoff sim` at the seven corners of the OTA's limits; it fails when they differ by more than 3 degrees at a corner or a run gives no margin (`doc/ota.md`, section CMFB loop study) |
@@ -86,7 +86,7 @@ Each configuration is its own target, so `make -j` runs them in parallel, and `.
 | `sg13analog/layout/` | layout primitives, routing helpers, ports and kit access |
 | `blocks/primitives/` | the gallery of primitives (`layout.py`) |
 | `blocks/ota/` | the OTA's design point (`design.toml`), its xschem schematic (`ota.sch`) and symbol (`ota.sym`), described in `doc/ota.md` |
-| `sg13analog/sizing/` | sizing code: device sweeps (`sweep`), the EKV fit (`ekv`), its tables against finger width (`finger_width`) and its cross-check on the extracted `mirror_nmos` (`mirror_check`), gate capacitance tables (`caps`) and their AC cross-check (`cgg_check`), drain noise at 10 MHz (`drain_noise`), the closed-loop mapping (`closedloop`), the noise sizing of the input pair (`noise`), the OTA's synthesis (`ota`), its sizes for xschem (`xschem_sizes`) and the sizing report (`report`), described in `doc/sizing.md` |
+| `sg13analog/sizing/` | sizing code: device sweeps (`sweep`), the EKV fit (`ekv`), its tables against finger width (`finger_width`) and its cross-check on the extracted `mirror_nmos` (`mirror_check`), gate capacitance tables (`caps`) and their AC cross-check (`cgg_check`), the Early voltage against a fresh ngspice run (`early_check`), drain noise at 10 MHz (`drain_noise`), the closed-loop mapping (`closedloop`), the noise sizing of the input pair (`noise`), the OTA's synthesis (`ota`), its sizes for xschem (`xschem_sizes`) and the sizing report (`report`), described in `doc/sizing.md` |
 | `sg13analog/cmfb_loop.py` | the CMFB loop study, described in `doc/ota.md` |
 | `sg13analog/netlist.py` | xschem netlists of the schematic and testbenches with the design point's sizes, and the rules they are held to |
 | `rules/` | the project's own layout checks in KLayout Python, described in `doc/rules.md` |

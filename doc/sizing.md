@@ -2,17 +2,17 @@
 
 The OTA is sized by code from a device model that is fitted to ngspice sweeps of the kit's low-voltage transistors. This document gives the model, its fitted parameters and errors, the model at the finger widths that the layout draws, the gate capacitance tables, the devices' noise at 10 MHz, the closed-loop mapping of the OTA's figures, the noise-driven sizing of its input pair and the OTA's design point with its predictions at the seven corners, each with its cross-checks. The method follows the EKV-gm/ID procedure of the paper MATLAB-Assisted EKV-gm/ID Design Procedure for Two-Stage Miller-Compensated CMOS OTAs Starting from Closed-Loop Specifications (Journal of Low Power Electronics and Applications), section on the EKV-based compact model and the gm/ID extraction.
 
-The figures of the device model were printed by `python -m sg13analog.sizing.ekv` or `python -m sg13analog.sizing.cgg_check` at commit d2a6e04 on the committed sweeps, and again at bdae070 with the same figures. The rows of sf and fs were printed at commit c5663a2, where the other rows printed the same figures. At commit ab4af41, with the sweeps in narrow fingers added, `ekv` printed the same figures again apart from two Early voltages that moved by 0.01 V (named in the table), and the section Finger width, the Early voltage at two drain voltages and the rows in 1 um fingers of the cross-checks were printed by `python -m sg13analog.sizing.finger_width` and `python -m sg13analog.sizing.cgg_check`. The plots were written by `python doc/figures/device_model.py` at commit bdae070. The sections Closed loop and Noise name their own commands.
+The figures of the device model were printed by `python -m sg13analog.sizing.ekv` or `python -m sg13analog.sizing.cgg_check` at commit d2a6e04 on the committed sweeps, and again at bdae070 with the same figures. The rows of sf and fs were printed at commit c5663a2, where the other rows printed the same figures. At commit ab4af41, with the sweeps in narrow fingers added, `ekv` printed the same figures again apart from two Early voltages that moved by 0.01 V (named in the table), and the section Finger width, the Early voltage at two drain voltages and the rows in 1 um fingers of the cross-checks were printed by `python -m sg13analog.sizing.finger_width` and `python -m sg13analog.sizing.cgg_check`. At commit 9c66068, with the nmos swept at L = 2, 3 and 4 um as well, `ekv`, `finger_width` and `cgg_check` printed the same figures again at the other lengths, and the rows at the new lengths in the sections Other lengths and Finger width, the new columns of the Early voltage and the rows at L = 3 um of the cross-checks come from that commit. The plots were written by `python doc/figures/device_model.py` at commit bdae070 and hold the four lengths of both types only. The sections Closed loop and Noise name their own commands.
 
 ## Device model
 
 ### Sweeps
 
-`make sweeps` runs `python -m sg13analog.sizing.sweep`, which sweeps one `sg13_lv_nmos` and one `sg13_lv_pmos` of W = 10 um in one finger at each length and corner below. The same devices are swept again in the narrower fingers that the layout draws, 1, 2 and 4 um, each as four fingers (W = 4, 8 and 16 um), because the kit's DC current per micron depends on the finger width alone. Each device has its own run folder under `build/sweeps/` and one ngspice thread, and four runs go side by side (`make sweeps SWEEP_JOBS=N` changes that). The CSV files are written to `tests/cases/sweeps/`, one per type, corner, length and finger width (`nmos_tt_l0.50_f2um.csv`), and are committed. `make sweeps` is not part of CI. A second run on the code of commit ab4af41 wrote the same 192 files byte for byte, 11.99 MB in all, of which the 48 files in 10 um fingers take 2.99 MB.
+`make sweeps` runs `python -m sg13analog.sizing.sweep`, which sweeps one `sg13_lv_nmos` and one `sg13_lv_pmos` of W = 10 um in one finger at each length and corner below. The nmos is also swept at L = 2, 3 and 4 um, the lengths from which the first-stage loads' length is chosen for the DC gain (Architecture, section Sizing), and the pmos is not. The same devices are swept again in the narrower fingers that the layout draws, 1, 2 and 4 um, each as four fingers (W = 4, 8 and 16 um), because the kit's DC current per micron depends on the finger width alone. Each device has its own run folder under `build/sweeps/` and one ngspice thread, and four runs go side by side (`make sweeps SWEEP_JOBS=N` changes that). The CSV files are written to `tests/cases/sweeps/`, one per type, corner, length and finger width (`nmos_tt_l0.50_f2um.csv`), and are committed. `make sweeps` is not part of CI. A second run on the code of commit ab4af41 wrote the same 192 files byte for byte, 11.99 MB in all, of which the 48 files in 10 um fingers take 2.99 MB. A run at commit 9c66068 wrote 264 files, the 192 of them byte for byte as before and 72 new ones at the new lengths, 18.38 MB in all, of which the 66 files in 10 um fingers take 4.59 MB. With the drain noise and the junction tables below it made 342 ngspice runs in 18 s with four side by side.
 
 | quantity | values |
 |---|---|
-| lengths | 0.13, 0.3 (reference), 0.5 and 1.0 um |
+| lengths | 0.13, 0.3 (reference), 0.5 and 1.0 um for both types, and 2, 3 and 4 um for the nmos alone |
 | finger widths | 10 um in one finger (reference), and 1, 2 and 4 um in four fingers |
 | corners | tt at 27 C, ss at 125 C (`ss_hot`), ff at -40 C (`ff_cold`), ss at -40 C (`ss_cold`), sf and fs at 27 C |
 | VGS sweeps | \|VGS\| from 0 to 1.32 V in 10 mV steps at \|VDS\| = 0.3, 0.6 and 1.2 V |
@@ -94,34 +94,37 @@ The method fits one reference device per type, so the model was held against the
 | nmos | 0.13 | 890% (ss_cold, I_D/W) | 27.7% (ff_cold, gm/W) | 10.3% (ff_cold, gm/W) | 2.41% (ff_cold, gm/ID) |
 | nmos | 0.5 | 62.5% (ss_cold, I_D/W) | 4.7% (ff_cold, I_D/W) | 2.2% (ss_hot, gm/W) | 1.25% (ss_hot, gm/W) |
 | nmos | 1.0 | 86.0% (ss_cold, I_D/W) | 6.8% (ff_cold, I_D/W) | 2.6% (ss_hot, gm/W) | 0.92% (ss_cold, gm/ID) |
+| nmos | 2.0 | 93.3% (ss_cold, I_D/W) | 7.8% (ff_cold, I_D/W) | 3.8% (ss_cold, gm/W) | 0.80% (ss_cold, gm/ID) |
+| nmos | 3.0 | 96.1% (ss_cold, I_D/W) | 7.3% (ff_cold, I_D/W) | 4.0% (ss_cold, gm/W) | 0.67% (ss_cold, gm/ID) |
+| nmos | 4.0 | 103% (ss_cold, gm/ID) | 8.3% (ff_cold, I_D/W) | 4.2% (ss_cold, gm/W) | 0.63% (ff_cold, gm/ID) |
 | pmos | 0.13 | 145% (ss_cold, I_D/W) | 12.0% (ff_cold, I_D/W) | 2.9% (ss_hot, gm/W) | 1.34% (ss_cold, gm/ID) |
 | pmos | 0.5 | 28.1% (ff_cold, I_D/W) | 4.6% (ff_cold, I_D/W) | 1.3% (ss_cold, gm/W) | 0.94% (ss_cold, gm/ID) |
 | pmos | 1.0 | 45.8% (ff_cold, I_D/W) | 6.8% (ff_cold, I_D/W) | 1.7% (ss_cold, gm/W) | 0.63% (ss_cold, gm/ID) |
 
-Scaling by W/L alone fails at every length, because VTH changes with length. At 0.13 um the nmos VTH is about 0.1 V above the reference and the slope factor rises to 1.34 at tt, so the weak-inversion current is several times lower than the scaled model gives. With VTH, I_s and n fitted per length and α, β and θ kept from the reference, only the nmos at 0.13 um stays above 5%. Sizing therefore reads the own fit of each swept length (`ekv.model(kind, corner, length, finger_um=...)`), which is within 2.41% everywhere in 10 um fingers, and a length that was not swept is refused. The length-scaling miss stays in `signoff/pending` as `study:ekv_fit:length_scaling` with its best figure.
+Scaling by W/L alone fails at every length, because VTH changes with length. At 0.13 um the nmos VTH is about 0.1 V above the reference and the slope factor rises to 1.34 at tt, so the weak-inversion current is several times lower than the scaled model gives. Above 1 um the nmos VTH keeps falling with length, to 0.206, 0.198 and 0.193 V at L = 2, 3 and 4 um at tt against 0.285 V at the reference, and θ falls from 1.49 to 1.03 1/V. With VTH, I_s and n fitted per length and α, β and θ kept from the reference, only the nmos at 0.13 um stays above 5%; the new lengths stay within 4.2% that way. Sizing therefore reads the own fit of each swept length (`ekv.model(kind, corner, length, finger_um=...)`), which is within 2.41% everywhere in 10 um fingers and within 0.80% at the new lengths, and a length that was not swept is refused: the nmos at 2.5 um and the pmos at 2, 3 and 4 um have no model. The length-scaling miss stays in `signoff/pending` as `study:ekv_fit:length_scaling` with its best figure.
 
 The Early voltage V_A = I_D/gds is read from each device's own sweeps at its own drain voltage (`ekv.early_voltage(kind, corner, length, gm_id, vds, finger_um=...)`). gds/I_D is taken at the given gm/ID along the VGS sweeps at \|VDS\| = 0.3, 0.6 and 1.2 V and interpolated linearly between the two around the device's \|VDS\|, and a drain voltage outside 0.3 to 1.2 V is refused. At gm/ID = 10 1/V and \|VDS\| = 0.6 V in 10 um fingers:
 
-| type | corner | 0.13 um | 0.3 um | 0.5 um | 1.0 um |
-|---|---|---|---|---|---|
-| nmos | tt | 1.93 V | 2.33 V | 2.69 V | 3.29 V |
-| nmos | ss_hot | 1.64 V | 2.00 V | 2.35 V | 2.92 V (2.93 V before commit ab4af41) |
-| nmos | ff_cold | 2.21 V | 2.57 V | 2.90 V | 3.49 V |
-| nmos | ss_cold | 2.35 V | 2.55 V | 2.86 V | 3.44 V |
-| nmos | sf | 1.99 V | 2.33 V | 2.68 V | 3.27 V |
-| nmos | fs | 1.93 V | 2.35 V | 2.71 V | 3.31 V |
-| pmos | tt | 1.65 V | 5.37 V | 8.30 V | 13.71 V |
-| pmos | ss_hot | 1.73 V | 6.13 V | 9.74 V | 16.26 V |
-| pmos | ff_cold | 1.60 V | 4.92 V (4.93 V before commit ab4af41) | 7.50 V | 12.31 V |
-| pmos | ss_cold | 1.55 V | 4.86 V | 7.47 V | 12.36 V |
-| pmos | sf | 1.66 V | 5.39 V | 8.31 V | 13.70 V |
-| pmos | fs | 1.64 V | 5.35 V | 8.29 V | 13.72 V |
+| type | corner | 0.13 um | 0.3 um | 0.5 um | 1.0 um | 2 um | 3 um | 4 um |
+|---|---|---|---|---|---|---|---|---|
+| nmos | tt | 1.93 V | 2.33 V | 2.69 V | 3.29 V | 4.04 V | 4.55 V | 4.96 V |
+| nmos | ss_hot | 1.64 V | 2.00 V | 2.35 V | 2.92 V (2.93 V before commit ab4af41) | 3.63 V | 4.10 V | 4.47 V |
+| nmos | ff_cold | 2.21 V | 2.57 V | 2.90 V | 3.49 V | 4.26 V | 4.78 V | 5.20 V |
+| nmos | ss_cold | 2.35 V | 2.55 V | 2.86 V | 3.44 V | 4.20 V | 4.72 V | 5.13 V |
+| nmos | sf | 1.99 V | 2.33 V | 2.68 V | 3.27 V | 4.02 V | 4.53 V | 4.93 V |
+| nmos | fs | 1.93 V | 2.35 V | 2.71 V | 3.31 V | 4.07 V | 4.58 V | 4.98 V |
+| pmos | tt | 1.65 V | 5.37 V | 8.30 V | 13.71 V | - | - | - |
+| pmos | ss_hot | 1.73 V | 6.13 V | 9.74 V | 16.26 V | - | - | - |
+| pmos | ff_cold | 1.60 V | 4.92 V (4.93 V before commit ab4af41) | 7.50 V | 12.31 V | - | - | - |
+| pmos | ss_cold | 1.55 V | 4.86 V | 7.47 V | 12.36 V | - | - | - |
+| pmos | sf | 1.66 V | 5.39 V | 8.31 V | 13.70 V | - | - | - |
+| pmos | fs | 1.64 V | 5.35 V | 8.29 V | 13.72 V | - | - | - |
 
-The nmos Early voltage grows slowly with length (3.3 V at 1 um against 13.7 V for the pmos), so an nmos load gains little gain from a longer channel. A test holds `ekv.early_voltage` against the slope of the VDS sweep of the same device (pmos tt, 1 um, \|VGS\| = 0.6 V, where gm/ID is 7.5 1/V, between \|VDS\| = 0.5 and 0.7 V) within 10%, and a second test does the same at \|VDS\| = 0.3 V for an nmos of L = 0.5 um in 1 um fingers (\|VGS\| = 0.6 V, slope between 0.26 and 0.34 V). The OTA's devices sit between 0.3 and 0.5 V, where the Early voltage is well below its figure at 0.6 V (section Finger width). The two values in the table that carry an older figure moved when the interpolation changed from V_A to gds/I_D.
+The nmos Early voltage grows slowly with length (3.3 V at 1 um and 4.96 V at 4 um at tt, against 13.7 V for the pmos at 1 um): four times the length beyond 1 um gives 1.5 times the Early voltage, so an nmos load gains gain from a longer channel only slowly, and more in weak inversion, since its intrinsic gain is gm/ID times V_A. The pmos is not swept beyond 1 um, so it has no column there. A test holds `ekv.early_voltage` against the slope of the VDS sweep of the same device (pmos tt, 1 um, \|VGS\| = 0.6 V, where gm/ID is 7.5 1/V, between \|VDS\| = 0.5 and 0.7 V) within 10%, and a second test does the same at \|VDS\| = 0.3 V for an nmos of L = 0.5 um in 1 um fingers (\|VGS\| = 0.6 V, slope between 0.26 and 0.34 V) and at 0.6 V for an nmos of L = 3 um in 1 um fingers (slope between 0.5 and 0.7 V). A fresh ngspice run of the L = 3 um device holds the table as well (section Cross-checks). The OTA's devices sit between 0.3 and 0.5 V, where the Early voltage is well below its figure at 0.6 V (section Finger width). The two values in the table that carry an older figure moved when the interpolation changed from V_A to gds/I_D.
 
 ### Finger width
 
-The layout draws narrower fingers than the reference, and the kit's narrow-width effects are large. Every type, length and corner is therefore also fitted in fingers of 1, 2 and 4 um, with the same form, fit points and design region as in 10 um fingers. Each of these 144 fits is started once from the fit of the same length in 10 um fingers. The finger width is a keyword argument of `ekv.model`, `ekv.early_voltage` and the capacitance tables without a default, so no caller falls back to the 10 um finger, and a finger width or length that was not swept is refused with the swept ones named. `ekv.covers(kind, length, finger_um)` says whether the model knows a device. Every table of this section was printed by `python -m sg13analog.sizing.finger_width` at commit ab4af41.
+The layout draws narrower fingers than the reference, and the kit's narrow-width effects are large. Every type, length and corner is therefore also fitted in fingers of 1, 2 and 4 um, with the same form, fit points and design region as in 10 um fingers. Each of these 198 fits (seven nmos lengths and four pmos lengths, six corners, three finger widths) is started once from the fit of the same length in 10 um fingers. The finger width is a keyword argument of `ekv.model`, `ekv.early_voltage` and the capacitance tables without a default, so no caller falls back to the 10 um finger, and a finger width or length that was not swept is refused with the swept ones named. `ekv.covers(kind, length, finger_um)` says whether the model knows a device. Every table of this section was printed by `python -m sg13analog.sizing.finger_width` at commit ab4af41, and again at commit 9c66068 with the same rows at the old lengths and the rows of the nmos at L = 2, 3 and 4 um added; the table of the fits at the new lengths is read from the lines that `python -m sg13analog.sizing.ekv` prints for each fit at that commit.
 
 At equal gm/ID a narrow nmos needs a higher VGS and carries less current per micron, and a narrow pmos keeps its VGS and carries more. The table gives each shift from the 10 um finger at tt and \|VDS\| = 0.6 V, and the largest shift over the six corners and three finger widths.
 
@@ -139,6 +142,15 @@ At equal gm/ID a narrow nmos needs a higher VGS and carries less current per mic
 | nmos | 1 | 8 | +31.8 | -5.3% | +27.7 | -4.1% | +18.6 | -2.6% | +38.9 mV (ss_hot in 1 um) | -8.4% (ss_cold in 1 um) |
 | nmos | 1 | 12 | +31.4 | -5.7% | +27.2 | -4.5% | +18.3 | -2.9% | +38.6 mV (ss_hot in 1 um) | -8.7% (ss_cold in 1 um) |
 | nmos | 1 | 16 | +30.9 | -6.3% | +26.8 | -5.0% | +18.0 | -3.3% | +38.0 mV (ss_hot in 1 um) | -9.1% (ss_cold in 1 um) |
+| nmos | 2 | 8 | +31.4 | -4.5% | +27.5 | -3.6% | +18.6 | -2.3% | +38.6 mV (ss_hot in 1 um) | -7.6% (ss_cold in 1 um) |
+| nmos | 2 | 12 | +31.0 | -4.9% | +27.1 | -3.9% | +18.3 | -2.6% | +38.4 mV (ss_hot in 1 um) | -7.9% (ss_cold in 1 um) |
+| nmos | 2 | 16 | +30.5 | -5.5% | +26.8 | -4.4% | +18.1 | -2.9% | +37.8 mV (ss_hot in 1 um) | -8.3% (ss_cold in 1 um) |
+| nmos | 3 | 8 | +31.2 | -4.3% | +27.5 | -3.4% | +18.6 | -2.2% | +38.5 mV (ss_hot in 1 um) | -7.3% (ss_cold in 1 um) |
+| nmos | 3 | 12 | +30.8 | -4.6% | +27.1 | -3.7% | +18.4 | -2.5% | +38.3 mV (ss_hot in 1 um) | -7.6% (ss_cold in 1 um) |
+| nmos | 3 | 16 | +30.5 | -5.1% | +26.8 | -4.2% | +18.1 | -2.8% | +37.7 mV (ss_hot in 1 um) | -8.0% (ss_cold in 1 um) |
+| nmos | 4 | 8 | +31.1 | -4.1% | +27.5 | -3.3% | +18.6 | -2.1% | +38.4 mV (ss_hot in 1 um) | -7.3% (ss_cold in 1 um) |
+| nmos | 4 | 12 | +30.7 | -4.5% | +27.1 | -3.7% | +18.4 | -2.4% | +38.2 mV (ss_hot in 1 um) | -7.5% (ss_cold in 1 um) |
+| nmos | 4 | 16 | +30.3 | -5.0% | +26.7 | -4.2% | +18.1 | -2.7% | +37.6 mV (ss_hot in 1 um) | -7.8% (ss_cold in 1 um) |
 | pmos | 0.13 | 8 | +7.6 | +4.3% | +2.9 | +2.9% | +0.9 | +1.4% | +11.0 mV (ss_cold in 1 um) | +6.0% (ss_hot in 1 um) |
 | pmos | 0.13 | 12 | +4.7 | +1.4% | +1.6 | +1.6% | +0.4 | +1.0% | +8.8 mV (ss_cold in 1 um) | +3.0% (ss_cold in 1 um) |
 | pmos | 0.13 | 16 | +2.1 | -2.2% | +0.5 | -0.0% | +0.0 | +0.4% | +7.3 mV (ss_cold in 1 um) | -3.2% (sf in 1 um) |
@@ -152,7 +164,7 @@ At equal gm/ID a narrow nmos needs a higher VGS and carries less current per mic
 | pmos | 1 | 12 | -2.2 | +13.0% | -1.5 | +7.0% | -0.8 | +3.0% | -5.5 mV (ff_cold in 1 um) | +13.6% (ff_cold in 1 um) |
 | pmos | 1 | 16 | -2.4 | +12.7% | -1.6 | +6.9% | -0.8 | +3.0% | -5.8 mV (ff_cold in 1 um) | +13.2% (ff_cold in 1 um) |
 
-The nmos shift in VGS is nearly the same at every length and gm/ID, about 32 mV in 1 um fingers, 27 mV in 2 um and 18 mV in 4 um at tt, and up to 41.3 mV at ss_hot. A threshold shift of that kind costs more current at short length, where the current per micron falls by up to 17.8% (L = 0.13 um, 1 um fingers). The pmos moves by a few millivolts only, apart from L = 0.13 um, and its current per micron rises by up to 14.2%. A design point sized on the 10 um finger would therefore carry a wrong current per micron into every width and a wrong VGS into the headroom budget of every nmos.
+The nmos shift in VGS is nearly the same at every length and gm/ID, about 31 to 32 mV in 1 um fingers, 27 mV in 2 um and 18 mV in 4 um at tt, and up to 41.3 mV at ss_hot. A threshold shift of that kind costs more current at short length, where the current per micron falls by up to 17.8% (L = 0.13 um, 1 um fingers). The pmos moves by a few millivolts only, apart from L = 0.13 um, and its current per micron rises by up to 14.2%. A design point sized on the 10 um finger would therefore carry a wrong current per micron into every width and a wrong VGS into the headroom budget of every nmos.
 
 Capacitance per micron in fF/um at \|VGS\| = \|VDS\| = 0.6 V and tt:
 
@@ -162,6 +174,9 @@ Capacitance per micron in fF/um at \|VGS\| = \|VDS\| = 0.6 V and tt:
 | nmos | 0.3 | 2.746 | 0.483 | 2.739 | 0.478 | 2.744 | 0.476 | 3.061 | 0.627 |
 | nmos | 0.5 | 4.405 | 0.492 | 4.386 | 0.484 | 4.385 | 0.481 | 4.701 | 0.632 |
 | nmos | 1 | 8.548 | 0.505 | 8.501 | 0.493 | 8.488 | 0.488 | 8.798 | 0.639 |
+| nmos | 2 | 16.861 | 0.521 | 16.757 | 0.504 | 16.720 | 0.498 | 17.020 | 0.647 |
+| nmos | 3 | 25.195 | 0.532 | 25.036 | 0.513 | 24.974 | 0.505 | 25.263 | 0.654 |
+| nmos | 4 | 33.543 | 0.542 | 33.329 | 0.520 | 33.241 | 0.511 | 33.519 | 0.660 |
 | pmos | 0.13 | 1.229 | 0.394 | 1.240 | 0.397 | 1.245 | 0.398 | 1.398 | 0.474 |
 | pmos | 0.3 | 2.711 | 0.407 | 2.733 | 0.410 | 2.744 | 0.412 | 2.900 | 0.488 |
 | pmos | 0.5 | 4.377 | 0.412 | 4.412 | 0.415 | 4.429 | 0.417 | 4.589 | 0.493 |
@@ -177,14 +192,17 @@ Early voltage in V at gm/ID = 12 1/V and tt, at \|VDS\| = 0.3 and 0.6 V:
 | nmos | 0.3 | 1.33 | 1.90 | 1.31 | 1.86 | 1.31 | 1.87 | 1.35 | 1.94 |
 | nmos | 0.5 | 1.59 | 2.25 | 1.56 | 2.19 | 1.56 | 2.19 | 1.60 | 2.25 |
 | nmos | 1 | 1.99 | 2.81 | 1.94 | 2.72 | 1.93 | 2.71 | 1.97 | 2.77 |
+| nmos | 2 | 2.46 | 3.49 | 2.39 | 3.37 | 2.37 | 3.35 | 2.41 | 3.41 |
+| nmos | 3 | 2.78 | 3.96 | 2.69 | 3.82 | 2.67 | 3.79 | 2.70 | 3.85 |
+| nmos | 4 | 3.02 | 4.33 | 2.92 | 4.16 | 2.90 | 4.13 | 2.93 | 4.19 |
 | pmos | 0.13 | 1.10 | 1.54 | 1.06 | 1.50 | 1.05 | 1.48 | 1.04 | 1.47 |
 | pmos | 0.3 | 2.72 | 5.49 | 2.61 | 5.26 | 2.56 | 5.15 | 2.53 | 5.08 |
 | pmos | 0.5 | 3.85 | 8.66 | 3.69 | 8.27 | 3.62 | 8.09 | 3.58 | 7.99 |
 | pmos | 1 | 5.98 | 14.33 | 5.74 | 13.71 | 5.64 | 13.42 | 5.58 | 13.26 |
 
-At 0.3 V the nmos keeps about 70% of its Early voltage at 0.6 V, and the pmos only 42 to 50% at L = 0.3 um and above. Finger width moves the Early voltage by up to 8%, far less than the drain voltage does.
+At 0.3 V the nmos keeps about 70% of its Early voltage at 0.6 V at every length up to 4 um, and the pmos only 42 to 50% at L = 0.3 um and above. Finger width moves the Early voltage by up to 8%, far less than the drain voltage does. At L = 4 um the nmos Cgg/W is 33.5 fF/um, 3.8 to 3.9 times that at 1 um, for 1.5 times the Early voltage, so a long load adds to the first-stage output capacitance nearly in proportion to its length.
 
-Largest design-region error of the fits of each finger width over the six corners and four lengths:
+Largest design-region error of the fits of each finger width over the six corners and the swept lengths (seven of the nmos, four of the pmos):
 
 | type | finger (um) | I_D/W | gm/W | gm/ID |
 |---|---|---|---|---|
@@ -199,6 +217,31 @@ Largest design-region error of the fits of each finger width over the six corner
 
 The fits in narrow fingers are within 2.75% (nmos ss_cold, L = 0.13 um, 2 um fingers, gm/ID), against the 5% limit that pytest holds on every fit. The rows of 10 um fingers hold the fits of the sections above, whose largest error is again 2.41%.
 
+The fits of the nmos at the new lengths at every corner and finger width, as the largest design-region error of the three quantities with the quantity that sets it:
+
+| L (um) | corner | 1 um | 2 um | 4 um | 10 um |
+|---|---|---|---|---|---|
+| 2 | tt | 0.41% (gm/ID) | 0.49% (gm/ID) | 0.48% (gm/ID) | 0.46% (gm/ID) |
+| 2 | ss_hot | 0.56% (gm/W) | 0.59% (gm/W) | 0.55% (gm/W) | 0.44% (gm/W) |
+| 2 | ff_cold | 0.67% (gm/ID) | 0.70% (gm/ID) | 0.70% (gm/ID) | 0.74% (gm/ID) |
+| 2 | ss_cold | 0.70% (gm/ID) | 0.72% (gm/ID) | 0.78% (gm/ID) | 0.80% (gm/ID) |
+| 2 | sf | 0.43% (gm/ID) | 0.50% (gm/ID) | 0.49% (gm/ID) | 0.47% (gm/ID) |
+| 2 | fs | 0.40% (gm/ID) | 0.48% (gm/ID) | 0.47% (gm/ID) | 0.46% (gm/ID) |
+| 3 | tt | 0.37% (gm/ID) | 0.39% (gm/ID) | 0.38% (gm/ID) | 0.38% (gm/ID) |
+| 3 | ss_hot | 0.43% (gm/W) | 0.45% (gm/W) | 0.42% (gm/W) | 0.33% (gm/W) |
+| 3 | ff_cold | 0.58% (gm/ID) | 0.60% (gm/ID) | 0.66% (gm/ID) | 0.64% (gm/ID) |
+| 3 | ss_cold | 0.58% (gm/ID) | 0.65% (gm/ID) | 0.64% (gm/ID) | 0.67% (gm/ID) |
+| 3 | sf | 0.38% (gm/ID) | 0.40% (gm/ID) | 0.43% (gm/ID) | 0.43% (gm/ID) |
+| 3 | fs | 0.37% (gm/ID) | 0.39% (gm/ID) | 0.38% (gm/ID) | 0.39% (gm/ID) |
+| 4 | tt | 0.32% (gm/ID) | 0.34% (gm/ID) | 0.37% (gm/ID) | 0.37% (gm/ID) |
+| 4 | ss_hot | 0.36% (gm/W) | 0.37% (gm/W) | 0.35% (gm/W) | 0.27% (gm/W) |
+| 4 | ff_cold | 0.52% (gm/ID) | 0.54% (gm/ID) | 0.60% (gm/ID) | 0.63% (gm/ID) |
+| 4 | ss_cold | 0.56% (gm/ID) | 0.57% (gm/ID) | 0.56% (gm/ID) | 0.59% (gm/ID) |
+| 4 | sf | 0.33% (gm/ID) | 0.34% (gm/ID) | 0.37% (gm/ID) | 0.37% (gm/ID) |
+| 4 | fs | 0.32% (gm/ID) | 0.34% (gm/ID) | 0.33% (gm/ID) | 0.34% (gm/ID) |
+
+The largest of these 72 fits is 0.80% (ss_cold, L = 2 um, 10 um finger, gm/ID), and at each corner the largest error falls from L = 2 to 4 um.
+
 ### Gate capacitance
 
 `sg13analog.sizing.caps` gives Cgg/W and Cgd/W against \|VGS\| at each swept length, corner, finger width and \|VDS\| from 0.3 to 1.2 V, read from the same sweeps. The PSP operating-point variables cgg and cgd hold the intrinsic part alone, and the overlap and fringe parts are reported apart as cgsol and cgdol. The tables therefore give Cgg = cgg + cgsol + cgdol and Cgd = cgd + cgdol. Values are interpolated linearly in VGS and between the three VDS sweeps, and a VDS outside 0.3 to 1.2 V, a VGS outside 0 to 1.32 V or a length or finger width that was not swept is refused.
@@ -209,7 +252,7 @@ Between \|VGS\| = 1.32 V and 0 V, Cgg/W falls by a factor of about 1.5 at 0.13 u
 
 ### Drain noise at 10 MHz
 
-`make sweeps` also runs `python -m sg13analog.sizing.drain_noise`, which runs an operating point and a noise analysis at 10 MHz, the frequency of the noise row, on the 48 devices in 10 um fingers. \|VGS\| runs from 0 to 1.32 V in 20 mV steps at \|VDS\| = 0.2, 0.3 and 0.6 V. The drain is held by a voltage source whose current a unit transresistance turns into the output, so the output noise is the drain's noise current with the gate held by an ideal source. Each file in `tests/cases/noise/` holds I_D, gm, the whole density S_id and, apart from it, the channel's thermal part (the PSP source idid) and the induced gate noise (igig). Flicker noise and a small rest make up the difference. A second run on the code of commit 259402e wrote the same 48 files byte for byte, 0.78 MB in all.
+`make sweeps` also runs `python -m sg13analog.sizing.drain_noise`, which runs an operating point and a noise analysis at 10 MHz, the frequency of the noise row, on the 66 devices in 10 um fingers. \|VGS\| runs from 0 to 1.32 V in 20 mV steps at \|VDS\| = 0.2, 0.3 and 0.6 V. The drain is held by a voltage source whose current a unit transresistance turns into the output, so the output noise is the drain's noise current with the gate held by an ideal source. Each file in `tests/cases/noise/` holds I_D, gm, the whole density S_id and, apart from it, the channel's thermal part (the PSP source idid) and the induced gate noise (igig). Flicker noise and a small rest make up the difference. A second run on the code of commit 259402e wrote the same 48 files byte for byte, 0.78 MB in all, and the run at commit 9c66068 wrote them again byte for byte with 18 new files of the nmos at L = 2, 3 and 4 um, 1.07 MB in all.
 
 The excess-noise factor γ = S_id/(4kT gm) is read at a device's current per micron and \|VDS\| (`drain_noise.excess_noise`). It is interpolated in the logarithm of the current along each sweep, from the highest gm/ID on, and linearly between the drain voltages. A \|VDS\| outside 0.2 to 0.6 V or a current outside the sweep is refused. The factor is read from devices of one 10 um finger at the narrow device's current per micron, because the narrow fingers have no noise sweeps. With gm from the model at the drawn finger widths, the first-stage bench of the Noise section reads 1.0 to 1.5% above the formula with the pair in 2 um fingers and 0.6 to 1.2% above it in 1 um fingers.
 
@@ -223,19 +266,31 @@ At 10 MHz the paper's thermal factor alone is not enough in this kit. At the des
 | Cgg | tables (cgg + cgsol + cgdol) | -Im(I_G)/ω of an AC run | nmos below 0.01%, pmos -0.02%, limit 5% |
 | Cgd | tables (cgd + cgdol) | Im(I_G)/ω with the AC source on the drain | nmos and pmos below 0.01%, limit 5% |
 | Cgg and Cgd in 1 um fingers | tables | the same AC runs | Cgg: nmos below 0.01%, pmos -0.23%; Cgd below 0.01%; limit 5% |
+| Cgg and Cgd of the nmos at L = 3 um in 1 um fingers | tables | the same AC run | below 0.01%, limit 5% |
 | V_A at 0.6 and 0.3 V | I_D/gds of the VGS sweep | slope of the VDS sweep | within 10% (pytest) |
+| V_A of the nmos at L = 3 um in 1 um fingers | `ekv.early_voltage` at the run's gm/ID | I_D over the slope of a fresh ngspice run between \|VDS\| ± 10 mV | -0.0% at 0.6 V and -7.1% at 0.4 V, limit 10%; -14.4% at 0.45 V, a listed miss |
 | I_D in 1 um fingers | model in 1 um fingers | op of the extracted `mirror_nmos` | -0.55% at tt, limit 3% |
 
-The AC run (`sg13analog.sizing.cgg_check`, run by pytest in CI) biases L = 0.3 um at tt with \|VGS\| = \|VDS\| = 0.6 V, a point of the sweeps, in one finger of 10 um and in four fingers of 1 um, and runs one frequency of 1 MHz.
+The AC run (`sg13analog.sizing.cgg_check`, run by pytest in CI) biases L = 0.3 um at tt with \|VGS\| = \|VDS\| = 0.6 V, a point of the sweeps, in one finger of 10 um and in four fingers of 1 um, and the nmos at L = 3 um in four fingers of 1 um at the same point, a load length of the next design point, and runs one frequency of 1 MHz. The rows at L = 3 um were printed at commit 9c66068.
 
-| type | fingers | Cgg, tables | Cgg, AC | Cgd, tables | Cgd, AC | operating-point cgg alone |
+| type (L = 0.3 um unless named) | fingers | Cgg, tables | Cgg, AC | Cgd, tables | Cgd, AC | operating-point cgg alone |
 |---|---|---|---|---|---|---|
 | nmos | 1 x 10 um | 30.611 fF | 30.611 fF | 6.270 fF | 6.270 fF | 18.249 fF (-40.4%) |
 | nmos | 4 x 1 um | 10.984 fF | 10.984 fF | 1.933 fF | 1.933 fF | 7.212 fF (-34.3%) |
 | pmos | 1 x 10 um | 29.002 fF | 29.008 fF | 4.881 fF | 4.881 fF | 18.967 fF (-34.6%) |
 | pmos | 4 x 1 um | 10.844 fF | 10.869 fF | 1.628 fF | 1.628 fF | 7.472 fF (-31.3%) |
+| nmos, L = 3 um | 4 x 1 um | 100.779 fF | 100.779 fF | 2.130 fF | 2.130 fF | 97.007 fF (-3.7%) |
 
-The operating-point variable cgg alone is 31 to 40% short of the gate's whole capacitance, so a node capacitance built on it alone would be low by as much.
+The operating-point variable cgg alone is 31 to 40% short of the gate's whole capacitance at L = 0.3 um, so a node capacitance built on it alone would be low by as much. At L = 3 um the overlap and fringe parts are the same few femtofarads beside an intrinsic part ten times larger, and cgg alone is 3.7% short.
+
+The Early voltage of a long load is held against a fresh ngspice run by `python -m sg13analog.sizing.early_check` (run by pytest in CI). The nmos at L = 3 um in four fingers of 1 um at tt is biased at \|VGS\| = 0.455 V, between two 10 mV steps of the sweeps and near gm/ID = 8 1/V, and three operating points give I_D and gm at \|VDS\| and I_D at \|VDS\| ± 10 mV. Its Early voltage is I_D over the slope between the outer two, and the sweeps' figure is `ekv.early_voltage` at the run's gm/ID and \|VDS\|. At commit 9c66068:
+
+| \|VDS\| | gm/ID of the run | V_A, run | V_A, sweeps | difference |
+|---|---|---|---|---|
+| 0.6 V (a swept drain voltage) | 8.00 1/V | 5.683 V | 5.683 V | -0.0% |
+| 0.4 V (between the sweeps at 0.3 and 0.6 V) | 8.11 1/V | 4.360 V | 4.050 V | -7.1% |
+
+The limit is 10%, and a run moved to 10.1% either way fails in the test while 9.9% passes. Two more biases between the swept drain voltages stand in `tests/test_early_check.py` as listed misses: the same nmos at \|VGS\| = 0.5 V and \|VDS\| = 0.45 V reads 4.456 V against 5.206 V of the run (-14.4%), and the pmos at L = 0.3 um in 2 um fingers at \|VGS\| = 0.555 V and \|VDS\| = 0.45 V, near the input pair's bias, reads 3.448 V against 4.187 V (-17.6%), both printed by `early_check.compare` on those biases at commit 9c66068. The cause is in section Limits of the model.
 
 The model in narrow fingers is held against a device that no sweep holds. `python -m sg13analog.sizing.mirror_check` (run by pytest in CI) extracts the gallery's `mirror_nmos` with wire resistance by `signoff extract` and runs it at tt with 20 uA into IN and both outputs held at 0.6 V. OUT2 has 16 fingers of 1 um at L = 1 um, a finger count and total width that no sweep holds. At commit e5cc4f0 V(IN) was 0.4245 V and OUT2 carried 84.866 uA. The model in 1 um fingers gives 16 um × I_D/W = 85.336 uA at that V(IN) (-0.55%), and the 10 um finger gives 121.104 uA (-29.9%). The limit is 3%.
 
@@ -243,6 +298,8 @@ The model in narrow fingers is held against a device that no sweep holds. `pytho
 
 - The sweeps cover fingers of 1, 2, 4 and 10 um. Another finger width has no model, so synthesis chooses from these, and the gallery's pairs in 2.5 um fingers are not covered.
 - The model's current and gm hold at \|VDS\| = 0.6 V. The drain voltage enters through the Early voltage, read at the device's own \|VDS\| between 0.3 and 1.2 V.
+- gds/I_D is interpolated linearly between the VGS sweeps at \|VDS\| = 0.3 and 0.6 V, but it falls faster than linearly with the drain voltage, so the Early voltage between them reads low: by 7.1% at 0.4 V and 14.4% at 0.45 V for the nmos at L = 3 um, and by 17.6% for the pmos at L = 0.3 um at 0.45 V (section Cross-checks). The OTA's devices sit between 0.3 and 0.5 V, so the predicted DC gain reads low by a part of this, which may be part of the 0.6 dB by which the prediction reads the gain low (Design review, seventh review, U5). Changing the interpolation changes the design point, so it is left to the step that sizes the next design point, and the two biases stay listed misses until then.
+- The nmos alone is swept at L = 2, 3 and 4 um; a pmos longer than 1 um has no model.
 - The drain-noise factors come from the 10 um finger alone.
 - Each fit in narrow fingers is started once, from the fit in 10 um fingers of its length, and is not retried from other points.
 - The points that the fit did not use lie between fitted points on the same curve, so they check the interpolation and not a different bias.
