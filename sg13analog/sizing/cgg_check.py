@@ -18,6 +18,7 @@ CORNER = "tt"
 BIAS_VGS = 0.6
 BIAS_VDS = 0.6
 FREQUENCY = 1e6
+FIGURES = {"cgg_ac", "cgd_ac"}
 DEVICES = tuple(sweep.Device(kind, CORNER, length_um, finger_um) for kind, length_um, finger_um in (
     ("nmos", sweep.REF_LENGTH_UM, sweep.REF_FINGER_UM), ("nmos", sweep.REF_LENGTH_UM, 1.0),
     ("pmos", sweep.REF_LENGTH_UM, sweep.REF_FINGER_UM), ("pmos", sweep.REF_LENGTH_UM, 1.0), ("nmos", 3.0, 1.0)))
@@ -57,16 +58,11 @@ def deck(device):
 
 def run_ac(device, runs=RUNS, pdk_root=None):
     """The AC figures of one device in farads: {'cgg_ac': ..., 'cgd_ac': ...}."""
-    folder = Path(runs) / device.name
-    try:
-        output = sweep.run_ngspice(folder, "ac.sp", deck(device), pdk_root)
-    except sweep.SweepError as error:
-        raise CheckError(str(error)) from None
-    return parse(output, f"{folder}/ngspice.out")
+    return sweep.run_figures(Path(runs) / device.name, "ac.sp", deck(device), FIGURES, CheckError, pdk_root)
 
 
 def parse(text, where):
-    return sweep.printed_figures(text, {"cgg_ac", "cgd_ac"}, where, CheckError)
+    return sweep.printed_figures(text, FIGURES, where, CheckError)
 
 
 def compare(device, figures, folder=sweep.CASES):

@@ -80,12 +80,7 @@ def parse(text, where):
 
 
 def run_op(bias, runs=RUNS, pdk_root=None):
-    folder = Path(runs) / bias.name
-    try:
-        output = sweep.run_ngspice(folder, "op.sp", deck(bias), pdk_root)
-    except sweep.SweepError as error:
-        raise CheckError(str(error)) from None
-    return parse(output, f"{folder}/ngspice.out")
+    return sweep.run_figures(Path(runs) / bias.name, "op.sp", deck(bias), set(FIGURES), CheckError, pdk_root)
 
 
 def compare(bias, figures, folder=sweep.CASES):

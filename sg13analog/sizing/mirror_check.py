@@ -88,12 +88,7 @@ def run_op(netlist=NETLIST, runs=RUNS, pdk_root=None):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise CheckError(f"no extracted netlist at {netlist}")
-    folder = Path(runs)
-    try:
-        output = sweep.run_ngspice(folder, "op.sp", deck(netlist), pdk_root)
-    except sweep.SweepError as error:
-        raise CheckError(str(error)) from None
-    return parse(output, f"{folder}/ngspice.out")
+    return sweep.run_figures(Path(runs), "op.sp", deck(netlist), set(FIGURES), CheckError, pdk_root)
 
 
 def parse(text, where):

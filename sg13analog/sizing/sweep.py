@@ -218,6 +218,16 @@ def printed_figures(text, names, where, error=SweepError):
     return figures
 
 
+def run_figures(folder, name, text, names, error, pdk_root=None):
+    """Runs one deck with `run_ngspice` and returns the figures it printed by `printed_figures`; a run that
+    cannot start or fails raises `error` with the same message."""
+    try:
+        output = run_ngspice(folder, name, text, pdk_root)
+    except SweepError as failure:
+        raise error(str(failure)) from None
+    return printed_figures(output, names, f"{folder}/ngspice.out", error)
+
+
 def run_device(device, runs=RUNS, pdk_root=None):
     """Runs the sweeps of one device in its own folder; returns the CSV rows."""
     folder = Path(runs) / device.name
