@@ -102,12 +102,13 @@ Built files go under `build/` and are never committed.
 
 ## Run time
 
-Measured with ngspice 45 on this machine (8 cores), with `HOME=build/home` and `PDK=ihp-sg13g2`. The first two rows were run one after the other on a clean clone of commit fc1e2ec, with the gallery of two pair cells, two mirror cells, the capacitor array and the resistor ladder, and the pair's 40 mismatch samples. The last row is the CI job on a clean clone of commit 7dca824, after the OTA's offset, cmfb and closedloop testbenches and the CMFB loop study were added.
+Measured with ngspice 45 on this machine (8 cores), with `HOME=build/home` and `PDK=ihp-sg13g2`. The first two rows were run one after the other on a clean clone of commit fc1e2ec, with the gallery of two pair cells, two mirror cells, the capacitor array and the resistor ladder, and the pair's 40 mismatch samples. The last two rows are the CI job on clean clones of commit 13373ef and of commit 31266b5, one after the other; the second adds the nmos sweeps and fits at L = 2, 3 and 4 um.
 
 | command | wall time |
 |---|---|
 | `time scripts/run_signoff.sh signoff/primitives.toml` (the signoff part, fc1e2ec) | 6 s |
 | `time make -j8 check` (`build/venv` already made: pytest, gallery, signoff, pending-row check; fc1e2ec) | 16 s |
-| `bash .ci/run` (apt-get, a fresh `build/venv` with NumPy and SciPy, gallery, the OTA's netlists, pytest, the EKV study, signoff on `primitives` and `ota`, the sizing report, the CMFB loop study, pending-row check; 7dca824), as printed by the job | 3 min 01 s |
+| `bash .ci/run` (apt-get, a fresh `build/venv` with NumPy and SciPy, gallery, the OTA's netlists, pytest, the EKV study, signoff on `primitives` and `ota`, the sizing report, the CMFB loop study, pending-row check; 13373ef), as printed by the job | 3 min 08 s |
+| the same on 31266b5 | 3 min 33 s |
 
-pytest took 103 s of the last run, most of it in the EKV fits of `tests/test_ekv.py`, the synthesis of the design point in `tests/test_ota.py` (19 s in a `--durations` run on the same clone) and the noise sizing of `tests/test_noise.py`, and the EKV study beside it printed a run time of 20.3 s for its fits. `make sweeps` is not part of CI; its 240 ngspice runs took 17 s and 34 s in two runs with four side by side at commit e5cc4f0.
+pytest took 149 s of the run on 13373ef and 174 s of the run on 31266b5, most of it in the EKV fits of `tests/test_ekv.py`, the synthesis of the design point in `tests/test_ota.py` and the noise sizing of `tests/test_noise.py`, and the EKV study beside it printed a run time of 20.1 s and 33.6 s for its fits; the fits of the nmos at the new lengths (72 own fits and 36 refits of the reference) and their tests thus added 25 s to the job. `make sweeps` is not part of CI; its 342 ngspice runs took 18 s with four side by side at commit 9c66068.

@@ -120,7 +120,7 @@ The Early voltage V_A = I_D/gds is read from each device's own sweeps at its own
 | pmos | sf | 1.66 V | 5.39 V | 8.31 V | 13.70 V | - | - | - |
 | pmos | fs | 1.64 V | 5.35 V | 8.29 V | 13.72 V | - | - | - |
 
-The nmos Early voltage grows slowly with length (3.3 V at 1 um and 4.96 V at 4 um at tt, against 13.7 V for the pmos at 1 um): four times the length beyond 1 um gives 1.5 times the Early voltage, so an nmos load gains gain from a longer channel only slowly, and more in weak inversion, since its intrinsic gain is gm/ID times V_A. The pmos is not swept beyond 1 um, so it has no column there. A test holds `ekv.early_voltage` against the slope of the VDS sweep of the same device (pmos tt, 1 um, \|VGS\| = 0.6 V, where gm/ID is 7.5 1/V, between \|VDS\| = 0.5 and 0.7 V) within 10%, and a second test does the same at \|VDS\| = 0.3 V for an nmos of L = 0.5 um in 1 um fingers (\|VGS\| = 0.6 V, slope between 0.26 and 0.34 V) and at 0.6 V for an nmos of L = 3 um in 1 um fingers (slope between 0.5 and 0.7 V). A fresh ngspice run of the L = 3 um device holds the table as well (section Cross-checks). The OTA's devices sit between 0.3 and 0.5 V, where the Early voltage is well below its figure at 0.6 V (section Finger width). The two values in the table that carry an older figure moved when the interpolation changed from V_A to gds/I_D.
+The nmos Early voltage grows slowly with length (3.3 V at 1 um and 4.96 V at 4 um at tt, against 13.7 V for the pmos at 1 um): four times the length beyond 1 um gives 1.5 times the Early voltage, so a longer nmos load raises the first stage's output resistance only slowly. The pmos is not swept beyond 1 um, so it has no column there. A test holds `ekv.early_voltage` against the slope of the VDS sweep of the same device (pmos tt, 1 um, \|VGS\| = 0.6 V, where gm/ID is 7.5 1/V, between \|VDS\| = 0.5 and 0.7 V) within 10%, and a second test does the same at \|VDS\| = 0.3 V for an nmos of L = 0.5 um in 1 um fingers (\|VGS\| = 0.6 V, slope between 0.26 and 0.34 V) and at 0.6 V for an nmos of L = 3 um in 1 um fingers (slope between 0.5 and 0.7 V). A fresh ngspice run of the L = 3 um device holds the table as well (section Cross-checks). The OTA's devices sit between 0.3 and 0.5 V, where the Early voltage is well below its figure at 0.6 V (section Finger width). The two values in the table that carry an older figure moved when the interpolation changed from V_A to gds/I_D.
 
 ### Finger width
 
@@ -281,7 +281,7 @@ The AC run (`sg13analog.sizing.cgg_check`, run by pytest in CI) biases L = 0.3 u
 | pmos | 4 x 1 um | 10.844 fF | 10.869 fF | 1.628 fF | 1.628 fF | 7.472 fF (-31.3%) |
 | nmos, L = 3 um | 4 x 1 um | 100.779 fF | 100.779 fF | 2.130 fF | 2.130 fF | 97.007 fF (-3.7%) |
 
-The operating-point variable cgg alone is 31 to 40% short of the gate's whole capacitance at L = 0.3 um, so a node capacitance built on it alone would be low by as much. At L = 3 um the overlap and fringe parts are the same few femtofarads beside an intrinsic part ten times larger, and cgg alone is 3.7% short.
+The operating-point variable cgg alone is 31 to 40% short of the gate's whole capacitance at L = 0.3 um, so a node capacitance built on it alone would be low by as much. At L = 3 um the overlap and fringe parts are the same 3.77 fF as at L = 0.3 um in 1 um fingers, beside an intrinsic part 13 times larger, and cgg alone is 3.7% short.
 
 The Early voltage of a long load is held against a fresh ngspice run by `python -m sg13analog.sizing.early_check` (run by pytest in CI). The nmos at L = 3 um in four fingers of 1 um at tt is biased at \|VGS\| = 0.455 V, between two 10 mV steps of the sweeps and near gm/ID = 8 1/V, and three operating points give I_D and gm at \|VDS\| and I_D at \|VDS\| ± 10 mV. Its Early voltage is I_D over the slope between the outer two, and the sweeps' figure is `ekv.early_voltage` at the run's gm/ID and \|VDS\|. At commit 9c66068:
 
