@@ -16,7 +16,7 @@ from sg13analog.sizing import ekv, sweep
 
 LIMIT = 0.10
 STEP = 0.01
-FIGURES = ("id", "gm", "id_low", "id_high")
+FIGURES = {"id", "gm", "id_low", "id_high"}
 RUNS = sweep.ROOT / "build" / "early_check"
 
 
@@ -51,14 +51,15 @@ BIASES = (
 def deck(bias):
     device = bias.device
     sign = -1 if device.kind == "pmos" else 1
+    size = sweep.instance_size(device)
     vector = f"@n.xm.n{device.model}"
     lines = [
-        f"early voltage of {device.model} {sweep.instance_size(device)} at {device.corner}",
+        f"early voltage of {device.model} {size} at {device.corner}",
         f".lib cornerMOSlv.lib mos_{device.process}",
         f".temp {device.temp:g}",
         f"vg g 0 {sign * bias.vgs:g}",
         f"vd d 0 {sign * bias.vds:g}",
-        f"xm d g 0 0 {device.model} {sweep.instance_size(device)}",
+        f"xm d g 0 0 {device.model} {size}",
         ".control",
         "set num_threads=1",
         "option numdgt=9",
@@ -76,11 +77,11 @@ def deck(bias):
 
 
 def parse(text, where):
-    return sweep.printed_figures(text, set(FIGURES), where, CheckError)
+    return sweep.printed_figures(text, FIGURES, where, CheckError)
 
 
 def run_op(bias, runs=RUNS, pdk_root=None):
-    return sweep.run_figures(Path(runs) / bias.name, "op.sp", deck(bias), set(FIGURES), CheckError, pdk_root)
+    return sweep.run_figures(Path(runs) / bias.name, "op.sp", deck(bias), FIGURES, CheckError, pdk_root)
 
 
 def compare(bias, figures, folder=sweep.CASES):

@@ -387,7 +387,7 @@ def study(folder=sweep.CASES, kinds=sweep.TYPES, corners=sweep.CORNERS, lengths=
                 "lengths": {},
                 "fingers": {},
             }
-            swept = sweep.LENGTHS_UM[kind] if lengths is None else lengths
+            swept = sweep.swept_lengths(kind, lengths)
             for length in swept:
                 if abs(length - sweep.REF_LENGTH_UM) < 1e-9:
                     continue

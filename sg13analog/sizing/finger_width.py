@@ -49,7 +49,7 @@ def fit_errors(kind, finger_um, corners=sweep.CORNERS, lengths=None, folder=swee
     corners and lengths (without lengths, every swept length of the type), as (label, Error)."""
     records = {quantity: [] for quantity in ekv.QUANTITIES}
     for corner in corners:
-        for length in sweep.LENGTHS_UM[kind] if lengths is None else lengths:
+        for length in sweep.swept_lengths(kind, lengths):
             p = ekv.model(kind, corner, length, finger_um=finger_um, folder=folder)
             curve = ekv.curve_from_sweep(sweep.load(kind, corner, length, finger_um=finger_um, folder=folder))
             for quantity, error in ekv.region_errors(p, curve).items():

@@ -92,11 +92,15 @@ class Device:
         return CORNERS[self.corner][1]
 
 
+def swept_lengths(kind, lengths=None):
+    """The lengths asked for, or without them every swept length of the type."""
+    return LENGTHS_UM[kind] if lengths is None else lengths
+
+
 def devices(kinds=TYPES, corners=CORNERS, lengths=None, fingers=FINGERS_UM):
     """Every swept device; without lengths each type at its own swept lengths."""
     return [Device(kind, corner, length, finger)
-            for kind in kinds for corner in corners for length in (LENGTHS_UM[kind] if lengths is None else lengths)
-            for finger in fingers]
+            for kind in kinds for corner in corners for length in swept_lengths(kind, lengths) for finger in fingers]
 
 
 def csv_path(device, folder=CASES):
