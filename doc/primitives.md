@@ -152,10 +152,10 @@ Sizes are printed by `make gallery` and areas by signoff (`figures:` line), both
 | `cascode_mirror_nmos` | `sg13_lv_nmos` in a ptap ring | 1:2, fingers of 2 um, L = 3 um, 2 at the input; cascodes with fingers of 4 um, L = 1 um | 30.63 x 13.89 um | 425.5 um2 |
 | `caparray_124` | `cap_cmim` | 1:2:4, units of 5.75 x 5.75 um (50.5 fF each at tt), one row of 7 in a ring of 20 dummies | 96.15 x 43.75 um | 4206.6 um2 |
 | `ladder_8` | `rppd` | 8 units of w = 1 um, l = 28.25 um, b = 1 (15.0 kohm each by the kit's formula), all 7 inner taps | 30.30 x 30.06 um | 910.8 um2 |
-| `miller_pair` | `cap_cmim` | two capacitors of 2 units of 9 x 9 um (122.9 fF each at tt), interleaved in one row, split bottoms, no ring | 56.50 x 31.20 um | 1762.8 um2 |
+| `miller_pair` | `cap_cmim` | two capacitors of 2 units of 9 x 9 um (122.9 fF a unit at tt), interleaved in one row, split bottoms, no ring | 56.50 x 31.20 um | 1762.8 um2 |
 | `cm_sense` | `rhigh` | 2 units of w = 0.5 um, l = 20.605 um, b = 3 (250.0 kohm each by the kit's formula), middle tap, dummies on `D` | 13.94 x 23.16 um | 322.9 um2 |
 
-`pair_pmos` is sized like the OTA input pair. The two mirrors take the OTA's 20 uA reference. `miller_pair` holds the OTA's two Miller capacitors and `cm_sense` its common-mode sense network. The ladder draws about 10 uA from 1.2 V. The mirror cells and both resistor cells are extracted with wire resistance (`parasitics = "rc"`), because the drop along a mirror's source and drain tracks moves its currents and the joints of a resistor cell are part of its divider. The pairs and the capacitor cells, whose plates carry no DC current, are extracted with capacitance alone.
+`pair_pmos` and `miller_pair` show their primitives at gallery sizes and are not the OTA's devices. The OTA's input pair is 64 fingers of 2 um at L = 0.3 um a side, and its Cc is 427.20 fF a side in two units of 11.88 um. The two mirrors take the OTA's 20 uA reference, and `cm_sense` is the OTA's common-mode sense network. The ladder draws about 10 uA from 1.2 V. The mirror cells and both resistor cells are extracted with wire resistance (`parasitics = "rc"`), because the drop along a mirror's source and drain tracks moves its currents and the joints of a resistor cell are part of its divider. The pairs and the capacitor cells, whose plates carry no DC current, are extracted with capacitance alone.
 
 ## Drain capacitance balance
 
@@ -400,7 +400,7 @@ The figures are the same at the three corners, because the extraction gives one 
 
 ## Miller capacitor pair
 
-`miller_pair` holds the OTA's two Miller capacitors, `cap_array(w=9.0, pattern=[2, 2], dummies=False, split=True)`. Each capacitor is two units of 9 x 9 um (122.9 fF each by the kit's formula at tt), interleaved in one row as `2 1 1 2`, so both have their centroid at the centre of the row. Each has its own top plate (`TOP1`, `TOP2`) and bottom plate (`BOT1`, `BOT2`). The ring is left out, because the two capacitors need a ratio only between themselves and the ring would take more area than the four units.
+`miller_pair` draws a pair of Miller capacitors like the OTA's, at 9 um units, as `cap_array(w=9.0, pattern=[2, 2], dummies=False, split=True)`. Each capacitor is two units of 9 x 9 um (122.9 fF each by the kit's formula at tt), interleaved in one row as `2 1 1 2`, so both have their centroid at the centre of the row. Each has its own top plate (`TOP1`, `TOP2`) and bottom plate (`BOT1`, `BOT2`). The ring is left out, because the two capacitors need a ratio only between themselves and the ring would take more area than the four units.
 
 The bottom plate of each capacitor faces the substrate and goes to the OTA's output on its side, which is driven by the second stage and is the node of low impedance. The top plate goes through the nulling resistor Rz to the first-stage output on the same side, where every femtofarad to the substrate lowers the second pole.
 
@@ -433,7 +433,7 @@ Figures of `signoff run signoff/primitives.toml` at commit 7ac553d, on the extra
 | `pair_bottom2_to_sub_ff` | 6.867 fF |
 | `pair_coupling_ff` | 10.018 fF |
 
-Without the ring the bottom plates see the substrate through the four units' strips and tails and their own bus, 2.6 to 2.8 % of Cc. The top plates see more, 7.3 and 8.3 fF (2.9 and 3.4 % of Cc), through their tracks and the TopMetal1 buses above the array, and `TOP2`, whose bus lies higher, sees 1.0 fF more than `TOP1`. The coupling is made of 4.273 fF between the bottom plates (neighbouring strips, the parallel Metal4 buses and the tails' crossings), 5.322 fF between the top buses, and 0.291 and 0.132 fF from each top plate to the other capacitor's bottom. In the OTA the first two lie between the two outputs and between the two first-stage outputs, where a differential signal sees each of them twice.
+Without the ring the bottom plates see the substrate through the four units' strips and tails and their own bus, 2.6 to 2.8 % of the capacitor's 248 fF. The top plates see more, 7.3 and 8.3 fF (2.9 and 3.4 %), through their tracks and the TopMetal1 buses above the array, and `TOP2`, whose bus lies higher, sees 1.0 fF more than `TOP1`. The coupling is made of 4.273 fF between the bottom plates (neighbouring strips, the parallel Metal4 buses and the tails' crossings), 5.322 fF between the top buses, and 0.291 and 0.132 fF from each top plate to the other capacitor's bottom. In the OTA the first two lie between the two outputs and between the two first-stage outputs, where a differential signal sees each of them twice.
 
 C1 is 0.27 fF above C2. The extraction gives 2.132 fF of wiring from `TOP1` to `BOT1` against 1.862 fF from `TOP2` to `BOT2`, because the two units of group 2 sit at the ends of the row and the last one's track has no strip beyond it.
 
