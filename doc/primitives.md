@@ -155,7 +155,7 @@ Sizes are printed by `make gallery` and areas by signoff (`figures:` line), both
 | `miller_pair` | `cap_cmim` | two capacitors of 2 units of 9 x 9 um (122.9 fF a unit at tt), interleaved in one row, split bottoms, no ring | 56.50 x 31.20 um | 1762.8 um2 |
 | `cm_sense` | `rhigh` | 2 units of w = 0.5 um, l = 20.605 um, b = 3 (250.0 kohm each by the kit's formula), middle tap, dummies on `D` | 13.94 x 23.16 um | 322.9 um2 |
 
-`pair_pmos` and `miller_pair` show their primitives at gallery sizes and are not the OTA's devices. The OTA's input pair is 64 fingers of 2 um at L = 0.3 um a side, and its Cc is 427.20 fF a side in two units of 11.88 um. The two mirrors take the OTA's 20 uA reference, and `cm_sense` is the OTA's common-mode sense network. The ladder draws about 10 uA from 1.2 V. The mirror cells and both resistor cells are extracted with wire resistance (`parasitics = "rc"`), because the drop along a mirror's source and drain tracks moves its currents and the joints of a resistor cell are part of its divider. The pairs and the capacitor cells, whose plates carry no DC current, are extracted with capacitance alone.
+`pair_pmos` and `miller_pair` show their primitives at gallery sizes and are not the OTA's devices, whose input pair and Cc are given in Sizing, section Design point. The two mirrors take the OTA's 20 uA reference, and `cm_sense` is the OTA's common-mode sense network. The ladder draws about 10 uA from 1.2 V. The mirror cells and both resistor cells are extracted with wire resistance (`parasitics = "rc"`), because the drop along a mirror's source and drain tracks moves its currents and the joints of a resistor cell are part of its divider. The pairs and the capacitor cells, whose plates carry no DC current, are extracted with capacitance alone.
 
 ## Drain capacitance balance
 
